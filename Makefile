@@ -1,0 +1,42 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+CELLS := inv_2 nor3_1
+CORNERS := ntv ss_n40C_1v28
+CAVMIN := $(PY) -m cavmin.cli --build $(BUILD)
+
+.PHONY: all lib test pytest report clean-models clean $(CORNERS)
+
+all: lib
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "Python 3.11 or newer is needed"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+lib: $(CORNERS)
+
+$(CORNERS): $(VENV)/ready
+	$(CAVMIN) char --corner $@ $(CELLS)
+	$(CAVMIN) offgrid --corner $@ $(CELLS)
+	$(CAVMIN) liberty --corner $@ $(CELLS)
+	$(CAVMIN) listed --corner $@
+
+# the fixed sample is built afresh before the unit tests
+test: clean-models
+	$(MAKE) lib
+	$(MAKE) pytest
+
+pytest: $(VENV)/ready
+	$(PY) -m pytest -q tests
+
+report: $(VENV)/ready
+	for corner in $(CORNERS); do $(CAVMIN) report --corner $$corner || exit 1; done
+
+clean-models:
+	rm -rf $(BUILD)/char $(BUILD)/lib $(BUILD)/check $(BUILD)/runs
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,109 @@
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from cavmin import CavminError
+
+TEMPLATES = Path(__file__).parent
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix|no such vector|measure .* failed|could not find", re.I | re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+@dataclass(frozen=True)
+class Run:
+    folder: Path
+    deck: str
+    needs: tuple = ()
+
+
+class RunFailed(CavminError):
+    pass
+
+
+def template(name):
+    path = TEMPLATES / name
+    if not path.is_file():
+        raise CavminError(f"no deck template {path}")
+    return path.read_text()
+
+
+def fill(text, **values):
+    """A template with its {placeholders} filled; a placeholder without a value raises."""
+    missing = sorted(set(re.findall(r"\{(\w+)\}", text)) - set(values))
+    if missing:
+        raise CavminError(f"deck template needs {', '.join(missing)}")
+    return re.sub(r"\{(\w+)\}", lambda match: str(values[match[1]]), text)
+
+
+def workers():
+    count = os.environ.get("CAVMIN_JOBS") or os.cpu_count() or 1
+    try:
+        count = int(count)
+    except ValueError:
+        raise CavminError(f"CAVMIN_JOBS={count!r} is no whole number") from None
+    if count < 1:
+        raise CavminError("CAVMIN_JOBS must be at least 1")
+    return count
+
+
+def ngspice():
+    found = shutil.which("ngspice")
+    if not found:
+        raise CavminError("ngspice is not on PATH")
+    return found
+
+
+def run_one(run):
+    """Runs one deck in its own folder and returns the log text; raises naming the folder."""
+    folder = Path(run.folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "deck.sp").write_text(run.deck)
+    done = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise RunFailed(f"ngspice exited with {done.returncode} in {folder}")
+    if match := ERROR.search(log):
+        line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]
+        raise RunFailed(f"ngspice reported an error in {folder}: {line.strip()}")
+    for name in run.needs:
+        if not (folder / name).is_file():
+            raise RunFailed(f"ngspice wrote no {name} in {folder}")
+    return log
+
+
+def run_all(runs):
+    """Logs of all runs, in order, from a pool of workers; the first failure raises."""
+    runs = list(runs)
+    if len(runs) <= 1 or workers() == 1:
+        return [run_one(run) for run in runs]
+    with ProcessPoolExecutor(max_workers=min(workers(), len(runs))) as pool:
+        return list(pool.map(run_one, runs))
+
+
+def printed(log, name):
+    """The values that `print name` wrote into a log, in order."""
+    return [float(value) for value in re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$", log, re.M)]
+
+
+def waveform(path, columns):
+    """Time and the vectors of a wrdata file written under wr_singlescale."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise RunFailed(f"no waveform {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise RunFailed(f"{path}: unreadable waveform ({error})") from None
+    if data.shape[1] != columns + 1 or len(data) < 2:
+        raise RunFailed(f"{path}: expected {columns + 1} columns, found {data.shape[1]} in {len(data)} rows")
+    return data.T
