@@ -26,26 +26,27 @@ def parse(expression):
         position += 1
         return symbols[position - 1]
 
+    # liberty precedence, loosest first: | and +, then & * and juxtaposition, then ^, then ! and '
     def either():
-        node = exclusive()
+        node = both()
         while peek() in ("|", "+"):
             take()
-            node = ("or", node, exclusive())
-        return node
-
-    def exclusive():
-        node = both()
-        while peek() == "^":
-            take()
-            node = ("xor", node, both())
+            node = ("or", node, both())
         return node
 
     def both():
-        node = unary()
+        node = exclusive()
         while peek() in ("&", "*") or (peek() is not None and (peek() in "(!" or peek()[0].isalpha() or peek()[0] == "_")):
             if peek() in ("&", "*"):
                 take()
-            node = ("and", node, unary())
+            node = ("and", node, exclusive())
+        return node
+
+    def exclusive():
+        node = unary()
+        while peek() == "^":
+            take()
+            node = ("xor", node, unary())
         return node
 
     def unary():

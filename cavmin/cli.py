@@ -25,16 +25,17 @@ def report(corner, build, out, command):
     checked = pd.read_csv(build / "check" / f"offgrid_{corner}.csv")
     left = pd.read_csv(build / "check" / f"left_out_{corner}.csv")
     stamp = f"# made by '{command}' at commit {git_commit()} on {datetime.date.today().isoformat()}\n"
-    worst = offgrid.worst(checked)[["cell", "arc", "edge", "kind", "point", "table", "ngspice", "error_pct", "error_ps", "pass"]]
+    worst = offgrid.worst(checked)[["cell", "arc", "edge", "kind", "point", "table", "ngspice", "error_pct", "error_ps",
+                                    "share_of_bound", "pass"]]
     worst = worst.assign(table=worst["table"] * 1e9, ngspice=worst["ngspice"] * 1e9).rename(columns={"table": "table_ns", "ngspice": "ngspice_ns"})
     grids = []
     for path in sorted((build / "char" / corner).glob("*.json")):
         found = pd.read_json(path, typ="series")
         grids.append([found["cell"], len(found["index_1"]), len(found["index_2"]), found["index_1"][0] * 1e9, found["index_1"][-1] * 1e9,
                       found["index_2"][0] * 1e12, found["index_2"][-1] * 1e12, found["transients"],
-                      max(abs(pair[0]) for pair in found["midpoint_worst"].values())])
+                      max(row[2] for row in found["midpoint_worst"].values())])
     grid = pd.DataFrame(grids, columns=["cell", "slews", "loads", "slew_min_ns", "slew_max_ns", "load_min_pf", "load_max_pf",
-                                        "transients", "midpoint_worst_pct"])
+                                        "transients", "midpoint_worst_share"])
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for name, frame in (("offgrid", worst), ("grid", grid), ("left_out", left)):

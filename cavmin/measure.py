@@ -36,14 +36,14 @@ def crossing(time, volts, level, rising, after=0.0, before=np.inf):
         raise CavminError("a waveform needs matching time and voltage vectors of two points or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
         raise CavminError("a waveform holds a value that is not finite")
-    window = (time >= after) & (time <= before)
     above = volts >= level
-    edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & window[1:] & window[:-1])
-    if not len(edges):
-        return None
-    at = edges[0]
-    t0, t1, v0, v1 = time[at], time[at + 1], volts[at], volts[at + 1]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    segments = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising))
+    for at in segments:
+        t0, t1, v0, v1 = time[at], time[at + 1], volts[at], volts[at + 1]
+        moment = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+        if after <= moment <= before:
+            return moment
+    return None
 
 
 def ramp_points(start, rising, slew, low, high, thresholds):

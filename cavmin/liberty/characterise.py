@@ -249,14 +249,18 @@ class Characteriser:
         raise AssertionError("unreachable")
 
     def midpoint_error(self, slews, loads, points):
-        """Worst midpoint error per group, edge and kind, as (percent, picoseconds)."""
+        """Per group, edge and kind, (percent, picoseconds, share of the bound) of the midpoint that takes most of it."""
         found = {}
         for (pin, output, sense), states in self.groups.items():
             for edge in EDGES:
                 for kind in ("delay", "slew"):
                     values = self.table(states, edge, kind, slews, loads)
-                    errors = [error(bilinear(slews, loads, values, *point), self.value(states, edge, kind, *point)) for point in points]
-                    found[f"{pin}->{output} {sense} {edge} {kind}"] = max(errors, key=lambda pair: abs(pair[0]))
+                    rows = []
+                    for point in points:
+                        stated, measured = bilinear(slews, loads, values, *point), self.value(states, edge, kind, *point)
+                        share = abs(stated - measured) / max(BOUND[0] / 100 * abs(measured), BOUND[1] * 1e-12)
+                        rows.append((*error(stated, measured), share))
+                    found[f"{pin}->{output} {sense} {edge} {kind}"] = max(rows, key=lambda row: row[2])
         return found
 
     def run(self):
@@ -268,17 +272,21 @@ class Characteriser:
             first = [self.results[state, slews[0], loads[0]] for state in mine]
             capacitance[pin] = {"rise_capacitance": max(item["cap_rise"] for item in first),
                                 "fall_capacitance": max(item["cap_fall"] for item in first)}
-        groups = []
+        groups, produced = [], []
         for (pin, output, sense), states in self.groups.items():
             tables = {f"cell_{edge}": self.table(states, edge, "delay", slews, loads).tolist() for edge in EDGES}
             tables |= {f"{edge}_transition": self.table(states, edge, "slew", slews, loads).tolist() for edge in EDGES}
+            produced += [value for edge in EDGES for line in tables[f"{edge}_transition"] for value in line]
             groups.append({"related_pin": pin, "output": output, "timing_sense": sense,
                            "side_states": [state.side_text for state in states], "tables": tables})
+        if not self.corner.kit_liberty and not slews[0] <= min(produced) <= max(produced) <= slews[-1]:
+            raise CavminError(f"{self.name} at {self.corner.name}: output slews of {min(produced):.4g} to {max(produced):.4g} s "
+                              f"leave the slew index of {slews[0]:.4g} to {slews[-1]:.4g} s")
         return {
             "cell": self.name, "corner": asdict(self.corner), "model_hash": self.model_hash,
             "area": kit.cell_area(self.short), "inputs": list(self.subcircuit.inputs),
             "functions": kit.FUNCTIONS[self.short], "index_1": slews, "index_2": loads,
-            "capacitance": capacitance, "groups": groups,
+            "capacitance": capacitance, "groups": groups, "output_slews": [min(produced), max(produced)],
             "midpoint_worst": {name: list(pair) for name, pair in worst.items()},
             "midpoint_misses": [{"arc": f"{group[0]}->{group[1]} {group[2]} {edge} {kind}", "slew": slew, "load": load,
                                  "table": stated, "ngspice": measured}

@@ -109,10 +109,11 @@ def parse(text, source="liberty"):
         if mark == ":":
             position += 1
             parts = []
-            while position < len(stream) and stream[position][1] != ";":
-                if stream[position][1] in "{}":
+            while position < len(stream) and stream[position] != ("mark", ";"):
+                kind, value = stream[position]
+                if kind == "mark":
                     raise CavminError(f"{source}: attribute {name} is not closed by ';'")
-                parts.append(stream[position][1])
+                parts.append(value)
                 position += 1
             expect(";")
             node.attributes[name] = " ".join(parts)

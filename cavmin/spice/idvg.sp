@@ -1,14 +1,14 @@
-* drain currents of {device} at fixed biases, models through {form}
+* drain current of {device} over gate and drain bias, models through {form}
 {models}
 .option gmin={gmin}
 .temp {temp}
-xm d g s b {device} w={width} l={length}
+xm d g 0 0 {device} w={width} l={length}
 vd d 0 0
 vg g 0 0
-vs s 0 0
-vb b 0 0
 .control
-{points}
+set numdgt=10
+dc vg {gate} vd {drain}
+print i(vd)
 quit
 .endc
 .end

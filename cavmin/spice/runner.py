@@ -9,7 +9,9 @@ from pathlib import Path
 from cavmin import CavminError
 
 TEMPLATES = Path(__file__).parent
-ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix|no such vector|measure .* failed|could not find", re.I | re.M)
+# an operating point that only a transient ramp of the sources reached is refused, as its start is not a dc solution
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix|no such vector|measure .* failed|could not find"
+                   r"|transient op\b|\boptran\b", re.I | re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -40,7 +42,7 @@ def fill(text, **values):
 
 
 def workers():
-    count = os.environ.get("CAVMIN_JOBS") or os.cpu_count() or 1
+    count = os.environ.get("CAVMIN_JOBS") or len(os.sched_getaffinity(0))
     try:
         count = int(count)
     except ValueError:
@@ -91,6 +93,14 @@ def run_all(runs):
 def printed(log, name):
     """The values that `print name` wrote into a log, in order."""
     return [float(value) for value in re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$", log, re.M)]
+
+
+def measured(log, name):
+    """The value of a .meas result in a log; a failed or missing measurement raises."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})(?:\s|$)", log, re.M | re.I)
+    if len(found) != 1:
+        raise RunFailed(f"measurement {name} appears {len(found)} times in the log, not once")
+    return float(found[0])
 
 
 def waveform(path, columns):

@@ -1,0 +1,84 @@
+Characterisation
+================
+
+CAVMIN writes one NLDM Liberty per corner from ngspice transients of the kit's own cell netlists. The netlist of a cell is its subcircuit in the kit's sky130_fd_sc_hd.spice, simulated as it stands, and the device models are the kit's combined set. The shipped Liberty of tt_025C_1v80 gives the units, the delay and slew thresholds and slew_derate_from_library. At a corner that the kit ships, its tables give the index values. Nothing else of a shipped Liberty enters a written file.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process section
+     - VDD (V)
+     - Temperature (°C)
+     - Library
+   * - ntv
+     - tt
+     - 0.70
+     - 25
+     - cavmin__tt_025C_0v70
+   * - ss_n40C_1v28
+     - ss
+     - 1.28
+     - −40
+     - cavmin__ss_n40C_1v28
+
+The model deck of a corner (build/models/PROCESS.spice) holds the ``.param`` and ``.include`` lines of the matching section of the combined sky130.lib.spice, with absolute paths, because ngspice takes far longer to load the section through ``.lib`` (4.6 s against 0.25 s for one operating point of an nfet_01v8 on this machine, timed with ``time``). tests/test_model_deck.py sweeps both device kinds through both forms and requires every printed drain current to agree to all ten printed digits. Every deck sets ``.option gmin=1e-15``, and so does signoff/cavmin.toml for the sign-off runs.
+
+Decks and measurement
+---------------------
+
+A characterisation run is one ngspice deck (cavmin/spice/transient.sp) for one arc state of a cell, holding up to 24 grid points. An arc state is an input pin that switches while the other inputs are held at levels under which the output follows it, taken from the Liberty function of the cell (cavmin/arcs.py). The supplies VPWR and VPB are at VDD, VGND and VNB at 0 V, the side inputs are DC sources and the load is an ideal capacitor. Between points only ``alter`` changes the input source and the load.
+
+Each point runs two transients, one for the rising and one for the falling input, each from its own DC operating point. The input is a straight ramp from rail to rail whose 20 % to 80 % time equals the index slew times slew_derate_from_library. The waveform of each transient is written with ``wrdata``, and cavmin/measure.py takes from it the delay (50 % of the input to 50 % of the output) and the output slew (20 % to 80 %, divided by the derate). The same code measures every waveform of the project. tests/test_second_simulation.py compares it at one point of inv_2 at ntv (2 ns, 10 fF) with ngspice's own ``.meas`` on a hand-written deck, both edges, within 1 %.
+
+A run fails when ngspice exits non-zero, prints an error line or leaves a waveform unwritten, and the failure names the run folder. No value is ever put in place of a failed run, and a stage writes its output only after all its runs have succeeded. The limits are counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Value
+   * - points in one deck
+     - 24
+   * - time points in one transient
+     - 100,000
+   * - doublings of a settling window
+     - 4
+   * - rounds of midpoint refinement
+     - 2
+
+Settling windows
+----------------
+
+A first pass runs every arc state at the smallest slew over all index loads, first in the corner's long window (20 µs at ntv, 200 ns at ss_n40C_1v28), then again in a window of six times the delay plus slew that it found for each load and input edge. The time step of a transient is a hundredth of the larger of that delay plus slew and half the input ramp, so it follows the edge that is being measured. A point whose output has not settled within 1 % of its rail at the end of a transient is run again with the window doubled.
+
+Timing groups and tables
+------------------------
+
+One timing group is written for each related pin and sense, without ``when``, as the kit's Liberty has them. Each entry of its cell_rise and cell_fall tables is the delay of the slowest side state that allows that sense, and the rise_transition and fall_transition entries are the slews of that same state. Pin capacitance is the charge drawn from the input source over a whole transient divided by the swing, at the first grid point, the largest over the side states. rise_capacitance comes from the rising input and fall_capacitance from the falling one, and capacitance is their mean. Leakage and internal power are not written yet (signoff/pending).
+
+Grids
+-----
+
+At ss_n40C_1v28 the grid starts from the kit's own 7 × 7 index values of the cell, so that sign-off can compare the tables with the kit's. At ntv the loads are the kit's load index of the cell at tt_025C_1v80, and the slew index is seven geometric steps from the smallest output slew of the first pass divided by 1.25 to the largest times 1.25. The characterisation raises when an output slew of the finished tables lies outside the ntv slew index.
+
+Both grids then gain points where a midpoint misses. Every midpoint of every interval in each axis, and every cell centre, is simulated and compared with the bilinear lookup of the current table (cavmin/liberty/interpolate.py, the lookup of OpenSTA and of sign-off). A midpoint along one axis that misses 3 % or 1.5 ps adds its index value to that axis, and a centre that still misses adds both. The target is tighter than the bound of 5 % or 2 ps so that a fresh simulation with other solver tolerances still lands inside the bound. After two rounds the midpoints are compared once more, and a miss of the bound then leaves the cell out.
+
+Off-grid check
+--------------
+
+For every delay and slew table the off-grid check (cavmin/checks/offgrid.py) runs ngspice directly at six points: off the grid in index_1 alone, in index_2 alone, in both, in the last interval of index_1, in the last interval of index_2, and in the last interval of both. The off-grid shares of an interval are 0.37 and 0.61, away from the midpoints that the refinement already ran. The table's bilinear value must lie within 5 % of the direct result, or within 2 ps where that is more. The check runs at both corners.
+
+A cell any of whose tables misses at a midpoint or an off-grid point is left out of that corner's Liberty whole, because OpenSTA would silently drop the paths through a missing arc of a cell that is still in the library. Each miss is written to build/check/left_out_CORNER.csv with its measured error, and ``cavmin listed`` fails unless signoff/pending holds exactly one row ``cavmin:liberty:CELL/CORNER/present`` for each left-out cell, stating its worst miss, and no such row for a cell that is in the library.
+
+Results
+-------
+
+The tables of doc/results/ are written by ``make report`` from the build named on their first line. grid_CORNER.csv gives the index sizes and ranges, the number of transients and the largest share of the bound taken by any midpoint. offgrid_CORNER.csv gives, for each table, the off-grid point that takes the largest share of the bound. left_out_CORNER.csv lists the cells left out, and is empty at both corners.
+
+RESULTS_TABLE
+
+The sign-off run compares the ss_n40C_1v28 tables with the kit's at the kit's own index points. RESULTS_REFERENCE

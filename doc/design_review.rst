@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who were given only the requirements and the plan. Each finding below is a failing case that they worked through it, with the fix now in the plan. A second set of cases came from a later reading of the plan and the specification, in which nothing was simulated; each of those was checked here with the shortest run that shows it, or, where its part is not built yet, carried as a rule in that part's row of signoff/pending. The last column names the test or run that covers the case, or the row of signoff/pending that stands for it until its part is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Taking the noise margin as −min Z and max Z over the whole rotated curve stays positive after the lobes vanish. inv_2 at 0.15 V under the default gmin has a loop gain of 0.71 and one crossing, yet gives +23.6 mV, so every bisection would end near 1 mV.
+     - high
+     - Split Z at the middle crossing, take each lobe's extremum on its own side, and give a side without a lobe its most negative signed Z, so the margin turns negative where bistability is lost.
+     - plan:margins
+   * - 2
+     - Yosys cannot map any design onto the six study cells alone, since none is a two-input gate, so the comparator, timed path and SDF could never pass.
+     - high
+     - Characterise nand2_1 and nor2_1 with the same flow and write them into the Liberty.
+     - plan:cell:nand2_1, plan:cell:nor2_1, plan:yosys_map
+   * - 3
+     - ngspice's default gmin of 1e-12 S carries more current than the pfet_01v8_hvt channel at 0.2 V, and moves inv_2 at 0.15 V from bistable to monostable.
+     - high
+     - ``.option gmin=1e-15`` in every deck and in signoff's [spice] options, and solver gmin stepping that ends at zero.
+     - tests/test_decks.py, tests/test_config.py; the 1e-16 comparison of VM and SNM under plan:margins
+   * - 4
+     - Truncating the normal at ±kσ leaves every level near 3.5σ with 4096 points, so 4σ and 5σ agree within about 1 mV.
+     - high
+     - Scale the shifts by k/q_N so that each level reaches ±kσ, and report the reach of the worst sample.
+     - plan:sampling
+   * - 5
+     - Kit draws read back from delvto carry a fixed −14.0 mV on every pfet_01v8_hvt, and a positive delvto strengthens a PMOS.
+     - medium
+     - ΔV_T = delvto − delvto_tt for the NMOS and its negative for the PMOS.
+     - plan:sampling
+   * - 6
+     - Cubic interpolation of asinh(I_D) on a 10 mV V_DS grid rings near V_DS = 0 and gives a negative output conductance between 15 and 23 mV.
+     - high
+     - Interpolate G = I_D/(1 − exp(−V_DS/U_T)) as asinh(G/1 fA), with 2 mV V_DS steps below 0.2 V.
+     - plan:device_tables
+   * - 7
+     - V_GS stopping at 1.90 V puts the strongest 5σ samples outside the tables at the 1.80 V hi test.
+     - high
+     - V_GS from −0.40 to 2.10 V, and a lookup outside the grid raises with the case named.
+     - plan:device_tables
+   * - 8
+     - The ngspice Vmin reference in CI costs 17 to 64 CPU minutes, not the 3 budgeted.
+     - high
+     - A 64-sample reference set, samples worst first, about 40 sweep points across the transition.
+     - plan:vmin; .ci/run prints each step's wall time
+   * - 9
+     - The full-build ngspice reference on all 4096 samples would take days.
+     - medium
+     - The same 64-sample reference set per cell, temperature and level.
+     - plan:study
+   * - 10
+     - LVF and its σ/μ reference need about 24 and 29 CPU minutes, and the Pelgrom fit had no budget line.
+     - high
+     - LVF for inv_2 only in CI, reference points in the same per-seed deck, a Pelgrom line of about 3 minutes.
+     - plan:lvf, plan:pelgrom_fit
+   * - 11
+     - σ/μ interpolated off a 3 × 3 LVF grid misses 0.02 because σ/μ bends along the slew axis, and two independent 128-sample sets differ by about 0.1.
+     - high
+     - LVF on the full slew index with three loads, seeds only through ``.option seed``, no ``reset`` in a sample deck.
+     - plan:lvf, plan:sigma_check
+   * - 12
+     - The ntv supply gate had no Vmin input in CI.
+     - medium
+     - The gate reads the committed study table and fails on a missing row.
+     - plan:ntv_supply
+   * - 13
+     - Shifting each device kind by ±150 mV spans seven decades of PBF and puts the closed-form VM below 0 V for a quarter of the samples.
+     - medium
+     - Sample log10(PBF) over −3 to +2 and report errors in mV, and in percent only where VM ≥ 0.1·VDD.
+     - plan:balance
+   * - 14
+     - A non-inverting arc can cross y = x three times (buf_8 at 0.2 V), so "the crossing" does not define its VM.
+     - medium
+     - VM is the crossing where the slope exceeds 1.
+     - plan:margins
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or finding here
+     - Covered by
+   * - 2.1
+     - The σ/μ check compares the library with the very draws it was built from, so it measures interpolation only. A second set of 128 seeds can differ by about 0.1 at fast slews, five times the bound.
+     - high
+     - Not built yet. The rule is carried with the check: the same-seed comparison stays as the interpolation check, and the full build also gates 0.02 against an independently seeded set, with more samples until it holds.
+     - plan:sigma_check
+   * - 2.2
+     - nand2_1 and nor2_1 would carry no LVF while mapped designs use them heavily, so statistical timing of a mapped path is optimistic and no row sees it.
+     - high
+     - Not built yet. The rule is carried with LVF: every delay arc of the ntv Liberty carries LVF tables, and the σ/μ check fails on an arc without them.
+     - plan:lvf
+   * - 2.3
+     - Leakage simulated at gmin 1e-15 would be mostly gmin current at ss_n40C_1v28, and sign-off's own leakage runs use the same gmin.
+     - medium
+     - Did not hold as stated. Operating points of inv_2 and nor3_1 in every input state from gmin 1e-12 down to 1e-20 (doc/results/gmin_leakage.csv) put gmin at no more than 11.3 % of the VPWR leakage at ss_n40C_1v28 and 1.6 % at ntv, where it flows as gmin times VDD per reverse-biased junction. In output-low states at ss_n40C_1v28 the VPWR current is below what ngspice resolves and the leakage flows from VPB, so the leakage stage will sum all supplies and lower gmin until a tenfold cut moves each state by under 2 %.
+     - plan:leakage; tests/test_leakage.py
+   * - 2.4
+     - Leaving out one missed arc while keeping its cell makes OpenSTA drop the paths through that arc without a word.
+     - high
+     - Fixed. A cell any of whose tables misses a bound is left out of that corner's Liberty whole, and each of its misses is listed with its measured error.
+     - tests/test_library.py; ``cavmin listed`` in ``make lib``
+   * - 2.5
+     - When two crossings of a mismatched butterfly merge, the signed margin jumps from about zero to minus the far lobe's height, so solver and ngspice can differ by tens of millivolts between supplies 1 mV apart.
+     - high
+     - Not built yet. The rule is carried with the margins: where one crossing remains, the lost lobe takes the surviving extremum of Z where its crossings merged, and a mismatched hand case is added.
+     - plan:margins

@@ -1,0 +1,112 @@
+import re
+
+import numpy as np
+import pytest
+
+from cavmin import CavminError
+from cavmin.spice import runner
+
+DIVIDER = """* resistor divider
+v1 in 0 1.2
+r1 in out 3k
+r2 out 0 1k
+{broken}
+.control
+op
+print v(out)
+quit
+.endc
+.end
+"""
+
+
+# templates
+
+def test_fill():
+    assert runner.fill("v1 {node} 0 {volts}", node="in", volts=1.2) == "v1 in 0 1.2"
+
+
+def test_fill_without_a_value():
+    with pytest.raises(CavminError, match="volts"):
+        runner.fill("v1 {node} 0 {volts}", node="in")
+
+
+def test_transient_template_needs_its_values():
+    text = runner.template("transient.sp")
+    with pytest.raises(CavminError, match="cell"):
+        runner.fill(text)
+
+
+def test_missing_template():
+    with pytest.raises(CavminError):
+        runner.template("absent.sp")
+
+
+# ngspice runs
+
+def test_run_one(tmp_path):
+    log = runner.run_one(runner.Run(tmp_path / "divider", DIVIDER.format(broken="")))
+    assert runner.printed(log, "v(out)") == pytest.approx([0.3], rel=1e-6)
+    assert (tmp_path / "divider" / "run.log").read_text() == log
+
+
+@pytest.mark.parametrize("broken", ["m1 out in 0 0 nokit_nfet w=1 l=1", "q9 out 0 1k"])
+def test_run_one_with_an_error(tmp_path, broken):
+    folder = tmp_path / "broken"
+    with pytest.raises(runner.RunFailed, match=re.escape(str(folder))):
+        runner.run_one(runner.Run(folder, DIVIDER.format(broken=broken)))
+
+
+def test_run_one_without_a_needed_file(tmp_path):
+    folder = tmp_path / "needs"
+    with pytest.raises(runner.RunFailed, match="out.txt"):
+        runner.run_one(runner.Run(folder, DIVIDER.format(broken=""), ("out.txt",)))
+
+
+def test_printed():
+    log = "No. of Data Rows : 1\nv(out) = 3.000000e-01\nv(in) = 1.2\nv(out) = -4.5e-03\n"
+    assert runner.printed(log, "v(out)") == [0.3, -4.5e-3]
+    assert runner.printed(log, "v(mid)") == []
+
+
+# waveforms
+
+def test_waveform(tmp_path):
+    path = tmp_path / "p0rise.txt"
+    path.write_text(" 0.0 0.0 0.7\n 1e-9 0.35 0.6\n 2e-9 0.7 0.1\n")
+    time, volts_in, volts_out = runner.waveform(path, 2)
+    assert np.array_equal(time, [0.0, 1e-9, 2e-9])
+    assert np.array_equal(volts_out, [0.7, 0.6, 0.1])
+
+
+@pytest.mark.parametrize("text", [
+    " 0.0 0.0 0.7\n 1e-9 abc 0.6\n",
+    " 0.0 0.0 0.7\n 1e-9 0.35\n",
+    " 0.0 0.0\n 1e-9 0.35\n",
+    " 0.0 0.0 0.7\n",
+    pytest.param("", marks=pytest.mark.filterwarnings("ignore:loadtxt")),
+], ids=["word", "ragged", "columns", "one_row", "empty"])
+def test_garbled_waveform(tmp_path, text):
+    path = tmp_path / "p0rise.txt"
+    path.write_text(text)
+    with pytest.raises(runner.RunFailed):
+        runner.waveform(path, 2)
+
+
+def test_missing_waveform(tmp_path):
+    with pytest.raises(runner.RunFailed, match="no waveform"):
+        runner.waveform(tmp_path / "absent.txt", 2)
+
+
+# workers
+
+@pytest.mark.parametrize("value", ["0", "-2", "two"])
+def test_bad_job_count(monkeypatch, value):
+    monkeypatch.setenv("CAVMIN_JOBS", value)
+    with pytest.raises(CavminError, match="CAVMIN_JOBS"):
+        runner.workers()
+
+
+def test_job_count(monkeypatch):
+    monkeypatch.setenv("CAVMIN_JOBS", "1")
+    assert runner.workers() == 1

@@ -1,0 +1,46 @@
+# CAVMIN
+
+CAVMIN characterises sky130_fd_sc_hd combinational cells below their nominal supply of 1.80 V and writes a near-threshold Liberty (NLDM) that OpenSTA and Yosys read. Every table comes from ngspice transients that CAVMIN runs on the kit's own cell netlists with the kit's combined device models. No table of a shipped Liberty is copied into a written file. Only the units, thresholds and slew derate of the shipped `sky130_fd_sc_hd__tt_025C_1v80` header are read, together with the index values of the shipped tables at the corner that the kit also ships.
+
+The library now holds sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__nor3_1 at two corners.
+
+| Corner | Process | VDD (V) | Temperature (°C) | Written to |
+|---|---|---|---|---|
+| ntv | tt | 0.70 | 25 | build/lib/ntv/cavmin__tt_025C_0v70.lib |
+| ss_n40C_1v28 | ss | 1.28 | −40 | build/lib/ss_n40C_1v28/cavmin__ss_n40C_1v28.lib |
+
+The method, its grids and its measured errors are described in doc/characterisation.rst. The design review of the plan is kept in doc/design_review.rst, and the parts of the plan that are not built yet stand in signoff/pending.
+
+## Set-up and use
+
+The machine needs Python 3.11 or newer, GNU make, ngspice 45, OpenSTA (`sta`), Yosys, the `signoff` command, and `PDK_ROOT` naming the folder that holds sky130A. Each of the two commands below creates the virtual environment `.venv` with the packages of requirements.txt when it is missing, so nothing else has to be set up on a fresh machine.
+
+| Command | Does |
+|---|---|
+| `make lib` | characterises the cells at both corners, runs the own off-grid check and writes the Liberty files under build/lib/ |
+| `make test` | removes the built models, builds them afresh as `make lib` does, and runs the unit tests with pytest |
+
+Other targets are `make report`, which writes the short tables of doc/results/ from the last build, and `make clean`. `CAVMIN_JOBS` sets the number of ngspice runs in parallel (default: the cores that `nproc` counts). Each run uses one thread.
+
+## Sign-off
+
+`signoff run signoff/cavmin.toml` is the project's sign-off and is run whole by CI. It reads the written Liberty files with OpenSTA and Yosys, simulates their arcs again in ngspice and compares the ss_n40C_1v28 tables with the kit's. Its last line decides: only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff run` and prints signoff/pending.
+
+## Packages
+
+The Python packages are numpy, scipy, scikit-learn, pandas, matplotlib and pytest at the versions of requirements.txt, all served as named. No package had to be replaced.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| cavmin/kit.py | kit paths, corners, model deck, shipped Liberty header reader, cell netlist reader, cell functions |
+| cavmin/spice/ | ngspice deck templates and the batch runner |
+| cavmin/measure.py | crossing times, delay, slew and charge from a waveform |
+| cavmin/arcs.py | arc states and timing groups of a cell from its Liberty function |
+| cavmin/liberty/ | characterisation, table lookup, Liberty reader and writer |
+| cavmin/checks/ | the own off-grid check and the check of left-out cells against signoff/pending |
+| cavmin/cli.py | the `cavmin` command, one subcommand per stage |
+| signoff/ | cavmin.toml and pending |
+| tests/ | pytest; tests/cases holds inputs written here |
+| doc/ | reference manual, design review and doc/results |
