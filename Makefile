@@ -32,8 +32,12 @@ test: clean-models
 pytest: $(VENV)/ready
 	$(PY) -m pytest -q tests
 
+# short tables for doc/results and the Liberty samples under lib/, from the last build
 report: $(VENV)/ready
-	for corner in $(CORNERS); do $(CAVMIN) report --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do \
+		$(CAVMIN) report --corner $$corner || exit 1; \
+		mkdir -p lib/$$corner && rm -f lib/$$corner/*.lib && cp $(BUILD)/lib/$$corner/*.lib lib/$$corner/ || exit 1; \
+	done
 
 clean-models:
 	rm -rf $(BUILD)/char $(BUILD)/lib $(BUILD)/check $(BUILD)/runs

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who were given only the requirements and the plan. Each finding below is a failing case that they worked through it, with the fix now in the plan. A second set of cases came from a later reading of the plan and the specification, in which nothing was simulated; each of those was checked here with the shortest run that shows it, or, where its part is not built yet, carried as a rule in that part's row of signoff/pending. The last column names the test or run that covers the case, or the row of signoff/pending that stands for it until its part is built.
+The plan was reviewed before any design work by reviewers who were given only the requirements and the plan. Each finding below is a failing case that they worked through the plan, with the fix now in the plan. A second set of cases came from a later reading of the plan and the specification, in which nothing was simulated; each of those was checked here with the shortest run that shows it, or, where its part is not built yet, carried as a rule in that part's row of signoff/pending. The last column names the test or run that covers the case, or the row of signoff/pending that stands for it until its part is built.
 
 First review
 ------------
@@ -116,7 +116,7 @@ Second reading
    * - 2.4
      - Leaving out one missed arc while keeping its cell makes OpenSTA drop the paths through that arc without a word.
      - high
-     - Fixed. A cell any of whose tables misses a bound is left out of that corner's Liberty whole, and each of its misses is listed with its measured error.
+     - Held. With the A to Y group of nor3_1 removed from the ntv Liberty, OpenSTA 3.1 read the file without a warning, found no path from a through inv_2 and nor3_1 to y, and timed y at 39.6 ns through B and C instead (a one-off run, not kept). Fixed: a cell any of whose tables misses a bound is left out of that corner's Liberty whole, and each of its misses is listed with its measured error.
      - tests/test_library.py; ``cavmin listed`` in ``make lib``
    * - 2.5
      - When two crossings of a mismatched butterfly merge, the signed margin jumps from about zero to minus the far lobe's height, so solver and ngspice can differ by tens of millivolts between supplies 1 mV apart.

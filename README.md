@@ -20,7 +20,7 @@ The machine needs Python 3.11 or newer, GNU make, ngspice 45, OpenSTA (`sta`), Y
 | `make lib` | characterises the cells at both corners, runs the own off-grid check and writes the Liberty files under build/lib/ |
 | `make test` | removes the built models, builds them afresh as `make lib` does, and runs the unit tests with pytest |
 
-Other targets are `make report`, which writes the short tables of doc/results/ from the last build, and `make clean`. `CAVMIN_JOBS` sets the number of ngspice runs in parallel (default: the cores that `nproc` counts). Each run uses one thread.
+Other targets are `make report`, which writes the short tables of doc/results/ and copies the Liberty files to lib/ from the last build, and `make clean`. The copies under lib/ are committed samples, and sign-off requires them to equal the files that CI builds, within 1 %. `CAVMIN_JOBS` sets the number of ngspice runs in parallel (default: the cores that `nproc` counts). Each run uses one thread.
 
 ## Sign-off
 
@@ -41,6 +41,7 @@ The Python packages are numpy, scipy, scikit-learn, pandas, matplotlib and pytes
 | cavmin/liberty/ | characterisation, table lookup, Liberty reader and writer |
 | cavmin/checks/ | the own off-grid check and the check of left-out cells against signoff/pending |
 | cavmin/cli.py | the `cavmin` command, one subcommand per stage |
+| lib/ | the Liberty files of the last `make report`, committed as samples |
 | signoff/ | cavmin.toml and pending |
 | tests/ | pytest; tests/cases holds inputs written here |
 | doc/ | reference manual, design review and doc/results |
