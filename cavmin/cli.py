@@ -13,7 +13,9 @@ from cavmin.liberty import characterise, library
 
 def git_commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    # the report's own outputs do not count as changes to the build's sources
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/results", ":(exclude)lib"],
+                           capture_output=True, text=True)
     if done.returncode:
         return "no commit"
     return done.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
