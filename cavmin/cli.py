@@ -1,24 +1,13 @@
 import argparse
 import datetime
-import subprocess
 import sys
 from pathlib import Path
 
 import pandas as pd
 
-from cavmin import CavminError, kit
+from cavmin import CavminError, kit, source_commit
 from cavmin.checks import listed, offgrid
 from cavmin.liberty import characterise, library
-
-
-def git_commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    # the report's own outputs do not count as changes to the build's sources
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/results", ":(exclude)lib"],
-                           capture_output=True, text=True)
-    if done.returncode:
-        return "no commit"
-    return done.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
 def report(corner, build, out, command):
@@ -26,7 +15,11 @@ def report(corner, build, out, command):
     build, out = Path(build), Path(out)
     checked = pd.read_csv(build / "check" / f"offgrid_{corner}.csv")
     left = pd.read_csv(build / "check" / f"left_out_{corner}.csv")
-    stamp = f"# made by '{command}' at commit {git_commit()} on {datetime.date.today().isoformat()}\n"
+    commits = sorted({pd.read_json(path, typ="series")["commit"] for path in (build / "char" / corner).glob("*.json")})
+    if not commits:
+        raise CavminError(f"no characterisation under {build / 'char' / corner}")
+    stamp = (f"# characterised at commit {', '.join(commits)}; made by '{command}' at commit {source_commit()} "
+             f"on {datetime.date.today().isoformat()}\n")
     worst = offgrid.worst(checked)[["cell", "arc", "edge", "kind", "point", "table", "ngspice", "error_pct", "error_ps",
                                     "share_of_bound", "pass"]]
     worst = worst.assign(table=worst["table"] * 1e9, ngspice=worst["ngspice"] * 1e9).rename(columns={"table": "table_ns", "ngspice": "ngspice_ns"})

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cavmin import CavminError, kit, measure
+from cavmin import CavminError, kit, measure, source_commit
 from cavmin.arcs import arc_states, timing_groups
 from cavmin.liberty.interpolate import bilinear, error, within
 from cavmin.spice import runner
@@ -283,7 +283,7 @@ class Characteriser:
             raise CavminError(f"{self.name} at {self.corner.name}: output slews of {min(produced):.4g} to {max(produced):.4g} s "
                               f"leave the slew index of {slews[0]:.4g} to {slews[-1]:.4g} s")
         return {
-            "cell": self.name, "corner": asdict(self.corner), "model_hash": self.model_hash,
+            "cell": self.name, "corner": asdict(self.corner), "model_hash": self.model_hash, "commit": source_commit(),
             "area": kit.cell_area(self.short), "inputs": list(self.subcircuit.inputs),
             "functions": kit.FUNCTIONS[self.short], "index_1": slews, "index_2": loads,
             "capacitance": capacitance, "groups": groups, "output_slews": [min(produced), max(produced)],
