@@ -20,9 +20,15 @@ def report(corner, build, out, command):
         raise CavminError(f"no characterisation under {build / 'char' / corner}")
     stamp = (f"# characterised at commit {', '.join(commits)}; made by '{command}' at commit {source_commit()} "
              f"on {datetime.date.today().isoformat()}\n")
-    worst = offgrid.worst(checked)[["cell", "arc", "edge", "kind", "point", "table", "ngspice", "error_pct", "error_ps",
-                                    "share_of_bound", "pass"]]
-    worst = worst.assign(table=worst["table"] * 1e9, ngspice=worst["ngspice"] * 1e9).rename(columns={"table": "table_ns", "ngspice": "ngspice_ns"})
+    worst = offgrid.worst(checked)
+    timing = worst[worst["kind"] != "capacitance"]
+    timing = timing.assign(table=timing["table"] * 1e9, ngspice=timing["ngspice"] * 1e9).rename(
+        columns={"table": "table_ns", "ngspice": "ngspice_ns"})[
+        ["cell", "arc", "edge", "kind", "point", "table_ns", "ngspice_ns", "error_pct", "error_ps", "share_of_bound", "pass"]]
+    pins = worst[worst["kind"] == "capacitance"].rename(columns={"arc": "pin"})
+    pins = pins.assign(table=pins["table"] * 1e15, ngspice=pins["ngspice"] * 1e15).rename(
+        columns={"table": "table_ff", "ngspice": "ngspice_ff"})[
+        ["cell", "pin", "edge", "point", "table_ff", "ngspice_ff", "error_pct", "share_of_bound", "pass"]]
     grids = []
     for path in sorted((build / "char" / corner).glob("*.json")):
         found = pd.read_json(path, typ="series")
@@ -33,7 +39,7 @@ def report(corner, build, out, command):
                                         "transients", "midpoint_worst_share"])
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, frame in (("offgrid", worst), ("grid", grid), ("left_out", left)):
+    for name, frame in (("offgrid", timing), ("capacitance", pins), ("grid", grid), ("left_out", left)):
         path = out / f"{name}_{corner}.csv"
         path.write_text(stamp + frame.to_csv(index=False, float_format="%.5g"))
         written.append(path)

@@ -72,12 +72,14 @@ Off-grid check
 
 For every delay and slew table the off-grid check (cavmin/checks/offgrid.py) runs ngspice directly at six points: off the grid in index_1 alone, in index_2 alone, in both, in the last interval of index_1, in the last interval of index_2, and in the last interval of both. The off-grid shares of an interval are 0.37 and 0.61, away from the midpoints that the refinement already ran. The table's bilinear value must lie within 5 % of the direct result, or within 2 ps where that is more. The check runs at both corners.
 
-A cell any of whose tables misses at a midpoint or an off-grid point is left out of that corner's Liberty whole, because OpenSTA would silently drop the paths through a missing arc of a cell that is still in the library. Each miss is written to build/check/left_out_CORNER.csv with its measured error, and ``cavmin listed`` fails unless signoff/pending holds exactly one row ``cavmin:liberty:CELL/CORNER/present`` for each left-out cell, stating its worst miss, and no such row for a cell that is in the library.
+The same runs give the charge that each input draws. Its rise_capacitance and fall_capacitance must lie within 5 % of the largest charge over swing of its side states at each of the six points. This bound is the project's own, well inside sign-off's factor of 1.35. It can be tight because the charge of a whole transient depends only on the states before and after it, so it hardly moves with slew and load.
+
+A cell any of whose tables or capacitances misses at a midpoint or an off-grid point is left out of that corner's Liberty whole, because OpenSTA would silently drop the paths through a missing arc of a cell that is still in the library. Each miss is written to build/check/left_out_CORNER.csv with its measured error, and ``cavmin listed`` fails unless signoff/pending holds exactly one row ``cavmin:liberty:CELL/CORNER/present`` for each left-out cell, stating its worst miss, and no such row for a cell that is in the library.
 
 Results
 -------
 
-The tables of doc/results/ are written by ``make report`` from the build named on their first line. grid_CORNER.csv gives the index sizes and ranges, the number of transients and the largest share of the bound taken by any midpoint. offgrid_CORNER.csv gives, for each table, the off-grid point that takes the largest share of the bound. left_out_CORNER.csv lists the cells left out, and is empty at both corners.
+The tables of doc/results/ are written by ``make report`` from the build named on their first line. grid_CORNER.csv gives the index sizes and ranges, the number of transients and the largest share of the bound taken by any midpoint. offgrid_CORNER.csv gives, for each table, the off-grid point that takes the largest share of the bound, and capacitance_CORNER.csv does the same for each pin and edge. left_out_CORNER.csv lists the cells left out, and is empty at both corners.
 
 RESULTS_TABLE
 

@@ -196,3 +196,15 @@ def test_listed_left_out_with_wrong_columns(tmp_path):
     pd.read_csv(path).drop(columns="error_ps").to_csv(path, index=False)
     with pytest.raises(CavminError, match="columns"):
         listed.check("ntv", build, make_pending(tmp_path, f"{KEY}  left out: {WORST}"))
+
+
+def test_listed_states_a_capacitance_miss_without_picoseconds(tmp_path):
+    build = tmp_path / "build"
+    (build / "check").mkdir(parents=True)
+    (build / "check" / "left_out_ntv.csv").write_text(
+        "cell,corner,reason,arc,error_pct,error_ps\n"
+        f"{NOR},ntv,off-grid both,B rise capacitance,6.2,\n")
+    reason = "B rise capacitance misses by +6.2% at the off-grid both check"
+    listed.check("ntv", build, make_pending(tmp_path, f"{KEY}  left out: {reason}"))
+    with pytest.raises(CavminError, match="must state"):
+        listed.check("ntv", build, make_pending(tmp_path, f"{KEY}  left out: {reason.replace('%', '% (+nan ps)')}"))

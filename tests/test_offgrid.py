@@ -56,7 +56,7 @@ def found_with(value):
     table = [[value] * len(INDEX_2) for _ in INDEX_1]
     tables = {kind: table for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
     return {"cell": "sky130_fd_sc_hd__nor3_1", "corner": {"name": "ntv"}, "index_1": INDEX_1, "index_2": INDEX_2,
-            "groups": [{"related_pin": "A", "output": "Y", "timing_sense": "negative_unate", "tables": tables}]}
+            "capacitance": {}, "groups": [{"related_pin": "A", "output": "Y", "timing_sense": "negative_unate", "tables": tables}]}
 
 
 def measured_with(results):
@@ -66,8 +66,35 @@ def measured_with(results):
 
 
 def compared(found, results):
-    rows = offgrid.compare(found, measured_with(results), lambda group: list(results))
+    rows = offgrid.compare(found, measured_with(results), lambda group: list(results), lambda pin: list(results))
     return pd.DataFrame(rows, columns=offgrid.COLUMNS)
+
+
+# capacitance
+
+def capacitance_rows(stated, charges):
+    """Rows for pin A with the given rise and fall capacitance, against states whose charge over swing is given."""
+    found = found_with(1e-9) | {"capacitance": {"A": {"rise_capacitance": stated, "fall_capacitance": stated}}}
+    spots = offgrid.points(INDEX_1, INDEX_2).values()
+    measured = {(state, slew, load): {"rise": (1e-9, 1e-9), "fall": (1e-9, 1e-9), "cap_rise": farads, "cap_fall": farads}
+                for state, farads in charges.items() for slew, load in spots}
+    rows = offgrid.compare(found, measured, lambda group: list(charges), lambda pin: list(charges))
+    frame = pd.DataFrame(rows, columns=offgrid.COLUMNS)
+    return frame[frame["kind"] == "capacitance"]
+
+
+@pytest.mark.parametrize("charges", [{FIRST: 1.0e-15, SECOND: 1.5e-15}, {FIRST: 1.5e-15, SECOND: 1.0e-15}])
+def test_capacitance_takes_the_largest_side_state(charges):
+    frame = capacitance_rows(1.5e-15, charges)
+    assert len(frame) == 6 * 2
+    assert (frame["ngspice"] == 1.5e-15).all() and frame["pass"].all()
+
+
+@pytest.mark.parametrize("stated, passes", [(1.0499e-15, True), (1.0501e-15, False), (0.9501e-15, True), (0.9499e-15, False)])
+def test_capacitance_bound(stated, passes):
+    frame = capacitance_rows(stated, {FIRST: 1e-15})
+    assert (frame["pass"] == passes).all()
+    assert frame["error_ps"].isna().all()
 
 
 @pytest.mark.parametrize("results, slowest", [

@@ -34,7 +34,8 @@ def key(cell, corner):
 def expected_reason(frame):
     """The worst miss of a left-out cell, as its pending row must state it."""
     worst = frame.loc[frame["error_pct"].abs().idxmax()]
-    return f"{worst['arc']} misses by {worst['error_pct']:+.1f}% ({worst['error_ps']:+.1f} ps) at the {worst['reason']} check"
+    picoseconds = "" if pd.isna(worst["error_ps"]) else f" ({worst['error_ps']:+.1f} ps)"
+    return f"{worst['arc']} misses by {worst['error_pct']:+.1f}%{picoseconds} at the {worst['reason']} check"
 
 
 def check(corner, build, pending):

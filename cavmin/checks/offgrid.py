@@ -9,6 +9,9 @@ from cavmin.liberty.interpolate import bilinear, error, within
 
 # shares of an interval, away from the midpoints that the grid refinement already ran
 SHARE = (0.37, 0.61)
+# the project's own bound on pin capacitance, inside sign-off's factor of 1.35; a whole transient's input charge
+# depends only on the start and end states, so it hardly moves with slew and load
+CAPACITANCE_BOUND = 5.0
 COLUMNS = ["cell", "corner", "arc", "edge", "kind", "point", "slew", "load", "table", "ngspice", "error_pct", "error_ps",
            "share_of_bound", "pass"]
 
@@ -32,10 +35,18 @@ def points(index_1, index_2):
     }
 
 
-def compare(found, measured, states_of):
+def compare(found, measured, states_of, pin_states):
     """Rows of the check from a characterisation and direct results {(state, slew, load): result}."""
     rows = []
     spots = points(found["index_1"], found["index_2"])
+    for pin, caps in found["capacitance"].items():
+        for edge in EDGES:
+            stated = caps[f"{edge}_capacitance"]
+            for name, (slew, load) in spots.items():
+                value = max(measured[state, slew, load][f"cap_{edge}"] for state in pin_states(pin))
+                percent = error(stated, value)[0]
+                rows.append([found["cell"], found["corner"]["name"], pin, edge, "capacitance", name, slew, load, stated, value,
+                             percent, float("nan"), abs(percent) / CAPACITANCE_BOUND, abs(percent) <= CAPACITANCE_BOUND])
     for group in found["groups"]:
         states = states_of(group)
         arc = f"{group['related_pin']}->{group['output']} {group['timing_sense']}"
@@ -70,7 +81,10 @@ def check(cell, corner, build):
     def states_of(group):
         return runs.groups[group["related_pin"], group["output"], group["timing_sense"]]
 
-    return compare(found, runs.results, states_of)
+    def pin_states(pin):
+        return [state for state in runs.states if state.pin == pin]
+
+    return compare(found, runs.results, states_of, pin_states)
 
 
 def run(cells, corner, build):
