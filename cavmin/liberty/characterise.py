@@ -13,6 +13,7 @@ POINTS_PER_RUN = 24
 MAX_TIME_POINTS = 100_000
 MAX_WIDENINGS = 4
 SETTLED = 0.01
+RAMP_STEPS = 20
 EDGES = ("rise", "fall")
 BOUND = (5.0, 2.0)
 # tighter than the bound, so that a fresh simulation with other tolerances still lands inside it
@@ -83,7 +84,11 @@ class Characteriser:
                 start, end, stop = self.schedule(slew, edge, window)
                 low, high = (0, vdd) if edge == "rise" else (vdd, 0)
                 step = max(self.pace(load, edge), (end - start) / 2) / 100
-                lines += [f"alter @vin[pwl] = [ 0 {low:g} {start:.9g} {low:g} {end:.9g} {high:g} ]",
+                # the ramp is cut into equal steps so that each corner forces a time point, and the input charge
+                # is integrated over the ramp however long the step is elsewhere
+                ramp = " ".join(f"{start + (end - start) * k / RAMP_STEPS:.9g} {low + (high - low) * k / RAMP_STEPS:.9g}"
+                                for k in range(1, RAMP_STEPS + 1))
+                lines += [f"alter @vin[pwl] = [ 0 {low:g} {start:.9g} {low:g} {ramp} ]",
                           f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
                           f"wrdata p{at}{edge}.txt v({state.pin}) v({state.output}) i(vin)",
                           "destroy all"]
