@@ -32,7 +32,7 @@ Decks and measurement
 
 A characterisation run is one ngspice deck (cavmin/spice/transient.sp) for one arc state of a cell, holding up to 24 grid points. An arc state is an input pin that switches while the other inputs are held at levels under which the output follows it, taken from the Liberty function of the cell (cavmin/arcs.py). The supplies VPWR and VPB are at VDD, VGND and VNB at 0 V, the side inputs are DC sources and the load is an ideal capacitor. Between points only ``alter`` changes the input source and the load.
 
-Each point runs two transients, one for the rising and one for the falling input, each from its own DC operating point. The input is a straight ramp from rail to rail whose 20 % to 80 % time equals the index slew times slew_derate_from_library. The ramp is written as 20 equal steps of a piecewise-linear source, so that each corner forces a time point and the input charge is integrated finely over the ramp however long the time step is elsewhere. Without them a fast ramp into a heavy load was sampled at its two ends only, and the fall capacitance of inv_2 at ss_n40C_1v28 came out 5.1 % low at 0.13 pF. The waveform of each transient is written with ``wrdata``, and cavmin/measure.py takes from it the delay (50 % of the input to 50 % of the output) and the output slew (20 % to 80 %, divided by the derate). The same code measures every waveform of the project. tests/test_second_simulation.py compares it at one point of inv_2 at ntv (2 ns, 10 fF) with ngspice's own ``.meas`` on a hand-written deck, both edges, within 1 %.
+Each point runs two transients, one for the rising and one for the falling input, each from its own DC operating point. The input is a straight ramp from rail to rail whose 20 % to 80 % time equals the index slew times slew_derate_from_library. The ramp is written as 20 equal steps of a piecewise-linear source, so that each corner forces a time point and the input charge is integrated finely over the ramp however long the time step is elsewhere. Without them a fast ramp into a heavy load was sampled at its two ends only, and the falling-input charge of inv_2 at ss_n40C_1v28 with 0.145 pF came out 5.1 % below the same charge at the lightest load. The waveform of each transient is written with ``wrdata``, and cavmin/measure.py takes from it the delay (50 % of the input to 50 % of the output) and the output slew (20 % to 80 %, divided by the derate). The same code measures every waveform of the project. tests/test_second_simulation.py compares it at one point of inv_2 at ntv (2 ns, 10 fF) with ngspice's own ``.meas`` on a hand-written deck, both edges, within 1 %.
 
 A run fails when ngspice exits non-zero, prints an error line or leaves a waveform unwritten, and the failure names the run folder. No value is ever put in place of a failed run, and a stage writes its output only after all its runs have succeeded. The limits are counts.
 
