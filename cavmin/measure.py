@@ -64,7 +64,8 @@ def edge(time, volts_in, volts_out, rising_in, rising_out, low, high, thresholds
     start = crossing(time, volts_in, level_in, rising_in, after, before)
     if start is None:
         raise CavminError("the input never crosses its threshold")
-    middle = crossing(time, volts_out, level_out, rising_out, start, before)
+    # the output may cross before the input does, which gives a negative delay
+    middle = crossing(time, volts_out, level_out, rising_out, after, before)
     if rising_out:
         first, second = crossing(time, volts_out, lower, True, after, before), crossing(time, volts_out, upper, True, after, before)
     else:

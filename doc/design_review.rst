@@ -123,3 +123,53 @@ Second reading
      - high
      - Not built yet. The rule is carried with the margins: where one crossing remains, the lost lobe takes the surviving extremum of Z where its crossings merged, and a mismatched hand case is added.
      - plan:margins
+
+Review of the built characterisation
+------------------------------------
+
+Building the characterisation changed the plan in five places: two transients a point, one per input edge, each from its DC operating point; a time step tied to a first-pass delay and slew; midpoint refinement to a tighter target for two rounds; a cell left out whole when any table misses; and pin capacitance from a whole transient's input charge. A reviewer given only the requirements, the plan and doc/characterisation.rst worked cases through these with short ngspice runs and reported the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 3.1
+     - Judged table by table at the kit's index points, the falling tables of ss_n40C_1v28 lie more than 25 % from the kit's (inv_2 cell_fall 25.9 %, nor3_1 cell_fall 25.4 to 29.0 %), while the rising tables lie 6.5 to 20.3 % away. One inv_2 point (16.1 ps against the kit's 26.9 ps at 10 ps and 0.5 fF) was checked with a hand-written deck, so the tables are right for this netlist and these models.
+     - low
+     - None. The bound is on the median over all of a corner's entries, which sign-off takes at 18.5 % over 1672 entries. The distance of the falling tables is a risk for cells added later and is stated in doc/characterisation.rst.
+     - signoff reference
+   * - 3.2
+     - A transient that starts from the DC operating point gives nor3_1 a slower output rise than one that follows an earlier edge, because the pfet stack's inner nodes keep charge: 655 ps against 557 ps after a 1 ns pulse at ss_n40C_1v28 with 0.5 fF and 10 ps, and 51.6 ns against 41.1 ns after a 20 ns pulse at ntv. A fresh simulation that reaches the state through a short history can find the delay up to 20 % faster than the table.
+     - medium
+     - None. The DC start is the steady state after any history and the slowest start, so the library holds the slow, history-free figure, as the slowest side state rule asks. Sign-off passed every sampled nor3_1 point; the case is named here and in the reference manual.
+     - tests/test_start_state.py
+   * - 3.3
+     - The refinement target of 3 % is not met after two rounds: the largest share of the bound left at a midpoint is 0.75 (nor3_1 at ntv), while a tight-tolerance re-simulation moved grid points by up to 0.21 of it.
+     - medium
+     - None in the limit; the bound of 5 % or 2 ps still decides and holds with a quarter of it to spare. The reference manual states the figures instead of claiming that the target is always met.
+     - doc/results/grid_CORNER.csv
+   * - 3.4
+     - The kit's 7 × 7 grid at ss_n40C_1v28 misses 5 % between points (inv_2 rise_transition by 8.2 %), so the written grid is larger than 7 × 7.
+     - medium
+     - The written grid adds points and keeps every kit index value, so sign-off compares at the kit's own points.
+     - tests/test_samples.py; signoff reference
+   * - 3.5
+     - An output that crosses 50 % before its input did raised "never completes" instead of giving a negative delay.
+     - low
+     - Fixed: the output crossing is searched from the start of the transient and only a slew must be positive.
+     - tests/test_measure.py
+   * - 3.6
+     - The input charge of nor3_1 is not purely a function of the start and end states, since an inner node of the pfet stack settles after the output (2 % between 20 ns and 100 µs at ntv).
+     - low
+     - The reference manual says so; the own capacitance check bounds it at 5 % and finds at most 1.4 %.
+     - doc/results/capacitance_CORNER.csv
+   * - 3.7
+     - The time-point limit was counted only in the written waveform, after the run.
+     - low
+     - Fixed: a transient whose stop time over its step would pass half the limit is refused before it runs.
+     - tests/test_characterise.py

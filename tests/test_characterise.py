@@ -54,3 +54,11 @@ def test_window_of_a_load_past_the_first_pass_raises(mux):
     assert mux.window(0.5e-15, "rise") == 1e-8
     with pytest.raises(Exception, match="first pass"):
         mux.window(2e-15, "rise")
+
+
+def test_a_transient_past_the_time_point_limit_is_refused_before_it_runs(mux):
+    mux.windows = {(1e-15, edge): 1.0 for edge in ("rise", "fall")}
+    mux.paces = {(1e-15, edge): 1e-9 for edge in ("rise", "fall")}
+    with pytest.raises(Exception, match="time points"):
+        mux.deck(mux.states[0], [(1e-9, 1e-15)])
+    assert not mux.folder.exists()

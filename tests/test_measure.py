@@ -153,3 +153,12 @@ def test_charge_over_too_few_points(after, before):
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(CavminError):
         measure.charge(time, np.full_like(time, 2e-3), after, before)
+
+
+def test_edge_with_the_output_ahead_of_the_input():
+    # a slow input ramp into a fast cell: the output passes 50 % before the input does
+    volts_in = line((0, 0), (1, 0), (11, VDD), (20, VDD))
+    volts_out = line((0, VDD), (3, VDD), (5, 0), (20, 0))
+    delay, slew = measure.edge(TIME, volts_in, volts_out, True, False, 0, VDD, thresholds())
+    assert delay == pytest.approx(4.0 - 6.0, rel=1e-12)
+    assert slew == pytest.approx(4.6 - 3.4, rel=1e-12)

@@ -84,6 +84,9 @@ class Characteriser:
                 start, end, stop = self.schedule(slew, edge, window)
                 low, high = (0, vdd) if edge == "rise" else (vdd, 0)
                 step = max(self.pace(load, edge), (end - start) / 2) / 100
+                if stop / step > MAX_TIME_POINTS / 2:
+                    raise CavminError(f"{self.name}: a transient of {stop:.4g} s in steps of {step:.4g} s would pass "
+                                      f"{MAX_TIME_POINTS // 2} time points")
                 # the ramp is cut into equal steps so that each corner forces a time point, and the input charge
                 # is integrated over the ramp however long the step is elsewhere
                 ramp = " ".join(f"{start + (end - start) * k / RAMP_STEPS:.9g} {low + (high - low) * k / RAMP_STEPS:.9g}"
@@ -113,8 +116,8 @@ class Characteriser:
         if abs(volts_out[-1] - (vdd if output_rises else 0.0)) > SETTLED * vdd:
             return None
         delay, slew_out = measure.edge(time, volts_in, volts_out, rising, output_rises, 0, vdd, self.thresholds)
-        if delay <= 0 or slew_out <= 0:
-            raise CavminError(f"{path}: a delay or slew that is not positive")
+        if slew_out <= 0:
+            raise CavminError(f"{path}: a slew that is not positive")
         return delay, slew_out, abs(measure.charge(time, -current, 0, time[-1])) / vdd
 
     def simulate(self, wanted):
@@ -186,7 +189,7 @@ class Characteriser:
                 for edge in EDGES:
                     positive = [state.sense == "positive_unate" for state in self.states]
                     output = [edge if same else ("fall" if edge == "rise" else "rise") for same in positive]
-                    self.paces[load, edge] = max(sum(item[out]) for item, out in zip(found, output))
+                    self.paces[load, edge] = max(abs(item[out][0]) + item[out][1] for item, out in zip(found, output))
                     self.windows[load, edge] = 6 * self.paces[load, edge]
                 slews += [item[edge][1] for item in found for edge in EDGES]
         self.simulate([(state, slew, load) for state in self.states for load in loads])
