@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 CELLS := inv_2 nor3_1
 CORNERS := ntv ss_n40C_1v28
-CAVMIN := $(PY) -m cavmin.cli --build $(BUILD)
+CAVMIN := $(PY) -m cavmin --build $(BUILD)
 
 .PHONY: all lib test pytest report clean-models clean $(CORNERS)
 

@@ -47,7 +47,7 @@ def report(corner, build, out, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cavmin", description="near-threshold characterisation of sky130_fd_sc_hd cells")
+    parser = argparse.ArgumentParser(prog="python -m cavmin", description="near-threshold characterisation of sky130_fd_sc_hd cells")
     parser.add_argument("--build", default="build", help="folder of built files (default: build)")
     stages = parser.add_subparsers(dest="stage", required=True)
     for name, text in (("char", "NLDM tables and pin capacitance from ngspice transients"),
@@ -76,7 +76,7 @@ def main(argv=None):
             listed.check(args.corner, args.build, args.pending)
             print(f"left-out cells of {args.corner} and {args.pending} agree")
         elif args.stage == "report":
-            command = " ".join(["cavmin", *(argv if argv is not None else sys.argv[1:])])
+            command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
             for path in report(args.corner, args.build, args.out, command):
                 print(path)
     except CavminError as error:

@@ -74,7 +74,7 @@ For every delay and slew table the off-grid check (cavmin/checks/offgrid.py) run
 
 The same runs give the charge that each input draws. Its rise_capacitance and fall_capacitance must lie within 5 % of the largest charge over swing of its side states at each of the six points. This bound is the project's own, well inside sign-off's factor of 1.35. It can be tight because the charge of a whole transient depends mainly on the states before and after it, so it moves little with slew and load. An inner node of a stack that settles more slowly than the output moves it by about 2 % in nor3_1.
 
-A cell any of whose tables or capacitances misses at a midpoint or an off-grid point is left out of that corner's Liberty whole, because OpenSTA would silently drop the paths through a missing arc of a cell that is still in the library. Each miss is written to build/check/left_out_CORNER.csv with its measured error, and ``cavmin listed`` fails unless signoff/pending holds exactly one row ``cavmin:liberty:CELL/CORNER/present`` for each left-out cell, stating its worst miss, and no such row for a cell that is in the library.
+A cell any of whose tables or capacitances misses at a midpoint or an off-grid point is left out of that corner's Liberty whole, because OpenSTA would silently drop the paths through a missing arc of a cell that is still in the library. Each miss is written to build/check/left_out_CORNER.csv with its measured error, and ``python -m cavmin listed`` fails unless signoff/pending holds exactly one row ``cavmin:liberty:CELL/CORNER/present`` for each left-out cell, stating its worst miss, and no such row for a cell that is in the library.
 
 Results
 -------

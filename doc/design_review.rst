@@ -117,7 +117,7 @@ Second reading
      - Leaving out one missed arc while keeping its cell makes OpenSTA drop the paths through that arc without a word.
      - high
      - Held. With the A to Y group of nor3_1 removed from the ntv Liberty, OpenSTA 3.1 read the file without a warning, found no path from a through inv_2 and nor3_1 to y, and timed y at 39.6 ns through B and C instead (a one-off run, not kept). Fixed: a cell any of whose tables misses a bound is left out of that corner's Liberty whole, and each of its misses is listed with its measured error.
-     - tests/test_library.py; ``cavmin listed`` in ``make lib``
+     - tests/test_library.py; ``python -m cavmin listed`` in ``make lib``
    * - 2.5
      - When two crossings of a mismatched butterfly merge, the signed margin jumps from about zero to minus the far lobe's height, so solver and ngspice can differ by tens of millivolts between supplies 1 mV apart.
      - high

@@ -72,6 +72,7 @@ def check(cell, corner, build):
     found = json.loads(source.read_text())
     runs = Characteriser(cell, corner, build)
     runs.restore(found)
+    runs.folder = runs.folder / "offgrid"
     spots = points(found["index_1"], found["index_2"])
     runs.simulate([(state, slew, load) for state in runs.states for slew, load in spots.values()])
     by_group = {(group["related_pin"], group["output"], group["timing_sense"]): group for group in found["groups"]}

@@ -16,7 +16,7 @@ SETTLED = 0.01
 RAMP_STEPS = 20
 EDGES = ("rise", "fall")
 BOUND = (5.0, 2.0)
-# tighter than the bound, so that a fresh simulation with other tolerances still lands inside it
+# refinement target, tighter than the bound to leave room for a fresh simulation with other tolerances
 TARGET = (3.0, 1.5)
 ROUNDS = 2
 NTV_POINTS = 7
@@ -181,18 +181,20 @@ class Characteriser:
         for load in loads:
             for edge in EDGES:
                 self.windows[load, edge] = self.corner.window
-        for _ in range(2):
+        for rough in (True, False):
             self.simulate([(state, slew, load) for state in self.states for load in loads])
             slews = []
             for load in loads:
-                found = [self.results.pop((state, slew, load)) for state in self.states]
+                found = [self.results[state, slew, load] for state in self.states]
+                if rough:
+                    for state in self.states:
+                        del self.results[state, slew, load]
                 for edge in EDGES:
                     positive = [state.sense == "positive_unate" for state in self.states]
                     output = [edge if same else ("fall" if edge == "rise" else "rise") for same in positive]
                     self.paces[load, edge] = max(abs(item[out][0]) + item[out][1] for item, out in zip(found, output))
                     self.windows[load, edge] = 6 * self.paces[load, edge]
                 slews += [item[edge][1] for item in found for edge in EDGES]
-        self.simulate([(state, slew, load) for state in self.states for load in loads])
         return min(slews), max(slews)
 
     def grid(self):

@@ -1,0 +1,5 @@
+import sys
+
+from cavmin.cli import main
+
+sys.exit(main())

@@ -40,7 +40,7 @@ The Python packages are numpy, scipy, scikit-learn, pandas, matplotlib and pytes
 | cavmin/arcs.py | arc states and timing groups of a cell from its Liberty function |
 | cavmin/liberty/ | characterisation, table lookup, Liberty reader and writer |
 | cavmin/checks/ | the own off-grid check and the check of left-out cells against signoff/pending |
-| cavmin/cli.py | the `cavmin` command, one subcommand per stage |
+| cavmin/cli.py | the command `python -m cavmin`, one subcommand per stage (char, offgrid, liberty, listed, report) |
 | lib/ | the Liberty files of the last `make report`, committed as samples |
 | signoff/ | cavmin.toml and pending |
 | tests/ | pytest; tests/cases holds inputs written here |
