@@ -33,10 +33,10 @@ def report(corner, build, out, command):
     for path in sorted((build / "char" / corner).glob("*.json")):
         found = pd.read_json(path, typ="series")
         grids.append([found["cell"], len(found["index_1"]), len(found["index_2"]), found["index_1"][0] * 1e9, found["index_1"][-1] * 1e9,
-                      found["index_2"][0] * 1e12, found["index_2"][-1] * 1e12, found["transients"],
+                      found["index_2"][0] * 1e12, found["index_2"][-1] * 1e12, found["points"],
                       max(row[2] for row in found["midpoint_worst"].values())])
     grid = pd.DataFrame(grids, columns=["cell", "slews", "loads", "slew_min_ns", "slew_max_ns", "load_min_pf", "load_max_pf",
-                                        "transients", "midpoint_worst_share"])
+                                        "points", "midpoint_worst_share"])
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for name, frame in (("offgrid", timing), ("capacitance", pins), ("grid", grid), ("left_out", left)):

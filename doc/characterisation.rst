@@ -79,7 +79,7 @@ A cell any of whose tables or capacitances misses at a midpoint or an off-grid p
 Results
 -------
 
-The tables of doc/results/ are written by ``make report`` from the build named on their first line. grid_CORNER.csv gives the index sizes and ranges, the number of transients and the largest share of the bound taken by any midpoint. offgrid_CORNER.csv gives, for each table, the off-grid point that takes the largest share of the bound, and capacitance_CORNER.csv does the same for each pin and edge. left_out_CORNER.csv lists the cells left out, and is empty at both corners.
+The tables of doc/results/ are written by ``make report`` from the build named on their first line. grid_CORNER.csv gives the index sizes and ranges, the number of points run (two transients each) and the largest share of the bound taken by any midpoint. offgrid_CORNER.csv gives, for each table, the off-grid point that takes the largest share of the bound, and capacitance_CORNER.csv does the same for each pin and edge. left_out_CORNER.csv lists the cells left out, and is empty at both corners.
 
 The figures below come from ``make test`` and ``make report`` at commit c523d62, whose tables are those of doc/results/. Shares are of the bound of 5 % or 2 ps, or of 5 % for capacitance.
 
@@ -89,7 +89,7 @@ The figures below come from ``make test`` and ``make report`` at commit c523d62,
    * - Corner
      - Cell
      - Grid (slews × loads)
-     - Transients
+     - Points run
      - Worst midpoint share
    * - ntv
      - inv_2

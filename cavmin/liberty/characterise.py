@@ -301,7 +301,7 @@ class Characteriser:
             "midpoint_misses": [{"arc": f"{group[0]}->{group[1]} {group[2]} {edge} {kind}", "slew": slew, "load": load,
                                  "table": stated, "ngspice": measured}
                                 for group, edge, kind, slew, load, stated, measured in missed],
-            "transients": len(self.results), "widened": self.widened,
+            "points": len(self.results), "widened": self.widened,
             "paces": [[load, edge, value] for (load, edge), value in self.paces.items()],
             "windows": [[load, edge, value] for (load, edge), value in self.windows.items()],
         }
