@@ -81,7 +81,7 @@ Results
 
 The tables of doc/results/ are written by ``make report`` from the build named on their first line. grid_CORNER.csv gives the index sizes and ranges, the number of points run (two transients each) and the largest share of the bound taken by any midpoint. offgrid_CORNER.csv gives, for each table, the off-grid point that takes the largest share of the bound, and capacitance_CORNER.csv does the same for each pin and edge. left_out_CORNER.csv lists the cells left out, and is empty at both corners.
 
-The figures below come from ``make test`` and ``make report`` at commit c523d62, whose tables are those of doc/results/. Shares are of the bound of 5 % or 2 ps, or of 5 % for capacitance.
+The figures below come from ``make test`` and ``make report`` at commit af8b17a, whose tables are those of doc/results/. Shares are of the bound of 5 % or 2 ps, or of 5 % for capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -126,9 +126,9 @@ The figures below come from ``make test`` and ``make report`` at commit c523d62,
      - nor3_1 A to Y fall, off-grid in both: −1.24 %, −0.9 ps (share 0.25)
    * - worst pin capacitance
      - nor3_1 A rise: −1.34 %
-     - nor3_1 A rise: −0.61 %
+     - nor3_1 A rise: −0.60 %
    * - cells left out
      - none
      - none
 
-The sign-off run compares the ss_n40C_1v28 tables with the kit's at the kit's own index points. On the build of commit c523d62 it found a median error of 18.4 % over 1672 entries against the bound of 25 %, with nor3_1 furthest at 19.4 %. Taken table by table, the falling tables lie further from the kit's than the rising ones (inv_2 cell_fall about 26 %, in a one-off comparison during the design review), which matters for cells added later. The kit ships no tables at ntv, so that corner is judged by the off-grid check and by sign-off's own simulations alone.
+The sign-off run compares the ss_n40C_1v28 tables with the kit's at the kit's own index points. On the build of commit af8b17a it found a median error of 18.4 % over 1672 entries against the bound of 25 %, with nor3_1 furthest at 19.4 %. Taken table by table, the falling tables lie further from the kit's than the rising ones (inv_2 cell_fall about 26 %, in a one-off comparison during the design review), which matters for cells added later. The kit ships no tables at ntv, so that corner is judged by the off-grid check and by sign-off's own simulations alone.

@@ -66,9 +66,9 @@ library ("cavmin__ss_n40C_1v28") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003429957;
-            rise_capacitance : 0.003433305;
-            fall_capacitance : 0.003426609;
+            capacitance : 0.003429907;
+            rise_capacitance : 0.003433268;
+            fall_capacitance : 0.003426545;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -86,7 +86,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.325195, 0.426784, 0.528372, 0.629961, 0.916165, 1.20237, 1.48857, 1.77477, 2.58108, 3.38739, 5");
                     index_2 ("0.0005, 0.00134832, 0.00249214, 0.00363595, 0.0067204, 0.00980486, 0.0139637, 0.0181225, 0.0264402, 0.0488701, 0.0713, 0.131785, 0.192271");
                     values ( \
-                        "0.07553582, 0.09976188, 0.1299913, 0.1592812, 0.2364839, 0.3127165, 0.4150012, 0.5170334, 0.7207795, 1.26965, 1.818233, 3.297422, 4.776414", \
+                        "0.07553461, 0.09976201, 0.1299913, 0.1592813, 0.2364839, 0.3127216, 0.4150012, 0.5170334, 0.7207839, 1.26965, 1.818233, 3.297422, 4.776425", \
                         "0.08539105, 0.1086623, 0.1388686, 0.1683994, 0.2463654, 0.3231623, 0.4259564, 0.5283061, 0.7324429, 1.281733, 1.830512, 3.309829, 4.788976", \
                         "0.1189835, 0.1415346, 0.1711257, 0.2003307, 0.2781148, 0.3551733, 0.4583974, 0.5611571, 0.7659128, 1.316123, 1.865313, 3.345081, 4.824423", \
                         "0.168558, 0.1908195, 0.2200902, 0.2490485, 0.3263213, 0.4031554, 0.506253, 0.6090632, 0.8140923, 1.364907, 1.914503, 3.394892, 4.874421", \
@@ -107,7 +107,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.325195, 0.426784, 0.528372, 0.629961, 0.916165, 1.20237, 1.48857, 1.77477, 2.58108, 3.38739, 5");
                     index_2 ("0.0005, 0.00134832, 0.00249214, 0.00363595, 0.0067204, 0.00980486, 0.0139637, 0.0181225, 0.0264402, 0.0488701, 0.0713, 0.131785, 0.192271");
                     values ( \
-                        "0.05395169, 0.08224189, 0.1203989, 0.1585476, 0.261438, 0.3643016, 0.5030547, 0.6417536, 0.9191586, 1.667303, 2.415421, 4.432835, 6.450237", \
+                        "0.05395261, 0.08224673, 0.1203989, 0.1585435, 0.261438, 0.3643079, 0.5030547, 0.6417536, 0.9191635, 1.667303, 2.415419, 4.432835, 6.450306", \
                         "0.05394864, 0.08224274, 0.1204005, 0.1585459, 0.2614374, 0.3642969, 0.5030176, 0.6417403, 0.919163, 1.667377, 2.415395, 4.433072, 6.450335", \
                         "0.05394855, 0.08224589, 0.1203966, 0.1585463, 0.2614223, 0.364307, 0.5030261, 0.6417439, 0.919163, 1.667355, 2.415409, 4.433069, 6.450333", \
                         "0.05394865, 0.08224565, 0.1204006, 0.1585461, 0.2614206, 0.364307, 0.5030514, 0.6417513, 0.9191562, 1.667377, 2.415388, 4.432991, 6.450326", \
@@ -128,7 +128,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.325195, 0.426784, 0.528372, 0.629961, 0.916165, 1.20237, 1.48857, 1.77477, 2.58108, 3.38739, 5");
                     index_2 ("0.0005, 0.00134832, 0.00249214, 0.00363595, 0.0067204, 0.00980486, 0.0139637, 0.0181225, 0.0264402, 0.0488701, 0.0713, 0.131785, 0.192271");
                     values ( \
-                        "0.01611945, 0.01928209, 0.02319966, 0.02704744, 0.03731418, 0.04753412, 0.06129135, 0.07503542, 0.1025102, 0.1765815, 0.2506365, 0.450338, 0.6500286", \
+                        "0.01611948, 0.019282, 0.02319966, 0.02704731, 0.03731418, 0.04753402, 0.06129135, 0.07503542, 0.1025107, 0.1765815, 0.2506369, 0.450338, 0.6500223", \
                         "0.02629462, 0.02944287, 0.03342203, 0.03730233, 0.04760301, 0.05783949, 0.07159436, 0.08534378, 0.1128266, 0.1869048, 0.2609636, 0.4606624, 0.6603593", \
                         "0.05202292, 0.05695386, 0.06213405, 0.06642624, 0.07673705, 0.08697939, 0.1007338, 0.1144882, 0.1419743, 0.2160138, 0.2900728, 0.4897759, 0.6894602", \
                         "0.08160176, 0.08912655, 0.09697529, 0.1034223, 0.1172386, 0.1282372, 0.1419457, 0.1556685, 0.1831223, 0.2571178, 0.3311643, 0.5307902, 0.7304764", \
@@ -149,7 +149,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.325195, 0.426784, 0.528372, 0.629961, 0.916165, 1.20237, 1.48857, 1.77477, 2.58108, 3.38739, 5");
                     index_2 ("0.0005, 0.00134832, 0.00249214, 0.00363595, 0.0067204, 0.00980486, 0.0139637, 0.0181225, 0.0264402, 0.0488701, 0.0713, 0.131785, 0.192271");
                     values ( \
-                        "0.007089896, 0.01076585, 0.01572942, 0.02069032, 0.03407772, 0.04745975, 0.06551567, 0.08356687, 0.119653, 0.2169965, 0.3143275, 0.5768633, 0.8393063", \
+                        "0.007088868, 0.01076643, 0.01572942, 0.02069045, 0.03407772, 0.04746104, 0.06551567, 0.08356687, 0.1196502, 0.2169965, 0.3143171, 0.5768633, 0.8393016", \
                         "0.007162928, 0.01076662, 0.01572817, 0.02069115, 0.03407604, 0.04746062, 0.06552571, 0.08356111, 0.1196502, 0.2170145, 0.3143218, 0.5768799, 0.8393096", \
                         "0.01265293, 0.01575027, 0.01926892, 0.02314601, 0.03485689, 0.04755139, 0.06552222, 0.08356455, 0.1196518, 0.2169973, 0.3143268, 0.576863, 0.8392757", \
                         "0.02010921, 0.024416, 0.02920573, 0.03325055, 0.04249534, 0.05276829, 0.06817901, 0.08465629, 0.1196523, 0.2170023, 0.3143292, 0.5768583, 0.8393049", \
@@ -193,25 +193,25 @@ library ("cavmin__ss_n40C_1v28") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001666665;
-            rise_capacitance : 0.001653232;
-            fall_capacitance : 0.001680098;
+            capacitance : 0.00166675;
+            rise_capacitance : 0.001653413;
+            fall_capacitance : 0.001680088;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00167079;
-            rise_capacitance : 0.001658307;
-            fall_capacitance : 0.001683274;
+            capacitance : 0.00167084;
+            rise_capacitance : 0.001658427;
+            fall_capacitance : 0.001683254;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.001715079;
-            rise_capacitance : 0.001716423;
-            fall_capacitance : 0.001713735;
+            capacitance : 0.001715054;
+            rise_capacitance : 0.001716396;
+            fall_capacitance : 0.001713713;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -229,7 +229,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.6547576, 0.7427545, 0.9036515, 1.198731, 1.743144, 2.752498, 4.627357", \
+                        "0.6547466, 0.7427067, 0.9036284, 1.198728, 1.74328, 2.752367, 4.627176", \
                         "0.6524233, 0.7411804, 0.9037892, 1.201613, 1.748964, 2.760845, 4.637353", \
                         "0.6745465, 0.7623017, 0.9241653, 1.222413, 1.772323, 2.787711, 4.66738", \
                         "0.7191656, 0.8062497, 0.9670866, 1.26426, 1.813984, 2.830413, 4.712622", \
@@ -244,7 +244,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.4114261, 0.518036, 0.7160935, 1.084047, 1.767748, 3.03826, 5.399415", \
+                        "0.4114201, 0.518048, 0.7160931, 1.084053, 1.767702, 3.038253, 5.399448", \
                         "0.4113965, 0.5180442, 0.7160695, 1.084062, 1.767726, 3.038237, 5.399435", \
                         "0.4114279, 0.5180439, 0.7160876, 1.084021, 1.767735, 3.038228, 5.39943", \
                         "0.4114369, 0.5180092, 0.7160693, 1.084035, 1.767725, 3.038232, 5.399459", \
@@ -259,7 +259,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.02204422, 0.02535238, 0.0313292, 0.0421039, 0.06152299, 0.09668333, 0.1608352", \
+                        "0.02204365, 0.02535158, 0.0313289, 0.0421039, 0.06152318, 0.09668457, 0.1608351", \
                         "0.03268352, 0.03594282, 0.04186072, 0.05256552, 0.0719001, 0.106984, 0.1710899", \
                         "0.06266262, 0.06603075, 0.07168078, 0.08210838, 0.1012121, 0.1361335, 0.2001302", \
                         "0.09969577, 0.1044956, 0.1122024, 0.1239866, 0.1427615, 0.1773849, 0.241213", \
@@ -274,7 +274,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.01726649, 0.02131618, 0.02868808, 0.04206327, 0.06640573, 0.111021, 0.1934741", \
+                        "0.01726513, 0.02131567, 0.02868828, 0.04206225, 0.06640588, 0.1110262, 0.1934812", \
                         "0.01691531, 0.02096231, 0.02832225, 0.04169227, 0.06606695, 0.110763, 0.1933199", \
                         "0.01996637, 0.02299451, 0.02909535, 0.04134238, 0.06552324, 0.1103893, 0.1931083", \
                         "0.02905369, 0.03214405, 0.03708614, 0.04663308, 0.06724929, 0.1099657, 0.192906", \
@@ -294,7 +294,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.6137703, 0.7019106, 0.863131, 1.158874, 1.704067, 2.713283, 4.587637", \
+                        "0.6137697, 0.7019052, 0.8631213, 1.158873, 1.704053, 2.713164, 4.587901", \
                         "0.6069024, 0.6957957, 0.8587113, 1.157101, 1.705267, 2.71688, 4.592856", \
                         "0.622974, 0.7108562, 0.8729583, 1.171693, 1.722051, 2.737122, 4.617273", \
                         "0.6631553, 0.7503351, 0.9113528, 1.208803, 1.758497, 2.774751, 4.657093", \
@@ -309,7 +309,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.4114216, 0.5180451, 0.7160962, 1.084019, 1.767712, 3.038203, 5.399418", \
+                        "0.4114008, 0.5180499, 0.7161047, 1.084023, 1.767746, 3.038243, 5.399414", \
                         "0.4114136, 0.5180084, 0.71609, 1.084063, 1.767731, 3.038252, 5.399467", \
                         "0.4114142, 0.518039, 0.7160647, 1.084049, 1.767744, 3.038228, 5.399432", \
                         "0.4114282, 0.5180471, 0.7161047, 1.084054, 1.767725, 3.038198, 5.39945", \
@@ -324,7 +324,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.02365661, 0.02679994, 0.03248505, 0.04276526, 0.06146509, 0.09574689, 0.1590087", \
+                        "0.02365621, 0.02679928, 0.03248474, 0.04276558, 0.06146542, 0.09574701, 0.1590088", \
                         "0.03406625, 0.03718826, 0.04285176, 0.05311496, 0.07179991, 0.1060709, 0.1693336", \
                         "0.06358784, 0.06676161, 0.07226514, 0.08239873, 0.1010079, 0.1352442, 0.1984761", \
                         "0.1001412, 0.1047725, 0.112272, 0.1238396, 0.1423268, 0.1764389, 0.2396099", \
@@ -339,7 +339,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.01659175, 0.02030232, 0.02718499, 0.03997199, 0.06376357, 0.1080366, 0.1905005", \
+                        "0.01659339, 0.02030371, 0.0271847, 0.03997311, 0.06376365, 0.1080418, 0.1905046", \
                         "0.01635599, 0.02011152, 0.02704557, 0.03988314, 0.06370882, 0.1080169, 0.1904994", \
                         "0.01845983, 0.02155393, 0.02766221, 0.03977447, 0.06356758, 0.1079776, 0.1904935", \
                         "0.02681831, 0.03006294, 0.03524627, 0.04491342, 0.06543523, 0.1078565, 0.1904612", \
@@ -359,7 +359,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.468785, 0.5577739, 0.7199596, 1.016648, 1.562845, 2.573567, 4.448953", \
+                        "0.4687851, 0.5577737, 0.7199601, 1.016647, 1.562852, 2.573559, 4.448955", \
                         "0.4590161, 0.5488062, 0.7129241, 1.012733, 1.562464, 2.576178, 4.453673", \
                         "0.4695742, 0.5581404, 0.721253, 1.021412, 1.573695, 2.591435, 4.472856", \
                         "0.5045096, 0.5922779, 0.7541488, 1.052833, 1.604323, 2.623066, 4.507033", \
@@ -374,7 +374,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.411383, 0.5180094, 0.7161042, 1.084044, 1.767707, 3.038246, 5.399465", \
+                        "0.4114195, 0.5180479, 0.7161012, 1.08405, 1.767747, 3.038203, 5.399452", \
                         "0.4113834, 0.5180379, 0.7160899, 1.08404, 1.767739, 3.0382, 5.399466", \
                         "0.411397, 0.5180192, 0.7161009, 1.084042, 1.767754, 3.038243, 5.399451", \
                         "0.4113672, 0.5179918, 0.7160864, 1.084037, 1.767754, 3.038259, 5.399466", \
@@ -389,7 +389,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.02169143, 0.02460349, 0.02995273, 0.03981227, 0.05806198, 0.09191851, 0.1548032", \
+                        "0.02169109, 0.02460337, 0.02995238, 0.03981192, 0.05806168, 0.09191906, 0.1548026", \
                         "0.03197782, 0.03492445, 0.04030875, 0.05019897, 0.06846594, 0.1023282, 0.1652224", \
                         "0.06048836, 0.06399812, 0.06955575, 0.07946, 0.09774299, 0.1316125, 0.1944917", \
                         "0.09457095, 0.09988039, 0.1081415, 0.1204619, 0.1390506, 0.1728672, 0.2357108", \
@@ -404,7 +404,7 @@ library ("cavmin__ss_n40C_1v28") {
                     index_1 ("0.01, 0.0281727, 0.0793701, 0.151489, 0.223607, 0.426784, 0.629961, 1.77477, 3.38739, 5");
                     index_2 ("0.0005, 0.000929293, 0.00172717, 0.00321009, 0.00596623, 0.0110887, 0.0206094");
                     values ( \
-                        "0.01403337, 0.01775746, 0.02468084, 0.03755079, 0.06147135, 0.10593, 0.188563", \
+                        "0.01403336, 0.01775604, 0.02468134, 0.03755029, 0.06147269, 0.1059309, 0.1885647", \
                         "0.01403339, 0.01775648, 0.02468075, 0.03754942, 0.06147175, 0.1059298, 0.1885577", \
                         "0.01795548, 0.02071187, 0.02641566, 0.03804409, 0.06147039, 0.10593, 0.1885585", \
                         "0.02744622, 0.03066069, 0.03587282, 0.04482335, 0.06448971, 0.1060659, 0.1885637", \
