@@ -13,8 +13,10 @@ from cavmin.liberty import characterise, library
 def report(corner, build, out, command):
     """Short committed tables of one corner's run: grid, midpoint and off-grid worst errors, and left-out cells."""
     build, out = Path(build), Path(out)
-    checked = pd.read_csv(build / "check" / f"offgrid_{corner}.csv")
-    left = pd.read_csv(build / "check" / f"left_out_{corner}.csv")
+    needed = [build / "check" / f"offgrid_{corner}.csv", build / "check" / f"left_out_{corner}.csv"]
+    if missing := [str(path) for path in needed if not path.is_file()]:
+        raise CavminError(f"no {', '.join(missing)}; run the offgrid and liberty stages first")
+    checked, left = (pd.read_csv(path) for path in needed)
     commits = sorted({pd.read_json(path, typ="series")["commit"] for path in (build / "char" / corner).glob("*.json")})
     if not commits:
         raise CavminError(f"no characterisation under {build / 'char' / corner}")
