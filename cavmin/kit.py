@@ -283,6 +283,15 @@ def read_cell(cell, path=None):
     return Subcircuit(name, ports, tuple(devices), "\n".join(body) + "\n")
 
 
+def write_netlist(subcircuit, folder):
+    """The cell's subcircuit as its own file under folder, rewritten only where it changed."""
+    path = Path(folder) / f"{subcircuit.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.is_file() or path.read_text() != subcircuit.text:
+        path.write_text(subcircuit.text)
+    return path
+
+
 def cell_area(cell):
     """Area in square microns from the SIZE line of the kit's LEF."""
     path = pdk_root() / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"

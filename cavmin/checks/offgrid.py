@@ -10,7 +10,7 @@ from cavmin.liberty.interpolate import bilinear, error, within
 # shares of an interval, away from the midpoints that the grid refinement already ran
 SHARE = (0.37, 0.61)
 # the project's own bound on pin capacitance, inside sign-off's factor of 1.35; a whole transient's input charge
-# depends only on the start and end states, so it hardly moves with slew and load
+# depends mainly on the start and end states, so it moves little with slew and load
 CAPACITANCE_BOUND = 5.0
 COLUMNS = ["cell", "corner", "arc", "edge", "kind", "point", "slew", "load", "table", "ngspice", "error_pct", "error_ps",
            "share_of_bound", "pass"]

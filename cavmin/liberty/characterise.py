@@ -47,9 +47,7 @@ class Characteriser:
         self.thresholds = measure.Thresholds.from_header(self.header)
         self.subcircuit = kit.read_cell(self.short)
         self.models, self.model_hash = kit.model_deck(self.corner.process, self.build / "models")
-        self.netlist = self.build / "netlists" / f"{self.name}.spice"
-        self.netlist.parent.mkdir(parents=True, exist_ok=True)
-        self.netlist.write_text(self.subcircuit.text)
+        self.netlist = kit.write_netlist(self.subcircuit, self.build / "netlists")
         self.states = [state for output, function in kit.FUNCTIONS[self.short].items()
                        for state in arc_states(function, output, self.subcircuit.inputs)]
         self.groups = timing_groups(self.states)

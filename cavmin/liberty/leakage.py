@@ -2,7 +2,6 @@ import argparse
 import datetime
 import itertools
 import math
-import re
 import shlex
 import sys
 from pathlib import Path
@@ -17,7 +16,6 @@ COLUMNS = ("state", "gmin", "leakage_w", "total_w")
 # supply currents come out of the solution in rounding steps of about 1e-18 A, so a leakage under about a hundred
 # steps (watts) is refused as unresolved
 FLOOR = 1e-16
-OPTRAN = re.compile(r"transient op\b.*|optran\b.*", re.I)
 
 
 def input_states(inputs):
@@ -65,10 +63,8 @@ def deck(subcircuit, corner, models, netlist, states, gmins):
 
 def read_log(log, states, gmins, where="the log"):
     """The table of one deck's log; a value missing, repeated or not finite raises."""
-    # when newton, gmin and source stepping all fail, ngspice ramps the sources in a transient and reports success
-    # from a point that is not the dc solution, so a log with such a fallback is refused
-    if match := OPTRAN.search(log):
-        raise CavminError(f"{where}: an operating point fell back to a transient ramp ({match[0]!r})")
+    if match := runner.ERROR.search(log):
+        raise CavminError(f"{where}: ngspice reported {match[0]!r}")
     rows = []
     for at, (when, _) in enumerate(states):
         for step, gmin in enumerate(gmins):
@@ -89,10 +85,7 @@ def measure(cell, corner, gmins, build="build"):
     subcircuit = kit.read_cell(cell)
     build = Path(build)
     models, _ = kit.model_deck(corner.process, build / "models")
-    netlist = build / "netlists" / f"{subcircuit.name}.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    if not netlist.is_file() or netlist.read_text() != subcircuit.text:
-        netlist.write_text(subcircuit.text)
+    netlist = kit.write_netlist(subcircuit, build / "netlists")
     states = input_states(subcircuit.inputs)
     folder = build / "runs" / "leakage" / corner.name / kit.short_name(cell)
     log = runner.run_one(runner.Run(folder, deck(subcircuit, corner, models, netlist, states, gmins)))
