@@ -6,9 +6,9 @@ CELLS := inv_2 nor3_1
 CORNERS := ntv ss_n40C_1v28
 CAVMIN := $(PY) -m cavmin --build $(BUILD)
 
-.PHONY: all lib test pytest report clean-models clean $(CORNERS)
+.PHONY: all lib dc test pytest report clean-models clean $(CORNERS)
 
-all: lib
+all: lib dc
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "Python 3.11 or newer is needed"; exit 1; }
@@ -24,9 +24,17 @@ $(CORNERS): $(VENV)/ready
 	$(CAVMIN) liberty --corner $@ $(CELLS)
 	$(CAVMIN) listed --corner $@
 
+# device tables at 25 C, their own check, the Pelgrom fit and the solver against ngspice
+dc: $(VENV)/ready
+	$(CAVMIN) tables
+	$(CAVMIN) tablecheck
+	$(CAVMIN) pelgrom
+	$(CAVMIN) agreement $(CELLS)
+
 # the fixed sample is built afresh before the unit tests
 test: clean-models
 	$(MAKE) lib
+	$(MAKE) dc
 	$(MAKE) pytest
 
 pytest: $(VENV)/ready
@@ -34,13 +42,14 @@ pytest: $(VENV)/ready
 
 # short tables for doc/results and the Liberty samples under lib/, from the last build
 report: $(VENV)/ready
+	$(CAVMIN) dcreport
 	for corner in $(CORNERS); do \
 		$(CAVMIN) report --corner $$corner || exit 1; \
 		mkdir -p lib/$$corner && rm -f lib/$$corner/*.lib && cp $(BUILD)/lib/$$corner/*.lib lib/$$corner/ || exit 1; \
 	done
 
 clean-models:
-	rm -rf $(BUILD)/char $(BUILD)/lib $(BUILD)/check $(BUILD)/runs
+	rm -rf $(BUILD)/char $(BUILD)/lib $(BUILD)/check $(BUILD)/runs $(BUILD)/tables $(BUILD)/pelgrom
 
 clean:
 	rm -rf $(BUILD)

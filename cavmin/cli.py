@@ -1,13 +1,19 @@
 import argparse
 import datetime
 import sys
+import time
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
-from cavmin import CavminError, kit, source_commit
+from cavmin import CavminError, kit, margins, mismatch, source_commit, tables
 from cavmin.checks import listed, offgrid
+from cavmin.checks import solver as solver_check
+from cavmin.checks import tables as table_check
 from cavmin.liberty import characterise, library
+from cavmin.solver import dc as solver
+from cavmin.spice import transfer
 
 
 def report(corner, build, out, command):
@@ -48,6 +54,110 @@ def report(corner, build, out, command):
     return written
 
 
+def stamp(command):
+    return f"# made by '{command}' at commit {source_commit()} on {datetime.date.today().isoformat()}\n"
+
+
+def check_tables(process, temp, build):
+    """The 200-point check of both device tables; raises naming every device that misses."""
+    misses = []
+    for device in kit.DEVICES:
+        frame, lines = table_check.check(device, process, temp, build)
+        text, missed = table_check.summary(device, frame, lines)
+        print(text)
+        misses += [f"{device}: {miss}" for miss in missed]
+    if misses:
+        raise CavminError("device tables miss their bounds: " + "; ".join(misses))
+
+
+def check_solver(cells, process, temp, build):
+    """Solver against ngspice for each cell; writes build/check/solver_PROCESS_T.csv and raises on a miss."""
+    avts = mismatch.avt(build)
+    frames = []
+    for cell in cells:
+        frame, seconds = solver_check.agreement(cell, process, temp, build, avts)
+        print(f"{kit.short_name(cell)}: solver {seconds['solver']:.1f} s, ngspice {seconds['ngspice']:.1f} s")
+        frames.append(frame)
+    frame = pd.concat(frames, ignore_index=True)
+    path = Path(build) / "check" / f"solver_{process}_{temp:g}.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    frame.to_csv(path, index=False, float_format="%.9g")
+    lines, misses = solver_check.summary(frame)
+    print("\n".join(lines))
+    if misses:
+        raise CavminError(f"{len(misses)} solver figures miss {solver_check.BOUND * 1e3:g} mV against ngspice: " + "; ".join(misses[:10]))
+    return path
+
+
+def dc_report(process, temp, build, out, command):
+    """Short committed tables of the device tables, the Pelgrom fit and the solver's agreement."""
+    build, out = Path(build), Path(out)
+    sources = [build / "check" / f"tables_{process}_{temp:g}_{device}.csv" for device in kit.DEVICES]
+    sources += [build / "check" / f"gds_{process}_{temp:g}_{device}.csv" for device in kit.DEVICES]
+    sources += [build / "pelgrom" / "fit.csv", build / "pelgrom" / "avt.csv", build / "check" / f"solver_{process}_{temp:g}.csv"]
+    if missing := [str(path) for path in sources if not path.is_file()]:
+        raise CavminError(f"no {', '.join(missing)}; run the tablecheck, pelgrom and agreement stages first")
+    rows = []
+    for device in kit.DEVICES:
+        frame = pd.read_csv(build / "check" / f"tables_{process}_{temp:g}_{device}.csv")
+        lines = pd.read_csv(build / "check" / f"gds_{process}_{temp:g}_{device}.csv")
+        low = frame["vds"] < table_check.LOW_DRAIN
+        rows.append([device, len(frame), int(low.sum()), frame["current_share"].max(), frame.loc[low, "current_share"].max(),
+                     frame["junction_share"].max(), frame["charge_share"].max(), len(lines), lines["least_gds"].min(),
+                     int(frame["pass"].sum())])
+    accuracy = pd.DataFrame(rows, columns=["device", "points", "points_below_50mv", "current_share", "current_share_below_50mv",
+                                           "junction_share", "charge_share", "vds_lines", "least_gds_s", "points_passed"])
+    agreement = pd.read_csv(build / "check" / f"solver_{process}_{temp:g}.csv")
+    agreement["abs_error_mv"] = agreement["error"].abs() * 1e3
+    worst = agreement.loc[agreement.groupby(["cell", "arc", "figure", "vdd"])["abs_error_mv"].idxmax()]
+    worst = worst.assign(vdd_v=worst["vdd"], solver_mv=worst["value_solver"] * 1e3, ngspice_mv=worst["value_ngspice"] * 1e3,
+                         error_mv=worst["error"] * 1e3)[["cell", "arc", "figure", "vdd_v", "sample", "instance", "solver_mv",
+                                                         "ngspice_mv", "error_mv", "pass"]]
+    fit = pd.read_csv(build / "pelgrom" / "fit.csv").merge(pd.read_csv(build / "pelgrom" / "avt.csv"), on="device")
+    fit["cell_size"] = [(width, length) == tables.size(device) for device, width, length in zip(fit["device"], fit["w_um"], fit["l_um"])]
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, frame in ((f"table_accuracy_{process}_{temp:g}", accuracy), (f"solver_agreement_{process}_{temp:g}", worst),
+                        ("pelgrom", fit)):
+        path = out / f"{name}.csv"
+        path.write_text(stamp(command) + frame.to_csv(index=False, float_format="%.5g"))
+        written.append(path)
+    return written
+
+
+def benchmark(cell, count, vdd, build, out, command, process="tt", temp=25.0):
+    """Solver and ngspice time per transfer curve on the same Sobol samples at 401 points each, and their VM spread."""
+    import resource
+
+    short = kit.short_name(cell)
+    model = solver.Cell(short, solver.load_tables(process, temp, build))
+    devices = kit.read_cell(short).devices
+    shifts = mismatch.sobol(devices, mismatch.avt(build), count // 2, 3.0).reshape(count, len(devices))
+    state = solver_check.states(short)[0]
+    supplies = np.full(count, vdd)
+    model.transfer(state, supplies[:2], shifts[:2], solver_check.POINTS)
+    start = time.process_time()
+    inputs, outputs = model.transfer(state, supplies, shifts, solver_check.POINTS)
+    solver_seconds = time.process_time() - start
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice_inputs, spice_outputs = transfer.curves(short, state, [(vdd, dict(zip(model.names, values))) for values in shifts],
+                                                  Path(build) / "runs" / "benchmark", process, temp, solver_check.POINTS)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice_seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    spread = max(abs(margins.switching_point(inputs[at], outputs[at]) - margins.switching_point(spice_inputs[at], spice_outputs[at]))
+                 for at in range(count))
+    frame = pd.DataFrame([[short, state.pin, vdd, count, solver_check.POINTS, solver_seconds / count * 1e3, spice_seconds / count * 1e3,
+                           spice_seconds / solver_seconds, spread * 1e3]],
+                         columns=["cell", "pin", "vdd_v", "curves", "points", "solver_ms_per_curve", "ngspice_ms_per_curve",
+                                  "ngspice_over_solver", "worst_vm_difference_mv"])
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"solver_benchmark_{short}.csv"
+    path.write_text(stamp(command) + "# CPU seconds of this process for the solver and of the ngspice runs, each run on one thread\n"
+                    + frame.to_csv(index=False, float_format="%.4g"))
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cavmin", description="near-threshold characterisation of sky130_fd_sc_hd cells")
     parser.add_argument("--build", default="build", help="folder of built files (default: build)")
@@ -65,6 +175,24 @@ def main(argv=None):
             stage.add_argument("--pending", default="signoff/pending")
         if name == "report":
             stage.add_argument("--out", default="doc/results")
+    for name, text in (("tables", "device tables of both transistors from ngspice dc sweeps"),
+                       ("tablecheck", "the device tables against direct ngspice operating points"),
+                       ("pelgrom", "A_VT of both devices from the kit's mismatch Monte Carlo"),
+                       ("agreement", "VM and SNM of the solver against ngspice"),
+                       ("dcreport", "short tables of the device tables, the Pelgrom fit and the solver for doc/results"),
+                       ("benchmark", "solver time against ngspice time per transfer curve, for doc/results")):
+        stage = stages.add_parser(name, help=text)
+        if name != "pelgrom":
+            stage.add_argument("--process", default="tt")
+            stage.add_argument("--temp", type=float, default=25.0)
+        if name == "agreement":
+            stage.add_argument("cells", nargs="+")
+        if name in ("dcreport", "benchmark"):
+            stage.add_argument("--out", default="doc/results")
+        if name == "benchmark":
+            stage.add_argument("--cell", default="inv_2")
+            stage.add_argument("--curves", type=int, default=256)
+            stage.add_argument("--vdd", type=float, default=0.30)
     args = parser.parse_args(argv)
     try:
         if args.stage == "char":
@@ -80,6 +208,23 @@ def main(argv=None):
         elif args.stage == "report":
             command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
             for path in report(args.corner, args.build, args.out, command):
+                print(path)
+        elif args.stage == "tables":
+            for path in tables.build_tables(args.process, [args.temp], args.build):
+                print(path)
+        elif args.stage == "tablecheck":
+            check_tables(args.process, args.temp, args.build)
+        elif args.stage == "pelgrom":
+            for path in mismatch.fit_stage(args.build):
+                print(path)
+        elif args.stage == "agreement":
+            print(check_solver(args.cells, args.process, args.temp, args.build))
+        elif args.stage == "benchmark":
+            command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
+            print(benchmark(args.cell, args.curves, args.vdd, args.build, args.out, command))
+        elif args.stage == "dcreport":
+            command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
+            for path in dc_report(args.process, args.temp, args.build, args.out, command):
                 print(path)
     except CavminError as error:
         print(f"cavmin {args.stage}: {error}", file=sys.stderr)

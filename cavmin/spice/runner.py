@@ -117,3 +117,35 @@ def waveform(path, columns):
     if data.shape[1] != columns + 1 or len(data) < 2:
         raise RunFailed(f"{path}: expected {columns + 1} columns, found {data.shape[1]} in {len(data)} rows")
     return data.T
+
+
+def raw(path):
+    """The vectors of a binary raw file of one real plot, as {lower-case name: values}; raises on a missing or garbled file."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise RunFailed(f"ngspice wrote no {path}")
+    data = path.read_bytes()
+    at = data.find(b"\nBinary:\n")
+    if at < 0:
+        raise RunFailed(f"{path}: no binary section")
+    head = data[:at].decode(errors="replace")
+    fields = dict(re.findall(r"^(Flags|No\. Variables|No\. Points):\s*(\S+)\s*$", head, re.M))
+    if fields.get("Flags") != "real":
+        raise RunFailed(f"{path}: flags {fields.get('Flags')!r}, not real")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise RunFailed(f"{path}: garbled header") from None
+    listed = head.split("\nVariables:\n", 1)[-1].splitlines() if "\nVariables:\n" in head else []
+    names = [line.split()[1].lower() for line in listed if len(line.split()) == 3]
+    if len(names) != len(listed) or len(names) != count or len(set(names)) != count:
+        raise RunFailed(f"{path}: the header lists {len(listed)} vectors where it announces {count}")
+    body = data[at + len(b"\nBinary:\n"):]
+    if len(body) != 8 * count * points:
+        raise RunFailed(f"{path}: {len(body)} bytes of values where {count} vectors of {points} points take {8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count).T.copy()
+    if not np.all(np.isfinite(values)):
+        raise RunFailed(f"{path}: a value that is not finite")
+    return dict(zip(names, values))

@@ -1,0 +1,131 @@
+import time
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from cavmin import CavminError, kit, margins, mismatch
+from cavmin.arcs import arc_states
+from cavmin.solver import dc
+from cavmin.spice import transfer
+
+SUPPLIES = (0.10, 0.15, 0.20, 0.30, 0.50, 0.70, 1.80)
+SAMPLES = 8
+LEVEL = 2.0
+SIGNS_SEED = 3
+POINTS = 401
+# bound against ngspice on VM and SNM, and the solver's own target for SNM below 0.5 V
+BOUND = 0.010
+TARGET = 0.005
+TARGET_BELOW = 0.5
+
+
+def states(cell):
+    subcircuit = kit.read_cell(cell)
+    short = kit.short_name(cell)
+    return [state for output, function in kit.FUNCTIONS[short].items() for state in arc_states(function, output, subcircuit.inputs)]
+
+
+def arc_name(state):
+    return f"{state.pin}->{state.output} {state.side_text}"
+
+
+def fixed_samples(cell, avts, count=SAMPLES, level=LEVEL, seed=SIGNS_SEED):
+    """Shifts of the loop pair at ±level sigma, shape (count, 2, transistors), with signs drawn once from a fixed seed."""
+    devices = kit.read_cell(cell).devices
+    sigma = np.array([mismatch.sigma(device.model, device.width, device.length, avts[device.model]) for device in devices])
+    signs = np.random.default_rng(seed).choice((-1.0, 1.0), size=(count, 2, len(devices)))
+    return level * signs * sigma[None, None, :]
+
+
+def cases(cell, avts):
+    """(VDD, sample, instance, shifts) of every curve: the nominal curve once, then both instances of each sample."""
+    pairs = fixed_samples(cell, avts)
+    found = []
+    for vdd in SUPPLIES:
+        found.append((vdd, 0, 1, np.zeros(pairs.shape[2])))
+        for sample, pair in enumerate(pairs, start=1):
+            found += [(vdd, sample, instance + 1, pair[instance]) for instance in range(2)]
+    return found
+
+
+def figures(state, curves, inputs, outputs):
+    """VM of every curve and SNM of every loop, from one engine's curves."""
+    inverting = state.sense == "negative_unate"
+    index = {(vdd, sample, instance): at for at, (vdd, sample, instance, _) in enumerate(curves)}
+    rows = []
+    for (vdd, sample, instance), at in index.items():
+        rows.append(("vm", vdd, sample, instance, margins.switching_point(inputs[at], outputs[at])))
+        if instance == 1:
+            other = index[(vdd, sample, 2)] if sample else at
+            rows.append(("snm", vdd, sample, 0, margins.snm(inputs[at], outputs[at], inputs[other], outputs[other], inverting)))
+    return pd.DataFrame(rows, columns=["figure", "vdd", "sample", "instance", "value"])
+
+
+def compare(solver, ngspice):
+    """One row a figure with both engines' values and the error of the solver against ngspice."""
+    keys = ["figure", "vdd", "sample", "instance"]
+    if len(solver) != len(ngspice) or solver[keys].duplicated().any():
+        raise CavminError("the two engines did not give the same figures")
+    frame = solver.merge(ngspice, on=keys, suffixes=("_solver", "_ngspice"), how="outer", validate="one_to_one")
+    if frame[["value_solver", "value_ngspice"]].isna().any().any():
+        raise CavminError("a figure of one engine has no counterpart in the other")
+    frame["error"] = frame["value_solver"] - frame["value_ngspice"]
+    frame["pass"] = frame["error"].abs() <= BOUND
+    return frame
+
+
+def worst(frame, figure, below=None):
+    """The row of the largest error of one figure, optionally only where ngspice's value is below a level."""
+    rows = frame[frame["figure"] == figure]
+    if below is not None:
+        rows = rows[rows["value_ngspice"] < below]
+    if rows.empty:
+        raise CavminError(f"no {figure} figures to pick the worst from")
+    return rows.loc[rows["error"].abs().idxmax()]
+
+
+def agreement(cell, process, temp, build, avts):
+    """Solver against ngspice over every arc state, supply and fixed sample of one cell; returns (frame, seconds)."""
+    cell = kit.short_name(cell)
+    model = dc.Cell(cell, dc.load_tables(process, temp, build))
+    curves = cases(cell, avts)
+    supplies = np.array([vdd for vdd, *_ in curves])
+    shifts = np.array([values for *_, values in curves])
+    keys = [(vdd, sample, instance) for vdd, sample, instance, _ in curves]
+    frames, seconds = [], {"solver": 0.0, "ngspice": 0.0}
+    for state in states(cell):
+        start = time.perf_counter()
+        inputs, outputs = model.transfer(state, supplies, shifts, POINTS)
+        seconds["solver"] += time.perf_counter() - start
+        mine = figures(state, [key + (None,) for key in keys], inputs, outputs)
+        start = time.perf_counter()
+        folder = Path(build) / "runs" / "agreement" / f"{cell}_{state.pin}"
+        spice_inputs, spice_outputs = transfer.curves(cell, state, [(vdd, dict(zip(model.names, values))) for vdd, values in
+                                                                   zip(supplies, shifts)], folder, process, temp, POINTS)
+        seconds["ngspice"] += time.perf_counter() - start
+        theirs = figures(state, [key + (None,) for key in keys], spice_inputs, spice_outputs)
+        frame = compare(mine, theirs)
+        frame.insert(0, "arc", arc_name(state))
+        frame.insert(0, "cell", cell)
+        frames.append(frame)
+    return pd.concat(frames, ignore_index=True), seconds
+
+
+def summary(frame):
+    """Lines of worst figures and the misses, if any."""
+    lines, misses = [], []
+    for cell, rows in frame.groupby("cell", sort=False):
+        vm, snm = worst(rows, "vm"), worst(rows, "snm")
+        low = rows[(rows["figure"] == "snm") & (rows["value_ngspice"] < TARGET_BELOW)]
+        target = worst(rows, "snm", TARGET_BELOW) if not low.empty else None
+        lines.append(f"{cell}: {len(rows[rows['figure'] == 'vm'])} VM and {len(rows[rows['figure'] == 'snm'])} SNM figures; "
+                     f"worst VM error {vm['error'] * 1e3:+.3f} mV ({vm['arc']}, {vm['vdd']:g} V, sample {vm['sample']}), "
+                     f"worst SNM error {snm['error'] * 1e3:+.3f} mV ({snm['arc']}, {snm['vdd']:g} V, sample {snm['sample']})"
+                     + (f", worst SNM error below {TARGET_BELOW:g} V {target['error'] * 1e3:+.3f} mV against the {TARGET * 1e3:g} mV target"
+                        if target is not None else ""))
+        for _, row in rows[~rows["pass"]].iterrows():
+            misses.append(f"{cell} {row['arc']} {row['figure'].upper()} at {row['vdd']:g} V sample {row['sample']} "
+                          f"instance {row['instance']}: solver {row['value_solver'] * 1e3:.3f} mV, ngspice "
+                          f"{row['value_ngspice'] * 1e3:.3f} mV, error {row['error'] * 1e3:+.3f} mV")
+    return lines, misses

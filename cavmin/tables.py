@@ -1,0 +1,353 @@
+import json
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline, RectBivariateSpline
+
+from cavmin import CavminError, kit
+from cavmin.spice import runner
+
+BOLTZMANN = 8.617333262e-5
+FEMTOAMP = 1e-15
+CHARGES = ("qg", "qd", "qs", "qb")
+SAVED = ("id", "gds", "ibd") + CHARGES
+# lookups this close outside an axis are rounding and are clamped onto it
+EDGE = 1e-9
+
+
+def axis(*segments):
+    """Grid points of (first, last, step) segments, each segment's first point dropped where it repeats the last one."""
+    points = []
+    for first, last, step in segments:
+        count = int(round((last - first) / step)) + 1
+        values = np.round(first + step * np.arange(count), 6)
+        points.extend(value for value in values if not points or value > points[-1] + 1e-9)
+    return np.array(points)
+
+
+VGS = axis((-0.40, 2.10, 0.01))
+VDS = axis((0.0, 0.20, 0.002), (0.20, 1.90, 0.01))
+# 50 mV over the whole V_BS range, because 100 mV planes beyond −0.30 V put the PMOS current 1.25 % off between them
+VBS = axis((-1.80, 0.0, 0.05))
+# body to drain voltage of the junction table, reverse bias negative, over every V_BS − V_DS of the grid
+JUNCTION = axis((-3.70, 0.40, 0.002))
+SEGMENTS = ((0.0, 0.20, 0.002), (0.21, 1.90, 0.01))
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15)
+
+
+def polarity(device):
+    if device not in kit.DEVICES:
+        raise CavminError(f"no table for device {device!r}; the devices are {', '.join(kit.DEVICES)}")
+    return -1 if "pfet" in device else 1
+
+
+def size(device):
+    """W and L in µm of the cells' transistors of one kind."""
+    return {"sky130_fd_pr__nfet_01v8": (0.65, 0.15), "sky130_fd_pr__pfet_01v8_hvt": (1.0, 0.15)}[device]
+
+
+def instance(device):
+    return f"@m.xm.m{device}"
+
+
+# tabulation
+
+def paths(device, process, temp, build):
+    folder = Path(build) / "tables" / process
+    stem = f"{device}_{temp:g}"
+    return folder / f"{stem}.npz", folder / f"{stem}.json"
+
+
+def deck(device, process, temp, models):
+    sign = polarity(device)
+    width, length = size(device)
+    name = instance(device)
+    # BSIM4 reports a PMOS's currents and charges with the signs of an NMOS, so only the biases are mirrored
+    lines = ["save " + " ".join(f"{name}[{quantity}]" for quantity in SAVED)]
+    for at, vbs in enumerate(VBS):
+        lines.append(f"alter vb dc = {sign * vbs:.6g}")
+        for part, (first, last, step) in enumerate(SEGMENTS):
+            lines.append(f"dc vg {sign * VGS[0]:.6g} {sign * VGS[-1]:.6g} {sign * 0.01:.6g} "
+                         f"vd {sign * first:.6g} {sign * last:.6g} {sign * step:.6g}")
+            lines.append(f"write sweep_{at}_{part}.raw")
+    lines += ["alter vb dc = 0", "alter vg dc = 0",
+              f"dc vd {-sign * JUNCTION[-1]:.6g} {-sign * JUNCTION[0]:.6g} {sign * 0.002:.6g}", "write junction.raw"]
+    return runner.fill(runner.template("table.sp"), device=device, width=width, length=length, temp=f"{temp:g}",
+                       process=process, models=models, gmin=kit.GMIN, sweeps="\n".join(lines))
+
+
+def named(path, names):
+    found = runner.raw(path)
+    if missing := [name for name in names if name.lower() not in found and f"i({name.lower()})" not in found]:
+        raise runner.RunFailed(f"{path}: no vector {missing[0]}")
+    return {name: found.get(name.lower(), found.get(f"i({name.lower()})")) for name in names}
+
+
+def version(log):
+    match = re.search(r"ngspice-(\d+\S*)", log)
+    if not match:
+        raise runner.RunFailed("the ngspice log names no version")
+    return match[1]
+
+
+def tabulate(device, process, temp, build):
+    """Runs one ngspice load for the device and writes the .npz table and its side file."""
+    build = Path(build)
+    models, model_hash = kit.model_deck(process, build / "models")
+    folder = build / "runs" / "tables" / f"{process}_{device}_{temp:g}"
+    log = runner.run_one(runner.Run(folder, deck(device, process, temp, models.resolve()), ("junction.raw",)))
+    sign = polarity(device)
+    name = instance(device)
+    wanted = ["v(v-sweep)"] + [f"{name}[{quantity}]" for quantity in SAVED]
+    shape = (len(VBS), len(VGS), len(VDS))
+    arrays = {quantity: np.empty(shape) for quantity in SAVED}
+    for at in range(len(VBS)):
+        start = 0
+        for part, (first, last, step) in enumerate(SEGMENTS):
+            drains = axis((first, last, step))
+            columns = named(folder / f"sweep_{at}_{part}.raw", wanted)
+            if len(columns[wanted[0]]) != len(VGS) * len(drains):
+                raise runner.RunFailed(f"{folder}: sweep {at} {part} has {len(columns[wanted[0]])} points, not {len(VGS) * len(drains)}")
+            if np.abs(columns[wanted[0]] - sign * np.tile(VGS, len(drains))).max() > 1e-9:
+                raise runner.RunFailed(f"{folder}: sweep {at} {part} does not step the gate over the table's grid")
+            for quantity in SAVED:
+                block = columns[f"{name}[{quantity}]"].reshape(len(drains), len(VGS)).T
+                arrays[quantity][at, :, start:start + len(drains)] = block
+            start += len(drains)
+    junction = named(folder / "junction.raw", wanted)
+    if np.abs(junction[wanted[0]] - (-sign * JUNCTION[::-1])).max() > 1e-9:
+        raise runner.RunFailed(f"{folder}: the junction sweep does not step over the table's grid")
+    table = {
+        "current": arrays["id"], "conductance": arrays["gds"][:, :, 0],
+        "charges": np.stack([arrays[quantity] for quantity in CHARGES]),
+        "junction": junction[f"{name}[ibd]"][::-1],
+    }
+    for key, values in table.items():
+        if not np.all(np.isfinite(values)):
+            raise runner.RunFailed(f"{folder}: {key} holds a value that is not finite")
+    # the sweeps hold 300 MB a device and are read once
+    for path in folder.glob("*.raw"):
+        path.unlink()
+    npz, side = paths(device, process, temp, build)
+    npz.parent.mkdir(parents=True, exist_ok=True)
+    np.savez(npz, vgs=VGS, vds=VDS, vbs=VBS, vj=JUNCTION, **table)
+    width, length = size(device)
+    side.write_text(json.dumps({
+        "device": device, "process": process, "temp": temp, "width": width, "length": length, "polarity": sign,
+        "model_hash": model_hash, "ngspice": version(log), "gmin": kit.GMIN,
+        "grid": {"vgs": [VGS[0], VGS[-1], len(VGS)], "vds": [VDS[0], VDS[-1], len(VDS)], "vbs": [VBS[0], VBS[-1], len(VBS)],
+                 "vj": [JUNCTION[0], JUNCTION[-1], len(JUNCTION)]},
+    }, indent=1) + "\n")
+    return npz
+
+
+def current_hash(process, build):
+    return kit.model_deck(process, Path(build) / "models")[1]
+
+
+def ensure(device, process, temp, build):
+    """The table's path, tabulated again where it is missing or was made with another model deck."""
+    npz, side = paths(device, process, temp, build)
+    if npz.is_file() and side.is_file():
+        try:
+            if json.loads(side.read_text()).get("model_hash") == current_hash(process, build):
+                return npz
+        except json.JSONDecodeError:
+            pass
+    return tabulate(device, process, temp, build)
+
+
+def build_tables(process, temps, build, devices=kit.DEVICES):
+    """Tables of every device and temperature, one ngspice load each, in parallel."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    jobs = [(device, process, temp, build) for temp in temps for device in devices]
+    with ProcessPoolExecutor(max_workers=max(1, min(runner.workers(), len(jobs)))) as pool:
+        return list(pool.map(ensure, *zip(*jobs)))
+
+
+# lookup
+
+class Patches:
+    """Bicubic patches of the cubic spline through each plane of a table, evaluated for many points at once.
+
+    Within a grid cell the interpolating spline is one bicubic polynomial, which its value, slopes and cross slope
+    at the cell's corners fix exactly, so these are taken from the spline once and the patches are summed directly."""
+
+    def __init__(self, x, y, planes):
+        self.x, self.y = x, y
+        self.width, self.height = np.diff(x), np.diff(y)
+        corners = []
+        for plane in planes:
+            spline = RectBivariateSpline(x, y, plane, kx=3, ky=3, s=0)
+            corners.append(np.stack([plane, spline(x, y, dx=1), spline(x, y, dy=1), spline(x, y, dx=1, dy=1)], axis=-1))
+        self.corners = np.stack(corners)
+
+    def __call__(self, x, y, plane, derivatives=True):
+        """Value and, with derivatives, d/dx and d/dy at points (x, y) of the given planes."""
+        column = np.clip(np.searchsorted(self.x, x, side="right") - 1, 0, len(self.x) - 2)
+        row = np.clip(np.searchsorted(self.y, y, side="right") - 1, 0, len(self.y) - 2)
+        width, height = self.width[column], self.height[row]
+        s, t = (x - self.x[column]) / width, (y - self.y[row]) / height
+        along_x, along_y = hermite(s), hermite(t)
+        value = np.zeros(x.shape)
+        by_x, by_y = (np.zeros(x.shape), np.zeros(x.shape)) if derivatives else (None, None)
+        for a in (0, 1):
+            for b in (0, 1):
+                corner = self.corners[plane, column + a, row + b]
+                weights = (corner[:, 0], width * corner[:, 1], height * corner[:, 2], width * height * corner[:, 3])
+                hx, gx, dhx, dgx = along_x[a]
+                hy, gy, dhy, dgy = along_y[b]
+                value += weights[0] * hx * hy + weights[1] * gx * hy + weights[2] * hx * gy + weights[3] * gx * gy
+                if derivatives:
+                    by_x += (weights[0] * dhx * hy + weights[1] * dgx * hy + weights[2] * dhx * gy + weights[3] * dgx * gy) / width
+                    by_y += (weights[0] * hx * dhy + weights[1] * gx * dhy + weights[2] * hx * dgy + weights[3] * gx * dgy) / height
+        return value, by_x, by_y
+
+
+def hermite(s):
+    """Cubic Hermite basis at both ends of a unit interval: (h, g, dh/ds, dg/ds) for the left and the right end."""
+    square, cube = s * s, s * s * s
+    left = (2 * cube - 3 * square + 1, cube - 2 * square + s, 6 * square - 6 * s, 3 * square - 4 * s + 1)
+    right = (-2 * cube + 3 * square, cube - square, -6 * square + 6 * s, 3 * square - 2 * s)
+    return left, right
+
+
+
+@dataclass
+class Bounds:
+    name: str
+    low: float
+    high: float
+
+
+class DeviceTable:
+    """Current, charges and junction current of one device from its table, with derivatives for Newton."""
+
+    def __init__(self, npz, process=None, build=None):
+        npz = Path(npz)
+        side = npz.with_suffix(".json")
+        if not npz.is_file() or not side.is_file():
+            raise CavminError(f"no device table {npz} with its side file; run the tables stage")
+        try:
+            self.info = json.loads(side.read_text())
+            found = np.load(npz)
+            self.vgs, self.vds, self.vbs, self.vj = (np.asarray(found[key], float) for key in ("vgs", "vds", "vbs", "vj"))
+            self.current_table = np.asarray(found["current"], float)
+            self.conductance = np.asarray(found["conductance"], float)
+            self.charge_table = np.asarray(found["charges"], float)
+            self.junction_table = np.asarray(found["junction"], float)
+        except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
+            raise CavminError(f"{npz}: unreadable device table ({error})") from None
+        shape = (len(self.vbs), len(self.vgs), len(self.vds))
+        if (self.current_table.shape != shape or self.charge_table.shape != (4,) + shape
+                or self.conductance.shape != shape[:2] or self.junction_table.shape != self.vj.shape):
+            raise CavminError(f"{npz}: table shapes do not match its grid")
+        for values in (self.current_table, self.conductance, self.charge_table, self.junction_table):
+            if not np.all(np.isfinite(values)):
+                raise CavminError(f"{npz}: the table holds a value that is not finite")
+        for key in ("device", "temp", "model_hash", "polarity"):
+            if key not in self.info:
+                raise CavminError(f"{side}: no {key}")
+        if process is not None and self.info["model_hash"] != current_hash(process, build):
+            raise CavminError(f"{npz} was made with another model deck; run the tables stage again")
+        self.name = self.info["device"]
+        self.polarity = int(self.info["polarity"])
+        self.thermal = thermal_voltage(float(self.info["temp"]))
+        self.bounds = [Bounds("V_GS", self.vgs[0], self.vgs[-1]), Bounds("V_DS", self.vds[0], self.vds[-1]),
+                       Bounds("V_BS", self.vbs[0], self.vbs[-1])]
+        self._current_splines = None
+        self._charge_splines = None
+        self._junction = None
+
+    # grid checks
+
+    def _check(self, values, bounds, strict=True):
+        if not strict:
+            return [np.clip(value, bound.low, bound.high) for value, bound in zip(values, bounds)]
+        for value, bound in zip(values, bounds):
+            outside = (value < bound.low - EDGE) | (value > bound.high + EDGE)
+            if np.any(outside):
+                at = int(np.flatnonzero(np.broadcast_to(outside, np.shape(value)))[0])
+                case = ", ".join(f"{other.name} {np.broadcast_to(item, outside.shape).flat[at]:.6g} V"
+                                 for item, other in zip(values, bounds))
+                raise CavminError(f"{self.name} table: {bound.name} lies outside {bound.low:g} to {bound.high:g} V "
+                                  f"at case {at} of {outside.size} ({case})")
+        return [np.clip(value, bound.low, bound.high) for value, bound in zip(values, bounds)]
+
+    # transformed current
+
+    def _transformed(self):
+        """asinh(G/1 fA) with G = I/(1 − exp(−V_DS/U_T)), and G = gds·U_T on the V_DS = 0 line."""
+        drains = self.vds[None, None, :]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            spread = -np.expm1(-drains / self.thermal)
+            conductance = np.where(drains > 0, self.current_table / np.where(spread > 0, spread, 1), 0.0)
+        conductance[:, :, 0] = self.conductance * self.thermal
+        return np.arcsinh(conductance / FEMTOAMP)
+
+    def _splines(self, grids):
+        return Patches(self.vgs, self.vds, grids)
+
+    def _blend(self, patches, vgs, vds, vbs, derivatives):
+        """Cubic in V_GS and V_DS on each V_BS plane, linear between planes."""
+        below = np.clip(np.searchsorted(self.vbs, vbs, side="right") - 1, 0, len(self.vbs) - 2)
+        height = self.vbs[below + 1] - self.vbs[below]
+        share = (vbs - self.vbs[below]) / height
+        first, second = patches(vgs, vds, below, derivatives), patches(vgs, vds, below + 1, derivatives)
+        value = first[0] + share * (second[0] - first[0])
+        if not derivatives:
+            return value, None
+        slopes = [first[at] + share * (second[at] - first[at]) for at in (1, 2)] + [(second[0] - first[0]) / height]
+        return value, slopes
+
+    def current(self, vgs, vds, vbs, derivatives=True, strict=True):
+        """Channel current into the drain (magnitude for the PMOS) for V_DS ≥ 0, with dI/dV_GS, dI/dV_DS, dI/dV_BS.
+
+        strict=False takes a bias outside the grid onto its edge instead of raising, for Newton iterates only."""
+        vgs, vds, vbs = (np.asarray(value, float) for value in np.broadcast_arrays(vgs, vds, vbs))
+        vgs, vds, vbs = self._check((vgs, vds, vbs), self.bounds, strict)
+        if self._current_splines is None:
+            self._current_splines = self._splines(self._transformed())
+        shape = vgs.shape
+        vgs, vds, vbs = vgs.ravel(), vds.ravel(), vbs.ravel()
+        level, slopes = self._blend(self._current_splines, vgs, vds, vbs, derivatives)
+        conductance = FEMTOAMP * np.sinh(level)
+        spread = -np.expm1(-vds / self.thermal)
+        current = conductance * spread
+        if not derivatives:
+            return current.reshape(shape)
+        scale = FEMTOAMP * np.cosh(level)
+        gate = scale * slopes[0] * spread
+        drain = scale * slopes[1] * spread + conductance * np.exp(-vds / self.thermal) / self.thermal
+        body = scale * slopes[2] * spread
+        return tuple(item.reshape(shape) for item in (current, gate, drain, body))
+
+    def charges(self, vgs, vds, vbs):
+        """Qg, Qd, Qs and Qb (signs of the NMOS, mirrored for the PMOS) for V_DS ≥ 0, shape (4, ...)."""
+        vgs, vds, vbs = (np.asarray(value, float) for value in np.broadcast_arrays(vgs, vds, vbs))
+        vgs, vds, vbs = self._check((vgs, vds, vbs), self.bounds)
+        if self._charge_splines is None:
+            self._charge_splines = [self._splines(grid) for grid in self.charge_table]
+        shape = vgs.shape
+        return np.stack([self._blend(splines, vgs.ravel(), vds.ravel(), vbs.ravel(), False)[0].reshape(shape)
+                         for splines in self._charge_splines])
+
+    def junction(self, voltage, strict=True):
+        """Current from body into a drain or source junction at body-to-terminal voltage V, with its derivative."""
+        voltage = np.asarray(voltage, float)
+        (voltage,) = self._check((voltage,), [Bounds("V_BD", self.vj[0], self.vj[-1])], strict)
+        if self._junction is None:
+            self._junction = CubicSpline(self.vj, np.arcsinh(self.junction_table / FEMTOAMP))
+        level = self._junction(voltage)
+        return FEMTOAMP * np.sinh(level), FEMTOAMP * np.cosh(level) * self._junction(voltage, 1)
+
+
+def load(device, process, temp, build):
+    """The table of one device, refused where it was made with another model deck."""
+    return DeviceTable(paths(device, process, temp, build)[0], process, build)
