@@ -70,6 +70,8 @@ def sobol(devices, avts, count, level, seed=SOBOL_SEED):
 
     devices are the cell's transistors (kit.Device); each instance of the pair draws its own coordinates, and each
     coordinate u becomes z = Phi^-1(u) scaled by sigma and by k/q_N."""
+    if missing := sorted({device.model for device in devices} - set(avts)):
+        raise CavminError(f"no A_VT for {', '.join(missing)}")
     sigmas = np.array([sigma(device.model, device.width, device.length, avts[device.model]) for device in devices])
     points = qmc.Sobol(2 * len(devices), scramble=True, seed=seed).random(count)
     return norm.ppf(points).reshape(count, 2, len(devices)) * sigmas * level_scale(level, count)

@@ -251,13 +251,23 @@ class DeviceTable:
         for values in (self.current_table, self.conductance, self.charge_table, self.junction_table):
             if not np.all(np.isfinite(values)):
                 raise CavminError(f"{npz}: the table holds a value that is not finite")
+        # cubic axes need four points, the linear V_BS axis two
+        for name, grid, least in (("V_GS", self.vgs, 4), ("V_DS", self.vds, 4), ("V_BS", self.vbs, 2), ("V_BD", self.vj, 4)):
+            if grid.ndim != 1 or len(grid) < least or not np.all(np.diff(grid) > 0):
+                raise CavminError(f"{npz}: the {name} axis must rise through at least {least} points")
         for key in ("device", "temp", "model_hash", "polarity"):
             if key not in self.info:
                 raise CavminError(f"{side}: no {key}")
+        if self.info["device"] not in kit.DEVICES:
+            raise CavminError(f"{side}: unknown device {self.info['device']!r}")
+        if self.info["polarity"] != polarity(self.info["device"]):
+            raise CavminError(f"{side}: polarity {self.info['polarity']!r} is not that of {self.info['device']}")
+        if isinstance(self.info["temp"], bool) or not isinstance(self.info["temp"], (int, float)) or not -60 <= self.info["temp"] <= 200:
+            raise CavminError(f"{side}: temperature {self.info['temp']!r} is no number of degrees Celsius")
         if process is not None and self.info["model_hash"] != current_hash(process, build):
             raise CavminError(f"{npz} was made with another model deck; run the tables stage again")
         self.name = self.info["device"]
-        self.polarity = int(self.info["polarity"])
+        self.polarity = self.info["polarity"]
         self.thermal = thermal_voltage(float(self.info["temp"]))
         self.bounds = [Bounds("V_GS", self.vgs[0], self.vgs[-1]), Bounds("V_DS", self.vds[0], self.vds[-1]),
                        Bounds("V_BS", self.vbs[0], self.vbs[-1])]
@@ -349,5 +359,10 @@ class DeviceTable:
 
 
 def load(device, process, temp, build):
-    """The table of one device, refused where it was made with another model deck."""
-    return DeviceTable(paths(device, process, temp, build)[0], process, build)
+    """The table of one device, refused where it was made with another model deck or belongs to another case."""
+    table = DeviceTable(paths(device, process, temp, build)[0], process, build)
+    asked = {"device": device, "process": process, "temp": float(temp)}
+    found = {"device": table.info["device"], "process": table.info.get("process"), "temp": float(table.info["temp"])}
+    if found != asked:
+        raise CavminError(f"the table filed as {asked} holds {found}")
+    return table

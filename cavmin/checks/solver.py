@@ -33,6 +33,8 @@ def arc_name(state):
 def fixed_samples(cell, avts, count=SAMPLES, level=LEVEL, seed=SIGNS_SEED):
     """Shifts of the loop pair at ±level sigma, shape (count, 2, transistors), with signs drawn once from a fixed seed."""
     devices = kit.read_cell(cell).devices
+    if missing := sorted({device.model for device in devices} - set(avts)):
+        raise CavminError(f"{kit.short_name(cell)}: no A_VT for {', '.join(missing)}")
     sigma = np.array([mismatch.sigma(device.model, device.width, device.length, avts[device.model]) for device in devices])
     signs = np.random.default_rng(seed).choice((-1.0, 1.0), size=(count, 2, len(devices)))
     return level * signs * sigma[None, None, :]
@@ -57,6 +59,8 @@ def figures(state, curves, inputs, outputs):
     for (vdd, sample, instance), at in index.items():
         rows.append(("vm", vdd, sample, instance, margins.switching_point(inputs[at], outputs[at])))
         if instance == 1:
+            if sample and (vdd, sample, 2) not in index:
+                raise CavminError(f"sample {sample} at {vdd:g} V has no second instance to close its loop")
             other = index[(vdd, sample, 2)] if sample else at
             rows.append(("snm", vdd, sample, 0, margins.snm(inputs[at], outputs[at], inputs[other], outputs[other], inverting)))
     return pd.DataFrame(rows, columns=["figure", "vdd", "sample", "instance", "value"])
@@ -65,7 +69,7 @@ def figures(state, curves, inputs, outputs):
 def compare(solver, ngspice):
     """One row a figure with both engines' values and the error of the solver against ngspice."""
     keys = ["figure", "vdd", "sample", "instance"]
-    if len(solver) != len(ngspice) or solver[keys].duplicated().any():
+    if len(solver) != len(ngspice) or solver[keys].duplicated().any() or ngspice[keys].duplicated().any():
         raise CavminError("the two engines did not give the same figures")
     frame = solver.merge(ngspice, on=keys, suffixes=("_solver", "_ngspice"), how="outer", validate="one_to_one")
     if frame[["value_solver", "value_ngspice"]].isna().any().any():

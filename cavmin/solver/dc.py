@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from cavmin import CavminError, kit, tables
+from cavmin.spice.transfer import checked_points, checked_state
 
 ITERATIONS = 50
 # the largest change of a node voltage in one Newton step
@@ -143,10 +144,12 @@ class Cell:
         operating point for each input and a large batch costs far less a case than a sweep from point to point."""
         vdd = np.asarray(vdd, float)
         shifts = np.asarray(shifts, float)
+        if vdd.ndim != 1 or not len(vdd):
+            raise CavminError(f"{self.short}: supplies must be a list of at least one value")
         if shifts.shape != (len(vdd), len(self.names)):
             raise CavminError(f"{self.short}: shifts need shape ({len(vdd)}, {len(self.names)}), not {shifts.shape}")
-        if state.pin not in self.inputs or state.output not in self.outputs:
-            raise CavminError(f"{self.short} has no arc from {state.pin} to {state.output}")
+        state = checked_state(self.subcircuit, state)
+        points = checked_points(points)
         if np.any(~np.isfinite(vdd)) or np.any(vdd <= 0) or np.any(~np.isfinite(shifts)):
             raise CavminError(f"{self.short}: supplies must be positive and shifts finite")
         levels = dict(state.side)
