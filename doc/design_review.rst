@@ -19,7 +19,7 @@ First review
      - Taking the noise margin as −min Z and max Z over the whole rotated curve stays positive after the lobes vanish. inv_2 at 0.15 V under the default gmin has a loop gain of 0.71 and one crossing, yet gives +23.6 mV, so every bisection would end near 1 mV.
      - high
      - Split Z at the middle crossing, take each lobe's extremum on its own side, and give a side without a lobe its most negative signed Z, so the margin turns negative where bistability is lost.
-     - plan:margins
+     - tests/test_margins.py (gain below 1, one lobe gone, both rotation senses, lobes in both orders)
    * - 2
      - Yosys cannot map any design onto the six study cells alone, since none is a two-input gate, so the comparator, timed path and SDF could never pass.
      - high
@@ -29,7 +29,7 @@ First review
      - ngspice's default gmin of 1e-12 S carries more current than the pfet_01v8_hvt channel at 0.2 V, and moves inv_2 at 0.15 V from bistable to monostable.
      - high
      - ``.option gmin=1e-15`` in every deck and in signoff's [spice] options, and solver gmin stepping that ends at zero.
-     - tests/test_decks.py, tests/test_config.py; the 1e-16 comparison of VM and SNM under plan:margins
+     - tests/test_decks.py, tests/test_config.py, tests/test_gmin.py (0.048 mV on VM and 0.072 mV on SNM at 0.15 V)
    * - 4
      - Truncating the normal at ±kσ leaves every level near 3.5σ with 4096 points, so 4σ and 5σ agree within about 1 mV.
      - high
@@ -44,12 +44,12 @@ First review
      - Cubic interpolation of asinh(I_D) on a 10 mV V_DS grid rings near V_DS = 0 and gives a negative output conductance between 15 and 23 mV.
      - high
      - Interpolate G = I_D/(1 − exp(−V_DS/U_T)) as asinh(G/1 fA), with 2 mV V_DS steps below 0.2 V.
-     - plan:device_tables
+     - ``python -m cavmin tablecheck`` in ``make dc`` (200 points a device, 50 below 50 mV, and dI/dV_DS on every V_DS line); tests/test_tables.py
    * - 7
      - V_GS stopping at 1.90 V puts the strongest 5σ samples outside the tables at the 1.80 V hi test.
      - high
      - V_GS from −0.40 to 2.10 V, and a lookup outside the grid raises with the case named.
-     - plan:device_tables
+     - tests/test_tables.py (a lookup just past each end of each axis), tests/test_solver.py (a solution off the tables raises); the hi test with the most extreme 5σ sample under plan:vmin
    * - 8
      - The ngspice Vmin reference in CI costs 17 to 64 CPU minutes, not the 3 budgeted.
      - high
@@ -64,7 +64,7 @@ First review
      - LVF and its σ/μ reference need about 24 and 29 CPU minutes, and the Pelgrom fit had no budget line.
      - high
      - LVF for inv_2 only in CI, reference points in the same per-seed deck, a Pelgrom line of about 3 minutes.
-     - plan:lvf, plan:pelgrom_fit
+     - plan:lvf; the Pelgrom fit runs in ``make dc`` (88 s of ngspice CPU in one run of this work)
    * - 11
      - σ/μ interpolated off a 3 × 3 LVF grid misses 0.02 because σ/μ bends along the slew axis, and two independent 128-sample sets differ by about 0.1.
      - high
@@ -84,7 +84,12 @@ First review
      - A non-inverting arc can cross y = x three times (buf_8 at 0.2 V), so "the crossing" does not define its VM.
      - medium
      - VM is the crossing where the slope exceeds 1.
-     - plan:margins
+     - tests/test_margins.py (crossings at 13, 76.5 and 149 mV of 0.2 V)
+   * - 15
+     - Counting crossings to find the middle one breaks under mismatch, because a stable crossing can fall just outside the common u range of the two curves. inv_2 at 0.40 V with one 3σ sample then reads a healthy loop of +113 mV as −113 mV, and both engines share the error. This case was found after the review by a probe of two mismatched inv_2 instances.
+     - high
+     - u_m is the rise of Z through zero, found without counting; the rise with the largest min(S1, S2) where Z rises more than once; a 1 µV dead band on sign changes; a lobe ends at the next crossing or at the end of the common range.
+     - tests/test_margins.py (left stable crossing outside the range, µV wiggle at a rail), tests/test_snm_mismatch.py (sample 1 of the 3σ set changes sign once between 0.05 and 0.80 V on both engines)
 
 Second reading
 --------------
@@ -121,8 +126,8 @@ Second reading
    * - 2.5
      - When two crossings of a mismatched butterfly merge, the signed margin jumps from about zero to minus the far lobe's height, so solver and ngspice can differ by tens of millivolts between supplies 1 mV apart.
      - high
-     - Not built yet. The rule is carried with the margins: where one crossing remains, the lost lobe takes the surviving extremum of Z where its crossings merged, and a mismatched hand case is added.
-     - plan:margins
+     - Fixed: where one crossing remains, the lost lobe takes the surviving extremum of Z where its crossings merged (a valley left of the fall or a peak right of it).
+     - tests/test_margins.py (a mismatched pair just before and just after the merge, +10 µV and −10 µV)
 
 Review of the built characterisation
 ------------------------------------

@@ -1,0 +1,187 @@
+Device tables and the DC solver
+===============================
+
+CAVMIN's own engine finds the transfer curves of a cell by nodal analysis of the kit's cell netlist on tables of its two transistors, which ngspice makes once per process section and temperature. The margin code that turns a transfer curve into a switching point VM and a pair of curves into a signed noise margin SNM is shared by this engine and by the ngspice path, so that the two differ only in how the curves are found. inv_2 and nor3_1 are built at tt and 25 °C. The other four study cells and the other temperatures stand in signoff/pending.
+
+Device tables
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (µm)
+     - L (µm)
+     - Polarity
+   * - sky130_fd_pr__nfet_01v8
+     - 0.65
+     - 0.15
+     - +1
+   * - sky130_fd_pr__pfet_01v8_hvt
+     - 1.00
+     - 0.15
+     - −1
+
+Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``dc`` sweeps of the gate and drain sources at each body bias, changed by ``alter``, written as binary raw files and read back in full double precision. The source is grounded. The PMOS is swept with every bias negated, and because BSIM4 reports the currents and charges of a PMOS with the signs of an NMOS, the stored values are the device's own magnitudes and the side file carries the polarity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Range
+     - Step
+     - Points
+   * - V_GS
+     - −0.40 V to 2.10 V
+     - 10 mV
+     - 251
+   * - V_DS
+     - 0 to 0.20 V, then to 1.90 V
+     - 2 mV, then 10 mV
+     - 271
+   * - V_BS
+     - −1.80 V to 0
+     - 50 mV
+     - 37
+   * - V_BD (junction)
+     - −3.70 V to +0.40 V
+     - 2 mV
+     - 2051
+
+The table holds the channel current (the BSIM4 instance's ``id``), gds on the V_DS = 0 line, the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. A table whose hash differs from the current model deck is made again, and a table filed under another device, process or temperature is refused. The sweeps take about 60 s of CPU a device.
+
+The junction table is there because BSIM4 gives a reverse junction current of about 10 fA at 25 °C although the kit netlists give no junction areas, and that is as large as the channel current of an off nfet_01v8 at low supply (9.7 fA channel current and 9.6 fA from drain to body at V_GS = 0, V_DS = 0.10 V, in a probe deck of this work). The junction current depends on the body-to-terminal voltage alone and includes ngspice's gmin across the junction. Gate currents are zero in these models.
+
+Interpolation
+~~~~~~~~~~~~~
+
+The channel current near V_DS = 0 rises like 1 − exp(−V_DS/U_T), which a cubic cannot follow. The table therefore holds G = I_D/(1 − exp(−V_DS/U_T)), finite at V_DS = 0 where it equals gds·U_T, as asinh(G/1 fA). Each V_BS plane is interpolated by the bicubic spline through its grid, evaluated as exact bicubic patches from the spline's values and slopes at the grid points, and the planes are blended linearly in V_BS. The current and its three derivatives follow from G by the chain rule. Charges use the same splines without the transform, and the junction current a cubic spline of asinh(J/1 fA).
+
+A lookup outside the grid raises and names the bias. Newton iterates are the exception: they are clamped onto the grid, and the converged solution is looked up again strictly, so a solution off the table raises.
+
+The plan's V_BS step of 100 mV beyond −0.30 V put the PMOS current 1.25 % off at two of the 200 check points, between planes (the table check of this work on tables with those planes). The step is 50 mV over the whole range. The junction range covers every V_BS − V_DS of the grid.
+
+Accuracy
+~~~~~~~~
+
+``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases drawn with a fixed seed, 50 of them below V_DS = 50 mV. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. The figures below are shares of the bound, from ``make dc`` at commit 8f0ec9a (doc/results/table_accuracy_tt_25.csv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Current
+     - Current below 50 mV
+     - Junction
+     - Charge
+     - Least dI/dV_DS (S)
+   * - nfet_01v8
+     - 0.174
+     - 0.120
+     - 0.354
+     - 0.030
+     - 6.1e-23
+   * - pfet_01v8_hvt
+     - 0.438
+     - 0.095
+     - 0.315
+     - 0.053
+     - 1.4e-25
+
+tests/test_tables.py checks the interpolation off the grid in each axis and in the last interval on a table whose corner values all differ, a lookup just past each end of each axis, and one operating point of each device against the real tables. tests/test_table_check.py checks the bounds just inside and just past each limit.
+
+Solver
+------
+
+cavmin/solver/dc.py reads the cell's subcircuit from the kit's sky130_fd_sc_hd.spice. VPWR and VPB are the supply, VGND and VNB ground, and the inputs are known voltages. The output and the inner nets are the unknowns. At every unknown node the currents into the devices sum to zero. A transistor carries its channel current from the higher to the lower of its two channel terminals (mirrored for the PMOS), and each of its drain and source junctions carries the junction current to the body.
+
+A threshold shift ΔV_T enters as a gate shift, V_GS − ΔV_T for the NMOS and V_SG − ΔV_T for the PMOS, so a positive shift makes either device weaker.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Newton step limit
+     - 0.1 V on any node, iterates kept between the rails
+   * - convergence
+     - every node step below 1 nV
+   * - iterations
+     - 50 per Newton run
+   * - gmin stepping
+     - 1e-3 S to 1e-18 S by decades, then zero, for cases that plain Newton misses
+
+A transfer curve is 401 equal steps of the swept input from 0 to VDD with the side inputs at the levels of the arc state. Every point of every curve of a batch is solved at once from mid-supply, because a static gate has one operating point for each input and a large batch costs far less a case than a sweep from point to point. A case that does not converge raises NoConvergence with its supply and inputs.
+
+Margins
+-------
+
+cavmin/margins.py serves both engines. VM is the crossing of y = f(x) with y = x. Where a non-inverting curve crosses three times, VM is the crossing whose slope exceeds 1, and any other count raises.
+
+The noise margin of an arc state comes from a loop of a driving instance y = f1(x) and a receiving instance x = f2(y), each with its own shifts. The plane is rotated by 45° for an inverting arc (u = (x − y)/√2, v = (x + y)/√2) and by −45° for a non-inverting one (u = (x + y)/√2, v = (y − x)/√2), and Z(u) is the difference of the two rotated curves on their common u range, evaluated at every sample point of either curve. Z = v2 − v1 for an inverting arc and v1 − v2 for a non-inverting one, so that in both the left lobe has Z < 0.
+
+- Sign changes of Z count only across a dead band of 1 µV, so that the rails add no crossing.
+- u_m is a rise of Z through zero (negative on its left, positive on its right), found by that rise and never by counting crossings. With mismatch a stable crossing can lie outside the common range.
+- Each side is read outward from u_m up to the next crossing or the end of the common range. S1 is the largest −Z on the left and S2 the largest Z on the right. Where Z rises more than once, u_m is the rise with the largest min(S1, S2).
+- SNM = min(S1, S2)/√2, and SNM ≤ 0 is a failure.
+- A loop with no rise has lost bistability. Where a lobe has shrunk until its crossings merged, Z keeps a dip there (a valley left of the remaining fall, or a peak right of it), and the lost lobe takes that surviving extremum, so the margin passes through zero without a jump. Where Z has no such dip (gain below 1 everywhere), each side takes its most negative lobe-signed Z.
+
+For inv_2 under the nominal models the margin is −6.69 mV at 0.10 V and +17.79 mV at 0.15 V on both engines. tests/test_margins.py holds the hand cases: ideal and finite-gain piecewise-linear pairs in both rotation senses and with the lobes in both orders, a pair with gain below 1, a pair with one lobe gone, merged crossings just before and after the merge, a left stable crossing outside the common range, a µV wiggle at a rail, the dead band just inside and past 1 µV, and a three-crossing VM. The SNM of a cell is the least over its arc states (``margins.least``).
+
+tests/test_snm_mismatch.py takes sample 1 of the project's 3σ Sobol set of 256 inv_2 pairs, whose left stable crossing at 0.40 V lies outside the common range (margin +114.3 mV), and requires its margin against supply from 0.05 V to 0.80 V to change sign exactly once on both engines. Once the loop has failed its margin can still jump between the two no-rise rules (−33.4 mV at 0.15 V against −21.7 mV at 0.10 V for that sample), which does not move the pass/fail boundary.
+
+The ngspice path
+----------------
+
+cavmin/spice/transfer.py writes the cell's transistors flat, each gate behind its own source ``vshift_DEVICE`` that holds ΔV_T with the sign of the device kind, and sweeps the input with ``dc`` for every case of a batch in one load, changing the supply, the side inputs and the shift sources with ``alter``. Each sweep runs half a step past VDD, because rounding can drop the last point, and the point count is checked. Each curve is written as a binary raw file and the plot is destroyed once written, so a failed sweep cannot hand on the previous one. A batch is cut into one load per worker.
+
+Agreement with ngspice
+----------------------
+
+``python -m cavmin agreement inv_2 nor3_1`` (in ``make dc``) compares VM and SNM of both engines for every arc state at 25 °C and VDD of 0.10, 0.15, 0.20, 0.30, 0.50, 0.70 and 1.80 V, nominal and with 8 fixed mismatch samples. A sample shifts every transistor of both instances of the loop by +2σ or −2σ, with signs drawn once from a fixed seed and σ = A_VT/√(W·L) from the Pelgrom fit (A_VT of 10.47 mV·µm for nfet_01v8 and 4.81 mV·µm for pfet_01v8_hvt, so σ of 33.5 and 12.4 mV at the cells' sizes, doc/results/pelgrom.csv). Both engines sweep 401 points and use the same margin code. The bound is 10 mV on VM and SNM. The solver's own design target is 5 mV on SNM below 0.5 V. Every miss is listed by cell, arc, supply and sample, and fails the stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - VM figures
+     - SNM figures
+     - Worst VM error (mV)
+     - Worst SNM error (mV)
+     - Worst SNM error below 0.5 V (mV)
+   * - inv_2
+     - 119
+     - 63
+     - +0.0003
+     - +0.013
+     - +0.0002
+   * - nor3_1
+     - 357
+     - 189
+     - +0.033
+     - +0.034
+     - +0.034
+
+The figures are from ``make dc`` at commit 8f0ec9a, and doc/results/solver_agreement_tt_25.csv gives the worst error of each cell, arc, figure and supply. tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
+
+A tenth of the gmin (1e-16 instead of 1e-15) moves inv_2's nominal VM at 0.15 V by 0.048 mV and its SNM by 0.072 mV in ngspice (tests/test_gmin.py, bound 0.5 mV).
+
+Speed
+-----
+
+``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python -m cavmin benchmark`` sweeps the same 256 curves of inv_2 (the 3σ Sobol pairs at 0.30 V, 401 points each) with both engines and compares the CPU time per curve. The VM of the two engines differs by at most 5e-5 mV on those curves. The figures are in doc/results/solver_benchmark_inv_2.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver (ms a curve)
+     - ngspice (ms a curve)
+     - ngspice over solver
+   * - 20.5
+     - 49.4
+     - 2.4
+
+Planted fault
+-------------
+
+tests/faults/swapped_device_tables.patch makes the solver use the NMOS current table for the PMOS of inv_2 and the PMOS table for its NMOS. signoff/cavmin.toml lists it as a [[fault]] whose command runs tests/test_solver_vm.py, which fails on the VM of inv_2 at 0.20 V (140.3 mV against 59.7 mV in ngspice on a planted copy of this work).
