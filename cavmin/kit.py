@@ -125,15 +125,38 @@ def model_lines(process):
     raise CavminError(f"{path}: no section {process!r}")
 
 
+INCLUDE = re.compile(rb'^\s*\.include\s+["\']?([^"\'\s]+)', re.I | re.M)
+
+
+def included(path, seen):
+    """Every file that path includes, at any depth, in the order ngspice reads them."""
+    path = path.resolve()
+    if path in seen:
+        return
+    if not path.is_file():
+        raise CavminError(f"the model deck includes {path}, which is missing")
+    seen[path] = path.read_bytes()
+    for match in INCLUDE.finditer(seen[path]):
+        included(path.parent / match[1].decode(), seen)
+
+
 def model_deck(process, folder):
-    """Writes build/models/PROCESS.spice and returns (path, hash)."""
-    text = f"* {process} models of the combined set, included directly\n" + "\n".join(model_lines(process)) + "\n"
+    """Writes build/models/PROCESS.spice and returns (path, hash); the hash covers every model file it reaches."""
+    lines = model_lines(process)
+    text = f"* {process} models of the combined set, included directly\n" + "\n".join(lines) + "\n"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{process}.spice"
     if not path.is_file() or path.read_text() != text:
         path.write_text(text)
-    return path, hashlib.sha256(text.encode()).hexdigest()[:16]
+    seen = {}
+    for line in lines:
+        if line.lower().startswith(".include"):
+            included(Path(line.split('"')[1]), seen)
+    digest = hashlib.sha256(text.encode())
+    for found, content in seen.items():
+        digest.update(str(found).encode() + b"\0" + content)
+    return path, digest.hexdigest()[:16]
 
 
 # liberty header of the shipped library

@@ -122,12 +122,15 @@ def crossing_place(u, z, a, b):
 
 def best_valley(part):
     """(S1, S2) of the best lost left lobe in a part of Z left of the fall, or None."""
-    if len(part) < 3:
+    if len(part) < 2:
         return None
     left = np.maximum.accumulate(part)
     right = np.maximum.accumulate(part[::-1])[::-1]
     inner = np.arange(1, len(part) - 1)
     found = inner[(left[inner - 1] > part[inner] + DEAD_BAND) & (right[inner + 1] > part[inner] + DEAD_BAND)]
+    # a valley whose bottom lies beyond the start of the common range ends at the range's first sample
+    if right[1] > part[0] + DEAD_BAND:
+        found = np.concatenate([[0], found])
     if not len(found):
         return None
     s1, s2 = -part[found], right[found]
@@ -137,12 +140,15 @@ def best_valley(part):
 
 def best_peak(part):
     """(S1, S2) of the best lost right lobe in a part of Z right of the fall, or None."""
-    if len(part) < 3:
+    if len(part) < 2:
         return None
     left = np.minimum.accumulate(part)
     right = np.minimum.accumulate(part[::-1])[::-1]
     inner = np.arange(1, len(part) - 1)
     found = inner[(left[inner - 1] < part[inner] - DEAD_BAND) & (right[inner + 1] < part[inner] - DEAD_BAND)]
+    # a peak whose top lies beyond the end of the common range ends at the range's last sample
+    if left[-2] < part[-1] - DEAD_BAND:
+        found = np.concatenate([found, [len(part) - 1]])
     if not len(found):
         return None
     s1, s2 = -left[found], part[found]

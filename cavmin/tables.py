@@ -1,5 +1,6 @@
 import json
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,7 +13,9 @@ from cavmin.spice import runner
 BOLTZMANN = 8.617333262e-5
 FEMTOAMP = 1e-15
 CHARGES = ("qg", "qd", "qs", "qb")
-SAVED = ("id", "gds", "ibd") + CHARGES
+SAVED = ("id", "ibd") + CHARGES
+# V_DS of the sweep that fills the V_DS = 0 line; BSIM4's own gds there is 22 % above I/V_DS in strong inversion
+NEAR_ZERO = 1e-5
 # lookups this close outside an axis are rounding and are clamped onto it
 EDGE = 1e-9
 
@@ -75,6 +78,8 @@ def deck(device, process, temp, models):
             lines.append(f"dc vg {sign * VGS[0]:.6g} {sign * VGS[-1]:.6g} {sign * 0.01:.6g} "
                          f"vd {sign * first:.6g} {sign * last:.6g} {sign * step:.6g}")
             lines.append(f"write sweep_{at}_{part}.raw")
+        lines += [f"alter vd dc = {sign * NEAR_ZERO:.6g}", f"dc vg {sign * VGS[0]:.6g} {sign * VGS[-1]:.6g} {sign * 0.01:.6g}",
+                  f"write near_{at}.raw", "alter vd dc = 0"]
     lines += ["alter vb dc = 0", "alter vg dc = 0",
               f"dc vd {-sign * JUNCTION[-1]:.6g} {-sign * JUNCTION[0]:.6g} {sign * 0.002:.6g}", "write junction.raw"]
     return runner.fill(runner.template("table.sp"), device=device, width=width, length=length, temp=f"{temp:g}",
@@ -106,7 +111,12 @@ def tabulate(device, process, temp, build):
     wanted = ["v(v-sweep)"] + [f"{name}[{quantity}]" for quantity in SAVED]
     shape = (len(VBS), len(VGS), len(VDS))
     arrays = {quantity: np.empty(shape) for quantity in SAVED}
+    near = np.empty(shape[:2])
     for at in range(len(VBS)):
+        columns = named(folder / f"near_{at}.raw", wanted)
+        if len(columns[wanted[0]]) != len(VGS) or np.abs(columns[wanted[0]] - sign * VGS).max() > 1e-9:
+            raise runner.RunFailed(f"{folder}: the sweep at V_DS {NEAR_ZERO:g} V of plane {at} does not step the gate over the grid")
+        near[at] = columns[f"{name}[id]"] / -np.expm1(-NEAR_ZERO / thermal_voltage(temp))
         start = 0
         for part, (first, last, step) in enumerate(SEGMENTS):
             drains = axis((first, last, step))
@@ -123,7 +133,7 @@ def tabulate(device, process, temp, build):
     if np.abs(junction[wanted[0]] - (-sign * JUNCTION[::-1])).max() > 1e-9:
         raise runner.RunFailed(f"{folder}: the junction sweep does not step over the table's grid")
     table = {
-        "current": arrays["id"], "conductance": arrays["gds"][:, :, 0],
+        "current": arrays["id"], "zero_line": near,
         "charges": np.stack([arrays[quantity] for quantity in CHARGES]),
         "junction": junction[f"{name}[ibd]"][::-1],
     }
@@ -139,11 +149,30 @@ def tabulate(device, process, temp, build):
     width, length = size(device)
     side.write_text(json.dumps({
         "device": device, "process": process, "temp": temp, "width": width, "length": length, "polarity": sign,
-        "model_hash": model_hash, "ngspice": version(log), "gmin": kit.GMIN,
-        "grid": {"vgs": [VGS[0], VGS[-1], len(VGS)], "vds": [VDS[0], VDS[-1], len(VDS)], "vbs": [VBS[0], VBS[-1], len(VBS)],
-                 "vj": [JUNCTION[0], JUNCTION[-1], len(JUNCTION)]},
+        "model_hash": model_hash, "ngspice": version(log), "gmin": kit.GMIN, "grid": grid(), "zero_line_vds": NEAR_ZERO,
     }, indent=1) + "\n")
     return npz
+
+
+def grid():
+    return {"vgs": [VGS[0], VGS[-1], len(VGS)], "vds": [VDS[0], VDS[-1], len(VDS)], "vbs": [VBS[0], VBS[-1], len(VBS)],
+            "vj": [JUNCTION[0], JUNCTION[-1], len(JUNCTION)], "zero_line_vds": NEAR_ZERO}
+
+
+def installed_version():
+    done = subprocess.run([runner.ngspice(), "-v"], capture_output=True, text=True)
+    return version(done.stdout + done.stderr)
+
+
+def stale(info, process, build):
+    """Why a side file no longer matches the current model deck, gmin, grid and ngspice, or None."""
+    wanted = {"model_hash": current_hash(process, build), "gmin": kit.GMIN, "grid": json.loads(json.dumps(grid())),
+              "ngspice": installed_version()}
+    found = {key: info.get(key) for key in wanted}
+    if found["grid"] is not None and "zero_line_vds" in info:
+        found["grid"] = dict(found["grid"], zero_line_vds=info["zero_line_vds"])
+    changed = [key for key in wanted if found[key] != wanted[key]]
+    return f"its {', '.join(changed)} differ from the current ones" if changed else None
 
 
 def current_hash(process, build):
@@ -155,7 +184,7 @@ def ensure(device, process, temp, build):
     npz, side = paths(device, process, temp, build)
     if npz.is_file() and side.is_file():
         try:
-            if json.loads(side.read_text()).get("model_hash") == current_hash(process, build):
+            if stale(json.loads(side.read_text()), process, build) is None:
                 return npz
         except json.JSONDecodeError:
             pass
@@ -239,16 +268,16 @@ class DeviceTable:
             found = np.load(npz)
             self.vgs, self.vds, self.vbs, self.vj = (np.asarray(found[key], float) for key in ("vgs", "vds", "vbs", "vj"))
             self.current_table = np.asarray(found["current"], float)
-            self.conductance = np.asarray(found["conductance"], float)
+            self.zero_line = np.asarray(found["zero_line"], float)
             self.charge_table = np.asarray(found["charges"], float)
             self.junction_table = np.asarray(found["junction"], float)
         except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
             raise CavminError(f"{npz}: unreadable device table ({error})") from None
         shape = (len(self.vbs), len(self.vgs), len(self.vds))
         if (self.current_table.shape != shape or self.charge_table.shape != (4,) + shape
-                or self.conductance.shape != shape[:2] or self.junction_table.shape != self.vj.shape):
+                or self.zero_line.shape != shape[:2] or self.junction_table.shape != self.vj.shape):
             raise CavminError(f"{npz}: table shapes do not match its grid")
-        for values in (self.current_table, self.conductance, self.charge_table, self.junction_table):
+        for values in (self.current_table, self.zero_line, self.charge_table, self.junction_table):
             if not np.all(np.isfinite(values)):
                 raise CavminError(f"{npz}: the table holds a value that is not finite")
         # cubic axes need four points, the linear V_BS axis two
@@ -264,8 +293,8 @@ class DeviceTable:
             raise CavminError(f"{side}: polarity {self.info['polarity']!r} is not that of {self.info['device']}")
         if isinstance(self.info["temp"], bool) or not isinstance(self.info["temp"], (int, float)) or not -60 <= self.info["temp"] <= 200:
             raise CavminError(f"{side}: temperature {self.info['temp']!r} is no number of degrees Celsius")
-        if process is not None and self.info["model_hash"] != current_hash(process, build):
-            raise CavminError(f"{npz} was made with another model deck; run the tables stage again")
+        if process is not None and (reason := stale(self.info, process, build)):
+            raise CavminError(f"{npz} is out of date ({reason}); run the tables stage again")
         self.name = self.info["device"]
         self.polarity = self.info["polarity"]
         self.thermal = thermal_voltage(float(self.info["temp"]))
@@ -293,12 +322,12 @@ class DeviceTable:
     # transformed current
 
     def _transformed(self):
-        """asinh(G/1 fA) with G = I/(1 − exp(−V_DS/U_T)), and G = gds·U_T on the V_DS = 0 line."""
+        """asinh(G/1 fA) with G = I/(1 − exp(−V_DS/U_T)); the V_DS = 0 line holds G from a sweep at 10 µV."""
         drains = self.vds[None, None, :]
         with np.errstate(divide="ignore", invalid="ignore"):
             spread = -np.expm1(-drains / self.thermal)
             conductance = np.where(drains > 0, self.current_table / np.where(spread > 0, spread, 1), 0.0)
-        conductance[:, :, 0] = self.conductance * self.thermal
+        conductance[:, :, 0] = self.zero_line
         return np.arcsinh(conductance / FEMTOAMP)
 
     def _splines(self, grids):

@@ -178,3 +178,58 @@ Building the characterisation changed the plan in five places: two transients a 
      - low
      - Fixed: a transient whose stop time over its step would pass half the limit is refused before it runs.
      - tests/test_characterise.py
+
+Review of the device tables and the DC solver
+---------------------------------------------
+
+Building the device tables and the DC solver changed the plan in six places: a junction current table beside the channel current, V_BS planes every 50 mV, Newton iterates clamped onto the tables with only the solution looked up strictly, every point of a transfer curve solved in one batch from mid-supply, gmin stepping only for the cases that plain Newton misses, and the rules for a loop without a rise. A reviewer given only the requirements, the plan and doc/solver.rst worked cases through these, most of them with short ngspice and solver runs, and reported rows 4.1 to 4.7. Row 4.8 was found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 4.1
+     - mux2i_1 found no operating point with S at 0.756 V (A0 = 0, A1 = 1, VDD 1.8 V), even through gmin stepping. One scale on the whole Newton step let a node pinned at 0 V and pushing outward shrink every other node's step below 1 % for 50 iterations, so the Vmin search's first test at 1.8 V would crash for that cell.
+     - high
+     - Fixed: each node's step is limited to 0.1 V on its own.
+     - tests/test_solver.py (this case against ngspice)
+   * - 4.2
+     - At 401 points a curve the CI Vmin step needs about 16 to 25 CPU minutes of solver time and about 23 of ngspice, against 2 in the budget, which takes CI near its 60 minutes on 2 cores.
+     - high
+     - Not built yet. The rule is carried with the Vmin part: its failure tests sweep about 101 points a curve, where the reviewer found VM within 0.04 mV and SNM within 0.05 mV of 4001 points from 0.10 to 0.30 V.
+     - plan:vmin
+   * - 4.3
+     - A loop that had lost a lobe whose remnant lay beyond the end of the common range took the healthy lobe's height on the other side, so its margin fell with rising supply and then jumped (inv_2, sample 1 of the 5σ set: −58.4 mV at 0.19 V, +0.8 mV at 0.20 V). Both engines share the value, and the screen and the worst-first order would read it.
+     - medium
+     - Fixed: where Z is still moving towards zero at the end of the range, the end sample stands for the lost extremum.
+     - tests/test_margins.py (a lost peak past the end, a lost valley before the start), tests/test_snm_mismatch.py (that sample from 0.16 to 0.21 V)
+   * - 4.4
+     - One call held every point of every curve, about 0.7 MB a curve for inv_2, so 8192 curves of a study step would need 6 GB for inv_2 and 9 GB for nor3_1.
+     - medium
+     - Fixed: blocks of 50,000 points. 1024 curves of nor3_1 peaked at 703 MB with the tables loaded (one run of this work).
+     - tests/test_solver.py (a split batch gives the same curves)
+   * - 4.5
+     - The current below V_DS = 2 mV in strong inversion was up to 17 % high (nfet_01v8 at V_GS 1.8 V, V_DS 0.2 mV), because BSIM4's gds at V_DS = 0 is 22 % above I/V_DS. The check passed because its seed put only two points in that interval.
+     - medium
+     - Fixed: the V_DS = 0 line comes from a sweep at 10 µV, and 10 check points a device lie in the first interval with V_GS above 0.8 V.
+     - ``python -m cavmin tablecheck``; tests/test_table_check.py
+   * - 4.6
+     - The model hash covered only the deck's own lines, and gmin, grid and ngspice version were not compared, so a table made before a kit update or before the V_BS change would be reused.
+     - low
+     - Fixed: the hash covers every model file reached through nested includes, and a table whose gmin, grid or ngspice version differs is made again.
+     - tests/test_model_deck.py, tests/test_tables.py
+   * - 4.7
+     - The speed figures of doc/solver.rst disagreed with doc/results/solver_benchmark_inv_2.csv.
+     - low
+     - Fixed: the table in doc/solver.rst names the run that made it.
+     - doc/solver.rst
+   * - 4.8
+     - The plan holds that the Vmin figures leave junction leakage out because the kit netlists give no junction areas. BSIM4 in ngspice still gives about 10 fA from drain to body, as much as an off nfet_01v8 carries at 0.10 V (9.7 fA), so a solver without it would disagree with ngspice at low supply.
+     - high
+     - Fixed: the tables hold the junction current against the body-to-terminal voltage, and the solver adds it at every drain and source.
+     - ``python -m cavmin tablecheck`` (junction column); ``python -m cavmin agreement``

@@ -48,14 +48,14 @@ Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``d
      - 2 mV
      - 2051
 
-The table holds the channel current (the BSIM4 instance's ``id``), gds on the V_DS = 0 line, the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. A table whose hash differs from the current model deck is made again, and a table filed under another device, process or temperature is refused. The sweeps take about 60 s of CPU a device.
+The table holds the channel current (the BSIM4 instance's ``id``), the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. A further gate sweep at V_DS = 10 µV on each V_BS plane fills the V_DS = 0 line (see below). The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. The hash covers the deck and every model file that it reaches through nested ``.include`` lines (118 files for tt). A table whose hash, gmin, grid or ngspice version differs from the current ones is made again, and a table filed under another device, process or temperature is refused. The sweeps take about 60 s of CPU a device.
 
 The junction table is there because BSIM4 gives a reverse junction current of about 10 fA at 25 °C although the kit netlists give no junction areas, and that is as large as the channel current of an off nfet_01v8 at low supply (9.7 fA channel current and 9.6 fA from drain to body at V_GS = 0, V_DS = 0.10 V, in a probe deck of this work). The junction current depends on the body-to-terminal voltage alone and includes ngspice's gmin across the junction. Gate currents are zero in these models.
 
 Interpolation
 ~~~~~~~~~~~~~
 
-The channel current near V_DS = 0 rises like 1 − exp(−V_DS/U_T), which a cubic cannot follow. The table therefore holds G = I_D/(1 − exp(−V_DS/U_T)), finite at V_DS = 0 where it equals gds·U_T, as asinh(G/1 fA). Each V_BS plane is interpolated by the bicubic spline through its grid, evaluated as exact bicubic patches from the spline's values and slopes at the grid points, and the planes are blended linearly in V_BS. The current and its three derivatives follow from G by the chain rule. Charges use the same splines without the transform, and the junction current a cubic spline of asinh(J/1 fA).
+The channel current near V_DS = 0 rises like 1 − exp(−V_DS/U_T), which a cubic cannot follow. The table therefore holds G = I_D/(1 − exp(−V_DS/U_T)), which is finite at V_DS = 0, as asinh(G/1 fA). The V_DS = 0 line takes G from the sweep at 10 µV. BSIM4's own gds at V_DS = 0 lies 22 % above I/V_DS in strong inversion (0.869 mS against 0.714 mS for the nfet_01v8 at V_GS = 1.8 V), and a line filled from it put the current 17 % high below 2 mV. Each V_BS plane is interpolated by the bicubic spline through its grid, evaluated as exact bicubic patches from the spline's values and slopes at the grid points, and the planes are blended linearly in V_BS. The current and its three derivatives follow from G by the chain rule. Charges use the same splines without the transform, and the junction current a cubic spline of asinh(J/1 fA).
 
 A lookup outside the grid raises and names the bias. Newton iterates are the exception: they are clamped onto the grid, and the converged solution is looked up again strictly, so a solution off the table raises.
 
@@ -64,7 +64,7 @@ The plan's V_BS step of 100 mV beyond −0.30 V put the PMOS current 1.25 % off 
 Accuracy
 ~~~~~~~~
 
-``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases drawn with a fixed seed, 50 of them below V_DS = 50 mV. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. The figures below are shares of the bound, from ``make dc`` at commit 8f0ec9a (doc/results/table_accuracy_tt_25.csv).
+``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. The figures below are shares of the bound, from ``make dc`` at commit 8f0ec9a (doc/results/table_accuracy_tt_25.csv).
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +103,7 @@ A threshold shift ΔV_T enters as a gate shift, V_GS − ΔV_T for the NMOS and 
    * - Setting
      - Value
    * - Newton step limit
-     - 0.1 V on any node, iterates kept between the rails
+     - 0.1 V on each node separately, iterates kept between the rails
    * - convergence
      - every node step below 1 nV
    * - iterations
@@ -111,7 +111,9 @@ A threshold shift ΔV_T enters as a gate shift, V_GS − ΔV_T for the NMOS and 
    * - gmin stepping
      - 1e-3 S to 1e-18 S by decades, then zero, for cases that plain Newton misses
 
-A transfer curve is 401 equal steps of the swept input from 0 to VDD with the side inputs at the levels of the arc state. Every point of every curve of a batch is solved at once from mid-supply, because a static gate has one operating point for each input and a large batch costs far less a case than a sweep from point to point. A case that does not converge raises NoConvergence with its supply and inputs.
+Each node's step is limited on its own. One scale on the whole step let a node pinned at a rail and pushing outward shrink every other node's step, and mux2i_1 with S at 0.756 V (A0 = 0, A1 = 1, VDD 1.8 V) then found no operating point in 50 iterations.
+
+A transfer curve is 401 equal steps of the swept input from 0 to VDD with the side inputs at the levels of the arc state. Every point of every curve of a batch is solved from mid-supply, in blocks of 50,000 points, because a static gate has one operating point for each input and a large batch costs far less a case than a sweep from point to point. A block holds about half a gigabyte whatever the number of curves. A case that does not converge raises NoConvergence with its supply and inputs.
 
 Margins
 -------
@@ -124,11 +126,11 @@ The noise margin of an arc state comes from a loop of a driving instance y = f1(
 - u_m is a rise of Z through zero (negative on its left, positive on its right), found by that rise and never by counting crossings. With mismatch a stable crossing can lie outside the common range.
 - Each side is read outward from u_m up to the next crossing or the end of the common range. S1 is the largest −Z on the left and S2 the largest Z on the right. Where Z rises more than once, u_m is the rise with the largest min(S1, S2).
 - SNM = min(S1, S2)/√2, and SNM ≤ 0 is a failure.
-- A loop with no rise has lost bistability. Where a lobe has shrunk until its crossings merged, Z keeps a dip there (a valley left of the remaining fall, or a peak right of it), and the lost lobe takes that surviving extremum, so the margin passes through zero without a jump. Where Z has no such dip (gain below 1 everywhere), each side takes its most negative lobe-signed Z.
+- A loop with no rise has lost bistability. Where a lobe has shrunk until its crossings merged, Z keeps a dip there (a valley left of the remaining fall, or a peak right of it), and the lost lobe takes that surviving extremum, so the margin passes through zero without a jump. Where the dip lies beyond the end of the common range, Z is still moving towards zero at that end, and the end sample stands for it. Where Z has no such dip at all (gain below 1 everywhere), each side takes its most negative lobe-signed Z.
 
 For inv_2 under the nominal models the margin is −6.69 mV at 0.10 V and +17.79 mV at 0.15 V on both engines. tests/test_margins.py holds the hand cases: ideal and finite-gain piecewise-linear pairs in both rotation senses and with the lobes in both orders, a pair with gain below 1, a pair with one lobe gone, merged crossings just before and after the merge, a left stable crossing outside the common range, a µV wiggle at a rail, the dead band just inside and past 1 µV, and a three-crossing VM. The SNM of a cell is the least over its arc states (``margins.least``).
 
-tests/test_snm_mismatch.py takes sample 1 of the project's 3σ Sobol set of 256 inv_2 pairs, whose left stable crossing at 0.40 V lies outside the common range (margin +114.3 mV), and requires its margin against supply from 0.05 V to 0.80 V to change sign exactly once on both engines. Once the loop has failed its margin can still jump between the two no-rise rules (−33.4 mV at 0.15 V against −21.7 mV at 0.10 V for that sample), which does not move the pass/fail boundary.
+tests/test_snm_mismatch.py takes sample 1 of the project's 3σ Sobol set of 256 inv_2 pairs, whose left stable crossing at 0.40 V lies outside the common range (margin +114.3 mV), and requires its margin against supply from 0.05 V to 0.80 V to change sign exactly once on both engines. It also takes sample 1 of the 5σ set, which loses its right lobe beyond the end of the common range below 0.20 V, and requires its margin to rise with supply from 0.16 V to 0.21 V in steps of less than 15 mV (−33.1, −27.5, −15.3, −4.1, +0.8 and +5.7 mV). Before the end-sample rule the same loop read −58.4 mV at 0.19 V and then +0.8 mV at 0.20 V. Over all 256 pairs of the 5σ set from 0.05 V to 0.50 V every margin changes sign once, and the largest change over 10 mV is 22 mV, on a steep but continuous rise (pair 152 from −34.7 mV at 0.21 V to −12.4 mV at 0.22 V, in 1 mV steps without a jump).
 
 The ngspice path
 ----------------
@@ -169,7 +171,7 @@ A tenth of the gmin (1e-16 instead of 1e-15) moves inv_2's nominal VM at 0.15 V 
 Speed
 -----
 
-``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python -m cavmin benchmark`` sweeps the same 256 curves of inv_2 (the 3σ Sobol pairs at 0.30 V, 401 points each) with both engines and compares the CPU time per curve. The VM of the two engines differs by at most 5e-5 mV on those curves. The figures are in doc/results/solver_benchmark_inv_2.csv.
+``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python -m cavmin benchmark`` sweeps the same 256 curves of inv_2 (the 3σ Sobol pairs at 0.30 V, 401 points each) with both engines and compares the CPU time per curve. The VM of the two engines differs by at most 5e-5 mV on those curves. The figures below are from that command at commit c9916b6 (doc/results/solver_benchmark_inv_2.csv). An earlier run of the same command on a less loaded machine gave 20.5 and 49.4 ms, a ratio of 2.4.
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +179,9 @@ Speed
    * - Solver (ms a curve)
      - ngspice (ms a curve)
      - ngspice over solver
-   * - 20.5
-     - 49.4
-     - 2.4
+   * - 30.1
+     - 60.8
+     - 2.0
 
 Planted fault
 -------------

@@ -200,6 +200,24 @@ def test_right_lobe_small():
     assert loop.snm == pytest.approx(0.025, abs=EXACT)
 
 
+def test_right_lobe_gone_with_its_peak_past_the_range_end():
+    loop = against_driver([(-0.8, 0.1), (-0.1, -0.5), (0.3, -0.2)])
+    # √2·Z still rises at the range end, which stands for the lost peak: S2 = -0.2/√2, S1 = 0.5/√2, so SNM = -0.2/2
+    assert kinds(loop) == ["fall"]
+    assert loop.s1 == pytest.approx(0.5 / ROOT2, abs=EXACT)
+    assert loop.s2 == pytest.approx(-0.2 / ROOT2, abs=EXACT)
+    assert loop.snm == pytest.approx(-0.1, abs=EXACT)
+
+
+def test_left_lobe_gone_with_its_valley_before_the_range_start():
+    loop = against_driver([(-0.3, 0.2), (0.1, 0.5), (0.8, -0.1)])
+    # √2·Z still falls towards the range start, which stands for the lost valley: S1 = -0.2/√2, S2 = 0.5/√2, SNM = -0.2/2
+    assert kinds(loop) == ["fall"]
+    assert loop.s1 == pytest.approx(-0.2 / ROOT2, abs=EXACT)
+    assert loop.s2 == pytest.approx(0.5 / ROOT2, abs=EXACT)
+    assert loop.snm == pytest.approx(-0.1, abs=EXACT)
+
+
 @pytest.mark.parametrize("valley, peak, s1, s2", [(0.05, -0.03, 0.15, -0.03), (0.03, -0.05, -0.03, 0.15)])
 def test_valley_and_peak_take_the_larger(valley, peak, s1, s2):
     loop = against_driver([(-0.8, 0.15), (-0.5, valley), (-0.2, 0.15), (0.2, -0.15), (0.5, peak), (0.8, -0.15)])

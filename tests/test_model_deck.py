@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from cavmin import kit
+from cavmin import CavminError, kit
 from cavmin.spice import runner
 
 NUMBER = re.compile(r"^\s*\d+\s+\S+\s+(\S+)\s*$", re.M)
@@ -28,3 +28,26 @@ def test_included_deck_equals_lib_section(tmp_path, device, width, sweep):
     loaded = currents(tmp_path / "lib", f'.lib "{kit.combined_library()}" ss', "lib", device, width, sweep)
     assert len(included) == 28
     assert included == loaded
+
+
+def test_the_model_hash_follows_a_nested_model_file(tmp_path, monkeypatch):
+    kit_root = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
+    (kit_root / "corners").mkdir(parents=True)
+    (kit_root / "sky130.lib.spice").write_text('.lib tt\n.param mismatch_factor=1\n.include "corners/tt.spice"\n.endl\n')
+    (kit_root / "corners" / "tt.spice").write_text('.include "fet.spice"\n')
+    (kit_root / "corners" / "fet.spice").write_text(".model nfet nmos level=54 vth0=0.40\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    _, before = kit.model_deck("tt", tmp_path / "models")
+    (kit_root / "corners" / "fet.spice").write_text(".model nfet nmos level=54 vth0=0.41\n")
+    _, after = kit.model_deck("tt", tmp_path / "models")
+    assert before != after
+
+
+def test_a_missing_nested_model_file_raises(tmp_path, monkeypatch):
+    kit_root = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
+    (kit_root / "corners").mkdir(parents=True)
+    (kit_root / "sky130.lib.spice").write_text('.lib tt\n.include "corners/tt.spice"\n.endl\n')
+    (kit_root / "corners" / "tt.spice").write_text('.include "gone.spice"\n')
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(CavminError, match="gone.spice"):
+        kit.model_deck("tt", tmp_path / "models")

@@ -51,3 +51,16 @@ def test_snm_changes_sign_once_with_supply_on_both_engines(cell, pair, tmp_path)
                                                                      for vdd, values in zip(supplies, shifts)], tmp_path))
     assert sign_changes(solver) == 1, f"solver SNM against supply: {np.round(solver * 1e3, 2).tolist()} mV"
     assert sign_changes(ngspice) == 1, f"ngspice SNM against supply: {np.round(ngspice * 1e3, 2).tolist()} mV"
+
+
+def test_a_failing_5_sigma_loop_approaches_zero_without_a_jump(cell):
+    # sample 1 of the 5 sigma set loses its right lobe beyond the end of the common range below 0.20 V
+    pair = mismatch.sobol(kit.read_cell("inv_2").devices, mismatch.avt("build"), COUNT, 5.0)[SAMPLE]
+    supplies = np.round(np.arange(0.16, 0.211, 0.01), 3)
+    inputs, outputs = cell.transfer(solver_check.states("inv_2")[0], np.repeat(supplies, 2), np.tile(pair, (len(supplies), 1)), 401)
+    found = np.array([margins.snm(inputs[2 * at], outputs[2 * at], inputs[2 * at + 1], outputs[2 * at + 1], True)
+                      for at in range(len(supplies))])
+    steps = np.diff(found)
+    assert np.all(steps > 0), f"SNM against supply: {np.round(found * 1e3, 2).tolist()} mV"
+    assert np.all(steps < 0.015), f"SNM against supply: {np.round(found * 1e3, 2).tolist()} mV"
+    assert sign_changes(found) == 1

@@ -399,3 +399,21 @@ def test_inv_2_vm_matches_ngspice(vdd, nominal_curves, spice_curves):
     solver = margins.switching_point(nominal_curves[0][at], nominal_curves[1][at])
     ngspice = margins.switching_point(spice_curves[0][at], spice_curves[1][at])
     assert abs(solver - ngspice) <= SPICE_LIMIT, f"VM at {vdd} V: solver {solver * 1e3:.3f} mV, ngspice {ngspice * 1e3:.3f} mV"
+
+
+def test_mux2i_1_select_arc_at_1v8_solves_and_matches_ngspice(device_tables, tmp_path):
+    # one scale on the whole Newton step once froze this case: a_204_297# sat at 0 V pushing outward
+    cell = dc.Cell("mux2i_1", device_tables)
+    state = next(state for state in solver_check.states("mux2i_1") if state.pin == "S" and dict(state.side) == {"A0": 0, "A1": 1})
+    inputs, outputs = cell.transfer(state, [1.8], zero_shifts(cell, 1), 201)
+    spice_inputs, spice_outputs = transfer.curves("mux2i_1", state, [(1.8, {})], tmp_path, points=201)
+    solver, ngspice = margins.switching_point(inputs[0], outputs[0]), margins.switching_point(spice_inputs[0], spice_outputs[0])
+    assert abs(solver - ngspice) <= solver_check.BOUND
+
+
+def test_a_batch_split_into_blocks_gives_the_same_curves(inv_2, monkeypatch):
+    supplies = [0.15, 0.3, 0.7]
+    shifts = np.array([[0.03, -0.01, 0.0, 0.02], [0.0, 0.0, 0.0, 0.0], [-0.02, 0.01, 0.03, -0.03]])
+    whole = inv_2.transfer(inv_state(), supplies, shifts, 41)[1]
+    monkeypatch.setattr(dc, "BLOCK", 7)
+    assert np.array_equal(inv_2.transfer(inv_state(), supplies, shifts, 41)[1], whole)

@@ -23,7 +23,7 @@ def write_table(folder, slope=3.0):
     charges = 1e-15 * np.stack([0.5 + gate + 0.1 * body, -0.1 * gate - 0.2 * drain, -0.2 * gate + 0.1 * drain, -0.5 - 0.7 * gate])
     npz = folder / "sky130_fd_pr__nfet_01v8_25.npz"
     np.savez(npz, vgs=GATE, vds=DRAIN, vbs=BODY, vj=JUNCTION, current=FEMTOAMP * np.sinh(level) * -np.expm1(-drain / THERMAL),
-             conductance=FEMTOAMP * np.sinh(level[:, :, 0]) / THERMAL, charges=charges,
+             zero_line=FEMTOAMP * np.sinh(level[:, :, 0]), charges=charges,
              junction=3e-15 * np.expm1(JUNCTION / 0.03))
     npz.with_suffix(".json").write_text(json.dumps({"device": "sky130_fd_pr__nfet_01v8", "temp": 25.0, "polarity": 1,
                                                     "model_hash": "0123456789abcdef", "gmin": kit.GMIN}))

@@ -54,7 +54,7 @@ def write_table(folder, arrays=None, side=None):
     """A 3 x 5 x 5 table at 25 C and its side file in folder; arrays and side replace entries."""
     body, gate, drain = np.meshgrid(BODY, GATE, DRAIN, indexing="ij")
     found = {"vgs": GATE, "vds": DRAIN, "vbs": BODY, "vj": JUNCTION, "current": channel(gate, drain, body),
-             "conductance": conductance(gate[:, :, 0], body[:, :, 0]), "charges": charges(gate, drain, body),
+             "zero_line": conductance(gate[:, :, 0], body[:, :, 0]) * THERMAL, "charges": charges(gate, drain, body),
              "junction": junction_current(JUNCTION)}
     found.update(arrays or {})
     info = {"device": DEVICE, "process": "tt", "temp": 25.0, "width": 0.65, "length": 0.15, "polarity": 1,
@@ -190,18 +190,18 @@ def test_current_at_zero_drain_voltage_is_exactly_zero(table):
     assert np.all(table.current(gate, 0.0, -0.4, derivatives=False) == 0)
 
 
-def test_output_conductance_at_zero_drain_voltage_is_the_stored_gds(table):
+def test_output_conductance_at_zero_drain_voltage_follows_the_stored_zero_line(table):
     body, gate = np.meshgrid(BODY, GATE, indexing="ij")
     by_drain = table.current(gate, 0.0, body)[2]
-    assert by_drain == pytest.approx(table.conductance, rel=1e-12)
+    assert by_drain == pytest.approx(table.zero_line / table.thermal, rel=1e-12)
     assert table.current(0.33, 0.0, -0.11)[2] == pytest.approx(conductance(0.33, -0.11), rel=1e-9)
 
 
 def test_current_at_a_tiny_drain_voltage_is_gds_times_vds(tmp_path):
-    # a gds three times the table's own limit, so only the stored gds can give this current
+    # a zero line three times the table's own limit, so only the stored line can give this current
     body, gate = np.meshgrid(BODY, GATE, indexing="ij")
     stored = 3 * conductance(gate, body)
-    table = tables.DeviceTable(write_table(tmp_path, {"conductance": stored}))
+    table = tables.DeviceTable(write_table(tmp_path, {"zero_line": stored * THERMAL}))
     drain = 1e-7
     assert table.current(gate, drain, body, derivatives=False) == pytest.approx(stored * drain, rel=1e-5)
 
@@ -297,11 +297,11 @@ def test_a_garbled_side_file_entry_raises(tmp_path, entry):
 
 @pytest.mark.parametrize("arrays", [
     {"current": channel(*np.meshgrid(GATE, DRAIN[:-1], BODY, indexing="ij"))},
-    {"conductance": np.ones((3, 4))},
+    {"zero_line": np.ones((3, 4))},
     {"charges": np.ones((3, 3, 5, 5))},
     {"junction": np.ones(7)},
     {"vgs": GATE[:-1]},
-], ids=["current", "conductance", "charges", "junction", "grid"])
+], ids=["current", "zero_line", "charges", "junction", "grid"])
 def test_a_table_of_the_wrong_shape_raises(tmp_path, arrays):
     with pytest.raises(CavminError, match="shapes"):
         tables.DeviceTable(write_table(tmp_path, arrays))
@@ -312,10 +312,10 @@ def test_a_table_without_an_array_raises(tmp_path):
         tables.DeviceTable(write_table(tmp_path, {"junction": None}))
 
 
-@pytest.mark.parametrize("key", ["current", "conductance", "charges", "junction"])
+@pytest.mark.parametrize("key", ["current", "zero_line", "charges", "junction"])
 def test_a_nan_in_the_table_raises(tmp_path, key):
     table = tables.DeviceTable(write_table(tmp_path))
-    values = {"current": table.current_table, "conductance": table.conductance, "charges": table.charge_table,
+    values = {"current": table.current_table, "zero_line": table.zero_line, "charges": table.charge_table,
               "junction": table.junction_table}[key].copy()
     values.flat[values.size // 2] = np.nan
     with pytest.raises(CavminError, match="not finite"):
@@ -330,13 +330,31 @@ def test_a_grid_that_does_not_rise_raises(tmp_path):
 
 def test_a_table_of_another_model_deck_raises(tmp_path):
     write_table(tmp_path / "tables" / "tt")
-    with pytest.raises(CavminError, match="another model deck"):
+    with pytest.raises(CavminError, match="out of date .*model_hash"):
         tables.load(DEVICE, "tt", 25.0, tmp_path)
 
 
+def current_side(build):
+    return {"model_hash": tables.current_hash("tt", build), "grid": tables.grid(), "ngspice": tables.installed_version()}
+
+
 def test_a_table_of_the_current_model_deck_loads(tmp_path):
-    write_table(tmp_path / "tables" / "tt", side={"model_hash": tables.current_hash("tt", tmp_path)})
+    write_table(tmp_path / "tables" / "tt", side=current_side(tmp_path))
     assert tables.load(DEVICE, "tt", 25.0, tmp_path).name == DEVICE
+
+
+@pytest.mark.parametrize("change, key", [({"gmin": 1e-16}, "gmin"), ({"ngspice": "44"}, "ngspice"),
+                                         ({"grid": dict(tables.grid(), vbs=[-1.8, 0.0, 22])}, "grid")])
+def test_a_table_of_another_gmin_grid_or_ngspice_raises(tmp_path, change, key):
+    write_table(tmp_path / "tables" / "tt", side=current_side(tmp_path) | change)
+    with pytest.raises(CavminError, match=f"out of date .*{key}"):
+        tables.load(DEVICE, "tt", 25.0, tmp_path)
+
+
+def test_a_table_filed_under_another_temperature_raises(tmp_path):
+    write_table(tmp_path / "tables" / "tt", side=current_side(tmp_path) | {"temp": 50.0})
+    with pytest.raises(CavminError, match="holds"):
+        tables.load(DEVICE, "tt", 25.0, tmp_path)
 
 
 # grids

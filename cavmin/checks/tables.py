@@ -8,6 +8,7 @@ from cavmin.spice import runner
 
 POINTS = 200
 LOW_DRAIN = 0.05
+STRONG_GATE = 0.8
 SEED = 7
 # bounds of the table against direct operating points
 RELATIVE = 0.01
@@ -16,11 +17,15 @@ ABSOLUTE = 0.01e-15
 
 
 def points(table, count=POINTS, seed=SEED):
-    """Off-grid biases (V_GS, V_DS, V_BS) over the table, a quarter of them below V_DS = 50 mV."""
+    """Off-grid biases (V_GS, V_DS, V_BS) over the table, a quarter of them below V_DS = 50 mV.
+
+    A fifth of those lie in the first V_DS interval with the channel on, where the V_DS = 0 line decides the current."""
     rng = np.random.default_rng(seed)
     low = count // 4
-    gate = rng.uniform(table.vgs[0], table.vgs[-1], count)
-    drain = np.concatenate([rng.uniform(0, LOW_DRAIN, low), rng.uniform(LOW_DRAIN, table.vds[-1], count - low)])
+    first = low // 5
+    gate = np.concatenate([rng.uniform(STRONG_GATE, table.vgs[-1], first), rng.uniform(table.vgs[0], table.vgs[-1], count - first)])
+    drain = np.concatenate([rng.uniform(0, table.vds[1], first), rng.uniform(0, LOW_DRAIN, low - first),
+                            rng.uniform(LOW_DRAIN, table.vds[-1], count - low)])
     body = rng.uniform(table.vbs[0], table.vbs[-1], count)
     return np.round(gate, 7), np.round(drain, 7), np.round(body, 7)
 

@@ -9,6 +9,8 @@ ITERATIONS = 50
 # the largest change of a node voltage in one Newton step
 STEP_LIMIT = 0.1
 TOLERANCE = 1e-9
+# cases solved together, which holds a batch near half a gigabyte whatever the number of curves
+BLOCK = 50_000
 # gmin stepping from a conductance that swamps every channel down to none at all
 GMIN_STEPS = tuple(10.0 ** -exponent for exponent in range(3, 19)) + (0.0,)
 
@@ -115,8 +117,9 @@ class Cell:
             except np.linalg.LinAlgError:
                 step = -np.stack([np.linalg.lstsq(matrix, vector, rcond=None)[0] for matrix, vector in zip(jacobian, residual)])
             largest = np.abs(step).max(axis=1)
-            step *= np.minimum(1.0, STEP_LIMIT / np.maximum(largest, 1e-300))[:, None]
-            unknown[pick] = np.clip(unknown[pick] + step, 0.0, vdd[pick, None])
+            # each node is limited on its own, because one scale for all would let a node pinned at a rail and
+            # pushing outward freeze every other node of the case
+            unknown[pick] = np.clip(unknown[pick] + np.clip(step, -STEP_LIMIT, STEP_LIMIT), 0.0, vdd[pick, None])
             active[pick[largest < TOLERANCE]] = False
         return unknown, ~active
 
@@ -158,8 +161,13 @@ class Cell:
         inputs = np.array([levels.get(pin, 0) for pin in self.inputs], float)[None, :] * supply[:, None]
         inputs[:, self.inputs.index(state.pin)] = np.tile(fraction, len(vdd)) * supply
         guess = np.full((len(supply), len(self.unknown)), 0.5) * supply[:, None]
-        unknown = self.solve(supply, inputs, guess, np.repeat(shifts, points, axis=0))
-        outputs = unknown[:, self.unknown.index(state.output)].reshape(len(vdd), points)
+        shifts = np.repeat(shifts, points, axis=0)
+        column = self.unknown.index(state.output)
+        outputs = np.empty(len(supply))
+        for start in range(0, len(supply), BLOCK):
+            part = slice(start, start + BLOCK)
+            outputs[part] = self.solve(supply[part], inputs[part], guess[part], shifts[part])[:, column]
+        outputs = outputs.reshape(len(vdd), points)
         return fraction[None, :] * vdd[:, None], outputs
 
 def load_tables(process, temp, build):
