@@ -64,7 +64,7 @@ The plan's V_BS step of 100 mV beyond −0.30 V put the PMOS current 1.25 % off 
 Accuracy
 ~~~~~~~~
 
-``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. The figures below are shares of the bound, from ``make dc`` at commit 8f0ec9a (doc/results/table_accuracy_tt_25.csv).
+``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. The figures below are shares of the bound, from ``make dc`` at commit aa18f51 (doc/results/table_accuracy_tt_25.csv).
 
 .. list-table::
    :header-rows: 1
@@ -156,22 +156,22 @@ Agreement with ngspice
      - 63
      - +0.0003
      - +0.013
-     - +0.0002
+     - −0.0002
    * - nor3_1
      - 357
      - 189
      - +0.033
-     - +0.034
-     - +0.034
+     - +0.070
+     - +0.070
 
-The figures are from ``make dc`` at commit 8f0ec9a, and doc/results/solver_agreement_tt_25.csv gives the worst error of each cell, arc, figure and supply. tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
+The figures are from ``make dc`` at commit aa18f51, and doc/results/solver_agreement_tt_25.csv gives the worst error of each cell, arc, figure and supply. tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
 
 A tenth of the gmin (1e-16 instead of 1e-15) moves inv_2's nominal VM at 0.15 V by 0.048 mV and its SNM by 0.072 mV in ngspice (tests/test_gmin.py, bound 0.5 mV).
 
 Speed
 -----
 
-``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python -m cavmin benchmark`` sweeps the same 256 curves of inv_2 (the 3σ Sobol pairs at 0.30 V, 401 points each) with both engines and compares the CPU time per curve. The VM of the two engines differs by at most 5e-5 mV on those curves. The figures below are from that command at commit c9916b6 (doc/results/solver_benchmark_inv_2.csv). An earlier run of the same command on a less loaded machine gave 20.5 and 49.4 ms, a ratio of 2.4.
+``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python -m cavmin benchmark`` sweeps the same 256 curves of inv_2 (the 3σ Sobol pairs at 0.30 V, 401 points each) with both engines and compares the CPU time per curve. The VM of the two engines differs by at most 5e-5 mV on those curves. The figures below are from that command at commit aa18f51 (doc/results/solver_benchmark_inv_2.csv). Runs of the same command at earlier commits of this work gave ratios of 2.0 and 2.4, as the load of the machine changed.
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +179,9 @@ Speed
    * - Solver (ms a curve)
      - ngspice (ms a curve)
      - ngspice over solver
-   * - 30.1
-     - 60.8
-     - 2.0
+   * - 23.7
+     - 62.7
+     - 2.6
 
 Planted fault
 -------------
