@@ -130,6 +130,11 @@ def arc_states(function, output, inputs):
     return states
 
 
+def cell_states(functions, inputs):
+    """Arc states of every output of a cell, from its {output: function}."""
+    return [state for output, function in functions.items() for state in arc_states(function, output, inputs)]
+
+
 def timing_groups(states):
     """{(related pin, output, sense): [arc states]}, one Liberty timing group each."""
     groups = {}

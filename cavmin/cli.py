@@ -73,9 +73,10 @@ def check_tables(process, temp, build):
 def check_solver(cells, process, temp, build):
     """Solver against ngspice for each cell; writes build/check/solver_PROCESS_T.csv and raises on a miss."""
     avts = mismatch.avt(build)
+    device_tables = solver.load_tables(process, temp, build)
     frames = []
     for cell in cells:
-        frame, seconds = solver_check.agreement(cell, process, temp, build, avts)
+        frame, seconds = solver_check.agreement(cell, process, temp, build, avts, device_tables)
         print(f"{kit.short_name(cell)}: solver {seconds['solver']:.1f} s, ngspice {seconds['ngspice']:.1f} s")
         frames.append(frame)
     frame = pd.concat(frames, ignore_index=True)
@@ -194,6 +195,7 @@ def main(argv=None):
             stage.add_argument("--curves", type=int, default=256)
             stage.add_argument("--vdd", type=float, default=0.30)
     args = parser.parse_args(argv)
+    command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
     try:
         if args.stage == "char":
             for cell in args.cells:
@@ -206,7 +208,6 @@ def main(argv=None):
             listed.check(args.corner, args.build, args.pending)
             print(f"left-out cells of {args.corner} and {args.pending} agree")
         elif args.stage == "report":
-            command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
             for path in report(args.corner, args.build, args.out, command):
                 print(path)
         elif args.stage == "tables":
@@ -220,10 +221,8 @@ def main(argv=None):
         elif args.stage == "agreement":
             print(check_solver(args.cells, args.process, args.temp, args.build))
         elif args.stage == "benchmark":
-            command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
             print(benchmark(args.cell, args.curves, args.vdd, args.build, args.out, command))
         elif args.stage == "dcreport":
-            command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
             for path in dc_report(args.process, args.temp, args.build, args.out, command):
                 print(path)
     except CavminError as error:

@@ -49,6 +49,13 @@ CORNERS = {
 }
 
 
+def polarity(model):
+    """+1 for the NMOS, -1 for the PMOS of the cells."""
+    if model not in DEVICES:
+        raise CavminError(f"unknown device {model!r}; the devices are {', '.join(DEVICES)}")
+    return -1 if "pfet" in model else 1
+
+
 def corner(name):
     if name not in CORNERS:
         raise CavminError(f"unknown corner {name!r}; the corners are {', '.join(CORNERS)}")

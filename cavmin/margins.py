@@ -139,21 +139,9 @@ def best_valley(part):
 
 
 def best_peak(part):
-    """(S1, S2) of the best lost right lobe in a part of Z right of the fall, or None."""
-    if len(part) < 2:
-        return None
-    left = np.minimum.accumulate(part)
-    right = np.minimum.accumulate(part[::-1])[::-1]
-    inner = np.arange(1, len(part) - 1)
-    found = inner[(left[inner - 1] < part[inner] - DEAD_BAND) & (right[inner + 1] < part[inner] - DEAD_BAND)]
-    # a peak whose top lies beyond the end of the common range ends at the range's last sample
-    if left[-2] < part[-1] - DEAD_BAND:
-        found = np.concatenate([found, [len(part) - 1]])
-    if not len(found):
-        return None
-    s1, s2 = -left[found], part[found]
-    k = int(np.argmax(np.minimum(s1, s2)))
-    return float(s1[k]), float(s2[k])
+    """(S1, S2) of the best lost right lobe in a part of Z right of the fall, or None: a valley of the mirrored part."""
+    found = best_valley(-part[::-1])
+    return found and (found[1], found[0])
 
 
 def lost(z, falls):

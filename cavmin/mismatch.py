@@ -14,7 +14,6 @@ from cavmin.spice import runner
 PROCESS = "tt_mm"
 SIZES = ((0.42, 0.15), (0.65, 0.15), (1.0, 0.15), (2.0, 0.15), (1.0, 0.5), (2.0, 1.0), (5.0, 1.0))
 INSTANCES = 256
-POLARITY = {"sky130_fd_pr__nfet_01v8": 1, "sky130_fd_pr__pfet_01v8_hvt": -1}
 SUPPLY = 1.8
 DRAIN = 0.05
 # amperes per square (W/L) at the threshold
@@ -93,7 +92,7 @@ def deck(sample, process, models):
     checked_size(sample.device, sample.width, sample.length)
     if not isinstance(sample.instances, int) or sample.instances < 2:
         raise CavminError(f"{sample.name}: a spread needs two instances or more, not {sample.instances!r}")
-    sign = POLARITY[sample.device]
+    sign = kit.polarity(sample.device)
     instances = []
     for at in range(sample.instances):
         instances += [f"vd{at} d{at} d 0", f"x{at} d{at} g s s {sample.device} w={sample.width:g} l={sample.length:g}"]

@@ -1,6 +1,8 @@
+import functools
 import json
 import re
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -43,12 +45,6 @@ def thermal_voltage(temp):
     return BOLTZMANN * (temp + 273.15)
 
 
-def polarity(device):
-    if device not in kit.DEVICES:
-        raise CavminError(f"no table for device {device!r}; the devices are {', '.join(kit.DEVICES)}")
-    return -1 if "pfet" in device else 1
-
-
 def size(device):
     """W and L in µm of the cells' transistors of one kind."""
     return {"sky130_fd_pr__nfet_01v8": (0.65, 0.15), "sky130_fd_pr__pfet_01v8_hvt": (1.0, 0.15)}[device]
@@ -67,7 +63,7 @@ def paths(device, process, temp, build):
 
 
 def deck(device, process, temp, models):
-    sign = polarity(device)
+    sign = kit.polarity(device)
     width, length = size(device)
     name = instance(device)
     # BSIM4 reports a PMOS's currents and charges with the signs of an NMOS, so only the biases are mirrored
@@ -106,7 +102,7 @@ def tabulate(device, process, temp, build):
     models, model_hash = kit.model_deck(process, build / "models")
     folder = build / "runs" / "tables" / f"{process}_{device}_{temp:g}"
     log = runner.run_one(runner.Run(folder, deck(device, process, temp, models.resolve()), ("junction.raw",)))
-    sign = polarity(device)
+    sign = kit.polarity(device)
     name = instance(device)
     wanted = ["v(v-sweep)"] + [f"{name}[{quantity}]" for quantity in SAVED]
     shape = (len(VBS), len(VGS), len(VDS))
@@ -149,7 +145,7 @@ def tabulate(device, process, temp, build):
     width, length = size(device)
     side.write_text(json.dumps({
         "device": device, "process": process, "temp": temp, "width": width, "length": length, "polarity": sign,
-        "model_hash": model_hash, "ngspice": version(log), "gmin": kit.GMIN, "grid": grid(), "zero_line_vds": NEAR_ZERO,
+        "model_hash": model_hash, "ngspice": version(log), "gmin": kit.GMIN, "grid": grid(),
     }, indent=1) + "\n")
     return npz
 
@@ -159,6 +155,7 @@ def grid():
             "vj": [JUNCTION[0], JUNCTION[-1], len(JUNCTION)], "zero_line_vds": NEAR_ZERO}
 
 
+@functools.cache
 def installed_version():
     done = subprocess.run([runner.ngspice(), "-v"], capture_output=True, text=True)
     return version(done.stdout + done.stderr)
@@ -169,8 +166,6 @@ def stale(info, process, build):
     wanted = {"model_hash": current_hash(process, build), "gmin": kit.GMIN, "grid": json.loads(json.dumps(grid())),
               "ngspice": installed_version()}
     found = {key: info.get(key) for key in wanted}
-    if found["grid"] is not None and "zero_line_vds" in info:
-        found["grid"] = dict(found["grid"], zero_line_vds=info["zero_line_vds"])
     changed = [key for key in wanted if found[key] != wanted[key]]
     return f"its {', '.join(changed)} differ from the current ones" if changed else None
 
@@ -193,8 +188,6 @@ def ensure(device, process, temp, build):
 
 def build_tables(process, temps, build, devices=kit.DEVICES):
     """Tables of every device and temperature, one ngspice load each, in parallel."""
-    from concurrent.futures import ProcessPoolExecutor
-
     jobs = [(device, process, temp, build) for temp in temps for device in devices]
     with ProcessPoolExecutor(max_workers=max(1, min(runner.workers(), len(jobs)))) as pool:
         return list(pool.map(ensure, *zip(*jobs)))
@@ -247,7 +240,6 @@ def hermite(s):
     return left, right
 
 
-
 @dataclass
 class Bounds:
     name: str
@@ -289,7 +281,7 @@ class DeviceTable:
                 raise CavminError(f"{side}: no {key}")
         if self.info["device"] not in kit.DEVICES:
             raise CavminError(f"{side}: unknown device {self.info['device']!r}")
-        if self.info["polarity"] != polarity(self.info["device"]):
+        if self.info["polarity"] != kit.polarity(self.info["device"]):
             raise CavminError(f"{side}: polarity {self.info['polarity']!r} is not that of {self.info['device']}")
         if isinstance(self.info["temp"], bool) or not isinstance(self.info["temp"], (int, float)) or not -60 <= self.info["temp"] <= 200:
             raise CavminError(f"{side}: temperature {self.info['temp']!r} is no number of degrees Celsius")

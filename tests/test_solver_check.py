@@ -212,7 +212,7 @@ def curve_set(inverting=True):
               (0.3, 0, 1): 0.16, (0.3, 1, 2): 0.12, (0.3, 1, 1): 0.17}
     for (vdd, sample, instance), level in levels.items():
         x = np.linspace(0.0, vdd, 41)
-        keys.append((vdd, sample, instance, None))
+        keys.append((vdd, sample, instance))
         inputs.append(x)
         outputs.append(knee(x, vdd, level, 0.04 + 0.01 * sample + 0.005 * instance, inverting))
     return keys, np.array(inputs), np.array(outputs)

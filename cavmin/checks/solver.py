@@ -5,7 +5,7 @@ import numpy as np
 import pandas as pd
 
 from cavmin import CavminError, kit, margins, mismatch
-from cavmin.arcs import arc_states
+from cavmin.arcs import cell_states
 from cavmin.solver import dc
 from cavmin.spice import transfer
 
@@ -21,9 +21,7 @@ TARGET_BELOW = 0.5
 
 
 def states(cell):
-    subcircuit = kit.read_cell(cell)
-    short = kit.short_name(cell)
-    return [state for output, function in kit.FUNCTIONS[short].items() for state in arc_states(function, output, subcircuit.inputs)]
+    return cell_states(kit.FUNCTIONS[kit.short_name(cell)], kit.read_cell(cell).inputs)
 
 
 def arc_name(state):
@@ -51,10 +49,10 @@ def cases(cell, avts):
     return found
 
 
-def figures(state, curves, inputs, outputs):
-    """VM of every curve and SNM of every loop, from one engine's curves."""
+def figures(state, keys, inputs, outputs):
+    """VM of every curve and SNM of every loop, from one engine's curves named by (VDD, sample, instance)."""
     inverting = state.sense == "negative_unate"
-    index = {(vdd, sample, instance): at for at, (vdd, sample, instance, _) in enumerate(curves)}
+    index = {key: at for at, key in enumerate(keys)}
     rows = []
     for (vdd, sample, instance), at in index.items():
         rows.append(("vm", vdd, sample, instance, margins.switching_point(inputs[at], outputs[at])))
@@ -89,10 +87,10 @@ def worst(frame, figure, below=None):
     return rows.loc[rows["error"].abs().idxmax()]
 
 
-def agreement(cell, process, temp, build, avts):
+def agreement(cell, process, temp, build, avts, device_tables):
     """Solver against ngspice over every arc state, supply and fixed sample of one cell; returns (frame, seconds)."""
     cell = kit.short_name(cell)
-    model = dc.Cell(cell, dc.load_tables(process, temp, build))
+    model = dc.Cell(cell, device_tables)
     curves = cases(cell, avts)
     supplies = np.array([vdd for vdd, *_ in curves])
     shifts = np.array([values for *_, values in curves])
@@ -102,13 +100,13 @@ def agreement(cell, process, temp, build, avts):
         start = time.perf_counter()
         inputs, outputs = model.transfer(state, supplies, shifts, POINTS)
         seconds["solver"] += time.perf_counter() - start
-        mine = figures(state, [key + (None,) for key in keys], inputs, outputs)
+        mine = figures(state, keys, inputs, outputs)
         start = time.perf_counter()
         folder = Path(build) / "runs" / "agreement" / f"{cell}_{state.pin}"
         spice_inputs, spice_outputs = transfer.curves(cell, state, [(vdd, dict(zip(model.names, values))) for vdd, values in
                                                                    zip(supplies, shifts)], folder, process, temp, POINTS)
         seconds["ngspice"] += time.perf_counter() - start
-        theirs = figures(state, [key + (None,) for key in keys], spice_inputs, spice_outputs)
+        theirs = figures(state, keys, spice_inputs, spice_outputs)
         frame = compare(mine, theirs)
         frame.insert(0, "arc", arc_name(state))
         frame.insert(0, "cell", cell)

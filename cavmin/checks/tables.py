@@ -31,7 +31,7 @@ def points(table, count=POINTS, seed=SEED):
 
 
 def deck(device, process, temp, models, biases):
-    sign = tables.polarity(device)
+    sign = kit.polarity(device)
     width, length = tables.size(device)
     name = tables.instance(device)
     lines = []

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from cavmin import CavminError, kit, measure, source_commit
-from cavmin.arcs import arc_states, timing_groups
+from cavmin.arcs import cell_states, timing_groups
 from cavmin.liberty.interpolate import bilinear, error, within
 from cavmin.spice import runner
 
@@ -48,8 +48,7 @@ class Characteriser:
         self.subcircuit = kit.read_cell(self.short)
         self.models, self.model_hash = kit.model_deck(self.corner.process, self.build / "models")
         self.netlist = kit.write_netlist(self.subcircuit, self.build / "netlists")
-        self.states = [state for output, function in kit.FUNCTIONS[self.short].items()
-                       for state in arc_states(function, output, self.subcircuit.inputs)]
+        self.states = cell_states(kit.FUNCTIONS[self.short], self.subcircuit.inputs)
         self.groups = timing_groups(self.states)
         self.results, self.windows, self.paces, self.batch, self.widened = {}, {}, {}, 0, 0
         self.folder = self.build / "runs" / self.corner.name / self.short

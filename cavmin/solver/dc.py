@@ -56,7 +56,7 @@ class Cell:
         self.groups = []
         for model in models:
             members = [(at, device) for at, device in enumerate(self.subcircuit.devices) if device.model == model]
-            self.groups.append(Group(device_tables[model], tables.polarity(model), np.array([at for at, _ in members]),
+            self.groups.append(Group(device_tables[model], kit.polarity(model), np.array([at for at, _ in members]),
                                      *(np.array([index[getattr(device, terminal)] for _, device in members])
                                        for terminal in ("drain", "gate", "source", "body"))))
 
@@ -143,8 +143,9 @@ class Cell:
     def transfer(self, state, vdd, shifts, points=401):
         """Output of one arc state against its input swept from 0 to VDD in equal steps; arrays (cases, points).
 
-        Every point of every curve is solved in one batch from mid-supply, because a static gate has exactly one
-        operating point for each input and a large batch costs far less a case than a sweep from point to point."""
+        Every point of every curve is solved from mid-supply in blocks of BLOCK points, because a static gate has
+        exactly one operating point for each input and a large batch costs far less a case than a sweep from point
+        to point."""
         vdd = np.asarray(vdd, float)
         shifts = np.asarray(shifts, float)
         if vdd.ndim != 1 or not len(vdd):
@@ -169,6 +170,7 @@ class Cell:
             outputs[part] = self.solve(supply[part], inputs[part], guess[part], shifts[part])[:, column]
         outputs = outputs.reshape(len(vdd), points)
         return fraction[None, :] * vdd[:, None], outputs
+
 
 def load_tables(process, temp, build):
     return {device: tables.load(device, process, temp, build) for device in kit.DEVICES}

@@ -13,15 +13,6 @@ SWEEP = "v(v-sweep)"
 GRID = 1e-9
 
 
-def polarity(device):
-    """+1 for an NMOS, -1 for a PMOS."""
-    if "nfet" in device.model:
-        return 1
-    if "pfet" in device.model:
-        return -1
-    raise CavminError(f"{device.name}: model {device.model} is neither an nfet nor a pfet")
-
-
 def node(net):
     if net in kit.SUPPLIES:
         return "vdd" if kit.SUPPLIES[net] == "vdd" else "0"
@@ -40,7 +31,7 @@ def netlist(subcircuit):
     for device in subcircuit.devices:
         name = device.name.lower()
         gate = f"g_{name}"
-        ends = (node(device.gate), gate) if polarity(device) > 0 else (gate, node(device.gate))
+        ends = (node(device.gate), gate) if kit.polarity(device.model) > 0 else (gate, node(device.gate))
         lines.append(f"vshift_{name} {ends[0]} {ends[1]} 0")
         lines.append(f"{name} {node(device.drain)} {gate} {node(device.source)} {node(device.body)} {device.model} "
                      f"w={device.width:.12g} l={device.length:.12g}")
