@@ -6,9 +6,9 @@ CELLS := inv_2 nor3_1
 CORNERS := ntv ss_n40C_1v28
 CAVMIN := $(PY) -m cavmin --build $(BUILD)
 
-.PHONY: all lib dc test pytest report clean-models clean $(CORNERS)
+.PHONY: all lib dc vmin schemes test pytest report clean-models clean $(CORNERS)
 
-all: lib dc
+all: lib dc vmin schemes
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "Python 3.11 or newer is needed"; exit 1; }
@@ -31,10 +31,19 @@ dc: $(VENV)/ready
 	$(CAVMIN) pelgrom
 	$(CAVMIN) agreement $(CELLS)
 
+# Vmin at 25 C and 3 sigma of 256 Sobol pairs, the solver against the ngspice bisection on the reference set
+vmin: $(VENV)/ready
+	$(CAVMIN) vmin $(CELLS)
+
+# per-sample Vmin of the plain Sobol set against the kit's own draws
+schemes: $(VENV)/ready
+	$(CAVMIN) schemes $(CELLS)
+
 # the fixed sample is built afresh before the unit tests
 test: clean-models
 	$(MAKE) lib
 	$(MAKE) dc
+	$(MAKE) vmin
 	$(MAKE) pytest
 
 pytest: $(VENV)/ready
@@ -43,13 +52,14 @@ pytest: $(VENV)/ready
 # short tables for doc/results and the Liberty samples under lib/, from the last build
 report: $(VENV)/ready
 	$(CAVMIN) dcreport
+	$(CAVMIN) vminreport
 	for corner in $(CORNERS); do \
 		$(CAVMIN) report --corner $$corner || exit 1; \
 		mkdir -p lib/$$corner && rm -f lib/$$corner/*.lib && cp $(BUILD)/lib/$$corner/*.lib lib/$$corner/ || exit 1; \
 	done
 
 clean-models:
-	rm -rf $(BUILD)/char $(BUILD)/lib $(BUILD)/check $(BUILD)/runs $(BUILD)/tables $(BUILD)/pelgrom
+	rm -rf $(BUILD)/char $(BUILD)/lib $(BUILD)/check $(BUILD)/runs $(BUILD)/tables $(BUILD)/pelgrom $(BUILD)/vmin $(BUILD)/study
 
 clean:
 	rm -rf $(BUILD)

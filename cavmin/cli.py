@@ -7,10 +7,11 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from cavmin import CavminError, kit, margins, mismatch, source_commit, tables
+from cavmin import CavminError, kit, margins, mismatch, source_commit, study, tables
 from cavmin.checks import listed, offgrid
 from cavmin.checks import solver as solver_check
 from cavmin.checks import tables as table_check
+from cavmin.checks import vmin as vmin_check
 from cavmin.liberty import characterise, library
 from cavmin.solver import dc as solver
 from cavmin.spice import transfer
@@ -88,6 +89,67 @@ def check_solver(cells, process, temp, build):
     if misses:
         raise CavminError(f"{len(misses)} solver figures miss {solver_check.BOUND * 1e3:g} mV against ngspice: " + "; ".join(misses[:10]))
     return path
+
+
+def check_vmin(cells, process, temp, build, level, count):
+    """Vmin of the solver against ngspice for each cell; writes build/vmin/ and raises on a miss."""
+    out = Path(build) / "vmin"
+    out.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for cell in cells:
+        per_sample, row = vmin_check.agreement(cell, process, temp, build, level, count)
+        per_sample.to_csv(out / f"samples_{kit.short_name(cell)}_{process}_{temp:g}_{level:g}.csv", index=False, float_format="%.9g")
+        print(f"{row['cell']}: solver {row['solver_seconds']:.1f} s, ngspice {row['ngspice_seconds']:.1f} s of CPU")
+        rows.append(row)
+    path = out / f"summary_{process}_{temp:g}_{level:g}.csv"
+    pd.DataFrame(rows, columns=vmin_check.SUMMARY_COLUMNS).to_csv(path, index=False, float_format="%.9g")
+    lines, misses = vmin_check.summary(rows)
+    print("\n".join(lines))
+    if misses:
+        raise CavminError(f"Vmin of the solver misses {vmin_check.BOUND * 1e3:g} mV against ngspice: " + "; ".join(misses))
+    return path
+
+
+def compare_schemes(cells, process, temp, build):
+    """Per-sample Vmin of the Sobol and kit schemes for each cell; writes build/study/schemes_PROCESS_T.csv."""
+    out = Path(build) / "study"
+    out.mkdir(parents=True, exist_ok=True)
+    frames = []
+    for cell in cells:
+        frame, found = study.schemes(cell, process, temp, build)
+        pd.DataFrame(found).to_csv(out / f"schemes_{kit.short_name(cell)}_{process}_{temp:g}.csv", index_label="sample",
+                                   float_format="%.9g")
+        frames.append(frame)
+    frame = pd.concat(frames, ignore_index=True)
+    path = out / f"schemes_{process}_{temp:g}.csv"
+    frame.to_csv(path, index=False, float_format="%.6g")
+    print(frame.to_string(index=False, float_format=lambda value: f"{value:.4g}"))
+    return path
+
+
+def vmin_report(process, temp, level, build, out, command):
+    """Short committed tables of the Vmin agreement, of the reference samples' per-sample Vmin and of the two schemes."""
+    build, out = Path(build), Path(out)
+    summary_path = build / "vmin" / f"summary_{process}_{temp:g}_{level:g}.csv"
+    schemes_path = build / "study" / f"schemes_{process}_{temp:g}.csv"
+    if missing := [str(path) for path in (summary_path, schemes_path) if not path.is_file()]:
+        raise CavminError(f"no {', '.join(missing)}; run the vmin and schemes stages first")
+    summary = pd.read_csv(summary_path)
+    frames = []
+    for cell in summary["cell"]:
+        path = build / "vmin" / f"samples_{cell}_{process}_{temp:g}_{level:g}.csv"
+        if not path.is_file():
+            raise CavminError(f"no {path}; run the vmin stage first")
+        frame = pd.read_csv(path)
+        frames.append(frame[frame["reference"]].drop(columns="reference"))
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, frame in ((f"vmin_agreement_{process}_{temp:g}", summary), (f"vmin_reference_{process}_{temp:g}", pd.concat(frames)),
+                        (f"sampling_schemes_{process}_{temp:g}", pd.read_csv(schemes_path))):
+        path = out / f"{name}.csv"
+        path.write_text(stamp(command) + frame.to_csv(index=False, float_format="%.6g"))
+        written.append(path)
+    return written
 
 
 def dc_report(process, temp, build, out, command):
@@ -181,14 +243,21 @@ def main(argv=None):
                        ("pelgrom", "A_VT of both devices from the kit's mismatch Monte Carlo"),
                        ("agreement", "VM and SNM of the solver against ngspice"),
                        ("dcreport", "short tables of the device tables, the Pelgrom fit and the solver for doc/results"),
+                       ("vmin", "Vmin of the solver over a Sobol set against the ngspice bisection on its reference set"),
+                       ("schemes", "per-sample Vmin of the Sobol scheme against the kit's own draws"),
+                       ("vminreport", "short tables of the Vmin agreement and the two schemes for doc/results"),
                        ("benchmark", "solver time against ngspice time per transfer curve, for doc/results")):
         stage = stages.add_parser(name, help=text)
         if name != "pelgrom":
             stage.add_argument("--process", default="tt")
             stage.add_argument("--temp", type=float, default=25.0)
-        if name == "agreement":
+        if name in ("agreement", "vmin", "schemes"):
             stage.add_argument("cells", nargs="+")
-        if name in ("dcreport", "benchmark"):
+        if name in ("vmin", "vminreport"):
+            stage.add_argument("--level", type=float, default=vmin_check.LEVEL)
+        if name == "vmin":
+            stage.add_argument("--count", type=int, default=vmin_check.COUNT)
+        if name in ("dcreport", "benchmark", "vminreport"):
             stage.add_argument("--out", default="doc/results")
         if name == "benchmark":
             stage.add_argument("--cell", default="inv_2")
@@ -222,6 +291,13 @@ def main(argv=None):
             print(check_solver(args.cells, args.process, args.temp, args.build))
         elif args.stage == "benchmark":
             print(benchmark(args.cell, args.curves, args.vdd, args.build, args.out, command))
+        elif args.stage == "vmin":
+            print(check_vmin(args.cells, args.process, args.temp, args.build, args.level, args.count))
+        elif args.stage == "schemes":
+            print(compare_schemes(args.cells, args.process, args.temp, args.build))
+        elif args.stage == "vminreport":
+            for path in vmin_report(args.process, args.temp, args.level, args.build, args.out, command):
+                print(path)
         elif args.stage == "dcreport":
             for path in dc_report(args.process, args.temp, args.build, args.out, command):
                 print(path)

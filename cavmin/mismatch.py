@@ -1,6 +1,7 @@
 import csv
 import math
 import numbers
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -55,25 +56,32 @@ def sigma(device, width, length, avt):
     return avt / math.sqrt(width * length)
 
 
+def checked_count(count):
+    if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 2 or count & (count - 1):
+        raise CavminError(f"a Sobol set needs a power of two of at least 2 points, not {count!r}")
+    return int(count)
+
+
 def level_scale(level, count):
     """k/q_N, which takes the worst of N Gaussian draws out to level sigma: q_N = Phi^-1(1 - 1/(2N))."""
-    if count < 2 or count & (count - 1):
-        raise CavminError(f"a Sobol set needs a power of two of at least 2 points, not {count}")
+    checked_count(count)
     if not level > 0:
         raise CavminError(f"level {level!r} must be positive")
     return level / norm.ppf(1 - 1 / (2 * count))
 
 
-def sobol(devices, avts, count, level, seed=SOBOL_SEED):
+def sobol(devices, avts, count, level=None, seed=SOBOL_SEED):
     """Threshold shifts in volts of a loop pair, shape (count, 2, transistors), from a scrambled Sobol set.
 
     devices are the cell's transistors (kit.Device); each instance of the pair draws its own coordinates, and each
-    coordinate u becomes z = Phi^-1(u) scaled by sigma and by k/q_N."""
+    coordinate u becomes z = Phi^-1(u) scaled by sigma and, for a level, by k/q_N. Without a level the shifts are
+    plain Gaussian draws, as the per-sample distributions and the comparison of schemes take them."""
     if missing := sorted({device.model for device in devices} - set(avts)):
         raise CavminError(f"no A_VT for {', '.join(missing)}")
     sigmas = np.array([sigma(device.model, device.width, device.length, avts[device.model]) for device in devices])
-    points = qmc.Sobol(2 * len(devices), scramble=True, seed=seed).random(count)
-    return norm.ppf(points).reshape(count, 2, len(devices)) * sigmas * level_scale(level, count)
+    scale = 1.0 if level is None else level_scale(level, count)
+    points = qmc.Sobol(2 * len(devices), scramble=True, seed=seed).random(checked_count(count))
+    return norm.ppf(points).reshape(count, 2, len(devices)) * sigmas * scale
 
 
 def seed(device, size_index):
@@ -234,3 +242,73 @@ def avt(build="build"):
     if missing := [device for device in kit.DEVICES if device not in found]:
         raise CavminError(f"{path}: no A_VT for {', '.join(missing)}")
     return found
+
+
+# kit scheme
+
+DELVTO = re.compile(r"^(@m\.\S+\[delvto\])\s*=(.*)$", re.M)
+
+
+def whole(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise CavminError(f"{name} {value!r} must be a whole number of at least 1")
+    return int(value)
+
+
+def delvto(at, device):
+    return f"@m.x{at}.m{device.model}[delvto]"
+
+
+def draws_deck(subcircuit, count, seed, process, models, switch=None):
+    """A deck that prints the delvto of every transistor of count loop pairs, in the order sample, pair, transistor."""
+    devices = subcircuit.devices
+    lines, prints = [], []
+    for at in range(2 * whole("count", count) * len(devices)):
+        device = devices[at % len(devices)]
+        lines.append(f"x{at} 0 0 0 0 {device.model} w={device.width:.12g} l={device.length:.12g}")
+        prints.append(f"print {delvto(at, device)}")
+    return runner.fill(runner.template("draws.sp"), cell=subcircuit.name, count=count, instances=len(lines), process=process,
+                       seed=whole("seed", seed), models=Path(models).resolve(), gmin=f"{kit.GMIN:g}",
+                       switch="" if switch is None else f".param MC_MM_SWITCH={switch:g}", lines="\n".join(lines),
+                       prints="\n".join(prints))
+
+
+def read_draws(log, subcircuit, count, where):
+    """delvto in volts of every instance of a draws deck, shape (count, 2, transistors)."""
+    found = {}
+    for match in DELVTO.finditer(log):
+        found.setdefault(match[1], []).append(match[2].strip())
+    devices = subcircuit.devices
+    values = []
+    for at in range(2 * count * len(devices)):
+        name = delvto(at, devices[at % len(devices)])
+        texts = found.get(name, [])
+        if len(texts) != 1:
+            raise CavminError(f"{where}: {name} is printed {len(texts)} times, not once")
+        try:
+            value = float(texts[0])
+        except ValueError:
+            raise CavminError(f"{where}: {name} = {texts[0]!r} is no number") from None
+        if not math.isfinite(value):
+            raise CavminError(f"{where}: {name} is not finite")
+        values.append(value)
+    return np.array(values).reshape(count, 2, len(devices))
+
+
+def kit_draws(cell, count, seed, folder, process=PROCESS, switch=None):
+    """Threshold shifts in volts of count loop pairs of a cell, shape (count, 2, transistors), from the kit's own draws.
+
+    ngspice draws every instance's AGAUSS in deck order from .option seed alone, so the same seed repeats them in a
+    deck of another shape. delvto also holds a size term that the tables already contain, and a positive delvto
+    strengthens a PMOS, so the shift is delvto less that of a tt deck of the same shape, negated for the PMOS.
+    switch sets MC_MM_SWITCH in the sampled deck."""
+    subcircuit = kit.read_cell(cell)
+    count, seed, folder = whole("count", count), whole("seed", seed), Path(folder)
+    runs = []
+    for name, models, override in (("draws", process, switch), ("tt", "tt", None)):
+        path, _ = kit.model_deck(models, folder / "models")
+        runs.append(runner.Run(folder / name, draws_deck(subcircuit, count, seed, models, path, override)))
+    logs = runner.run_all(runs)
+    drawn, typical = (read_draws(log, subcircuit, count, f"run {run.folder}") for run, log in zip(runs, logs))
+    signs = np.array([kit.polarity(device.model) for device in subcircuit.devices])
+    return signs * (drawn - typical)

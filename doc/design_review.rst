@@ -34,12 +34,12 @@ First review
      - Truncating the normal at ±kσ leaves every level near 3.5σ with 4096 points, so 4σ and 5σ agree within about 1 mV.
      - high
      - Scale the shifts by k/q_N so that each level reaches ±kσ, and report the reach of the worst sample.
-     - plan:sampling
+     - tests/test_vmin.py (each axis and the diagonal of the scaled set at 3, 4 and 5σ, with 256 and 4096 points); the reach columns of ``python -m cavmin vmin`` at 3σ; the study's reach column under plan:study
    * - 5
      - Kit draws read back from delvto carry a fixed −14.0 mV on every pfet_01v8_hvt, and a positive delvto strengthens a PMOS.
      - medium
      - ΔV_T = delvto − delvto_tt for the NMOS and its negative for the PMOS.
-     - plan:sampling
+     - tests/test_kit_draws.py (all-zero shifts with MC_MM_SWITCH = 0, the read-back shifts of one inv_2 pair against the drain current of each tt_mm instance, the sign rule on unequal values)
    * - 6
      - Cubic interpolation of asinh(I_D) on a 10 mV V_DS grid rings near V_DS = 0 and gives a negative output conductance between 15 and 23 mV.
      - high
@@ -49,12 +49,12 @@ First review
      - V_GS stopping at 1.90 V puts the strongest 5σ samples outside the tables at the 1.80 V hi test.
      - high
      - V_GS from −0.40 to 2.10 V, and a lookup outside the grid raises with the case named.
-     - tests/test_tables.py (a lookup just past each end of each axis), tests/test_solver.py (a solution off the tables raises); the hi test with the most extreme 5σ sample under plan:vmin
+     - tests/test_tables.py (a lookup just past each end of each axis), tests/test_solver.py (a solution off the tables raises), tests/test_failure.py (the strongest nfet of the 5σ set of 4096 inv_2 pairs, −5.0σ, at 1.80 V)
    * - 8
      - The ngspice Vmin reference in CI costs 17 to 64 CPU minutes, not the 3 budgeted.
      - high
      - A 64-sample reference set, samples worst first, about 40 sweep points across the transition.
-     - plan:vmin; .ci/run prints each step's wall time
+     - ``python -m cavmin vmin`` in ``make vmin``, which prints the CPU seconds of each engine; .ci/run prints each step's wall time
    * - 9
      - The full-build ngspice reference on all 4096 samples would take days.
      - medium
@@ -69,7 +69,7 @@ First review
      - σ/μ interpolated off a 3 × 3 LVF grid misses 0.02 because σ/μ bends along the slew axis, and two independent 128-sample sets differ by about 0.1.
      - high
      - LVF on the full slew index with three loads, seeds only through ``.option seed``, no ``reset`` in a sample deck.
-     - plan:lvf, plan:sigma_check
+     - plan:lvf, plan:sigma_check; tests/test_kit_draws.py (delvto equal in a deck without analysis and a biased deck with ``op`` of the same seed)
    * - 12
      - The ntv supply gate had no Vmin input in CI.
      - medium
@@ -201,8 +201,8 @@ Building the device tables and the DC solver changed the plan in six places: a j
    * - 4.2
      - At 401 points a curve the CI Vmin step needs about 16 to 25 CPU minutes of solver time and about 23 of ngspice, against 2 in the budget, which takes CI near its 60 minutes on 2 cores.
      - high
-     - Not built yet. The rule is carried with the Vmin part: its failure tests sweep about 101 points a curve, where the reviewer found VM within 0.04 mV and SNM within 0.05 mV of 4001 points from 0.10 to 0.30 V.
-     - plan:vmin
+     - Fixed: the solver's failure test sweeps 101 points a curve and the ngspice test 40, where the reviewer found VM within 0.04 mV and SNM within 0.05 mV of 4001 points from 0.10 to 0.30 V.
+     - ``python -m cavmin vmin``; tests/test_failure.py (ngspice at 40 points against the solver at 101)
    * - 4.3
      - A loop that had lost a lobe whose remnant lay beyond the end of the common range took the healthy lobe's height on the other side, so its margin fell with rising supply and then jumped (inv_2, sample 1 of the 5σ set: −58.4 mV at 0.19 V, +0.8 mV at 0.20 V). Both engines share the value, and the screen and the worst-first order would read it.
      - medium

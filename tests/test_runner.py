@@ -110,3 +110,41 @@ def test_bad_job_count(monkeypatch, value):
 def test_job_count(monkeypatch):
     monkeypatch.setenv("CAVMIN_JOBS", "1")
     assert runner.workers() == 1
+
+
+# a load kept open
+
+SESSION = """* resistor divider kept open
+v1 in 0 1.2
+r1 in out 3k
+r2 out 0 1k
+.end
+"""
+
+
+def test_a_session_answers_each_batch(tmp_path):
+    with runner.Session(tmp_path / "open", SESSION) as session:
+        assert runner.printed(session.send(["op", "print v(out)"]), "v(out)") == pytest.approx([0.3], rel=1e-6)
+        assert runner.printed(session.send(["alter v1 dc=2.4", "op", "print v(out)"]), "v(out)") == pytest.approx([0.6], rel=1e-6)
+    assert "v(out) = 6" in (tmp_path / "open" / "run.log").read_text()
+
+
+@pytest.mark.parametrize("command", ["alter vnokit dc=1", "write out.raw v(nokit)", "nokit"])
+def test_a_session_error_raises_naming_the_folder(tmp_path, command):
+    folder = tmp_path / "open"
+    with runner.Session(folder, SESSION) as session:
+        with pytest.raises(runner.RunFailed, match=re.escape(str(folder))):
+            session.send(["op", command])
+
+
+def test_a_session_that_has_quit_raises(tmp_path):
+    with runner.Session(tmp_path / "open", SESSION) as session:
+        with pytest.raises(runner.RunFailed, match="before the batch ended"):
+            session.send(["quit"])
+        with pytest.raises(runner.RunFailed, match="already exited"):
+            session.send(["op"])
+
+
+def test_a_deck_that_does_not_load_raises(tmp_path):
+    with pytest.raises(runner.RunFailed, match="reported an error"):
+        runner.Session(tmp_path / "open", SESSION.replace("r2 out 0 1k", "m1 out in 0 0 nokit_nfet w=1 l=1"))

@@ -11,7 +11,7 @@ from cavmin import CavminError
 TEMPLATES = Path(__file__).parent
 # an operating point that only a transient ramp of the sources reached is refused, as its start is not a dc solution
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix|no such vector|measure .* failed|could not find"
-                   r"|transient op\b|\boptran\b", re.I | re.M)
+                   r"|transient op\b|\boptran\b|no such command|no such device|unknown parameter|not found", re.I | re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -59,26 +59,97 @@ def ngspice():
     return found
 
 
-def run_one(run):
-    """Runs one deck in its own folder and returns the log text; raises naming the folder."""
-    folder = Path(run.folder)
+def prepare(folder, deck):
+    """A fresh run folder holding the deck and the .spiceinit of every run."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "deck.sp").write_text(run.deck)
+    (folder / "deck.sp").write_text(deck)
+    return folder
+
+
+def error_line(log):
+    """The first line of a log that reports an error, or None."""
+    match = ERROR.search(log)
+    if match is None:
+        return None
+    return log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())].strip()
+
+
+def run_one(run):
+    """Runs one deck in its own folder and returns the log text; raises naming the folder."""
+    folder = prepare(run.folder, run.deck)
     done = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0:
         raise RunFailed(f"ngspice exited with {done.returncode} in {folder}")
-    if match := ERROR.search(log):
-        line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]
-        raise RunFailed(f"ngspice reported an error in {folder}: {line.strip()}")
+    if line := error_line(log):
+        raise RunFailed(f"ngspice reported an error in {folder}: {line}")
     for name in run.needs:
         if not (folder / name).is_file():
             raise RunFailed(f"ngspice wrote no {name} in {folder}")
     return log
+
+
+class Session:
+    """One ngspice load kept open and driven through its pipe, for searches whose next step depends on the last.
+
+    Each batch of commands ends with an echo of a fresh marker, and the lines before the marker are that batch's log."""
+
+    def __init__(self, folder, deck):
+        self.folder = prepare(folder, deck)
+        self.log = (self.folder / "run.log").open("w")
+        self.count = 0
+        self.process = subprocess.Popen([ngspice(), "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.send([])
+        except RunFailed:
+            self.close()
+            raise
+
+    def send(self, commands):
+        """The log of a batch of commands; an error line or an early exit raises naming the folder."""
+        if self.process.poll() is not None:
+            raise RunFailed(f"ngspice in {self.folder} has already exited")
+        self.count += 1
+        marker = f"cavmin-batch-{self.count}"
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise RunFailed(f"ngspice in {self.folder} stopped reading its commands") from None
+        lines = []
+        while (line := self.process.stdout.readline()) and line.strip() != marker:
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        if not line:
+            self.process.wait()
+            raise RunFailed(f"ngspice in {self.folder} exited with {self.process.returncode} before the batch ended")
+        if found := error_line(text):
+            raise RunFailed(f"ngspice reported an error in {self.folder}: {found}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.communicate()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
 
 
 def run_all(runs):

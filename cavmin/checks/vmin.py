@@ -1,0 +1,157 @@
+import resource
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from cavmin import CavminError, kit, mismatch, tables, vmin
+from cavmin.failure import NgspiceTest, SolverTest
+from cavmin.solver import dc
+from cavmin.spice import runner
+
+LEVEL = 3.0
+COUNT = 256
+# bound of the solver's Vmin against the ngspice bisection on the same samples
+BOUND = 0.010
+# solver samples a failure test takes at once when a priority ranks them
+CHUNK = 16
+SUMMARY_COLUMNS = ("cell", "process", "temp", "level", "samples", "solver_vmin_all_v", "solver_worst_all", "reference_samples",
+                   "solver_vmin_v", "solver_worst", "ngspice_vmin_v", "ngspice_worst", "error_mv", "pass",
+                   "largest_sample_error_mv", "largest_sample_error_at", "reach_worst_sigma", "reach_farthest_sigma", "reach_r_squared",
+                   "nfet_residual_pct", "pfet_residual_pct", "solver_seconds", "ngspice_seconds")
+
+
+def normals(cell, pairs, avts, level, count):
+    """The normal coordinates z of each sample, shape (samples, 2·transistors), undoing sigma and the level scale."""
+    devices = kit.read_cell(cell).devices
+    sigmas = np.array([mismatch.sigma(device.model, device.width, device.length, avts[device.model]) for device in devices])
+    return (pairs / (sigmas * mismatch.level_scale(level, count))).reshape(len(pairs), -1)
+
+
+def solver_samples(cell, process, temp, build, pairs):
+    """Per-sample Vmin of the solver for a part of the samples, in a worker of its own."""
+    started = time.process_time()
+    test = SolverTest(cell, dc.load_tables(process, temp, build), pairs)
+    return vmin.per_sample(test), time.process_time() - started
+
+
+def solver_per_sample(cell, process, temp, build, pairs, pool, workers):
+    """Per-sample Vmin of the solver, the samples split among workers; returns (Vmin of each sample, CPU seconds)."""
+    parts = np.array_split(np.arange(len(pairs)), min(workers, len(pairs)))
+    found = list(pool.map(solver_samples, *zip(*[(cell, process, temp, build, pairs[part]) for part in parts])))
+    return np.concatenate([values for values, _ in found]), sum(seconds for _, seconds in found)
+
+
+def solver_set(cell, process, temp, build, pairs, priority):
+    started = time.process_time()
+    test = SolverTest(cell, dc.load_tables(process, temp, build), pairs, priority=priority, chunk=CHUNK)
+    return vmin.bisect(test), time.process_time() - started
+
+
+def children():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def ngspice_search(kind, cell, process, temp, build, pairs, folder):
+    """The ngspice bisection of the set ("set") or of each sample ("samples"), guided by the solver, in one load.
+
+    Returns the search, the CPU seconds of this worker and those of its ngspice."""
+    started, before = time.process_time(), children()
+    guide = SolverTest(cell, dc.load_tables(process, temp, build), pairs)
+    with NgspiceTest(cell, guide, folder, process, temp) as test:
+        found = vmin.bisect(test) if kind == "set" else vmin.per_sample(test)
+    return found, time.process_time() - started, children() - before
+
+
+def residuals(build):
+    """Residual in percent of the Pelgrom fit at each device's cell size, from build/pelgrom/fit.csv."""
+    path = Path(build) / "pelgrom" / "fit.csv"
+    if not path.is_file():
+        raise CavminError(f"no {path}; run the Pelgrom fit first")
+    fit = pd.read_csv(path)
+    found = {}
+    for device in kit.DEVICES:
+        width, length = tables.size(device)
+        row = fit[(fit["device"] == device) & np.isclose(fit["w_um"], width) & np.isclose(fit["l_um"], length)]
+        if len(row) != 1:
+            raise CavminError(f"{path}: {len(row)} rows of {device} at {width:g}/{length:g}, not one")
+        found[device] = float(row["residual_pct"].iloc[0])
+    return found
+
+
+def within(error_mv):
+    """True where the solver's Vmin lies within BOUND of ngspice's."""
+    if not np.isfinite(error_mv):
+        raise CavminError(f"a Vmin error of {error_mv!r} mV is no number")
+    return bool(abs(error_mv) <= BOUND * 1e3)
+
+
+def largest(errors):
+    """(sample, error) of the largest per-sample error in size, from a Series indexed by sample."""
+    errors = pd.Series(errors, dtype=float)
+    if errors.empty or errors.isna().any():
+        raise CavminError("per-sample Vmin errors are missing for some reference samples")
+    at = errors.abs().idxmax()
+    return int(at), float(errors[at])
+
+
+def agreement(cell, process, temp, build, level=LEVEL, count=COUNT):
+    """Solver Vmin over the whole Sobol set and over the reference set, against the ngspice bisection on the latter.
+
+    Returns (per-sample frame, summary row)."""
+    cell = kit.short_name(cell)
+    avts = mismatch.avt(build)
+    fit = residuals(build)
+    pairs = mismatch.sobol(kit.read_cell(cell).devices, avts, count, level)
+    workers = max(1, min(runner.workers(), count))
+    folder = Path(build) / "runs" / "vmin" / f"{cell}_{process}_{temp:g}"
+
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        vmins, solver_seconds = solver_per_sample(cell, process, temp, build, pairs, pool, workers)
+
+        chosen = vmin.reference_set(vmins)
+        jobs = [pool.submit(solver_set, cell, process, temp, build, pairs, vmins),
+                pool.submit(solver_set, cell, process, temp, build, pairs[chosen], vmins[chosen]),
+                pool.submit(ngspice_search, "set", cell, process, temp, build, pairs[chosen], folder / "set"),
+                pool.submit(ngspice_search, "samples", cell, process, temp, build, pairs[chosen], folder / "samples")]
+        (whole, first), (mine, second), (theirs, third, spice_set), (each, fourth, spice_each) = (job.result() for job in jobs)
+    # the ngspice workers' own time is the guide's solver and the margin code
+    solver_seconds += first + second + third + fourth
+    ngspice_seconds = spice_set + spice_each
+
+    per_sample = pd.DataFrame({"sample": np.arange(count), "solver_vmin_v": vmins})
+    per_sample["reference"] = np.isin(per_sample["sample"], chosen)
+    per_sample["ngspice_vmin_v"] = np.nan
+    per_sample.loc[chosen, "ngspice_vmin_v"] = each
+    per_sample["error_mv"] = (per_sample["solver_vmin_v"] - per_sample["ngspice_vmin_v"]) * 1e3
+    per_sample.insert(0, "cell", cell)
+
+    largest_at, largest_error = largest(per_sample.loc[chosen, "error_mv"])
+    reach = vmin.reach(normals(cell, pairs, avts, level, count), vmins, level, count)
+    error = (mine.vmin - theirs.vmin) * 1e3
+    row = dict(zip(SUMMARY_COLUMNS, (
+        cell, process, temp, level, count, whole.vmin, whole.worst, len(chosen), mine.vmin,
+        None if mine.worst is None else int(chosen[mine.worst]), theirs.vmin,
+        None if theirs.worst is None else int(chosen[theirs.worst]), error, within(error), largest_error, largest_at,
+        reach.worst, reach.farthest, reach.explained, fit[kit.DEVICES[0]], fit[kit.DEVICES[1]], solver_seconds, ngspice_seconds)))
+    return per_sample, row
+
+
+def summary(rows):
+    """Lines of each cell's figures and the misses of the bound, if any."""
+    lines, misses = [], []
+    for row in rows:
+        lines.append(f"{row['cell']} at {row['temp']:g} C, {row['level']:g} sigma, {row['samples']} samples: solver Vmin "
+                     f"{row['solver_vmin_all_v'] * 1e3:.1f} mV over all (worst sample {row['solver_worst_all']}); on the "
+                     f"{row['reference_samples']}-sample reference set solver {row['solver_vmin_v'] * 1e3:.1f} mV, ngspice "
+                     f"{row['ngspice_vmin_v'] * 1e3:.1f} mV, error {row['error_mv']:+.1f} mV; largest per-sample error "
+                     f"{row['largest_sample_error_mv']:+.1f} mV (sample {row['largest_sample_error_at']}); reach of the worst "
+                     f"sample {row['reach_worst_sigma']:.2f} sigma and of the farthest {row['reach_farthest_sigma']:.2f} sigma "
+                     f"along the gradient of a plane that explains {row['reach_r_squared']:.2f} of the variance")
+        if not row["pass"]:
+            misses.append(f"{row['cell']}: solver Vmin {row['solver_vmin_v'] * 1e3:.1f} mV against ngspice "
+                          f"{row['ngspice_vmin_v'] * 1e3:.1f} mV, {row['error_mv']:+.1f} mV")
+    return lines, misses

@@ -1,0 +1,127 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from cavmin import CavminError, mismatch
+
+LOW = 0.0
+HIGH = 1.80
+TOLERANCE = 0.001
+# the reference set: the solver's worst samples by per-sample Vmin, then the lowest-numbered others
+WORST = 16
+REFERENCE = 64
+
+
+@dataclass
+class Search:
+    """A finished bisection: Vmin (the final hi), the sample that failed at the last failing midpoint, and each step
+    as (midpoint, endpoint moved, failing sample, its margin or the least margin, samples evaluated)."""
+
+    vmin: float
+    worst: int | None
+    steps: list = field(default_factory=list)
+
+
+def moved(low, high, middle, fails):
+    """The new (lo, hi): a failing midpoint moves lo, a passing one moves hi; works on numbers and on arrays alike."""
+    return np.where(fails, middle, low), np.where(fails, high, middle)
+
+
+def checked_range(low, high, tolerance):
+    if not (math.isfinite(low) and math.isfinite(high) and math.isfinite(tolerance)):
+        raise CavminError("the search range and tolerance must be finite")
+    if not 0 <= low < high:
+        raise CavminError(f"the search range {low:g} to {high:g} V must rise from 0 or above")
+    if not tolerance > 0:
+        raise CavminError(f"tolerance {tolerance!r} must be positive")
+
+
+def bisect(test, low=LOW, high=HIGH, tolerance=TOLERANCE):
+    """Vmin of a sample set: hi is tested first and must pass, then the failure test at each midpoint names the endpoint
+    that moves until hi − lo ≤ tolerance."""
+    checked_range(low, high, tolerance)
+    top = test.run(high)
+    if top.moves != "hi":
+        raise CavminError(f"{test.cell}: sample {top.sample} fails at the top of the range, {high:g} V "
+                          f"(SNM {top.margin * 1e3:.3f} mV), so the search has no passing end")
+    search = Search(high, None)
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        outcome = test.run(middle)
+        if outcome.moves not in ("lo", "hi"):
+            raise CavminError(f"{test.cell}: the failure test at {middle:.6g} V named {outcome.moves!r}, neither lo nor hi")
+        fails = outcome.moves == "lo"
+        low, high = (float(value) for value in moved(low, high, middle, fails))
+        if fails:
+            search.worst = outcome.sample
+        search.steps.append((middle, outcome.moves, outcome.sample, outcome.margin, outcome.evaluated))
+    search.vmin = high
+    return search
+
+
+def per_sample(test, low=LOW, high=HIGH, tolerance=TOLERANCE):
+    """Vmin of every sample on its own, all samples halved together; the top of the range must pass for each."""
+    checked_range(low, high, tolerance)
+    samples = np.arange(test.count)
+    top = np.asarray(test.margins(np.full(test.count, high), samples), float)
+    if top.shape != (test.count,) or not np.all(np.isfinite(top)):
+        raise CavminError(f"{test.cell}: the failure test gave no finite margin for every sample at {high:g} V")
+    if np.any(top <= 0):
+        at = int(np.argmin(top))
+        raise CavminError(f"{test.cell}: sample {at} fails at the top of the range, {high:g} V (SNM {top[at] * 1e3:.3f} mV)")
+    lows, highs = np.full(test.count, float(low)), np.full(test.count, float(high))
+    while np.max(highs - lows) > tolerance:
+        middle = (lows + highs) / 2
+        found = np.asarray(test.margins(middle, samples), float)
+        if found.shape != (test.count,) or not np.all(np.isfinite(found)):
+            raise CavminError(f"{test.cell}: the failure test gave no finite margin for every sample")
+        lows, highs = moved(lows, highs, middle, found <= 0)
+    return highs
+
+
+def reference_set(vmins, worst=WORST, size=REFERENCE):
+    """Sample numbers of the reference set: the worst by per-sample Vmin, highest first (ties to the lower number),
+    then the lowest-numbered samples not among them."""
+    vmins = np.asarray(vmins, float)
+    if vmins.ndim != 1 or not np.all(np.isfinite(vmins)):
+        raise CavminError("per-sample Vmin must be a flat list of finite values")
+    if not 0 <= worst <= size <= len(vmins):
+        raise CavminError(f"a reference set of {size} with {worst} worst needs at least {size} samples, not {len(vmins)}")
+    chosen = [int(at) for at in np.argsort(-vmins, kind="stable")[:worst]]
+    rest = [at for at in range(len(vmins)) if at not in set(chosen)]
+    return np.array(chosen + rest[:size - worst], int)
+
+
+@dataclass(frozen=True)
+class Reach:
+    """Reach in sigma of the sample of highest Vmin and of the farthest sample along the direction in which Vmin grows
+    fastest, that unit direction, and the share of the Vmin variance that the plane explains (R squared)."""
+
+    worst: float
+    farthest: float
+    direction: np.ndarray
+    explained: float
+
+
+def reach(normals, vmins, level, count):
+    """Reach of a scaled Sobol set along the gradient of a least-squares plane of per-sample Vmin over the normal
+    coordinates z; a coordinate z lies z·level/q_N sigma out."""
+    normals, vmins = np.asarray(normals, float), np.asarray(vmins, float)
+    if normals.ndim != 2 or vmins.shape != (len(normals),) or not len(vmins):
+        raise CavminError(f"{len(vmins)} Vmin values for {len(normals)} samples")
+    if not (np.all(np.isfinite(normals)) and np.all(np.isfinite(vmins))):
+        raise CavminError("a normal coordinate or Vmin that is not finite")
+    if len(vmins) <= normals.shape[1] + 1:
+        raise CavminError(f"a plane over {normals.shape[1]} coordinates needs more than {normals.shape[1] + 1} samples")
+    design = np.column_stack([np.ones(len(vmins)), normals])
+    coefficients = np.linalg.lstsq(design, vmins, rcond=None)[0]
+    gradient = coefficients[1:]
+    length = np.linalg.norm(gradient)
+    spread = np.sum((vmins - vmins.mean()) ** 2)
+    if not length > 0 or not spread > 0:
+        raise CavminError("Vmin does not vary with the shifts, so it has no direction of fastest growth")
+    direction = gradient / length
+    along = normals @ direction * mismatch.level_scale(level, count)
+    explained = 1 - float(np.sum((vmins - design @ coefficients) ** 2) / spread)
+    return Reach(float(along[int(np.argmax(vmins))]), float(along.max()), direction, explained)

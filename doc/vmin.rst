@@ -1,0 +1,82 @@
+Mismatch sampling and Vmin
+==========================
+
+The minimum functional supply Vmin of a cell is the lowest supply at which every mismatch sample of a loop of two instances of the cell still has a positive noise margin in every arc state. It is found by bisection over a set of threshold shifts, with a failure test that is either CAVMIN's own solver on the device tables or ngspice on the kit netlist. Both failure tests share the margin code of doc/solver.rst and the bisection code, so they differ only in how the transfer curves are found. inv_2 and nor3_1 are built at tt and 25 °C, at 3σ with 256 Sobol pairs. The other cells, temperatures and levels belong to the study and stand in signoff/pending.
+
+Pelgrom fit
+-----------
+
+The threshold spread of a transistor is taken as σ(ΔV_T) = A_VT/√(W·L), with one A_VT for each device kind. A_VT is fitted to the kit's own mismatch Monte Carlo. For each device kind and each of seven sizes, one ngspice deck (cavmin/spice/pelgrom.sp) holds 256 instances in the tt_mm section, seeded by ``.option seed`` (101 to 107 for the nfet_01v8, 201 to 207 for the pfet_01v8_hvt). Each instance's gate is swept in 2 mV steps at |V_DS| = 50 mV, and its threshold is the |V_GS| at which |I_D| reaches 100 nA·W/L, with log|I_D| interpolated between sweep points. A_VT is the least-squares slope of σ against 1/√(W·L) through the origin. ``python -m cavmin pelgrom`` writes build/pelgrom/fit.csv and avt.csv, and ``make report`` copies the fit to doc/results/pelgrom.csv with the run that made it.
+
+.. list-table:: Fit of ``make dc`` at aa18f51
+   :header-rows: 1
+
+   * - Device
+     - A_VT (mV·µm)
+     - Residual at the cell size
+     - Residuals over the seven sizes
+   * - sky130_fd_pr__nfet_01v8
+     - 10.47
+     - −3.3 % at 0.65/0.15
+     - −198 % (5/1) to +23.6 % (0.42/0.15)
+   * - sky130_fd_pr__pfet_01v8_hvt
+     - 4.81
+     - −1.8 % at 1.0/0.15
+     - −6.4 % (0.65/0.15) to +17.7 % (5/1)
+
+The kit scales the nfet's mismatch by size terms in 1/L, 1/W and 1/(W·L), so the nfet does not follow Pelgrom's law across sizes. At the cells' own sizes the fit is within a few percent, and the residual there is named beside every Vmin result.
+
+Sobol scheme
+------------
+
+A set of N pairs is drawn from scipy.stats.qmc.Sobol, scrambled with seed 1, with one dimension for each transistor of each instance of the loop pair (8 for inv_2, 12 for nor3_1). Each coordinate u becomes z = Φ⁻¹(u), and the shift of a transistor is σ·(k/q_N)·z with q_N = Φ⁻¹(1 − 1/(2N)). The worst of N Gaussian draws lies about q_N out along any direction, so the scale takes the set out to about kσ at a level of k sigma (2.886 for N = 256, 3.67 for N = 4096). A positive shift makes either device weaker: the solver takes V_GS − ΔV_T for the NMOS and V_SG − ΔV_T for the PMOS, and the ngspice netlist places a source of ΔV_T in series with each gate, pointing so that it subtracts from the gate drive of either kind. Parallel fingers (inv_2 has two of each kind) are separate transistors with their own draws. Without a level the shifts are plain Gaussian draws, which the per-sample distributions and the comparison of schemes use.
+
+The reach of a set is reported along the direction in which Vmin grows fastest, the gradient of a least-squares plane of per-sample Vmin over z. The reach of the sample of highest Vmin and that of the farthest sample are given in σ, together with the share of the variance of Vmin that the plane explains.
+
+Kit scheme
+----------
+
+The kit's own draws come from one ngspice deck (cavmin/spice/draws.sp) that holds every transistor of N pairs in the tt_mm section, seeded only by ``.option seed``, and prints each instance's delvto before any analysis. The same seed repeats the draws in a deck of another shape, and no sample deck holds a ``reset``. delvto also carries a size term that the tables already contain (−14.0 mV for the pfet_01v8_hvt at 1.0/0.15, zero for the nfet_01v8), and a positive delvto strengthens a PMOS. The shift is therefore ΔV_T = delvto − delvto_tt for the NMOS and −(delvto − delvto_tt) for the PMOS, with delvto_tt read from the same deck in the tt section.
+
+A threshold shift read back from delvto acts on the drain current almost as a gate shift does. At |V_GS| = 0.35 V and |V_DS| = 0.1 V the gate source leaves 0.84 % of the change in log|I_D| unmatched for the nfet_01v8 and 4.3 % for the pfet_01v8_hvt, against about 200 % for a swapped sign, and the unmatched share grows with the gate voltage (tests/test_kit_draws.py).
+
+Bisection
+---------
+
+The search follows the DRV evaluation paper, Section 2.1. The range starts at lo = 0 and hi = 1.80 V. Before the search, the failure test runs at hi over every sample, and a failing sample raises. While hi − lo > 0.001 V, the failure test runs at mid = (lo + hi)/2 and names the endpoint that moves: lo if any sample has SNM ≤ 0, hi otherwise. Eleven halvings reach the tolerance, and Vmin is the final hi. The sample that failed at the last failing midpoint is recorded as the worst sample. A failure test that cannot give a finite margin for every sample it was asked about (an ngspice error, a case the solver cannot solve, a missing table) ends the search with an error.
+
+Per-sample Vmin halves every sample's own range at once, each at its own midpoint, in one call of the failure test per halving. Both searches move their endpoints with the same rule (cavmin/vmin.py).
+
+Failure tests
+-------------
+
+The SNM of a sample at a supply is the least over the cell's arc states of the signed margin of the loop of its two instances. A failure test takes the samples in its own order, in chunks, and stops at the first chunk that holds a failure, where it names the failing sample of least margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure test
+     - Curves
+     - Order and chunk
+   * - solver
+     - 101 equal input steps from 0 to VDD
+     - all samples at once, or worst first by a priority (an earlier per-sample Vmin) in chunks of 16
+   * - ngspice
+     - 40 points, 8 below, 23 across and 8 above the transition window
+     - one sample at a time, worst first by the solver's SNM at that supply
+
+The ngspice test keeps one load for the whole search (cavmin/spice/failure.sp), driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. Near Vmin the gain is low and the window spans most of the range, so the points are close to uniform there.
+
+Agreement
+---------
+
+``python -m cavmin vmin inv_2 nor3_1`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them.
+
+FIGURES
+
+Comparison of schemes
+---------------------
+
+``python -m cavmin schemes inv_2 nor3_1`` (``make schemes``, part of ``make all`` and not of CI) finds per-sample Vmin with the solver over 256 plain Sobol pairs and over 256 pairs of the kit's own draws (seed 1), and compares the two distributions by their quantiles and the two-sample Kolmogorov-Smirnov statistic.
+
+SCHEMES

@@ -1,0 +1,156 @@
+import numpy as np
+import pytest
+
+from cavmin import CavminError, failure, kit, mismatch, vmin
+from cavmin.solver import dc
+from cavmin.spice import runner
+
+# A_VT of the tt_mm fit at 256 instances a size, in V*um
+AVTS = {"sky130_fd_pr__nfet_01v8": 10.4693e-3, "sky130_fd_pr__pfet_01v8_hvt": 4.81e-3}
+
+
+@pytest.fixture(scope="module")
+def device_tables():
+    return dc.load_tables("tt", 25.0, "build")
+
+
+def pairs(cell, count=256, level=3.0, pick=slice(0, 4)):
+    return mismatch.sobol(kit.read_cell(cell).devices, AVTS, count, level)[pick]
+
+
+# the two engines at one supply
+
+@pytest.mark.parametrize("cell, vdd", [("inv_2", 0.20), ("inv_2", 0.15), ("nor3_1", 0.25)])
+def test_ngspice_margins_at_forty_points_match_the_solver(device_tables, tmp_path, cell, vdd):
+    guide = failure.SolverTest(cell, device_tables, pairs(cell))
+    solver = guide.margins(np.full(4, vdd), np.arange(4))
+    with failure.NgspiceTest(cell, guide, tmp_path) as test:
+        ngspice = test.margins(np.full(4, vdd), np.arange(4))
+    # the guide's own curves at 101 points against ngspice at 40 points across the window: within 0.3 mV at these
+    # supplies in the runs made here, where a swapped instance or arc sense moves SNM by tens of mV
+    assert np.abs(ngspice - solver).max() <= 1e-3, f"{cell} SNM at {vdd} V: solver {solver} against ngspice {ngspice}"
+
+
+def test_the_ngspice_test_ranks_by_the_guide_and_stops_at_the_first_failure(device_tables, tmp_path):
+    shifts = pairs("inv_2", pick=slice(0, 8))
+    guide = failure.SolverTest("inv_2", device_tables, shifts)
+    least = guide.margins(np.full(8, 0.15), np.arange(8))
+    with failure.NgspiceTest("inv_2", guide, tmp_path) as test:
+        order = test.ranked(0.15)
+        assert order.tolist() == np.argsort(least, kind="stable").tolist()
+        outcome = test.run(0.15)
+    assert least.min() <= 0, "the set needs a failing sample at 0.15 V for this test"
+    assert (outcome.moves, outcome.sample, outcome.evaluated) == ("lo", int(order[0]), 1)
+
+
+def test_the_ngspice_test_fails_on_an_ngspice_error(device_tables, tmp_path):
+    guide = failure.SolverTest("inv_2", device_tables, pairs("inv_2"))
+    with failure.NgspiceTest("inv_2", guide, tmp_path) as test:
+        test.names = ["nokit"] + test.names[1:]
+        with pytest.raises(runner.RunFailed, match="no such device"):
+            vmin.bisect(test)
+
+
+def test_a_guide_of_another_cell_raises(device_tables, tmp_path):
+    guide = failure.SolverTest("inv_2", device_tables, pairs("inv_2"))
+    with pytest.raises(CavminError, match="not of nor3_1"):
+        failure.NgspiceTest("nor3_1", guide, tmp_path)
+
+
+# solver test
+
+def test_a_solver_case_that_does_not_converge_fails_the_search(device_tables, monkeypatch):
+    test = failure.SolverTest("inv_2", device_tables, pairs("inv_2"))
+
+    def stuck(*_, **__):
+        raise dc.NoConvergence("inv_2: no operating point within 50 iterations")
+
+    monkeypatch.setattr(test.model, "solve", stuck)
+    with pytest.raises(dc.NoConvergence):
+        vmin.bisect(test)
+    with pytest.raises(dc.NoConvergence):
+        vmin.per_sample(test)
+
+
+def test_a_missing_table_fails_the_search(device_tables):
+    with pytest.raises(CavminError, match="no device table for sky130_fd_pr__pfet_01v8_hvt"):
+        failure.SolverTest("inv_2", {"sky130_fd_pr__nfet_01v8": device_tables["sky130_fd_pr__nfet_01v8"]}, pairs("inv_2"))
+
+
+@pytest.mark.parametrize("shape", [(4, 2, 3), (4, 1, 4), (0, 2, 4)])
+def test_shifts_of_the_wrong_shape_raise(device_tables, shape):
+    with pytest.raises(CavminError, match="shifts need shape"):
+        failure.SolverTest("inv_2", device_tables, np.zeros(shape))
+
+
+def test_a_shift_that_is_not_finite_raises(device_tables):
+    shifts = np.zeros((2, 2, 4))
+    shifts[1, 0, 2] = np.nan
+    with pytest.raises(CavminError, match="not finite"):
+        failure.SolverTest("inv_2", device_tables, shifts)
+
+
+@pytest.mark.parametrize("supplies, samples", [([0.2], [4]), ([0.2], [-1]), ([0.0], [0]), ([0.2, 0.3], [0])])
+def test_a_bad_supply_or_sample_raises(device_tables, supplies, samples):
+    test = failure.SolverTest("inv_2", device_tables, pairs("inv_2"))
+    with pytest.raises(CavminError):
+        test.margins(np.array(supplies), np.array(samples))
+
+
+@pytest.mark.parametrize("priority, first", [([0.1, 0.3, 0.2, 0.05], 1), ([0.3, 0.1, 0.05, 0.2], 0)])
+def test_a_priority_ranks_the_worst_first(device_tables, priority, first):
+    test = failure.SolverTest("inv_2", device_tables, pairs("inv_2"), priority=priority)
+    assert test.ranked(0.2)[0] == first
+
+
+def test_a_priority_of_the_wrong_length_raises(device_tables):
+    with pytest.raises(CavminError, match="priority"):
+        failure.SolverTest("inv_2", device_tables, pairs("inv_2"), priority=[0.1, 0.2])
+
+
+def test_the_top_of_the_range_with_the_most_extreme_5_sigma_sample_stays_inside_the_tables(device_tables):
+    # design review finding 7: the strongest nfet of the 5 sigma set of 4096 pairs at 1.80 V asks V_GS near 1.96 V
+    shifts = mismatch.sobol(kit.read_cell("inv_2").devices, AVTS, 4096, 5.0)
+    strongest = int(np.argmin(shifts.min(axis=(1, 2))))
+    assert shifts[strongest].min() < -0.160
+    test = failure.SolverTest("inv_2", device_tables, shifts[[strongest]])
+    assert test.margins(np.array([vmin.HIGH]), np.array([0]))[0] > 0.5
+
+
+# window of the ngspice points
+
+def test_the_window_of_a_steep_curve_hugs_its_transition():
+    x = np.linspace(0.0, 1.0, 101)
+    y = np.clip(1.0 - (x - 0.4) * 10, 0.0, 1.0)
+    low, high = failure.window(x, y, 1.0)
+    # the output leaves 5 % of its swing at x = 0.405 and reaches 95 % at 0.495; one step further out each way
+    assert (low, high) == pytest.approx((0.40, 0.50), abs=1e-9)
+
+
+def test_the_window_of_a_rising_curve():
+    x = np.linspace(0.0, 1.0, 101)
+    y = np.clip((x - 0.603) * 5, 0.0, 1.0)
+    assert failure.window(x, y, 1.0) == pytest.approx((0.61, 0.80), abs=1e-9)
+
+
+def test_the_window_of_a_straight_line_leaves_out_its_last_steps():
+    # a curve of low gain near Vmin keeps nearly uniform points: 5 % of the swing is 10 mV from either end
+    x = np.linspace(0.0, 0.2, 101)
+    low, high = failure.window(x, 0.2 - x, 0.2)
+    assert 0.0079 <= low <= 0.0121 and 0.1879 <= high <= 0.1921
+
+
+def test_the_window_keeps_off_the_rails():
+    x = np.linspace(0.0, 0.2, 101)
+    rail = failure.RAIL * 0.2
+    assert failure.window(x, np.where(x < 0.001, 0.2, 0.0), 0.2) == pytest.approx((rail, 3 * rail), abs=1e-12)
+    assert failure.window(x, np.where(x < 0.199, 0.2, 0.0), 0.2) == pytest.approx((0.2 - 3 * rail, 0.2 - rail), abs=1e-12)
+
+
+def test_the_window_of_a_flat_curve_is_the_whole_range():
+    assert failure.window(np.linspace(0, 1, 11), np.full(11, 0.5), 1.0) == pytest.approx((failure.RAIL, 1 - failure.RAIL))
+
+
+def test_the_window_of_a_single_step_stays_open():
+    x = np.linspace(0.0, 1.0, 101)
+    assert failure.window(x, np.where(x < 0.495, 1.0, 0.0), 1.0) == pytest.approx((0.48, 0.51), abs=1e-12)

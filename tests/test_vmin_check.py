@@ -1,0 +1,81 @@
+import math
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from cavmin import CavminError, kit, mismatch
+from cavmin.checks import vmin as vmin_check
+
+AVTS = {"sky130_fd_pr__nfet_01v8": 10.4693e-3, "sky130_fd_pr__pfet_01v8_hvt": 4.81e-3}
+
+
+@pytest.mark.parametrize("error, passes", [(10.0, True), (-10.0, True), (10.001, False), (-10.001, False), (0.0, True)])
+def test_the_vmin_bound(error, passes):
+    assert vmin_check.within(error) is passes
+
+
+def test_a_vmin_error_that_is_no_number_raises():
+    with pytest.raises(CavminError, match="no number"):
+        vmin_check.within(math.nan)
+
+
+@pytest.mark.parametrize("errors, expected", [({3: 0.4, 7: -0.9, 9: 0.2}, (7, -0.9)), ({3: -0.9, 7: 0.4, 9: 0.2}, (3, -0.9)),
+                                              ({3: 0.2, 7: 0.4, 9: 0.9}, (9, 0.9))])
+def test_the_largest_per_sample_error(errors, expected):
+    assert vmin_check.largest(pd.Series(errors)) == expected
+
+
+@pytest.mark.parametrize("errors", [{}, {3: 0.4, 7: math.nan}])
+def test_missing_per_sample_errors_raise(errors):
+    with pytest.raises(CavminError, match="missing"):
+        vmin_check.largest(pd.Series(errors, dtype=float))
+
+
+def test_normals_undo_sigma_and_the_level_scale():
+    devices = kit.read_cell("nor3_1").devices
+    pairs = mismatch.sobol(devices, AVTS, 64, 4.0)
+    plain = mismatch.sobol(devices, AVTS, 64)
+    found = vmin_check.normals("nor3_1", pairs, AVTS, 4.0, 64)
+    sigmas = np.array([mismatch.sigma(device.model, device.width, device.length, AVTS[device.model]) for device in devices])
+    assert found.shape == (64, 12)
+    # the pair's second instance follows the first in each row
+    assert found[:, :6] == pytest.approx(plain[:, 0, :] / sigmas)
+    assert found[:, 6:] == pytest.approx(plain[:, 1, :] / sigmas)
+
+
+def fit_table(tmp_path, rows):
+    folder = tmp_path / "pelgrom"
+    folder.mkdir()
+    pd.DataFrame(rows, columns=["device", "w_um", "l_um", "residual_pct"]).to_csv(folder / "fit.csv", index=False)
+    return tmp_path
+
+
+def test_residuals_at_the_cell_sizes(tmp_path):
+    build = fit_table(tmp_path, [("sky130_fd_pr__nfet_01v8", 0.65, 0.15, -3.3), ("sky130_fd_pr__nfet_01v8", 1.0, 0.15, -34.0),
+                                 ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, -1.8), ("sky130_fd_pr__pfet_01v8_hvt", 0.65, 0.15, -6.4)])
+    assert vmin_check.residuals(build) == {"sky130_fd_pr__nfet_01v8": -3.3, "sky130_fd_pr__pfet_01v8_hvt": -1.8}
+
+
+def test_residuals_without_a_cell_size_raise(tmp_path):
+    build = fit_table(tmp_path, [("sky130_fd_pr__nfet_01v8", 1.0, 0.15, -34.0), ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, -1.8)])
+    with pytest.raises(CavminError, match="0 rows of sky130_fd_pr__nfet_01v8"):
+        vmin_check.residuals(build)
+
+
+def test_residuals_without_a_fit_raise(tmp_path):
+    with pytest.raises(CavminError, match="run the Pelgrom fit"):
+        vmin_check.residuals(tmp_path)
+
+
+def row(error):
+    return {"cell": "inv_2", "temp": 25.0, "level": 3.0, "samples": 256, "solver_vmin_all_v": 0.1863, "solver_worst_all": 152,
+            "reference_samples": 64, "solver_vmin_v": 0.1863, "ngspice_vmin_v": 0.1863 - error / 1e3, "error_mv": error,
+            "pass": vmin_check.within(error), "largest_sample_error_mv": -0.9, "largest_sample_error_at": 3,
+            "reach_worst_sigma": 0.9, "reach_farthest_sigma": 3.1, "reach_r_squared": 0.33}
+
+
+def test_the_summary_lists_a_miss_and_only_a_miss():
+    lines, misses = vmin_check.summary([row(0.4), row(10.5)])
+    assert len(lines) == 2 and "solver 186.3 mV, ngspice 185.9 mV, error +0.4 mV" in lines[0]
+    assert misses == ["inv_2: solver Vmin 186.3 mV against ngspice 175.8 mV, +10.5 mV"]
