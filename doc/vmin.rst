@@ -70,13 +70,98 @@ The ngspice test keeps one load for the whole search (cavmin/spice/failure.sp), 
 Agreement
 ---------
 
-``python -m cavmin vmin inv_2 nor3_1`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them.
+``python -m cavmin vmin inv_2 nor3_1`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches in the worker pool: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The per-sample ngspice search is split among the workers, each part in a load of its own. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them.
 
-FIGURES
+.. list-table:: Vmin at tt, 25 °C and 3σ over 256 Sobol pairs (``make test`` at ce09b26)
+   :header-rows: 1
+
+   * - Cell
+     - Solver, all 256
+     - Solver, reference set
+     - ngspice, reference set
+     - Error
+     - Worst sample
+     - Per-sample Vmin that differ
+     - CPU s, solver and ngspice
+   * - inv_2
+     - 186.3 mV
+     - 186.3 mV
+     - 186.3 mV
+     - 0.0 mV
+     - 152 on both engines
+     - 6 of 64, each by one step of 0.88 mV
+     - 94 and 25
+   * - nor3_1
+     - 261.0 mV
+     - 261.0 mV
+     - 261.0 mV
+     - 0.0 mV
+     - 93 on both engines
+     - 2 of 64, each by one step of 0.88 mV
+     - 605 and 351
+
+The solver's CPU time includes the guide curves of the ngspice searches. On 2 cores the stage took about 12 minutes of wall time, nearly all of it nor3_1, whose ngspice curves cost about 1.2 ms a point. The Pelgrom residuals at the cells' sizes beside these figures are −3.3 % for the nfet_01v8 and −1.8 % for the pfet_01v8_hvt.
+
+.. list-table:: Reach of the same sets, in σ along the gradient of the plane of per-sample Vmin
+   :header-rows: 1
+
+   * - Cell
+     - Sample of highest Vmin
+     - Farthest sample
+     - Variance explained by the plane
+   * - inv_2
+     - 0.90
+     - 2.76
+     - 0.33
+   * - nor3_1
+     - 2.35
+     - 3.03
+     - 0.38
+
+The plane explains about a third of the variance of per-sample Vmin. A loop fails where its two instances differ in either direction, so Vmin is not linear in the shifts, and the reach of the sample of highest Vmin along the plane's gradient says little about the level: the inv_2 sample of highest Vmin lies 0.90σ out along it while the set reaches 2.76σ. The reach of the farthest sample shows that the set reaches its level along that direction.
 
 Comparison of schemes
 ---------------------
 
 ``python -m cavmin schemes inv_2 nor3_1`` (``make schemes``, part of ``make all`` and not of CI) finds per-sample Vmin with the solver over 256 plain Sobol pairs and over 256 pairs of the kit's own draws (seed 1), and compares the two distributions by their quantiles and the two-sample Kolmogorov-Smirnov statistic.
 
-SCHEMES
+.. list-table:: Per-sample Vmin of 256 pairs at tt and 25 °C in mV (``make schemes`` at ce09b26)
+   :header-rows: 1
+
+   * - Cell
+     - Scheme
+     - Median
+     - 95 %
+     - Largest
+     - σ of the pfet shifts
+     - KS statistic (p)
+   * - inv_2
+     - Sobol
+     - 130.1
+     - 161.3
+     - 183.7
+     - 12.4
+     - 0.078 (0.42)
+   * - inv_2
+     - kit
+     - 131.8
+     - 161.9
+     - 215.3
+     - 14.8
+     -
+   * - nor3_1
+     - Sobol
+     - 207.4
+     - 234.7
+     - 257.5
+     - 12.4
+     - 0.074 (0.48)
+   * - nor3_1
+     - kit
+     - 210.1
+     - 236.4
+     - 251.4
+     - 14.5
+     -
+
+The two schemes give the same distribution within what 256 samples resolve, with the Sobol median 1.7 to 2.7 mV lower. The kit's pfet shifts read back from delvto spread 16 to 19 % wider than the Pelgrom fit. The fit takes the threshold where |I_D| = 100 nA·W/L, near |V_GS| = 0.9 V for the pfet_01v8_hvt, and there a delvto moves the current 12 to 14 % less than an equal gate shift, while at |V_GS| = 0.35 V the two agree within about 4 % (tests/test_kit_draws.py holds the 0.35 V case, and the 1.0 V figure comes from a probe run of this work). The Sobol scheme therefore spreads the pfet about 15 % narrower than the kit does at the biases that decide Vmin. The nfet shifts agree with the fit (32.9 and 32.6 mV against 33.6 mV). doc/results/sampling_schemes_tt_25.csv holds every quantile.

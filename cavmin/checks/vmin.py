@@ -112,15 +112,21 @@ def agreement(cell, process, temp, build, level=LEVEL, count=COUNT):
     with ProcessPoolExecutor(max_workers=workers) as pool:
         vmins, solver_seconds = solver_per_sample(cell, process, temp, build, pairs, pool, workers)
 
+        # the longest searches go first, and the per-sample ngspice search is split among the workers, each part in
+        # a load of its own, so that the workers finish together
         chosen = vmin.reference_set(vmins)
-        jobs = [pool.submit(solver_set, cell, process, temp, build, pairs, vmins),
-                pool.submit(solver_set, cell, process, temp, build, pairs[chosen], vmins[chosen]),
-                pool.submit(ngspice_search, "set", cell, process, temp, build, pairs[chosen], folder / "set"),
-                pool.submit(ngspice_search, "samples", cell, process, temp, build, pairs[chosen], folder / "samples")]
-        (whole, first), (mine, second), (theirs, third, spice_set), (each, fourth, spice_each) = (job.result() for job in jobs)
+        parts = np.array_split(np.arange(len(chosen)), workers)
+        searches = [pool.submit(ngspice_search, "set", cell, process, temp, build, pairs[chosen], folder / "set")]
+        searches += [pool.submit(ngspice_search, "samples", cell, process, temp, build, pairs[chosen[part]], folder / f"samples{number}")
+                     for number, part in enumerate(parts)]
+        sets = [pool.submit(solver_set, cell, process, temp, build, pairs, vmins),
+                pool.submit(solver_set, cell, process, temp, build, pairs[chosen], vmins[chosen])]
+        (theirs, *_), *samples = found = [job.result() for job in searches]
+        (whole, first), (mine, second) = (job.result() for job in sets)
+    each = np.concatenate([values for values, *_ in samples])
     # the ngspice workers' own time is the guide's solver and the margin code
-    solver_seconds += first + second + third + fourth
-    ngspice_seconds = spice_set + spice_each
+    solver_seconds += first + second + sum(seconds for _, seconds, _ in found)
+    ngspice_seconds = sum(seconds for *_, seconds in found)
 
     per_sample = pd.DataFrame({"sample": np.arange(count), "solver_vmin_v": vmins})
     per_sample["reference"] = np.isin(per_sample["sample"], chosen)
