@@ -120,6 +120,17 @@ class SolverTest(FailureTest):
     def margins(self, supplies, samples):
         return least_margins(self.states, self.curves(supplies, samples), len(np.atleast_1d(samples)))
 
+    def sides(self, supplies, samples):
+        """+1 where the left lobe (S1) of the limiting arc state is the smaller, −1 where the right one (S2) is."""
+        curves = self.curves(supplies, samples)
+        found = []
+        for at in range(len(np.atleast_1d(samples))):
+            loops = [margins.butterfly(*pick((x[2 * at:2 * at + 2], y[2 * at:2 * at + 2])), state.sense == "negative_unate")
+                     for state, (x, y) in curves.items()]
+            limiting = min(loops, key=lambda loop: loop.snm)
+            found.append(1 if limiting.s1 <= limiting.s2 else -1)
+        return np.array(found)
+
 
 def least_margins(states, curves, count):
     """The least SNM over the arc states of each of count loops, from {state: (x, y)} holding both instances of each."""

@@ -80,6 +80,25 @@ def per_sample(test, low=LOW, high=HIGH, tolerance=TOLERANCE):
     return highs
 
 
+def consistent(search, vmins, name):
+    """Raises unless a set's Vmin equals the largest per-sample Vmin, as it must where SNM changes sign once."""
+    largest = float(np.max(vmins))
+    if abs(search.vmin - largest) > 1e-9:
+        raise CavminError(f"{name}: the set's Vmin {search.vmin * 1e3:.3f} mV differs from the largest per-sample Vmin "
+                          f"{largest * 1e3:.3f} mV, so the margin of some sample is not monotone in supply")
+
+
+def folded(normals, sides):
+    """Normal coordinates with the two instances of each pair exchanged where side is −1, so that the same lobe limits
+    every sample; a loop's Vmin does not change when its instances are exchanged."""
+    normals, sides = np.asarray(normals, float), np.asarray(sides)
+    if normals.ndim != 2 or normals.shape[1] % 2 or sides.shape != (len(normals),) or not np.all(np.isin(sides, (-1, 1))):
+        raise CavminError(f"sides of ±1 for each of {len(normals)} pairs of instances, not {sides!r}")
+    half = normals.shape[1] // 2
+    exchanged = np.concatenate([normals[:, half:], normals[:, :half]], axis=1)
+    return np.where(sides[:, None] > 0, normals, exchanged)
+
+
 def reference_set(vmins, worst=WORST, size=REFERENCE):
     """Sample numbers of the reference set: the worst by per-sample Vmin, highest first (ties to the lower number),
     then the lowest-numbered samples not among them."""

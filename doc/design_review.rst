@@ -49,7 +49,7 @@ First review
      - V_GS stopping at 1.90 V puts the strongest 5σ samples outside the tables at the 1.80 V hi test.
      - high
      - V_GS from −0.40 to 2.10 V, and a lookup outside the grid raises with the case named.
-     - tests/test_tables.py (a lookup just past each end of each axis), tests/test_solver.py (a solution off the tables raises), tests/test_failure.py (the strongest nfet of the 5σ set of 4096 inv_2 pairs, −5.0σ, at 1.80 V)
+     - tests/test_tables.py (a lookup just past each end of each axis), tests/test_solver.py (a solution off the tables raises), tests/test_failure.py (the strongest nfet of the 5σ set of 4096 inv_2 pairs, 190 mV or 5.7σ strong, at 1.80 V)
    * - 8
      - The ngspice Vmin reference in CI costs 17 to 64 CPU minutes, not the 3 budgeted.
      - high
@@ -233,3 +233,68 @@ Building the device tables and the DC solver changed the plan in six places: a j
      - high
      - Fixed: the tables hold the junction current against the body-to-terminal voltage, and the solver adds it at every drain and source.
      - ``python -m cavmin tablecheck`` (junction column); ``python -m cavmin agreement``
+
+Review of the Vmin search
+-------------------------
+
+Building the Vmin search changed the plan in five places: an ngspice search driven through ngspice's pipe so that one load serves it, the input of each ngspice curve placed in three segments across a window taken from the solver's curve, the solver's set search ranked by per-sample Vmin in chunks of 16, a reference set filled with the lowest-numbered samples, and a reach figure folded by the limiting lobe. A reviewer given only the requirements, the plan and doc/vmin.rst worked cases through the built search, most of them with short solver and ngspice runs, and reported rows 5.1 to 5.9. Row 5.10 was found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 5.1
+     - The reach of the worst sample along the gradient of a plane of per-sample Vmin over z cannot show the level. A loop's Vmin is unchanged when its instances are exchanged and grows with their difference either way, so the plane explained a third of the variance, and inv_2's sample of highest Vmin read 0.90σ although it has the largest instance difference of the set.
+     - medium
+     - Fixed: each pair is folded so that the same lobe limits every sample before the plane is fitted.
+     - tests/test_vmin.py (a V-shaped Vmin in both instance orders), tests/test_failure.py (exchanging the instances flips the limiting side); ``python -m cavmin vmin``
+   * - 5.2
+     - The Vmin step costs about ten times its budget line: 9 min 12 s of wall time on 2 cores in the reviewer's run, nearly all nor3_1 (248 s of solver CPU for per-sample Vmin of 256 pairs, 140 s for the set search, 222 s and 164 s of ngspice for the per-sample and set searches). The basis of the budget leaves out the solver and every passing midpoint's full set of samples. CI stays under 60 minutes, with less room.
+     - medium
+     - Partly fixed: the searches go to the workers longest first, and the per-sample ngspice search is split among them. Not done: starting the ngspice per-sample search from the solver's bracket, and reusing the solver's curves in the guide. The measured times stand in doc/vmin.rst.
+     - .ci/run step times; the CPU seconds that ``python -m cavmin vmin`` prints
+   * - 5.3
+     - The recorded worst sample depends on the order of the failure test: ngspice records the first failing sample in the solver's order, and the solver the least margin in its first failing chunk, which need not be the sample of highest Vmin where slopes differ.
+     - low
+     - No change to the search. doc/vmin.rst states what the worst sample is for each engine.
+     - tests/test_vmin.py (least margin in a chunk in three orders, a first failing chunk stops the run)
+   * - 5.4
+     - Nothing compared the set's Vmin with the largest per-sample Vmin, although a difference is the only sign of a margin that is not monotone in supply.
+     - low
+     - Fixed: the stage raises where the two differ, for the solver over all samples and over the reference set and for ngspice.
+     - tests/test_vmin.py (a sample that fails only between 0.66 and 0.69 V parts the two searches)
+   * - 5.5
+     - Only the set's Vmin was held to 10 mV, so a solver optimistic on a few samples outside its 16 worst could pass.
+     - low
+     - Fixed: the per-sample Vmin of every reference sample is held to 10 mV as well.
+     - tests/test_vmin_check.py (errors just past 10 mV either way)
+   * - 5.6
+     - The ngspice point placement depends on the solver's curve. The reviewer found the 40-point SNM within 0.09 mV of 401 points at each sample's Vmin, and a guide wrong by up to 200 mV moved it by 0.4 mV. doc/vmin.rst said the window spans most of the range near Vmin, where it spans 22 to 45 % of VDD.
+     - low
+     - The sentence is corrected.
+     - tests/test_failure.py (ngspice at 40 points against the solver at 101)
+   * - 5.7
+     - A stopped ngspice would block the session's read for ever. A killed ngspice, a garbled command, a sweep of zero step and a write without a plot all raise.
+     - low
+     - None: limits are counts, not seconds, and CI's own time limit ends such a run.
+     - tests/test_runner.py (error lines, an ngspice that has quit, a deck that does not load)
+   * - 5.8
+     - No test held a Sobol value, so a change of scipy's seeding would silently change every sample set and figure.
+     - low
+     - Fixed: the first pair of the plain inv_2 set is pinned.
+     - tests/test_vmin.py
+   * - 5.9
+     - Row 7 of the first review and the test comment put the strongest nfet of the 5σ set at −5.0σ. It is 190 mV, 5.7σ, and asks V_GS = 1.99 V, inside the 2.10 V tables (a2bb2oi_1 at 256 pairs and 5σ reaches 2.02 V).
+     - low
+     - Both are corrected.
+     - tests/test_failure.py
+   * - 5.10
+     - The kit's pfet shifts read back from delvto spread 16 to 19 % wider than the Pelgrom fit, because the fit takes the threshold at |I_D| = 100 nA·W/L, where a pfet_01v8_hvt delvto moves the current 12 to 14 % less than an equal gate shift, while at |V_GS| = 0.35 V the two agree within about 4 %. The Sobol scheme therefore spreads the pfet narrower than the kit does at the biases that decide Vmin.
+     - medium
+     - None in this work: the plan fixes how A_VT is fitted. The comparison of schemes reports it, with the Sobol median Vmin 1.7 to 2.7 mV below the kit's.
+     - ``python -m cavmin schemes``; doc/results/sampling_schemes_tt_25.csv

@@ -31,7 +31,7 @@ Sobol scheme
 
 A set of N pairs is drawn from scipy.stats.qmc.Sobol, scrambled with seed 1, with one dimension for each transistor of each instance of the loop pair (8 for inv_2, 12 for nor3_1). Each coordinate u becomes z = Φ⁻¹(u), and the shift of a transistor is σ·(k/q_N)·z with q_N = Φ⁻¹(1 − 1/(2N)). The worst of N Gaussian draws lies about q_N out along any direction, so the scale takes the set out to about kσ at a level of k sigma (2.886 for N = 256, 3.67 for N = 4096). A positive shift makes either device weaker: the solver takes V_GS − ΔV_T for the NMOS and V_SG − ΔV_T for the PMOS, and the ngspice netlist places a source of ΔV_T in series with each gate, pointing so that it subtracts from the gate drive of either kind. Parallel fingers (inv_2 has two of each kind) are separate transistors with their own draws. Without a level the shifts are plain Gaussian draws, which the per-sample distributions and the comparison of schemes use.
 
-The reach of a set is reported along the direction in which Vmin grows fastest, the gradient of a least-squares plane of per-sample Vmin over z. The reach of the sample of highest Vmin and that of the farthest sample are given in σ, together with the share of the variance of Vmin that the plane explains.
+The reach of a set is reported along the direction in which Vmin grows fastest, the gradient of a least-squares plane of per-sample Vmin over z. A loop's Vmin does not change when its two instances are exchanged, and it grows with their difference in either direction, so a plane over the raw coordinates follows only the part where both instances lean the same way. Each pair is therefore folded first: where the right lobe of the limiting arc state is the smaller at the sample's own Vmin, the coordinates of the two instances are exchanged, so that the same lobe limits every sample. The reach of the sample of highest Vmin and that of the farthest sample are given in σ along the gradient of the plane over the folded pairs, together with the share of the variance of Vmin that it explains.
 
 Kit scheme
 ----------
@@ -43,9 +43,9 @@ A threshold shift read back from delvto acts on the drain current almost as a ga
 Bisection
 ---------
 
-The search follows the DRV evaluation paper, Section 2.1. The range starts at lo = 0 and hi = 1.80 V. Before the search, the failure test runs at hi over every sample, and a failing sample raises. While hi − lo > 0.001 V, the failure test runs at mid = (lo + hi)/2 and names the endpoint that moves: lo if any sample has SNM ≤ 0, hi otherwise. Eleven halvings reach the tolerance, and Vmin is the final hi. The sample that failed at the last failing midpoint is recorded as the worst sample. A failure test that cannot give a finite margin for every sample it was asked about (an ngspice error, a case the solver cannot solve, a missing table) ends the search with an error.
+The search follows the DRV evaluation paper, Section 2.1. The range starts at lo = 0 and hi = 1.80 V. Before the search, the failure test runs at hi over every sample, and a failing sample raises. While hi − lo > 0.001 V, the failure test runs at mid = (lo + hi)/2 and names the endpoint that moves: lo if any sample has SNM ≤ 0, hi otherwise. Eleven halvings reach the tolerance, and Vmin is the final hi. The sample that failed at the last failing midpoint is recorded as the worst sample. A failure test stops at its first failing chunk, so this is the failing sample of least margin in that chunk: with the solver's chunks of 16 in order of per-sample Vmin it is nearly always the sample of highest Vmin, and with ngspice's chunks of one it is the first failing sample in the solver's order. A failure test that cannot give a finite margin for every sample it was asked about (an ngspice error, a case the solver cannot solve, a missing table) ends the search with an error.
 
-Per-sample Vmin halves every sample's own range at once, each at its own midpoint, in one call of the failure test per halving. Both searches move their endpoints with the same rule (cavmin/vmin.py).
+Per-sample Vmin halves every sample's own range at once, each at its own midpoint, in one call of the failure test per halving. Both searches move their endpoints with the same rule (cavmin/vmin.py). Where every sample's SNM changes sign once with supply, the set's Vmin equals the largest per-sample Vmin exactly, because both walk the same midpoints. A difference is the only sign that some sample's margin is not monotone, and the stage raises on it.
 
 Failure tests
 -------------
@@ -65,12 +65,12 @@ The SNM of a sample at a supply is the least over the cell's arc states of the s
      - 40 points, 8 below, 23 across and 8 above the transition window
      - one sample at a time, worst first by the solver's SNM at that supply
 
-The ngspice test keeps one load for the whole search (cavmin/spice/failure.sp), driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. Near Vmin the gain is low and the window spans most of the range, so the points are close to uniform there.
+The ngspice test keeps one load for the whole search (cavmin/spice/failure.sp), driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. At the Vmin of the six worst inv_2 samples the window spans 22 to 45 % of VDD. In a probe of the design review, the 40-point SNM at each sample's Vmin lay within 0.09 mV of a 401-point ngspice sweep, and a guide deliberately wrong by 50 to 200 mV on every nfet moved it by no more than 0.4 mV. The guide sets only the order and the points, and a supply passes only when every sample passes, so it cannot hide a failing sample.
 
 Agreement
 ---------
 
-``python -m cavmin vmin inv_2 nor3_1`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches in the worker pool: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The per-sample ngspice search is split among the workers, each part in a load of its own. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them.
+``python -m cavmin vmin inv_2 nor3_1`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches in the worker pool: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The per-sample ngspice search is split among the workers, each part in a load of its own. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, and so must the per-sample Vmin of every reference sample, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them.
 
 .. list-table:: Vmin at tt, 25 °C and 3σ over 256 Sobol pairs (``make test`` at ce09b26)
    :header-rows: 1

@@ -109,10 +109,11 @@ def test_a_priority_of_the_wrong_length_raises(device_tables):
 
 
 def test_the_top_of_the_range_with_the_most_extreme_5_sigma_sample_stays_inside_the_tables(device_tables):
-    # design review finding 7: the strongest nfet of the 5 sigma set of 4096 pairs at 1.80 V asks V_GS near 1.96 V
+    # design review finding 7: the strongest nfet of the 5 sigma set of 4096 pairs, 190 mV (5.7 sigma) strong, asks
+    # V_GS near 1.99 V at 1.80 V
     shifts = mismatch.sobol(kit.read_cell("inv_2").devices, AVTS, 4096, 5.0)
     strongest = int(np.argmin(shifts.min(axis=(1, 2))))
-    assert shifts[strongest].min() < -0.160
+    assert shifts[strongest].min() < -0.185
     test = failure.SolverTest("inv_2", device_tables, shifts[[strongest]])
     assert test.margins(np.array([vmin.HIGH]), np.array([0]))[0] > 0.5
 
@@ -154,3 +155,15 @@ def test_the_window_of_a_flat_curve_is_the_whole_range():
 def test_the_window_of_a_single_step_stays_open():
     x = np.linspace(0.0, 1.0, 101)
     assert failure.window(x, np.where(x < 0.495, 1.0, 0.0), 1.0) == pytest.approx((0.48, 0.51), abs=1e-12)
+
+
+def test_exchanging_the_instances_flips_the_limiting_side(device_tables):
+    shifts = pairs("inv_2", pick=slice(0, 6))
+    swapped = shifts[:, ::-1, :]
+    vdd = np.full(6, 0.25)
+    first = failure.SolverTest("inv_2", device_tables, shifts)
+    second = failure.SolverTest("inv_2", device_tables, swapped)
+    # the loop is the same with its instances exchanged, so its margin stays and its limiting lobe changes side
+    assert second.margins(vdd, np.arange(6)) == pytest.approx(first.margins(vdd, np.arange(6)), abs=1e-9)
+    assert (second.sides(vdd, np.arange(6)) == -first.sides(vdd, np.arange(6))).all()
+    assert set(first.sides(vdd, np.arange(6))) == {-1, 1}

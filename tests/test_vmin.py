@@ -4,7 +4,10 @@ import numpy as np
 import pytest
 from scipy.stats import norm, qmc
 
-from cavmin import CavminError, failure, mismatch, vmin
+from cavmin import CavminError, failure, kit, mismatch, vmin
+
+# shifts in mV of the first pair of the plain Sobol set of inv_2, under the A_VT below, from scipy 1.17.1
+PINNED = [-33.973559, 2.78596, 9.149711, -8.676211, 34.136122, -7.892149, 15.250312, -3.902857]
 
 
 class Thresholds(failure.FailureTest):
@@ -240,3 +243,65 @@ def test_the_scaled_sobol_set_reaches_each_level(count, dimension):
         assert count < 4096 or axes.max() <= 1.2 * level, f"{level} sigma: an axis reaches {axes.max():.2f}"
         assert 0.94 * level <= reaches[level] <= 1.2 * level, f"{level} sigma: the diagonal reaches {reaches[level]:.2f}"
     assert reaches[5.0] - reaches[4.0] >= 0.8 and reaches[4.0] - reaches[3.0] >= 0.8
+
+
+# consistency of the two searches
+
+def test_a_set_vmin_equal_to_the_largest_per_sample_vmin_passes():
+    test = Thresholds([0.123, 0.456, 0.321])
+    vmin.consistent(vmin.bisect(test), vmin.per_sample(Thresholds([0.123, 0.456, 0.321])), "synthetic")
+
+
+class Window(Thresholds):
+    """Sample 0 fails at or below 0.5 V; sample 1 fails only between 0.66 and 0.69 V, a margin that is not monotone."""
+
+    def margins(self, supplies, samples):
+        supplies, samples = np.asarray(supplies), np.asarray(samples)
+        inside = (supplies > 0.66) & (supplies <= 0.69)
+        return np.where(samples == 0, supplies - 0.5, np.where(inside, -0.01, 0.01))
+
+
+def test_a_margin_that_is_not_monotone_parts_the_two_searches_and_raises():
+    # sample 1 passes at 0.45 V, so its own search never visits 0.675 V, where the set's search finds it failing
+    found, each = vmin.bisect(Window([0.0, 0.0])), vmin.per_sample(Window([0.0, 0.0]))
+    assert 0.69 < found.vmin <= 0.691 and 0.5 < each.max() <= 0.501
+    with pytest.raises(CavminError, match="not monotone in supply"):
+        vmin.consistent(found, each, "synthetic")
+
+
+# folding of pairs
+
+def test_folding_exchanges_the_instances_of_pairs_on_the_other_side():
+    normals = np.array([[1.0, 2.0, 3.0, 4.0], [5.0, 6.0, 7.0, 8.0]])
+    assert vmin.folded(normals, [1, -1]).tolist() == [[1.0, 2.0, 3.0, 4.0], [7.0, 8.0, 5.0, 6.0]]
+
+
+@pytest.mark.parametrize("sides", [[1, 0], [1], [1, -1, 1]])
+def test_bad_sides_raise(sides):
+    with pytest.raises(CavminError, match="sides"):
+        vmin.folded(np.ones((2, 4)), sides)
+
+
+@pytest.mark.parametrize("exchange", [False, True])
+def test_reach_of_a_v_shaped_vmin_after_folding(exchange):
+    # Vmin grows with the difference between the instances along w, whichever instance is the stronger, so a plane over
+    # the raw coordinates explains almost nothing, while over the folded pairs it explains all
+    normals = norm.ppf(qmc.Sobol(4, scramble=True, seed=5).random(256))
+    if exchange:
+        normals = np.concatenate([normals[:, 2:], normals[:, :2]], axis=1)
+    w = np.array([0.6, -0.8])
+    difference = (normals[:, :2] - normals[:, 2:]) @ w
+    vmins = 0.15 + 0.01 * np.abs(difference)
+    found = vmin.reach(vmin.folded(normals, np.where(difference >= 0, 1, -1)), vmins, 3.0, 256)
+    worst = int(np.argmax(vmins))
+    assert found.explained == pytest.approx(1.0)
+    assert found.worst == pytest.approx(abs(difference[worst]) / math.sqrt(2) * mismatch.level_scale(3.0, 256))
+    assert vmin.reach(normals, vmins, 3.0, 256).explained < 0.1
+
+
+def test_the_first_sobol_pair_is_pinned():
+    # a change of scipy's seeding would change every sample set and every committed figure
+    devices = kit.read_cell("inv_2").devices
+    avts = {"sky130_fd_pr__nfet_01v8": 10.4693e-3, "sky130_fd_pr__pfet_01v8_hvt": 4.81e-3}
+    first = mismatch.sobol(devices, avts, 256)[0]
+    assert first.ravel() * 1e3 == pytest.approx(PINNED, abs=1e-6)

@@ -68,10 +68,11 @@ def test_residuals_without_a_fit_raise(tmp_path):
         vmin_check.residuals(tmp_path)
 
 
-def row(error):
+def row(error, sample_error=-0.9):
     return {"cell": "inv_2", "temp": 25.0, "level": 3.0, "samples": 256, "solver_vmin_all_v": 0.1863, "solver_worst_all": 152,
             "reference_samples": 64, "solver_vmin_v": 0.1863, "ngspice_vmin_v": 0.1863 - error / 1e3, "error_mv": error,
-            "pass": vmin_check.within(error), "largest_sample_error_mv": -0.9, "largest_sample_error_at": 3,
+            "pass": vmin_check.within(error), "largest_sample_error_mv": sample_error, "largest_sample_error_at": 3,
+            "samples_pass": vmin_check.within(sample_error),
             "reach_worst_sigma": 0.9, "reach_farthest_sigma": 3.1, "reach_r_squared": 0.33}
 
 
@@ -79,3 +80,8 @@ def test_the_summary_lists_a_miss_and_only_a_miss():
     lines, misses = vmin_check.summary([row(0.4), row(10.5)])
     assert len(lines) == 2 and "solver 186.3 mV, ngspice 185.9 mV, error +0.4 mV" in lines[0]
     assert misses == ["inv_2: solver Vmin 186.3 mV against ngspice 175.8 mV, +10.5 mV"]
+
+
+def test_the_summary_lists_a_per_sample_miss():
+    lines, misses = vmin_check.summary([row(0.4, sample_error=-10.2), row(0.0, sample_error=10.0)])
+    assert misses == ["inv_2: per-sample Vmin of sample 3 off by -10.2 mV"]

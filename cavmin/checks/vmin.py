@@ -19,8 +19,8 @@ BOUND = 0.010
 CHUNK = 16
 SUMMARY_COLUMNS = ("cell", "process", "temp", "level", "samples", "solver_vmin_all_v", "solver_worst_all", "reference_samples",
                    "solver_vmin_v", "solver_worst", "ngspice_vmin_v", "ngspice_worst", "error_mv", "pass",
-                   "largest_sample_error_mv", "largest_sample_error_at", "reach_worst_sigma", "reach_farthest_sigma", "reach_r_squared",
-                   "nfet_residual_pct", "pfet_residual_pct", "solver_seconds", "ngspice_seconds")
+                   "largest_sample_error_mv", "largest_sample_error_at", "samples_pass", "reach_worst_sigma",
+                   "reach_farthest_sigma", "reach_r_squared", "nfet_residual_pct", "pfet_residual_pct", "solver_seconds", "ngspice_seconds")
 
 
 def normals(cell, pairs, avts, level, count):
@@ -135,13 +135,19 @@ def agreement(cell, process, temp, build, level=LEVEL, count=COUNT):
     per_sample["error_mv"] = (per_sample["solver_vmin_v"] - per_sample["ngspice_vmin_v"]) * 1e3
     per_sample.insert(0, "cell", cell)
 
+    vmin.consistent(whole, vmins, f"{cell} solver over all {count}")
+    vmin.consistent(mine, vmins[chosen], f"{cell} solver over the reference set")
+    vmin.consistent(theirs, each, f"{cell} ngspice over the reference set")
     largest_at, largest_error = largest(per_sample.loc[chosen, "error_mv"])
-    reach = vmin.reach(normals(cell, pairs, avts, level, count), vmins, level, count)
+    started = time.process_time()
+    sides = SolverTest(cell, dc.load_tables(process, temp, build), pairs).sides(vmins, np.arange(count))
+    solver_seconds += time.process_time() - started
+    reach = vmin.reach(vmin.folded(normals(cell, pairs, avts, level, count), sides), vmins, level, count)
     error = (mine.vmin - theirs.vmin) * 1e3
     row = dict(zip(SUMMARY_COLUMNS, (
         cell, process, temp, level, count, whole.vmin, whole.worst, len(chosen), mine.vmin,
         None if mine.worst is None else int(chosen[mine.worst]), theirs.vmin,
-        None if theirs.worst is None else int(chosen[theirs.worst]), error, within(error), largest_error, largest_at,
+        None if theirs.worst is None else int(chosen[theirs.worst]), error, within(error), largest_error, largest_at, within(largest_error),
         reach.worst, reach.farthest, reach.explained, fit[kit.DEVICES[0]], fit[kit.DEVICES[1]], solver_seconds, ngspice_seconds)))
     return per_sample, row
 
@@ -156,8 +162,11 @@ def summary(rows):
                      f"{row['ngspice_vmin_v'] * 1e3:.1f} mV, error {row['error_mv']:+.1f} mV; largest per-sample error "
                      f"{row['largest_sample_error_mv']:+.1f} mV (sample {row['largest_sample_error_at']}); reach of the worst "
                      f"sample {row['reach_worst_sigma']:.2f} sigma and of the farthest {row['reach_farthest_sigma']:.2f} sigma "
-                     f"along the gradient of a plane that explains {row['reach_r_squared']:.2f} of the variance")
+                     f"along the gradient of a plane over the folded pairs that explains {row['reach_r_squared']:.2f} of the variance")
         if not row["pass"]:
             misses.append(f"{row['cell']}: solver Vmin {row['solver_vmin_v'] * 1e3:.1f} mV against ngspice "
                           f"{row['ngspice_vmin_v'] * 1e3:.1f} mV, {row['error_mv']:+.1f} mV")
+        if not row["samples_pass"]:
+            misses.append(f"{row['cell']}: per-sample Vmin of sample {row['largest_sample_error_at']} off by "
+                          f"{row['largest_sample_error_mv']:+.1f} mV")
     return lines, misses
