@@ -65,14 +65,14 @@ The SNM of a sample at a supply is the least over the cell's arc states of the s
      - 40 points, 8 below, 23 across and 8 above the transition window
      - one sample at a time, worst first by the solver's SNM at that supply
 
-The ngspice test keeps one load for the whole search (cavmin/spice/failure.sp), driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. At the Vmin of the six worst inv_2 samples the window spans 22 to 45 % of VDD. In a probe of the design review, the 40-point SNM at each sample's Vmin lay within 0.09 mV of a 401-point ngspice sweep, and a guide deliberately wrong by 50 to 200 mV on every nfet moved it by no more than 0.4 mV. The guide sets only the order and the points, and a supply passes only when every sample passes, so it cannot hide a failing sample.
+The ngspice test keeps one load for the whole search (cavmin/spice/failure.sp), driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. In a probe of the design review, the window spanned 22 to 45 % of VDD at the Vmin of the six worst inv_2 samples, and the 40-point SNM at each sample's Vmin lay within 0.09 mV of a 401-point ngspice sweep, and a guide deliberately wrong by 50 to 200 mV on every nfet moved it by no more than 0.4 mV. The guide sets only the order and the points, and a supply passes only when every sample passes, so it cannot hide a failing sample.
 
 Agreement
 ---------
 
 ``python -m cavmin vmin inv_2 nor3_1`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches in the worker pool: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The per-sample ngspice search is split among the workers, each part in a load of its own. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, and so must the per-sample Vmin of every reference sample, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them.
 
-.. list-table:: Vmin at tt, 25 °C and 3σ over 256 Sobol pairs (``make test`` at ce09b26)
+.. list-table:: Vmin at tt, 25 °C and 3σ over 256 Sobol pairs (``make test`` in ``.ci/run`` at 8d13855, 2 cores)
    :header-rows: 1
 
    * - Cell
@@ -90,7 +90,7 @@ Agreement
      - 0.0 mV
      - 152 on both engines
      - 6 of 64, each by one step of 0.88 mV
-     - 94 and 25
+     - 90 and 21
    * - nor3_1
      - 261.0 mV
      - 261.0 mV
@@ -98,11 +98,11 @@ Agreement
      - 0.0 mV
      - 93 on both engines
      - 2 of 64, each by one step of 0.88 mV
-     - 605 and 351
+     - 513 and 247
 
-The solver's CPU time includes the guide curves of the ngspice searches. On 2 cores the stage took about 12 minutes of wall time, nearly all of it nor3_1, whose ngspice curves cost about 1.2 ms a point. The Pelgrom residuals at the cells' sizes beside these figures are −3.3 % for the nfet_01v8 and −1.8 % for the pfet_01v8_hvt.
+The solver's CPU time includes the guide curves of the ngspice searches and the folding of the pairs. ``make test`` took 952 s in that CI run against 509 s in the CI run at 0f4edcb, before the stage. Nearly all of the difference is this stage, most of it nor3_1, whose ngspice curves cost about 1.2 ms a point. The Pelgrom residuals at the cells' sizes beside these figures are −3.3 % for the nfet_01v8 and −1.8 % for the pfet_01v8_hvt.
 
-.. list-table:: Reach of the same sets, in σ along the gradient of the plane of per-sample Vmin
+.. list-table:: Reach of the same sets, in σ along the gradient of the plane of per-sample Vmin over the folded pairs
    :header-rows: 1
 
    * - Cell
@@ -110,22 +110,22 @@ The solver's CPU time includes the guide curves of the ngspice searches. On 2 co
      - Farthest sample
      - Variance explained by the plane
    * - inv_2
-     - 0.90
-     - 2.76
-     - 0.33
+     - 3.56
+     - 3.56
+     - 0.75
    * - nor3_1
-     - 2.35
-     - 3.03
-     - 0.38
+     - 3.02
+     - 3.02
+     - 0.69
 
-The plane explains about a third of the variance of per-sample Vmin. A loop fails where its two instances differ in either direction, so Vmin is not linear in the shifts, and the reach of the sample of highest Vmin along the plane's gradient says little about the level: the inv_2 sample of highest Vmin lies 0.90σ out along it while the set reaches 2.76σ. The reach of the farthest sample shows that the set reaches its level along that direction.
+In both cells the sample of highest Vmin is also the farthest along the gradient, about 3σ out or a little beyond, as the level scale intends. Before the pairs were folded, the plane over the raw coordinates explained a third of the variance and put inv_2's sample of highest Vmin 0.90σ out (``make test`` at ce09b26).
 
 Comparison of schemes
 ---------------------
 
 ``python -m cavmin schemes inv_2 nor3_1`` (``make schemes``, part of ``make all`` and not of CI) finds per-sample Vmin with the solver over 256 plain Sobol pairs and over 256 pairs of the kit's own draws (seed 1), and compares the two distributions by their quantiles and the two-sample Kolmogorov-Smirnov statistic.
 
-.. list-table:: Per-sample Vmin of 256 pairs at tt and 25 °C in mV (``make schemes`` at ce09b26)
+.. list-table:: Per-sample Vmin of 256 pairs at tt and 25 °C in mV (``make schemes`` at 8d13855)
    :header-rows: 1
 
    * - Cell
@@ -165,3 +165,21 @@ Comparison of schemes
      -
 
 The two schemes give the same distribution within what 256 samples resolve, with the Sobol median 1.7 to 2.7 mV lower. The kit's pfet shifts read back from delvto spread 16 to 19 % wider than the Pelgrom fit. The fit takes the threshold where |I_D| = 100 nA·W/L, near |V_GS| = 0.9 V for the pfet_01v8_hvt, and there a delvto moves the current 12 to 14 % less than an equal gate shift, while at |V_GS| = 0.35 V the two agree within about 4 % (tests/test_kit_draws.py holds the 0.35 V case, and the 1.0 V figure comes from a probe run of this work). The Sobol scheme therefore spreads the pfet about 15 % narrower than the kit does at the biases that decide Vmin. The nfet shifts agree with the fit (32.9 and 32.6 mV against 33.6 mV). doc/results/sampling_schemes_tt_25.csv holds every quantile.
+
+Planted faults
+--------------
+
+Two deliberate test bugs guard this part, each a patch under tests/faults/ that ``signoff run`` applies to a copy of the project and listed as a [[fault]] in signoff/cavmin.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch changes
+     - Caught by
+   * - pelgrom_width_only
+     - σ = A_VT/√W
+     - tests/test_pelgrom.py: σ of the nfet at 0.65/0.15 with A_VT = 10 mV·µm by hand (12.4 mV against 32.0 mV on a planted copy), the test that signoff runs; the sampler's σ there against the threshold spread of 64 tt_mm instances, in the same file, is the check against the kit
+   * - bisection_wrong_endpoint
+     - a failing midpoint moves hi instead of lo, in the endpoint rule that both searches share
+     - tests/test_vmin.py: synthetic failure tests with thresholds at 0.3 and 1.2 V (Vmin 0.0009 V for both on a planted copy), since the solver and ngspice searches share the rule and their agreement cannot catch it

@@ -22,7 +22,7 @@ The machine needs Python 3.11 or newer, GNU make, ngspice 45, OpenSTA (`sta`), Y
 
 `make dc` builds the device tables of both transistors at tt and 25 °C, checks them against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo and compares VM and SNM of CAVMIN's own DC solver with ngspice for inv_2 and nor3_1. Each of these fails on a missed bound. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
 
-`make vmin` finds Vmin of inv_2 and nor3_1 at 25 °C and 3σ over 256 Sobol pairs with the solver, and fails where the solver's Vmin over the 64-sample reference set lies more than 10 mV from the ngspice bisection on the same samples. `make schemes` compares per-sample Vmin of plain Sobol draws with the kit's own Monte Carlo draws. Both are described in doc/vmin.rst.
+`make vmin` finds Vmin of inv_2 and nor3_1 at 25 °C and 3σ over 256 Sobol pairs with the solver, and fails where the solver's Vmin over the 64-sample reference set, or the per-sample Vmin of one of its samples, lies more than 10 mV from the ngspice bisection on the same samples. `make schemes` compares per-sample Vmin of plain Sobol draws with the kit's own Monte Carlo draws. Both are described in doc/vmin.rst.
 
 Other targets are `make all` (`lib`, `dc`, `vmin` and `schemes`), `make report`, which writes the short tables of doc/results/ from the last `make all` and copies the Liberty files to lib/ from the last build, and `make clean`. The copies under lib/ are committed samples, and sign-off requires them to equal the files that CI builds, within 1 %. `CAVMIN_JOBS` sets the number of ngspice runs in parallel (default: the cores that `nproc` counts). Each run uses one thread.
 
