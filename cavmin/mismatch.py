@@ -300,15 +300,15 @@ def kit_draws(cell, count, seed, folder, process=PROCESS, switch=None):
 
     ngspice draws every instance's AGAUSS in deck order from .option seed alone, so the same seed repeats them in a
     deck of another shape. delvto also holds a size term that the tables already contain, and a positive delvto
-    strengthens a PMOS, so the shift is delvto less that of a tt deck of the same shape, negated for the PMOS.
-    switch sets MC_MM_SWITCH in the sampled deck."""
+    strengthens a PMOS, so the shift is delvto less that of the same sizes in tt, negated for the PMOS. tt draws
+    nothing, so one pair of the tt deck serves every sample. switch sets MC_MM_SWITCH in the sampled deck."""
     subcircuit = kit.read_cell(cell)
     count, seed, folder = whole("count", count), whole("seed", seed), Path(folder)
     runs = []
-    for name, models, override in (("draws", process, switch), ("tt", "tt", None)):
+    for name, models, override, pairs in (("draws", process, switch, count), ("tt", "tt", None, 1)):
         path, _ = kit.model_deck(models, folder / "models")
-        runs.append(runner.Run(folder / name, draws_deck(subcircuit, count, seed, models, path, override)))
+        runs.append(runner.Run(folder / name, draws_deck(subcircuit, pairs, seed, models, path, override)))
     logs = runner.run_all(runs)
-    drawn, typical = (read_draws(log, subcircuit, count, f"run {run.folder}") for run, log in zip(runs, logs))
+    drawn, typical = (read_draws(log, subcircuit, pairs, f"run {run.folder}") for run, log, pairs in zip(runs, logs, (count, 1)))
     signs = np.array([kit.polarity(device.model) for device in subcircuit.devices])
     return signs * (drawn - typical)

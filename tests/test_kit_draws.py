@@ -95,6 +95,20 @@ def test_shift_is_delvto_less_tt_and_negated_for_the_pfet(tmp_path, monkeypatch)
     assert shifts[0, 1] == pytest.approx([-0.025, 0.016, -0.004, -0.034], abs=1e-15)
 
 
+def test_one_tt_pair_serves_every_sample(tmp_path, monkeypatch):
+    subcircuit = kit.read_cell("inv_2")
+    drawn = [0.020, -0.004, -0.030, -0.025, 0.001, -0.016, 0.003, -0.012]
+    typical = [0.0, -0.014, 0.0, -0.014]
+    logs = [fake_log(subcircuit, drawn + drawn[::-1]), fake_log(subcircuit, typical + typical)]
+    decks = []
+    monkeypatch.setattr(runner, "run_all", lambda runs: decks.extend(run.deck for run in runs) or logs)
+    shifts = mismatch.kit_draws("inv_2", 2, SEED, tmp_path)
+    assert shifts.shape == (2, 2, 4)
+    assert shifts[0, 1] == pytest.approx([0.001, 0.002, 0.003, -0.002], abs=1e-15)
+    assert shifts[1, 1] == pytest.approx([-0.025, 0.016, -0.004, -0.034], abs=1e-15)
+    assert [deck.count("print @m.") for deck in decks] == [16, 8]
+
+
 # ngspice read-back
 
 def test_switched_off_mismatch_reads_back_zero_shifts(tmp_path):

@@ -115,7 +115,7 @@ def agreement(cell, process, temp, build, level=LEVEL, count=COUNT):
         # the longest searches go first, and the per-sample ngspice search is split among the workers, each part in
         # a load of its own, so that the workers finish together
         chosen = vmin.reference_set(vmins)
-        parts = np.array_split(np.arange(len(chosen)), workers)
+        parts = np.array_split(np.arange(len(chosen)), min(workers, len(chosen)))
         searches = [pool.submit(ngspice_search, "set", cell, process, temp, build, pairs[chosen], folder / "set")]
         searches += [pool.submit(ngspice_search, "samples", cell, process, temp, build, pairs[chosen[part]], folder / f"samples{number}")
                      for number, part in enumerate(parts)]
