@@ -6,9 +6,9 @@ CELLS := inv_2 nor3_1
 CORNERS := ntv ss_n40C_1v28
 CAVMIN := $(PY) -m cavmin --build $(BUILD)
 
-.PHONY: all lib dc vmin schemes test pytest report clean-models clean $(CORNERS)
+.PHONY: all lib dc transient vmin schemes test pytest report clean-models clean $(CORNERS)
 
-all: lib dc vmin schemes
+all: lib dc transient vmin schemes
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "Python 3.11 or newer is needed"; exit 1; }
@@ -31,6 +31,10 @@ dc: $(VENV)/ready
 	$(CAVMIN) pelgrom
 	$(CAVMIN) agreement $(CELLS)
 
+# transient delay and slew of the solver against ngspice on the ntv index, after lib and dc
+transient: $(VENV)/ready
+	$(CAVMIN) transient $(CELLS)
+
 # Vmin at 25 C and 3 sigma of 256 Sobol pairs, the solver against the ngspice bisection on the reference set
 vmin: $(VENV)/ready
 	$(CAVMIN) vmin $(CELLS)
@@ -43,6 +47,7 @@ schemes: $(VENV)/ready
 test: clean-models
 	$(MAKE) lib
 	$(MAKE) dc
+	$(MAKE) transient
 	$(MAKE) vmin
 	$(MAKE) pytest
 
@@ -53,6 +58,7 @@ pytest: $(VENV)/ready
 report: $(VENV)/ready
 	$(CAVMIN) dcreport
 	$(CAVMIN) vminreport
+	$(CAVMIN) transientreport
 	for corner in $(CORNERS); do \
 		$(CAVMIN) report --corner $$corner || exit 1; \
 		mkdir -p lib/$$corner && rm -f lib/$$corner/*.lib && cp $(BUILD)/lib/$$corner/*.lib lib/$$corner/ || exit 1; \

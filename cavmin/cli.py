@@ -7,13 +7,15 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from cavmin import CavminError, kit, margins, mismatch, source_commit, study, tables
+from cavmin import CavminError, kit, margins, measure, mismatch, source_commit, study, tables
 from cavmin.checks import listed, offgrid
 from cavmin.checks import solver as solver_check
 from cavmin.checks import tables as table_check
+from cavmin.checks import transient as transient_check
 from cavmin.checks import vmin as vmin_check
 from cavmin.liberty import characterise, library
 from cavmin.solver import dc as solver
+from cavmin.solver import transient
 from cavmin.spice import transfer
 
 
@@ -88,6 +90,85 @@ def check_solver(cells, process, temp, build):
     print("\n".join(lines))
     if misses:
         raise CavminError(f"{len(misses)} solver figures miss {solver_check.BOUND * 1e3:g} mV against ngspice: " + "; ".join(misses[:10]))
+    return path
+
+
+def check_transient(cells, process, temp, build):
+    """Transient delay and slew of the solver against ngspice; writes build/check/transient_PROCESS_T.csv, raises on a miss."""
+    avts = mismatch.avt(build)
+    device_tables = solver.load_tables(process, temp, build)
+    frames = []
+    for cell in cells:
+        frame, seconds = transient_check.agreement(cell, process, temp, build, avts, device_tables)
+        print(f"{kit.short_name(cell)}: solver {seconds['solver']:.1f} s, ngspice {seconds['ngspice']:.1f} s of CPU")
+        frames.append(frame)
+    frame = pd.concat(frames, ignore_index=True)
+    path = Path(build) / "check" / f"transient_{process}_{temp:g}.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    frame.to_csv(path, index=False, float_format="%.9g")
+    lines, misses = transient_check.summary(frame)
+    print("\n".join(lines))
+    if misses:
+        raise CavminError(f"{len(misses)} transient edges miss {transient_check.BOUND:g} % against ngspice: " + "; ".join(misses[:10]))
+    return path
+
+
+def transient_report(process, temp, build, out, command):
+    """The worst delay and slew error of each cell, arc, input edge and supply, for doc/results."""
+    source = Path(build) / "check" / f"transient_{process}_{temp:g}.csv"
+    if not source.is_file():
+        raise CavminError(f"no {source}; run the transient stage first")
+    frame = pd.read_csv(source)
+    rows = []
+    for (cell, arc, edge, vdd), group in frame.groupby(["cell", "arc", "edge", "vdd"], sort=False):
+        delay, slew = transient_check.worst(group, "delay"), transient_check.worst(group, "slew")
+        rows.append([cell, arc, edge, vdd, len(group), delay["delay_error_pct"], delay["slew"], delay["load"], delay["sample"],
+                     slew["slew_error_pct"], slew["slew"], slew["load"], slew["sample"], bool(group["pass"].all())])
+    table = pd.DataFrame(rows, columns=["cell", "arc", "input_edge", "vdd_v", "edges", "worst_delay_error_pct", "delay_at_slew_s",
+                                        "delay_at_load_f", "delay_at_sample", "worst_slew_error_pct", "slew_at_slew_s",
+                                        "slew_at_load_f", "slew_at_sample", "pass"])
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"transient_agreement_{process}_{temp:g}.csv"
+    path.write_text(stamp(command) + table.to_csv(index=False, float_format="%.5g"))
+    return path
+
+
+def transient_benchmark(cell, vdd, counts, build, out, command, process="tt", temp=25.0):
+    """Solver and ngspice CPU time per transient sample for batches of each count, in one run."""
+    if not counts or min(counts) < 1:
+        raise CavminError(f"sample counts {counts} must each be at least 1")
+    short = kit.short_name(cell)
+    model = transient.Cell(short, solver.load_tables(process, temp, build))
+    thresholds = measure.Thresholds.from_header(kit.read_header())
+    devices = kit.read_cell(short).devices
+    slews, loads = transient_check.index(short, build)
+    slew, load = transient_check.picked(slews)[1], transient_check.picked(loads)[1]
+    state = solver_check.states(short)[0]
+    # one Sobol set of pairs, its instances taken in order, so that the smaller batch is the start of the larger one
+    pairs = 2 ** max(1, int(np.ceil(np.log2(max(counts) / 2))))
+    every = mismatch.sobol(devices, mismatch.avt(build), pairs, 3.0).reshape(-1, len(devices))
+    # the first lookups build the tables' splines, which is left out of the timing
+    transient_check.solve_batch(model, vdd, slew, [(state, "rise", load, 0)], every, thresholds, " warm-up")
+    rows = []
+    for count in counts:
+        shifts = every[:count]
+        cases = [(state, "rise", load, at) for at in range(count)]
+        name = f" benchmark of {count}"
+        corners, solved, solver_seconds, _ = transient_check.solve_batch(model, vdd, slew, cases, shifts, thresholds, name)
+        folder = Path(build) / "runs" / "transient_benchmark" / str(count)
+        measured, spice_seconds = transient_check.spice_batch(short, model, vdd, corners, cases, shifts, solved, folder, process,
+                                                              temp, thresholds)
+        spread = max(abs(transient_check.error(mine[0], theirs[0])) for mine, theirs in zip(solved, measured))
+        rows.append([short, state.pin, vdd, slew, load, count, solver_seconds / count * 1e3, spice_seconds / count * 1e3,
+                     spice_seconds / solver_seconds, spread])
+    frame = pd.DataFrame(rows, columns=["cell", "pin", "vdd_v", "slew_s", "load_f", "samples", "solver_ms_per_sample",
+                                        "ngspice_ms_per_sample", "ngspice_over_solver", "worst_delay_error_pct"])
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"transient_benchmark_{short}.csv"
+    path.write_text(stamp(command) + "# CPU seconds of this process for the solver and of the ngspice runs, each run on one thread\n"
+                    + frame.to_csv(index=False, float_format="%.4g"))
     return path
 
 
@@ -246,23 +327,30 @@ def main(argv=None):
                        ("vmin", "Vmin of the solver over a Sobol set against the ngspice bisection on its reference set"),
                        ("schemes", "per-sample Vmin of the Sobol scheme against the kit's own draws"),
                        ("vminreport", "short tables of the Vmin agreement and the two schemes for doc/results"),
-                       ("benchmark", "solver time against ngspice time per transfer curve, for doc/results")):
+                       ("benchmark", "solver time against ngspice time per transfer curve, for doc/results"),
+                       ("transient", "transient delay and slew of the solver against ngspice"),
+                       ("transientreport", "short table of the transient agreement for doc/results"),
+                       ("transientbench", "solver time against ngspice time per transient sample, for doc/results")):
         stage = stages.add_parser(name, help=text)
         if name != "pelgrom":
             stage.add_argument("--process", default="tt")
             stage.add_argument("--temp", type=float, default=25.0)
-        if name in ("agreement", "vmin", "schemes"):
+        if name in ("agreement", "vmin", "schemes", "transient"):
             stage.add_argument("cells", nargs="+")
         if name in ("vmin", "vminreport"):
             stage.add_argument("--level", type=float, default=vmin_check.LEVEL)
         if name == "vmin":
             stage.add_argument("--count", type=int, default=vmin_check.COUNT)
-        if name in ("dcreport", "benchmark", "vminreport"):
+        if name in ("dcreport", "benchmark", "vminreport", "transientreport", "transientbench"):
             stage.add_argument("--out", default="doc/results")
         if name == "benchmark":
             stage.add_argument("--cell", default="inv_2")
             stage.add_argument("--curves", type=int, default=256)
             stage.add_argument("--vdd", type=float, default=0.30)
+        if name == "transientbench":
+            stage.add_argument("--cell", default="inv_2")
+            stage.add_argument("--vdd", type=float, default=transient_check.GRID_SUPPLY)
+            stage.add_argument("--samples", type=int, nargs="+", default=[1, 128])
     args = parser.parse_args(argv)
     command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
     try:
@@ -291,6 +379,12 @@ def main(argv=None):
             print(check_solver(args.cells, args.process, args.temp, args.build))
         elif args.stage == "benchmark":
             print(benchmark(args.cell, args.curves, args.vdd, args.build, args.out, command))
+        elif args.stage == "transient":
+            print(check_transient(args.cells, args.process, args.temp, args.build))
+        elif args.stage == "transientreport":
+            print(transient_report(args.process, args.temp, args.build, args.out, command))
+        elif args.stage == "transientbench":
+            print(transient_benchmark(args.cell, args.vdd, args.samples, args.build, args.out, command))
         elif args.stage == "vmin":
             print(check_vmin(args.cells, args.process, args.temp, args.build, args.level, args.count))
         elif args.stage == "schemes":

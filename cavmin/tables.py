@@ -16,6 +16,7 @@ BOLTZMANN = 8.617333262e-5
 FEMTOAMP = 1e-15
 CHARGES = ("qg", "qd", "qs", "qb")
 SAVED = ("id", "ibd") + CHARGES
+EXTRINSIC = ("overlap_v", "overlap_q", "junction_v", "junction_q")
 # V_DS of the sweep that fills the V_DS = 0 line; BSIM4's own gds there is 22 % above I/V_DS in strong inversion
 NEAR_ZERO = 1e-5
 # lookups this close outside an axis are rounding and are clamped onto it
@@ -34,11 +35,20 @@ def axis(*segments):
 
 VGS = axis((-0.40, 2.10, 0.01))
 VDS = axis((0.0, 0.20, 0.002), (0.20, 1.90, 0.01))
-# 50 mV over the whole V_BS range, because 100 mV planes beyond −0.30 V put the PMOS current 1.25 % off between them
-VBS = axis((-1.80, 0.0, 0.05))
+# 50 mV over the whole V_BS range, because 100 mV planes beyond −0.30 V put the PMOS current 1.25 % off between them;
+# the planes run on into forward bias, 25 mV apart as the current bends more there, because a transient pushes a node
+# past its rail (inv_2 at 0.70 V by 0.25 V)
+VBS = axis((-1.80, 0.0, 0.05), (0.0, 0.40, 0.025))
 # body to drain voltage of the junction table, reverse bias negative, over every V_BS − V_DS of the grid
 JUNCTION = axis((-3.70, 0.40, 0.002))
 SEGMENTS = ((0.0, 0.20, 0.002), (0.21, 1.90, 0.01))
+# BSIM4 leaves its overlap and junction charges out of a dc sweep's terminal charges, so they are found apart from
+# slow transient ramps of one terminal with the rest grounded: the gate, the drain, and the body into forward bias
+RAMPS = {"gate": 2.10, "drain": 1.90, "body": 0.40}
+RAMP_TIME = 1e-8
+RAMP_STEP = 0.001
+# gate to body overlap beyond this share of the gate to drain overlap is refused, as the charges leave it out
+GATE_BODY = 1e-3
 
 
 def thermal_voltage(temp):
@@ -147,12 +157,102 @@ def tabulate(device, process, temp, build):
         "device": device, "process": process, "temp": temp, "width": width, "length": length, "polarity": sign,
         "model_hash": model_hash, "ngspice": version(log), "gmin": kit.GMIN, "grid": grid(),
     }, indent=1) + "\n")
+    # the small-signal runs need the channel charges, and a table left without them is removed
+    try:
+        table |= extrinsic(device, process, temp, build, DeviceTable(npz))
+    except BaseException:
+        npz.unlink()
+        side.unlink()
+        raise
+    np.savez(npz, vgs=VGS, vds=VDS, vbs=VBS, vj=JUNCTION, **table)
     return npz
 
 
 def grid():
     return {"vgs": [VGS[0], VGS[-1], len(VGS)], "vds": [VDS[0], VDS[-1], len(VDS)], "vbs": [VBS[0], VBS[-1], len(VBS)],
-            "vj": [JUNCTION[0], JUNCTION[-1], len(JUNCTION)], "zero_line_vds": NEAR_ZERO}
+            "vj": [JUNCTION[0], JUNCTION[-1], len(JUNCTION)], "zero_line_vds": NEAR_ZERO,
+            "extrinsic": {"ramps": RAMPS, "time": RAMP_TIME, "step": RAMP_STEP}}
+
+
+# extrinsic charges
+
+def extrinsic_deck(device, process, temp, models, driven):
+    sign = kit.polarity(device)
+    width, length = size(device)
+    ramps = {name: f"pwl(0 0 {RAMP_TIME:g} {sign * RAMPS[name]:.6g})" if name == driven else "0" for name in RAMPS}
+    step = RAMP_TIME * RAMP_STEP / RAMPS[driven]
+    return runner.fill(runner.template("extrinsic.sp"), device=device, width=width, length=length, temp=f"{temp:g}",
+                       process=process, models=models, gmin=kit.GMIN, driven=driven, step=f"{step:.6g}", span=f"{RAMP_TIME:g}",
+                       **ramps)
+
+
+def ramped(folder, driven):
+    """Terminal voltage of the ramp and the charge that has flowed into the gate, drain and body since t = 0."""
+    time, *currents = runner.waveform(folder / "ramp.txt", 3)
+    if abs(time[-1] - RAMP_TIME) > 1e-6 * RAMP_TIME or np.any(np.diff(time) <= 0):
+        raise runner.RunFailed(f"{folder}: the ramp does not run from 0 to {RAMP_TIME:g} s")
+    # a source's current flows out of the device, so the charge into each terminal is minus its integral
+    flowed = [-np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)]) for current in currents]
+    return RAMPS[driven] * time / RAMP_TIME, dict(zip(("gate", "drain", "body"), flowed))
+
+
+def extrinsic(device, process, temp, build, table):
+    """Charge against V_GD of the gate overlap and against V_DB of the drain junction, from 0 V, on 1 mV axes.
+
+    Each is the charge that flowed into a terminal in a ramp, less the table's own channel charge of that terminal
+    and the junction current of the table over the ramp."""
+    build = Path(build)
+    sign = kit.polarity(device)
+    models, _ = kit.model_deck(process, build / "models")
+    folder = build / "runs" / "extrinsic" / f"{process}_{device}_{temp:g}"
+    found = {}
+    for driven in RAMPS:
+        run = runner.Run(folder / driven, extrinsic_deck(device, process, temp, models.resolve(), driven), ("ramp.txt",))
+        runner.run_one(run)
+        found[driven] = ramped(run.folder, driven)
+
+    def sampled(driven, span):
+        volts, flowed = found[driven]
+        # measured charges of a PMOS are mirrored into the table's own signs
+        return {terminal: sign * np.interp(span, volts, charge) for terminal, charge in flowed.items()}
+
+    def leaked(voltage, time):
+        """Charge that the table's junction current carries from body to terminal over the ramp."""
+        current = table.junction(voltage)[0]
+        return np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+
+    gate_axis = np.round(np.arange(0, round(RAMPS["gate"] / RAMP_STEP) + 1) * RAMP_STEP, 6)
+    drain_axis = np.round(np.arange(0, round(RAMPS["drain"] / RAMP_STEP) + 1) * RAMP_STEP, 6)
+    body_axis = np.round(np.arange(0, round(RAMPS["body"] / RAMP_STEP) + 1) * RAMP_STEP, 6)
+    time = lambda span, driven: span / RAMPS[driven] * RAMP_TIME
+
+    # gate ramp: the drain takes minus the overlap charge, and the body none
+    flowed = sampled("gate", gate_axis)
+    zero = np.zeros(len(gate_axis))
+    channel = table.charges(gate_axis, zero, zero)
+    overlap_up = -(flowed["drain"] - (channel[1] - channel[1][0]))
+    gate_body = flowed["body"] - (channel[3] - channel[3][0])
+    # drain ramp: the gate takes the overlap charge at V_GD = -V_D and the drain junction gives the body its charge
+    flowed = sampled("drain", drain_axis)
+    zero = np.zeros(len(drain_axis))
+    channel = table.charges(zero, drain_axis, zero)
+    overlap_down = flowed["gate"] - (channel[0] - channel[0][0])
+    junction_reverse = -(flowed["body"] - (channel[3] - channel[3][0]) - leaked(-drain_axis, time(drain_axis, "drain")))
+    # body ramp: both junctions forward, the drain's own charge read at the drain
+    flowed = sampled("body", body_axis)
+    zero = np.zeros(len(body_axis))
+    channel = table.charges(zero, zero, body_axis)
+    junction_forward = flowed["drain"] - (channel[1] - channel[1][0]) + leaked(body_axis, time(body_axis, "body"))
+
+    if np.abs(gate_body).max() > GATE_BODY * np.abs(overlap_up).max():
+        raise runner.RunFailed(f"{device}: a gate to body overlap charge of {np.abs(gate_body).max():.3g} C, which the charges "
+                               f"leave out")
+    overlap = (np.concatenate([-drain_axis[:0:-1], gate_axis]), np.concatenate([overlap_down[:0:-1], overlap_up]))
+    junction = (np.concatenate([-body_axis[:0:-1], drain_axis]), np.concatenate([junction_forward[:0:-1], junction_reverse]))
+    for name, (volts, charge) in (("overlap", overlap), ("junction", junction)):
+        if not (np.all(np.isfinite(charge)) and np.all(np.diff(charge) / np.diff(volts) > 0)):
+            raise runner.RunFailed(f"{device}: the {name} charge does not rise with its voltage")
+    return {"overlap_v": overlap[0], "overlap_q": overlap[1], "junction_v": junction[0], "junction_q": junction[1]}
 
 
 @functools.cache
@@ -263,6 +363,7 @@ class DeviceTable:
             self.zero_line = np.asarray(found["zero_line"], float)
             self.charge_table = np.asarray(found["charges"], float)
             self.junction_table = np.asarray(found["junction"], float)
+            self.extrinsic = {key: np.asarray(found[key], float) for key in EXTRINSIC if key in found.files}
         except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
             raise CavminError(f"{npz}: unreadable device table ({error})") from None
         shape = (len(self.vbs), len(self.vgs), len(self.vds))
@@ -276,6 +377,15 @@ class DeviceTable:
         for name, grid, least in (("V_GS", self.vgs, 4), ("V_DS", self.vds, 4), ("V_BS", self.vbs, 2), ("V_BD", self.vj, 4)):
             if grid.ndim != 1 or len(grid) < least or not np.all(np.diff(grid) > 0):
                 raise CavminError(f"{npz}: the {name} axis must rise through at least {least} points")
+        if self.extrinsic:
+            if len(self.extrinsic) != len(EXTRINSIC):
+                raise CavminError(f"{npz}: the table holds only {', '.join(sorted(self.extrinsic))} of {', '.join(EXTRINSIC)}")
+            for axis_key, value_key in (("overlap_v", "overlap_q"), ("junction_v", "junction_q")):
+                grid, values = self.extrinsic[axis_key], self.extrinsic[value_key]
+                if (grid.ndim != 1 or len(grid) < 4 or grid.shape != values.shape or not np.all(np.diff(grid) > 0)
+                        or not np.all(np.isfinite(values)) or not np.all(np.diff(values) > 0)):
+                    raise CavminError(f"{npz}: {value_key} must be finite and rise with its voltage on a rising axis of at "
+                                      f"least 4 points")
         for key in ("device", "temp", "model_hash", "polarity"):
             if key not in self.info:
                 raise CavminError(f"{side}: no {key}")
@@ -294,6 +404,7 @@ class DeviceTable:
                        Bounds("V_BS", self.vbs[0], self.vbs[-1])]
         self._current_splines = None
         self._charge_splines = None
+        self._extrinsic_splines = None
         self._junction = None
 
     # grid checks
@@ -325,12 +436,12 @@ class DeviceTable:
     def _splines(self, grids):
         return Patches(self.vgs, self.vds, grids)
 
-    def _blend(self, patches, vgs, vds, vbs, derivatives):
-        """Cubic in V_GS and V_DS on each V_BS plane, linear between planes."""
+    def _blend(self, patches, vgs, vds, vbs, derivatives, offset=0):
+        """Cubic in V_GS and V_DS on each V_BS plane, linear between planes; offset picks a stack of planes."""
         below = np.clip(np.searchsorted(self.vbs, vbs, side="right") - 1, 0, len(self.vbs) - 2)
         height = self.vbs[below + 1] - self.vbs[below]
         share = (vbs - self.vbs[below]) / height
-        first, second = patches(vgs, vds, below, derivatives), patches(vgs, vds, below + 1, derivatives)
+        first, second = patches(vgs, vds, below + offset, derivatives), patches(vgs, vds, below + offset + 1, derivatives)
         value = first[0] + share * (second[0] - first[0])
         if not derivatives:
             return value, None
@@ -359,15 +470,66 @@ class DeviceTable:
         body = scale * slopes[2] * spread
         return tuple(item.reshape(shape) for item in (current, gate, drain, body))
 
-    def charges(self, vgs, vds, vbs):
-        """Qg, Qd, Qs and Qb (signs of the NMOS, mirrored for the PMOS) for V_DS ≥ 0, shape (4, ...)."""
+    def charges(self, vgs, vds, vbs, derivatives=False, strict=True):
+        """Qg, Qd, Qs and Qb (signs of the NMOS, mirrored for the PMOS) for V_DS ≥ 0, shape (4, ...).
+
+        With derivatives, also their slopes against V_GS, V_DS and V_BS, shape (4, 3, ...)."""
         vgs, vds, vbs = (np.asarray(value, float) for value in np.broadcast_arrays(vgs, vds, vbs))
-        vgs, vds, vbs = self._check((vgs, vds, vbs), self.bounds)
+        vgs, vds, vbs = self._check((vgs, vds, vbs), self.bounds, strict)
         if self._charge_splines is None:
-            self._charge_splines = [self._splines(grid) for grid in self.charge_table]
+            self._charge_splines = self._splines(self.charge_table.reshape(-1, len(self.vgs), len(self.vds)))
         shape = vgs.shape
-        return np.stack([self._blend(splines, vgs.ravel(), vds.ravel(), vbs.ravel(), False)[0].reshape(shape)
-                         for splines in self._charge_splines])
+        # the four charges are one stack of planes, so all of them are looked up in one pass
+        count = vgs.size
+        offset = np.repeat(np.arange(len(CHARGES)) * len(self.vbs), count)
+        value, slopes = self._blend(self._charge_splines, np.tile(vgs.ravel(), len(CHARGES)), np.tile(vds.ravel(), len(CHARGES)),
+                                    np.tile(vbs.ravel(), len(CHARGES)), derivatives, offset)
+        values = value.reshape((len(CHARGES),) + shape)
+        if not derivatives:
+            return values
+        return values, np.stack([slope.reshape((len(CHARGES),) + shape) for slope in slopes], axis=1)
+
+    def _capacitor(self, axis_key, value_key, voltage):
+        """Charge from 0 V and capacitance of one extrinsic capacitor, taken on straight past its axis."""
+        if self._extrinsic_splines is None:
+            self._extrinsic_splines = {}
+        if value_key not in self._extrinsic_splines:
+            spline = CubicSpline(self.extrinsic[axis_key], self.extrinsic[value_key])
+            self._extrinsic_splines[value_key] = (spline, float(spline(0.0)))
+        spline, origin = self._extrinsic_splines[value_key]
+        grid = self.extrinsic[axis_key]
+        inside = np.clip(voltage, grid[0], grid[-1])
+        capacitance = spline(inside, 1)
+        return spline(inside) - origin + capacitance * (voltage - inside), capacitance
+
+    def total_charges(self, vgs, vds, vbs, derivatives=False, strict=True):
+        """The channel charges with the gate overlap and the drain and source junctions added, as charges does."""
+        if not self.extrinsic:
+            raise CavminError(f"{self.name} table: no overlap and junction capacitance; run the tables stage again")
+        vgs, vds, vbs = (np.asarray(value, float) for value in np.broadcast_arrays(vgs, vds, vbs))
+        vgs, vds, vbs = self._check((vgs, vds, vbs), self.bounds, strict)
+        values, slopes = self.charges(vgs, vds, vbs, derivatives=True, strict=strict)
+        values, slopes = values.copy(), slopes.copy()
+        drain_side, drain_overlap = self._capacitor("overlap_v", "overlap_q", vgs - vds)
+        source_side, source_overlap = self._capacitor("overlap_v", "overlap_q", vgs)
+        drain_junction, drain_junction_c = self._capacitor("junction_v", "junction_q", vds - vbs)
+        source_junction, source_junction_c = self._capacitor("junction_v", "junction_q", -vbs)
+        values[0] += drain_side + source_side
+        values[1] += drain_junction - drain_side
+        values[2] += source_junction - source_side
+        values[3] -= drain_junction + source_junction
+        if not derivatives:
+            return values
+        slopes[0, 0] += drain_overlap + source_overlap
+        slopes[0, 1] -= drain_overlap
+        slopes[1, 0] -= drain_overlap
+        slopes[1, 1] += drain_overlap + drain_junction_c
+        slopes[1, 2] -= drain_junction_c
+        slopes[2, 0] -= source_overlap
+        slopes[2, 2] -= source_junction_c
+        slopes[3, 1] -= drain_junction_c
+        slopes[3, 2] += drain_junction_c + source_junction_c
+        return values, slopes
 
     def junction(self, voltage, strict=True):
         """Current from body into a drain or source junction at body-to-terminal voltage V, with its derivative."""

@@ -1,7 +1,7 @@
-Device tables and the DC solver
-===============================
+Device tables and the solver
+============================
 
-CAVMIN's own engine finds the transfer curves of a cell by nodal analysis of the kit's cell netlist on tables of its two transistors, which ngspice makes once per process section and temperature. The margin code that turns a transfer curve into a switching point VM and a pair of curves into a signed noise margin SNM is shared by this engine and by the ngspice path, so that the two differ only in how the curves are found. inv_2 and nor3_1 are built at tt and 25 °C. The other four study cells and the other temperatures stand in signoff/pending.
+CAVMIN's own engine finds the transfer curves of a cell, and the delay and slew of its arcs, by nodal analysis of the kit's cell netlist on tables of its two transistors, which ngspice makes once per process section and temperature. The margin code that turns a transfer curve into a switching point VM and a pair of curves into a signed noise margin SNM is shared by this engine and by the ngspice path, so that the two differ only in how the curves are found. inv_2 and nor3_1 are built at tt and 25 °C. The other four study cells and the other temperatures stand in signoff/pending.
 
 Device tables
 -------------
@@ -40,15 +40,15 @@ Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``d
      - 2 mV, then 10 mV
      - 271
    * - V_BS
-     - −1.80 V to 0
-     - 50 mV
-     - 37
+     - −1.80 V to +0.40 V
+     - 50 mV to 0, then 25 mV
+     - 53
    * - V_BD (junction)
      - −3.70 V to +0.40 V
      - 2 mV
      - 2051
 
-The table holds the channel current (the BSIM4 instance's ``id``), the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. A further gate sweep at V_DS = 10 µV on each V_BS plane fills the V_DS = 0 line (see below). The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. The hash covers the deck and every model file that it reaches through nested ``.include`` lines (118 files for tt). A table whose hash, gmin, grid or ngspice version differs from the current ones is made again, and a table filed under another device, process or temperature is refused. The sweeps take about 60 s of CPU a device.
+The table holds the channel current (the BSIM4 instance's ``id``), the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. These are the channel's own charges, because a DC sweep leaves BSIM4's overlap and junction charges out (see below). A further gate sweep at V_DS = 10 µV on each V_BS plane fills the V_DS = 0 line (see below). The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. The hash covers the deck and every model file that it reaches through nested ``.include`` lines (118 files for tt). A table whose hash, gmin, grid or ngspice version differs from the current ones is made again, and a table filed under another device, process or temperature is refused. The sweeps take about 90 s of CPU a device.
 
 The junction table is there because BSIM4 gives a reverse junction current of about 10 fA at 25 °C although the kit netlists give no junction areas, and that is as large as the channel current of an off nfet_01v8 at low supply (9.7 fA channel current and 9.6 fA from drain to body at V_GS = 0, V_DS = 0.10 V, in a probe deck of this work). The junction current depends on the body-to-terminal voltage alone and includes ngspice's gmin across the junction. Gate currents are zero in these models.
 
@@ -59,12 +59,35 @@ The channel current near V_DS = 0 rises like 1 − exp(−V_DS/U_T), which a cub
 
 A lookup outside the grid raises and names the bias. Newton iterates are the exception: they are clamped onto the grid, and the converged solution is looked up again strictly, so a solution off the table raises.
 
-The plan's V_BS step of 100 mV beyond −0.30 V put the PMOS current 1.25 % off at two of the 200 check points, between planes (the table check of this work on tables with those planes). The step is 50 mV over the whole range. The junction range covers every V_BS − V_DS of the grid.
+The plan's V_BS step of 100 mV beyond −0.30 V put the PMOS current 1.25 % off at two of the 200 check points, between planes (the table check of this work on tables with those planes). The step is 50 mV over the whole reverse range. The planes go on into forward body bias up to +0.40 V because a transient pushes a node past its rail, which biases a body forward (inv_2 at 0.70 V with a 0.5 fF load and the fastest input overshoots to 0.95 V in ngspice). They are 25 mV apart there because the current bends more. A straight extension of the last reverse interval instead put the current 14 % low at +0.20 V and 45 % low at +0.40 V in subthreshold (probe runs of this work). The junction range covers every V_BS − V_DS of the grid.
+
+Overlap and junction charges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+BSIM4 adds its overlap and junction charges only in an analysis that integrates charge, so the terminal charges of a DC sweep hold the channel alone. For the nfet_01v8 at V_GS = 0.5 V and V_DS = 0.3 V, the gate-to-drain capacitance of the swept charges is 0.0003 fF, while an ngspice ``ac`` run gives 0.160 fF. The missing capacitance put the first transient runs of inv_2 5 to 13 % fast. The tables therefore carry two further charges as functions of one voltage each, found from slow transient ramps of one terminal with the others grounded (cavmin/spice/extrinsic.sp, trapezoidal integration, 10 ns ramps in 1 mV steps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge
+     - Ramp
+     - Taken from
+     - Axis
+   * - gate overlap, against V_GD
+     - gate 0 to 2.10 V, then drain 0 to 1.90 V
+     - drain charge, then gate charge
+     - −1.90 V to +2.10 V
+   * - drain junction, against V_DB
+     - drain 0 to 1.90 V, then body 0 to 0.40 V
+     - body charge, then drain charge
+     - −0.40 V to +1.90 V
+
+Each is the charge that flowed into the terminal less the table's own channel charge at the same bias and less the charge that the table's junction current carried over the ramp. The same overlap stands on the gate-to-source side and the same junction on the source side, as the netlists give both ends of a transistor the same geometry. A gate-to-body overlap charge of more than 1e-3 of the gate-to-drain one is refused, as none is modelled (the kit's models give none). Past an axis end the charge goes on along the end slope. The junction capacitance of the kit's models steps at zero bias (from 0.132 to 0.154 fF for the nfet_01v8 and from 0.156 to 0.247 fF for the pfet_01v8_hvt), and the charge, which is continuous, is what the table holds. The total charges sum to zero at every bias within 1e-3 of the largest (tests/test_transient.py), and their slopes agree with ngspice ``ac`` capacitances at three off-grid biases for each device, one of them under forward body bias, within 0.02 % of C_gg (tests/test_extrinsic.py).
 
 Accuracy
 ~~~~~~~~
 
-``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. The figures below are shares of the bound, from ``make dc`` at commit aa18f51 (doc/results/table_accuracy_tt_25.csv).
+``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases with V_BS at or below zero drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V, and at 40 more under forward body bias drawn with a second seed. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. Under forward body bias ngspice's junction current grows with the channel current (at V_BS = +0.31 V it lies 64 % above the table's with 123 µA in the channel, and equal to it with the channel off), which a table in V_BD alone cannot follow. There the junction bound is widened to 1e-6 of the channel current wherever that is the larger, which leaves a node's current unchanged to within a millionth. The figures below are shares of the bound, from ``make dc`` at commit aa18f51 (doc/results/table_accuracy_tt_25.csv).
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +206,65 @@ Speed
      - 62.7
      - 2.6
 
-Planted fault
--------------
+Transient
+---------
+
+cavmin/solver/transient.py adds charge to the nodal equations of the DC solver. At every unknown node the charge Q of the transistor terminals on that node and of the load capacitor on the output obeys dQ/dt + I = 0, with I the DC current into the devices. The terminal charges are the table's channel charges plus the overlap and junction charges above, looked up at the same shifted gate voltage as the current, and with drain and source exchanged where V_DS is negative. The supply and the inputs are known voltages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - integration
+     - trapezoidal on the node charges, backward Euler for the first step of every segment between breakpoints
+   * - truncation error
+     - h³·|d³Q/dt³|/12 from the third divided difference of each node charge, within 1e-3 of the charge plus 1 aC
+   * - node move
+     - at most 1 % of VDD in one step
+   * - step
+     - at most 1/20 of the segment, the first of a segment a further eighth of that, growth at most 2 a step
+   * - Newton
+     - 20 iterations a step, 0.1 V step limit on each node, every node step below 1 nV to converge
+   * - iterates
+     - within 0.40 V of the rails, the reach of the tables' forward planes
+   * - cuts
+     - a step that fails is halved, or shrunk as its error asks, and refused after 12 cuts in a row or below 2^−24 of the shortest segment
+   * - run
+     - at most 20,000 steps
+
+The run starts from the operating point of the DC solver at t = 0, as ngspice starts a transient. The input is the straight ramp of the characterisation, from one rail to the other, whose 20 % to 80 % time is the slew times slew_derate_from_library, and its two corners are breakpoints that the steps land on exactly. A run ends at a given time, or at the first point after the ramp at which every output lies within 1 % of VDD of its DC value at the final inputs. A batch of cases, with its own supplies, shifts, loads and input levels, shares one time grid and one Newton loop, so a step is taken only when every case accepts it. The comparison batches every arc state, input edge, load and sample of one supply and slew together.
+
+Delay and slew are measured from the solver's waveforms by cavmin/measure.py, the code that measures every ngspice waveform of the characterisation. The move limit is there for this measurement. With only the truncation error the steps across a slow edge were up to 50 ns long, and the linear interpolation between points put the delay of inv_2 at the slowest input 3.6 % early, although the points themselves were accurate.
+
+A node held at the iterate limit has not found its solution, so its step is cut. Without that rule, inv_2 with no load and a 0.2 ns input at 0.70 V, whose output overshoots by 0.38 V, crept on in steps of 1e-18 s.
+
+The ngspice path
+~~~~~~~~~~~~~~~~
+
+cavmin/spice/ramps.py runs the same transients on the flat netlist of the DC path, each gate behind its shift source (cavmin/spice/ramps.sp). One ngspice load runs every case of an arc state, and the supply, the side inputs, the shift sources, the load and the input's PWL are changed by ``alter`` between transients. Every transient starts from its own operating point (no ``uic``). The ramp is cut into 20 equal PWL pieces as in the characterisation, with ``.option method=gear reltol=1e-4``. Each case runs to 1.5 times the solver's settling time from the ramp start, in steps of 1/400 of that time, and must end within 1 % of VDD of the solver's final value.
+
+Agreement with ngspice
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m cavmin transient inv_2 nor3_1`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the index of the written ntv library (build/char/ntv), nine points, and at 0.40 V and 1.80 V the middle slew and load of the same index. Each point runs nominal and with the 8 fixed ±2σ samples of the DC agreement (the first instance of each pair). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage.
+
+AGREEMENT_TABLE
+
+FIGURES_SENTENCE doc/results/transient_agreement_tt_25.csv gives the worst error of each cell, arc, input edge and supply with the point where it falls. The worst delay errors of both cells at 0.70 V fall at the slowest input (1.38 µs for inv_2) and the 0.5 fF load, where the delay is a small part of the ramp.
+
+tests/test_transient.py holds the hand case, a single nfet_01v8 held in saturation at V_GS = 0.7 V discharging 10 fF from 1.8 V, whose time to 1.0 V must match the integral of C(V)/I(V) over the tables within 1 % (3.3399 ns against 3.3398 ns). It also checks charge neutrality of both tables, a step refused at the cut limit and naming its case and time, a Newton failure that cuts the step and leaves the delay within 0.5 %, a ramp whose corners fall between the natural steps, a node held at the iterate limit, the smallest step, and missing or garbled charge tables. The swapped_device_tables fault below is caught as before.
+
+Transient speed
+~~~~~~~~~~~~~~~
+
+``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python -m cavmin transientbench`` times inv_2 at 0.70 V on the middle slew and load, rising input, for batches of 1 and 128 samples of the 3σ Sobol set in one run (doc/results/transient_benchmark_inv_2.csv). The solver's CPU time is that of its own process after a warm-up that builds the splines, and ngspice's that of its runs.
+
+BENCHMARK_TABLE
+
+Planted faults
+--------------
 
 tests/faults/swapped_device_tables.patch makes the solver use the NMOS current table for the PMOS of inv_2 and the PMOS table for its NMOS. signoff/cavmin.toml lists it as a [[fault]] whose command runs tests/test_solver_vm.py, which fails on the VM of inv_2 at 0.20 V (140.3 mV against 59.7 mV in ngspice on a planted copy of this work).
+
+tests/faults/channel_charges_only.patch makes the transient take the channel charges of the DC sweep alone, without the overlap and junction charges, which is the error that the first transient runs of this work made. It is listed as a [[fault]] whose command runs tests/test_extrinsic.py, which fails on the capacitances against an ngspice ``ac`` run (C_gg of the nfet_01v8 0.303 fF from the table against 0.623 fF from ngspice at the first bias, on a planted copy of this work).

@@ -227,3 +227,53 @@ def test_conductance_lines_of_a_falling_table(tmp_path):
     assert np.all(lines["least_gds"] < 0)
     assert table_check.summary("sky130_fd_pr__nfet_01v8", frame([NEXT]), lines)[1] == [
         "12 V_DS lines have a negative output conductance"]
+
+
+# forward body bias
+
+def test_forward_points_lie_between_zero_and_the_last_plane_and_repeat():
+    gate, drain, body = table_check.forward_points(GRID)
+    assert len(gate) == len(drain) == len(body) == table_check.FORWARD_POINTS
+    assert np.all((body > 0) & (body <= tables.VBS[-1]))
+    assert np.all((drain >= 0) & (drain <= tables.VDS[-1])) and np.all((gate >= tables.VGS[0]) & (gate <= tables.VGS[-1]))
+    again, other = table_check.forward_points(GRID), table_check.forward_points(GRID, seed=9)
+    assert all(np.array_equal(one, two) for one, two in zip((gate, drain, body), again))
+    assert not np.array_equal(body, other[2])
+
+
+def test_reverse_points_keep_their_body_at_or_below_zero():
+    assert np.all(table_check.points(GRID)[2] <= 0)
+
+
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
+def test_current_error_never_below_its_least(share, passes):
+    # 40 fA off at 1 pA, within 1e-6 of a 40 nA channel current only up to the share
+    least = 1e-6 * 40e-9
+    found = table_check.current_error(1e-12 + share * least, 1e-12, least)
+    assert found == pytest.approx(share, rel=1e-6)
+    assert (found <= 1) == passes
+
+
+def test_current_error_takes_the_larger_of_its_own_bound_and_the_least():
+    assert table_check.current_error([1.0099e-12, 1.0099e-12], [1e-12, 1e-12], [0.0, 1e-13]) == pytest.approx([0.99, 0.099], rel=1e-6)
+    assert table_check.current_error([1.0099e-12, 1.0099e-12], [1e-12, 1e-12], [1e-13, 0.0]) == pytest.approx([0.099, 0.99], rel=1e-6)
+
+
+def test_current_error_of_a_least_that_is_not_finite_raises():
+    with pytest.raises(CavminError, match="not finite"):
+        table_check.current_error(1e-12, 1e-12, np.nan)
+
+
+def test_compare_bounds_the_junction_by_the_channel_only_under_forward_bias(tmp_path, monkeypatch):
+    monkeypatch.setitem(globals(), "BODY", np.array([-0.5, -0.2, 0.1]))
+    table = write_table(tmp_path)
+    biases = (np.array([0.69, 0.69]), np.array([0.31, 0.31]), np.array([-0.002, 0.002]))
+    current = table.current(*biases, derivatives=False)
+    junction = table.junction(biases[2] - biases[1])[0]
+    # both junctions off by the same amount, well past 1 % and within 1e-6 of the channel current
+    offset = 0.5e-6 * np.abs(current)
+    direct = {"id": current, "ibd": junction + offset}
+    for row, quantity in enumerate(tables.CHARGES):
+        direct[quantity] = table.charges(*biases)[row]
+    result = table_check.compare(table, direct, biases)
+    assert result["junction_share"].iloc[0] > 1 and result["junction_share"].iloc[1] <= 1

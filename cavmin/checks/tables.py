@@ -10,10 +10,16 @@ POINTS = 200
 LOW_DRAIN = 0.05
 STRONG_GATE = 0.8
 SEED = 7
+# biases with the body forward of the source, which only a transient's overshoot reaches
+FORWARD_POINTS = 40
+FORWARD_SEED = 8
 # bounds of the table against direct operating points
 RELATIVE = 0.01
 FLOOR = 1e-15
 ABSOLUTE = 0.01e-15
+# ngspice's junction current under forward body bias follows the channel current, which a table in V_BD alone cannot,
+# so there it is held to this share of the channel current where that allows more
+CHANNEL_SHARE = 1e-6
 
 
 def points(table, count=POINTS, seed=SEED):
@@ -26,7 +32,16 @@ def points(table, count=POINTS, seed=SEED):
     gate = np.concatenate([rng.uniform(STRONG_GATE, table.vgs[-1], first), rng.uniform(table.vgs[0], table.vgs[-1], count - first)])
     drain = np.concatenate([rng.uniform(0, table.vds[1], first), rng.uniform(0, LOW_DRAIN, low - first),
                             rng.uniform(LOW_DRAIN, table.vds[-1], count - low)])
-    body = rng.uniform(table.vbs[0], table.vbs[-1], count)
+    body = rng.uniform(table.vbs[0], min(table.vbs[-1], 0.0), count)
+    return np.round(gate, 7), np.round(drain, 7), np.round(body, 7)
+
+
+def forward_points(table, count=FORWARD_POINTS, seed=FORWARD_SEED):
+    """Off-grid biases with V_BS between 0 and the last plane."""
+    rng = np.random.default_rng(seed)
+    gate = rng.uniform(table.vgs[0], table.vgs[-1], count)
+    drain = rng.uniform(0, table.vds[-1], count)
+    body = rng.uniform(0, table.vbs[-1], count)
     return np.round(gate, 7), np.round(drain, 7), np.round(body, 7)
 
 
@@ -57,13 +72,14 @@ def simulate(device, process, temp, build, biases):
     return found
 
 
-def current_error(table_value, direct):
-    """Error of a current against its bound: relative where |I| ≥ 1 fA, absolute below; share ≤ 1 passes."""
-    table_value, direct = np.asarray(table_value, float), np.asarray(direct, float)
-    if not (np.all(np.isfinite(table_value)) and np.all(np.isfinite(direct))):
+def current_error(table_value, direct, least=0.0):
+    """Error of a current against its bound: relative where |I| ≥ 1 fA, absolute below, and never below least;
+    share ≤ 1 passes."""
+    table_value, direct, least = np.asarray(table_value, float), np.asarray(direct, float), np.asarray(least, float)
+    if not (np.all(np.isfinite(table_value)) and np.all(np.isfinite(direct)) and np.all(np.isfinite(least))):
         raise CavminError("a current to compare is not finite")
     large = np.abs(direct) >= FLOOR
-    allowed = np.where(large, RELATIVE * np.abs(direct), ABSOLUTE)
+    allowed = np.maximum(np.where(large, RELATIVE * np.abs(direct), ABSOLUTE), least)
     return np.abs(table_value - direct) / allowed
 
 
@@ -89,7 +105,7 @@ def compare(table, direct, biases):
     frame = pd.DataFrame({"vgs": gate, "vds": drain, "vbs": body, "current": current, "current_ngspice": direct["id"],
                           "junction": junction, "junction_ngspice": direct["ibd"]})
     frame["current_share"] = current_error(current, direct["id"])
-    frame["junction_share"] = current_error(junction, direct["ibd"])
+    frame["junction_share"] = current_error(junction, direct["ibd"], np.where(body > 0, CHANNEL_SHARE * np.abs(direct["id"]), 0.0))
     shares = charge_error(charges, np.stack([direct[quantity] for quantity in tables.CHARGES]))
     for row, quantity in enumerate(tables.CHARGES):
         frame[quantity] = charges[row]
@@ -117,7 +133,7 @@ def conductance_lines(table, per_interval=3):
 def check(device, process, temp, build, count=POINTS):
     """Writes build/check/tables_PROCESS_T_DEVICE.csv and returns (points frame, conductance frame)."""
     table = tables.load(device, process, temp, build)
-    biases = points(table, count)
+    biases = tuple(np.concatenate(pair) for pair in zip(points(table, count), forward_points(table)))
     frame = compare(table, simulate(device, process, temp, build, biases), biases)
     lines = conductance_lines(table)
     folder = Path(build) / "check"

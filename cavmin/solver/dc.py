@@ -36,8 +36,8 @@ class Cell:
     """Nodal equations of one cell on the device tables: supplies and inputs known, outputs and inner nets unknown."""
 
     def __init__(self, cell, device_tables):
-        self.subcircuit = kit.read_cell(cell)
-        self.short = kit.short_name(cell)
+        self.subcircuit = cell if isinstance(cell, kit.Subcircuit) else kit.read_cell(cell)
+        self.short = kit.short_name(self.subcircuit.name)
         self.inputs = self.subcircuit.inputs
         self.outputs = self.subcircuit.outputs
         nets = sorted({net for device in self.subcircuit.devices for net in (device.drain, device.gate, device.source, device.body)})

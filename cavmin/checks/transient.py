@@ -1,0 +1,184 @@
+import json
+import resource
+import time
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from cavmin import CavminError, kit, measure
+from cavmin.checks import solver as solver_check
+from cavmin.liberty.characterise import EDGES
+from cavmin.solver import transient
+from cavmin.spice import ramps
+
+# the index of the written ntv library is taken at its first, middle and last slew and load at 0.70 V, and at its
+# middle slew and load at the other supplies
+GRID_SUPPLY = 0.70
+SUPPLIES = (0.70, 0.40, 1.80)
+CORNER = "ntv"
+BOUND = 5.0
+# the input holds its first rail for this share of the ramp before it moves
+QUIET = 0.5
+# ngspice runs to this many times the solver's settling time after the ramp starts, in steps of this share of it
+STOP = 1.5
+STEP_SHARE = 1 / 400
+COLUMNS = ["cell", "arc", "edge", "output_edge", "vdd", "slew", "load", "sample", "delay_solver", "delay_ngspice",
+           "slew_solver", "slew_ngspice", "delay_error_pct", "slew_error_pct", "pass"]
+
+
+def picked(values):
+    return [values[0], values[len(values) // 2], values[-1]]
+
+
+def index(cell, build, corner=CORNER):
+    """Slews and loads in seconds and farads of a cell's characterised index at the corner."""
+    path = Path(build) / "char" / corner / f"{kit.short_name(cell)}.json"
+    if not path.is_file():
+        raise CavminError(f"no {path}; run the char stage of {corner} first")
+    try:
+        found = json.loads(path.read_text())
+        slews, loads = [float(value) for value in found["index_1"]], [float(value) for value in found["index_2"]]
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError):
+        raise CavminError(f"{path}: no index_1 and index_2 of numbers") from None
+    if len(slews) < 3 or len(loads) < 3 or min(slews + loads) <= 0:
+        raise CavminError(f"{path}: an index needs three positive values or more")
+    return slews, loads
+
+
+def points(slews, loads):
+    """(vdd, slew, load) of every comparison point."""
+    found = []
+    for vdd in SUPPLIES:
+        if vdd == GRID_SUPPLY:
+            found += [(vdd, slew, load) for slew in picked(slews) for load in picked(loads)]
+        else:
+            found.append((vdd, picked(slews)[1], picked(loads)[1]))
+    return found
+
+
+def samples(cell, avts):
+    """Shifts of the nominal cell and of the first instance of each fixed ±2σ pair, shape (9, devices)."""
+    pairs = solver_check.fixed_samples(cell, avts)
+    return np.concatenate([np.zeros((1, pairs.shape[2])), pairs[:, 0, :]])
+
+
+def error(solver, ngspice):
+    """Error of the solver in percent of ngspice's value."""
+    return 100.0 * (solver - ngspice) / abs(ngspice)
+
+
+def output_rises(state, edge):
+    return (edge == "rise") == (state.sense == "positive_unate")
+
+
+def batches(model, states, points_found, shifts):
+    """Cases grouped by supply and slew, each group on one time grid: [(vdd, slew, [(state, edge, load, sample)])]."""
+    found = {}
+    for vdd, slew, load in points_found:
+        found.setdefault((vdd, slew), []).extend((state, edge, load, sample) for state in states for edge in EDGES
+                                                  for sample in range(len(shifts)))
+    return [(vdd, slew, cases) for (vdd, slew), cases in found.items()]
+
+
+def solve_batch(model, vdd, slew, cases, shifts, thresholds, name):
+    """Solver delay, slew and settling time of every case of one batch, and its CPU seconds."""
+    count = len(cases)
+    start = QUIET * measure.ramp_points(0, True, slew, 0, 1, thresholds)[1][0]
+    corners, levels = None, np.empty((count, len(model.inputs), 2))
+    for at, (state, edge, _, _) in enumerate(cases):
+        mine, levels[at] = transient.ramp(state, model.inputs, edge, slew, [vdd], start, thresholds)
+        if corners is None:
+            corners = mine
+        elif not np.allclose(mine, corners, rtol=0, atol=1e-18):
+            raise CavminError(f"{model.short}: rising and falling ramps of slew {slew:.4g} s differ in length")
+    supplies = np.full(count, vdd)
+    offsets = np.array([shifts[sample] for *_, sample in cases])
+    loads = np.array([load for _, _, load, _ in cases])
+    began = time.process_time()
+    final = model.solve(supplies, levels[:, :, -1], np.full((count, len(model.unknown)), vdd / 2), offsets)[:, 0]
+    waves = model.run(supplies, offsets, loads, corners, levels, final=final, name=name)
+    seconds = time.process_time() - began
+    settled = waves.settled(final, supplies)
+    found = []
+    for at, (state, edge, load, sample) in enumerate(cases):
+        pin = model.inputs.index(state.pin)
+        delay, slew_out = measure.edge(waves.time, waves.inputs[at, pin], waves.nodes[at, 0], edge == "rise",
+                                       output_rises(state, edge), 0.0, vdd, thresholds)
+        found.append((delay, slew_out, settled[at], final[at]))
+    return corners, found, seconds, waves
+
+
+def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds):
+    """ngspice delay and slew of every case of one batch, one load for each arc state, and its CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = [None] * len(cases)
+    for state in dict.fromkeys(case[0] for case in cases):
+        mine = [at for at, case in enumerate(cases) if case[0] == state]
+        runs = []
+        for at in mine:
+            _, edge, load, sample = cases[at]
+            settled = solved[at][2]
+            if not np.isfinite(settled):
+                raise CavminError(f"{model.short} {solver_check.arc_name(state)}: case {at} never settles in the solver")
+            window = max(settled, corners[1]) - corners[0]
+            runs.append(ramps.Ramp(vdd, tuple(float(value) for value in shifts[sample]), load, edge, float(corners[0]),
+                                   float(corners[1]), float(corners[0] + STOP * window), float(window * STEP_SHARE)))
+        waves = ramps.run(cell, state, runs, Path(folder) / state.pin, process, temp)
+        for at, ramp, (stamp, volts_in, volts_out) in zip(mine, runs, waves):
+            final = solved[at][3]
+            if abs(volts_out[-1] - final) > transient.SETTLED * vdd:
+                raise CavminError(f"{model.short} {solver_check.arc_name(state)} {ramp.edge} at {vdd:g} V, load {ramp.load:.4g} F: "
+                                  f"ngspice ends at {volts_out[-1]:.4g} V, not within {transient.SETTLED:g} of VDD of "
+                                  f"{final:.4g} V")
+            found[at] = measure.edge(stamp, volts_in, volts_out, ramp.edge == "rise", output_rises(state, ramp.edge), 0.0, vdd,
+                                     thresholds)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return found, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def agreement(cell, process, temp, build, avts, device_tables):
+    """Solver against ngspice delay and slew of one cell; returns (frame, seconds of each engine)."""
+    cell = kit.short_name(cell)
+    model = transient.Cell(cell, device_tables)
+    thresholds = measure.Thresholds.from_header(kit.read_header())
+    states = solver_check.states(cell)
+    shifts = samples(cell, avts)
+    rows, seconds = [], {"solver": 0.0, "ngspice": 0.0}
+    for vdd, slew, cases in batches(model, states, points(*index(cell, build)), shifts):
+        name = f" at {vdd:g} V, slew {slew:.4g} s"
+        corners, solved, spent, _ = solve_batch(model, vdd, slew, cases, shifts, thresholds, name)
+        seconds["solver"] += spent
+        folder = Path(build) / "runs" / "transient" / cell / f"{vdd:g}_{slew:.4g}"
+        measured, spent = spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds)
+        seconds["ngspice"] += spent
+        for (state, edge, load, sample), mine, theirs in zip(cases, solved, measured):
+            delay_error, slew_error = error(mine[0], theirs[0]), error(mine[1], theirs[1])
+            rows.append([cell, solver_check.arc_name(state), edge, "rise" if output_rises(state, edge) else "fall", vdd, slew,
+                         load, sample, mine[0], theirs[0], mine[1], theirs[1], delay_error, slew_error,
+                         abs(delay_error) <= BOUND and abs(slew_error) <= BOUND])
+    return pd.DataFrame(rows, columns=COLUMNS), seconds
+
+
+def worst(frame, kind):
+    """The row of the largest error of delay or slew."""
+    column = f"{kind}_error_pct"
+    if frame.empty or frame[column].isna().any():
+        raise CavminError(f"no {kind} errors to pick the worst from")
+    return frame.loc[frame[column].abs().idxmax()]
+
+
+def summary(frame):
+    """Lines of the worst errors of each cell and supply, and one line a point that misses."""
+    lines, misses = [], []
+    for (cell, vdd), rows in frame.groupby(["cell", "vdd"], sort=False):
+        delay, slew = worst(rows, "delay"), worst(rows, "slew")
+        lines.append(f"{cell} at {vdd:g} V: {len(rows)} edges, worst delay error {delay['delay_error_pct']:+.2f} % "
+                     f"({delay['arc']} {delay['edge']}, slew {delay['slew']:.4g} s, load {delay['load']:.4g} F, sample "
+                     f"{delay['sample']}), worst slew error {slew['slew_error_pct']:+.2f} % ({slew['arc']} {slew['edge']}, "
+                     f"slew {slew['slew']:.4g} s, load {slew['load']:.4g} F, sample {slew['sample']})")
+    for _, row in frame[~frame["pass"]].iterrows():
+        misses.append(f"{row['cell']} {row['arc']} input {row['edge']} at {row['vdd']:g} V, slew {row['slew']:.4g} s, load "
+                      f"{row['load']:.4g} F, sample {row['sample']}: delay {row['delay_error_pct']:+.2f} %, slew "
+                      f"{row['slew_error_pct']:+.2f} %")
+    return lines, misses

@@ -1,0 +1,272 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from cavmin import CavminError, measure
+from cavmin.solver import dc
+
+# newton iterations of one step before the step is cut
+ITERATIONS = 20
+# cuts of one step in a row, for newton or for truncation error, before the step is refused
+CUTS = 12
+# steps of one run, taken or refused, and the halvings of the shortest segment between breakpoints below which a step
+# is refused
+MAX_STEPS = 20_000
+SMALLEST = 24
+# truncation error bound on a node charge: a share of the charge above a floor of 1 aC (1 mV on 1 fF)
+RELTOL = 1e-3
+CHARGE_FLOOR = 1e-18
+GROWTH = 2.0
+SAFETY = 0.8
+# a segment between breakpoints takes at least this many steps, and starts with a step this many times shorter
+SEGMENT_STEPS = 20
+FIRST_SHARE = 8
+# a node may pass a rail by as much as the tables' forward body bias reaches
+OVERSHOOT = 0.40
+SETTLED = 0.01
+# the largest move of a node in one step, as a share of VDD, so that a measured crossing falls between close points
+MOVE = 0.01
+
+
+class StepRefused(dc.NoConvergence):
+    pass
+
+
+@dataclass
+class Waveforms:
+    """Node voltages of a batch on its shared time grid, with the counts of the step control."""
+
+    time: np.ndarray
+    inputs: np.ndarray
+    nodes: np.ndarray
+    steps: int
+    rejected: int
+    cuts: int
+    iterations: int
+
+    def settled(self, final, vdd):
+        """Per case, the first time from which the output stays within SETTLED of VDD of final, or nan."""
+        near = np.abs(self.nodes[:, 0, :] - np.asarray(final)[:, None]) <= SETTLED * np.asarray(vdd)[:, None]
+        away = np.where(~near, np.arange(len(self.time))[None, :], -1).max(axis=1) + 1
+        return np.where(away < len(self.time), self.time[np.minimum(away, len(self.time) - 1)], np.nan)
+
+
+def divided(times, values):
+    """Divided difference of the highest order over the given times; values stacked along the first axis."""
+    values = list(values)
+    for order in range(1, len(times)):
+        values = [(values[at + 1] - values[at]) / (times[at + order] - times[at]) for at in range(len(values) - 1)]
+    return values[0]
+
+
+class Cell(dc.Cell):
+    """The DC cell with the table charges of its transistors and a load capacitor on its output."""
+
+    def charges(self, vdd, inputs, unknown, shifts, loads, strict=True):
+        """Charge at each unknown node and its Jacobian against the unknowns."""
+        voltage = self.voltages(vdd, inputs, unknown)
+        cases = len(vdd)
+        charge = np.zeros((cases, self.nodes))
+        jacobian = np.zeros((cases, self.nodes, self.nodes))
+        for group in self.groups:
+            sign = group.polarity
+            drain, gate, source, body = (sign * voltage[:, nodes] for nodes in (group.drain, group.gate, group.source, group.body))
+            forward = drain >= source
+            high, low = np.where(forward, drain, source), np.where(forward, source, drain)
+            values, slopes = group.table.total_charges(gate - low - shifts[:, group.columns], high - low, body - low,
+                                                 derivatives=True, strict=strict)
+
+            # slopes of the table's Qg, Q_high, Q_low and Qb against the four terminals, the low one taking the rest
+            terminal = []
+            for kind in range(4):
+                by_gate, by_high, by_body = slopes[kind]
+                by_low = -(by_gate + by_high + by_body)
+                terminal.append({"drain": np.where(forward, by_high, by_low), "gate": by_gate,
+                                 "source": np.where(forward, by_low, by_high), "body": by_body})
+            owned = {
+                "gate": (values[0], terminal[0]),
+                "drain": (np.where(forward, values[1], values[2]),
+                          {name: np.where(forward, terminal[1][name], terminal[2][name]) for name in terminal[1]}),
+                "source": (np.where(forward, values[2], values[1]),
+                           {name: np.where(forward, terminal[2][name], terminal[1][name]) for name in terminal[1]}),
+                "body": (values[3], terminal[3]),
+            }
+            # the table holds a PMOS's charges with the signs of an NMOS, and the mirrored voltages cancel that sign
+            # in the slopes
+            for name, (value, by) in owned.items():
+                rows = getattr(group, name)
+                for member, row in enumerate(rows):
+                    charge[:, row] += sign * value[:, member]
+                    for other, slope in by.items():
+                        jacobian[:, row, getattr(group, other)[member]] += slope[:, member]
+        output = self.known
+        charge[:, output] += loads * voltage[:, output]
+        jacobian[:, output, output] += loads
+        return charge[:, self.known:], jacobian[:, self.known:, self.known:]
+
+    def _newton(self, vdd, inputs, guess, shifts, loads, charge, current, step, theta):
+        """The unknowns at the end of one step, a mask of the converged cases and the iterations taken."""
+        unknown = np.clip(guess.copy(), -OVERSHOOT, vdd[:, None] + OVERSHOOT)
+        active = np.ones(len(vdd), bool)
+        taken = 0
+        for taken in range(1, ITERATIONS + 1):
+            pick = np.flatnonzero(active)
+            found, capacitance = self.charges(vdd[pick], inputs[pick], unknown[pick], shifts[pick], loads[pick], strict=False)
+            flowing, conductance = self.equations(vdd[pick], inputs[pick], unknown[pick], shifts[pick], strict=False)
+            residual = found - charge[pick] + step * (theta * flowing + (1 - theta) * current[pick])
+            jacobian = capacitance + theta * step * conductance
+            try:
+                change = -np.linalg.solve(jacobian, residual[..., None])[..., 0]
+            except np.linalg.LinAlgError:
+                change = -np.stack([np.linalg.lstsq(matrix, vector, rcond=None)[0] for matrix, vector in zip(jacobian, residual)])
+            unknown[pick] = np.clip(unknown[pick] + np.clip(change, -dc.STEP_LIMIT, dc.STEP_LIMIT), -OVERSHOOT,
+                                    vdd[pick, None] + OVERSHOOT)
+            active[pick[np.abs(change).max(axis=1) < dc.TOLERANCE]] = False
+            if not active.any():
+                break
+        # a node held at the clamp has not found its solution, however small its last change
+        pinned = ((unknown <= -OVERSHOOT + dc.TOLERANCE) | (unknown >= vdd[:, None] + OVERSHOOT - dc.TOLERANCE)).any(axis=1)
+        return unknown, ~active & ~pinned, taken
+
+    def run(self, vdd, shifts, loads, corners, levels, stop=None, final=None, start=None, name=""):
+        """Node voltages of a batch of cases on one time grid from t = 0.
+
+        The inputs are straight between corners (shape (corners,)) at levels (cases, inputs, corners) and hold their
+        end levels outside them. Every corner is a breakpoint. The run starts from the operating point at t = 0, or
+        from the unknowns given as start, and ends at stop, or, where final holds each case's settled output, at the
+        first time after the last corner at which every output lies within SETTLED of VDD of it."""
+        vdd, shifts, loads = (np.asarray(value, float) for value in (vdd, shifts, loads))
+        corners, levels = np.asarray(corners, float), np.asarray(levels, float)
+        cases = len(vdd)
+        checks = [(vdd.ndim == 1 and cases > 0, "supplies must be a list of at least one value"),
+                  (shifts.shape == (cases, len(self.names)), f"shifts need shape ({cases}, {len(self.names)})"),
+                  (loads.shape == (cases,), f"loads need shape ({cases},)"),
+                  (corners.ndim == 1 and len(corners) > 0 and np.all(np.diff(corners) > 0) and corners[0] >= 0,
+                   "corners must rise from t = 0 or later"),
+                  (levels.shape == (cases, len(self.inputs), len(corners)),
+                   f"levels need shape ({cases}, {len(self.inputs)}, {len(corners)})"),
+                  (stop is not None or final is not None, "a run needs a stop time or the settled outputs"),
+                  (stop is not None or (len(corners) > 0 and corners[-1] > 0), "a run without a stop time needs a corner after t = 0")]
+        for passed, text in checks:
+            if not passed:
+                raise CavminError(f"{self.short}: {text}")
+        values = [vdd, shifts, loads, corners, levels] + [np.asarray(item, float) for item in (stop, final, start) if item is not None]
+        if not all(np.all(np.isfinite(value)) for value in values) or np.any(vdd <= 0) or np.any(loads < 0):
+            raise CavminError(f"{self.short}: supplies must be positive, loads at least zero and every value finite")
+        if stop is not None and stop <= corners[-1]:
+            raise CavminError(f"{self.short}: stop {stop:.6g} s does not lie after the last corner {corners[-1]:.6g} s")
+        final = None if final is None else np.asarray(final, float)
+
+        def drive(moment):
+            at = np.clip(np.searchsorted(corners, moment, side="right") - 1, 0, max(len(corners) - 2, 0))
+            if len(corners) == 1 or moment <= corners[0]:
+                return levels[:, :, 0]
+            if moment >= corners[-1]:
+                return levels[:, :, -1]
+            share = (moment - corners[at]) / (corners[at + 1] - corners[at])
+            return levels[:, :, at] + share * (levels[:, :, at + 1] - levels[:, :, at])
+
+        unknown = (self.solve(vdd, drive(0.0), 0.5 * np.repeat(vdd[:, None], len(self.unknown), axis=1), shifts)
+                   if start is None else np.array(start, float))
+        if unknown.shape != (cases, len(self.unknown)):
+            raise CavminError(f"{self.short}: a start needs shape ({cases}, {len(self.unknown)})")
+        charge = self.charges(vdd, drive(0.0), unknown, shifts, loads)[0]
+        current = self.equations(vdd, drive(0.0), unknown, shifts)[0]
+
+        breaks = sorted({float(corner) for corner in corners if corner > 0} | ({float(stop)} if stop is not None else set()))
+        least = float(np.diff([0.0] + breaks).min()) * 2.0 ** -SMALLEST
+        times, inputs, nodes = [0.0], [drive(0.0)], [unknown]
+        history = [(0.0, charge)]
+        previous = None
+        upcoming = breaks[0]
+        largest = upcoming / SEGMENT_STEPS
+        step = largest / FIRST_SHARE
+        counts = {"steps": 0, "rejected": 0, "cuts": 0, "iterations": 0}
+        while True:
+            moment = times[-1]
+            cuts = 0
+            while True:
+                counts["steps"] += 1
+                if counts["steps"] > MAX_STEPS:
+                    raise StepRefused(f"{self.short}{name}: more than {MAX_STEPS} steps by {moment:.6g} s")
+                if upcoming is not None:
+                    step = min(step, largest)
+                    if upcoming - moment <= step * (1 + 1e-9):
+                        step = upcoming - moment
+                    elif upcoming - moment < 1.5 * step:
+                        step = (upcoming - moment) / 2
+                ahead = upcoming if upcoming is not None and step == upcoming - moment else moment + step
+                theta = 1.0 if len(history) < 2 else 0.5
+                estimated = False
+                guess = unknown if previous is None else unknown + (unknown - previous[1]) * step / (moment - previous[0])
+                there = drive(ahead)
+                solved, converged, taken = self._newton(vdd, there, guess, shifts, loads, charge, current, step, theta)
+                counts["iterations"] += taken
+                if not converged.all():
+                    reason = (f"newton did not converge in {ITERATIONS} iterations or held a node {OVERSHOOT:g} V past a rail "
+                              f"(case {int(np.flatnonzero(~converged)[0])})")
+                else:
+                    found = self.charges(vdd, there, solved, shifts, loads)[0]
+                    flowing = self.equations(vdd, there, solved, shifts)[0]
+                    ratio = 0.0
+                    estimated = theta == 0.5 and len(history) >= 3
+                    if estimated:
+                        points = history[-3:] + [(ahead, found)]
+                        error = step ** 3 * np.abs(divided([time for time, _ in points], [value for _, value in points])) / 2
+                        bound = RELTOL * np.maximum(np.abs(found), np.abs(charge)) + CHARGE_FLOOR
+                        ratio = float((error / bound).max())
+                    moves = np.abs(solved - unknown).max(axis=1) / (MOVE * vdd)
+                    move = float(moves.max())
+                    if ratio <= 1 and move <= 1:
+                        break
+                    counts["rejected"] += 1
+                    if ratio > 1:
+                        worst = int(np.unravel_index(np.argmax(error / bound), error.shape)[0])
+                        reason = f"the truncation error is {ratio:.3g} times its bound (case {worst})"
+                    else:
+                        reason = f"a node moves {move * MOVE:.3g} of VDD in one step (case {int(np.argmax(moves))})"
+                cuts += 1
+                counts["cuts"] += 1
+                if cuts > CUTS or step < least:
+                    raise StepRefused(f"{self.short}{name}: the step from {moment:.6g} s was refused after {cuts} cuts, the "
+                                      f"last to {step:.3g} s: {reason}")
+                step *= 0.5 if not converged.all() else max(0.25, min(SAFETY * max(ratio, 1) ** (-1 / 3), SAFETY / max(move, 1)))
+
+            previous = (moment, unknown)
+            unknown, charge, current = solved, found, flowing
+            times.append(ahead)
+            inputs.append(there)
+            nodes.append(unknown)
+            history = (history + [(ahead, charge)])[-3:]
+            # steps grow once the truncation error can be estimated, and never so far that a node would move more than
+            # its share of the swing
+            step *= min(GROWTH if estimated else 1.0, SAFETY * ratio ** (-1 / 3) if ratio > 0 else GROWTH,
+                        SAFETY / move if move > 0 else GROWTH)
+            if upcoming is not None and ahead == upcoming:
+                history, previous = [(ahead, charge)], None
+                later = [moment for moment in breaks if moment > ahead]
+                if not later:
+                    if stop is not None:
+                        break
+                    upcoming = None
+                else:
+                    upcoming = later[0]
+                    largest = (upcoming - ahead) / SEGMENT_STEPS
+                    step = min(step, largest) / FIRST_SHARE
+            if final is not None and ahead >= corners[-1] and np.all(np.abs(unknown[:, 0] - final) <= SETTLED * vdd):
+                break
+        time = np.array(times)
+        return Waveforms(time, np.stack(inputs, axis=-1), np.stack(nodes, axis=-1), counts["steps"], counts["rejected"],
+                         counts["cuts"], counts["iterations"])
+
+
+def ramp(state, inputs, edge, slew, vdd, start, thresholds):
+    """Corners and levels (cases, inputs, 2) of the switching input's straight ramp with the side inputs held."""
+    (begin, before), (end, after) = measure.ramp_points(start, edge == "rise", slew, 0.0, 1.0, thresholds)
+    vdd = np.asarray(vdd, float)
+    levels = np.zeros((len(vdd), len(inputs), 2))
+    held = dict(state.side)
+    for at, pin in enumerate(inputs):
+        share = (before, after) if pin == state.pin else (held[pin], held[pin])
+        levels[:, at, :] = np.array(share, float)[None, :] * vdd[:, None]
+    return np.array([begin, end]), levels

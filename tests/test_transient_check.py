@@ -1,0 +1,245 @@
+import json
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from cavmin import CavminError, cli, kit
+from cavmin.arcs import cell_states
+from cavmin.checks import solver as solver_check
+from cavmin.checks import transient as transient_check
+
+NFET, PFET = kit.DEVICES
+# A_VT of 10 and 5 mV*um, in the V*um that fixed_samples takes
+AVTS = {NFET: 10.0 / 1e3, PFET: 5.0 / 1e3}
+SLEWS = [1.5e-10, 1.2e-9, 9.6e-9]
+LOADS = [5e-16, 4e-15, 3.2e-14]
+NEAR = 1e-9
+
+
+def rows(*changes):
+    """A frame as the agreement check builds it, one row a change to a passing inv_2 edge."""
+    found = []
+    for change in changes:
+        row = {"cell": "inv_2", "arc": "A->Y none", "edge": "rise", "output_edge": "fall", "vdd": 0.70, "slew": SLEWS[1],
+               "load": LOADS[1], "sample": 0, "delay_error_pct": 1.0, "slew_error_pct": 1.0} | change
+        row["delay_ngspice"], row["slew_ngspice"] = 2e-10, 3e-10
+        row["delay_solver"] = row["delay_ngspice"] * (1 + row["delay_error_pct"] / 100)
+        row["slew_solver"] = row["slew_ngspice"] * (1 + row["slew_error_pct"] / 100)
+        row["pass"] = abs(row["delay_error_pct"]) <= 5.0 and abs(row["slew_error_pct"]) <= 5.0
+        found.append(row)
+    return pd.DataFrame(found, columns=transient_check.COLUMNS)
+
+
+def written_char(build, found):
+    path = build / "char" / "ntv" / "inv_2.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(found if isinstance(found, str) else json.dumps(found))
+    return path
+
+
+def test_bound_is_five_percent():
+    assert transient_check.BOUND == 5.0
+
+
+# picked and index
+
+@pytest.mark.parametrize("values, expected", [([1, 2, 3], [1, 2, 3]), ([1, 2, 3, 4], [1, 3, 4]),
+                                              ([10, 20, 30, 40, 50, 60, 70], [10, 40, 70])])
+def test_picked_takes_first_middle_and_last(values, expected):
+    assert transient_check.picked(values) == expected
+
+
+def test_index_reads_slews_and_loads_of_the_char_json(tmp_path, small_char):
+    written_char(tmp_path, small_char("inv_2"))
+    slews, loads = transient_check.index("inv_2", tmp_path)
+    assert slews == small_char("inv_2")["index_1"] and loads == small_char("inv_2")["index_2"]
+    assert all(1e-12 < slew < 1e-6 for slew in slews) and all(1e-17 < load < 1e-11 for load in loads)
+    assert transient_check.index("sky130_fd_sc_hd__inv_2", tmp_path) == (slews, loads)
+
+
+def test_index_without_char_json_raises(tmp_path):
+    with pytest.raises(CavminError, match="char stage"):
+        transient_check.index("inv_2", tmp_path)
+
+
+def test_index_of_garbled_json_raises(tmp_path, small_char):
+    written_char(tmp_path, json.dumps(small_char("inv_2"))[:80])
+    with pytest.raises(CavminError):
+        transient_check.index("inv_2", tmp_path)
+
+
+def without_loads(found):
+    del found["index_2"]
+
+
+def with_text(found):
+    found["index_1"][1] = "fast"
+
+
+def with_none(found):
+    found["index_1"] = None
+
+
+def with_two_loads(found):
+    found["index_2"] = found["index_2"][:2]
+
+
+def with_zero_slew(found):
+    found["index_1"][0] = 0.0
+
+
+@pytest.mark.parametrize("change", [without_loads, with_text, with_none, with_two_loads, with_zero_slew])
+def test_index_of_a_bad_char_json_raises(tmp_path, small_char, change):
+    found = small_char("inv_2")
+    change(found)
+    written_char(tmp_path, found)
+    with pytest.raises(CavminError):
+        transient_check.index("inv_2", tmp_path)
+
+
+# points and samples
+
+def test_points_are_nine_at_the_grid_supply_and_one_at_each_other():
+    slews = [1e-10, 2e-10, 4e-10, 8e-10, 1.6e-9]
+    loads = [1e-15, 2e-15, 4e-15, 8e-15]
+    found = transient_check.points(slews, loads)
+    grid = [(0.70, slew, load) for slew in (1e-10, 4e-10, 1.6e-9) for load in (1e-15, 4e-15, 8e-15)]
+    assert found == grid + [(0.40, 4e-10, 4e-15), (1.80, 4e-10, 4e-15)]
+
+
+@pytest.mark.parametrize("cell", ["inv_2", "nor3_1"])
+def test_samples_are_nominal_then_first_instance_of_each_fixed_pair(cell):
+    devices = kit.read_cell(cell).devices
+    found = transient_check.samples(cell, AVTS)
+    assert found.shape == (9, len(devices))
+    assert not found[0].any()
+    assert np.array_equal(found[1:], solver_check.fixed_samples(cell, AVTS)[:, 0, :])
+    sigma = np.array([AVTS[device.model] / math.sqrt(device.width * device.length) for device in devices])
+    assert np.allclose(np.abs(found[1:]), 2 * sigma, rtol=1e-12, atol=0)
+
+
+def test_samples_without_an_avt_raise():
+    with pytest.raises(CavminError):
+        transient_check.samples("inv_2", {NFET: AVTS[NFET]})
+
+
+# error and worst
+
+def test_error_is_percent_of_ngspice():
+    assert transient_check.error(1.05e-10, 1.0e-10) == pytest.approx(5.0, abs=NEAR)
+    assert transient_check.error(0.95e-10, 1.0e-10) == pytest.approx(-5.0, abs=NEAR)
+
+
+def test_error_of_a_negative_delay_keeps_the_sign_of_solver_minus_ngspice():
+    assert transient_check.error(-1.2e-11, -1.0e-11) == pytest.approx(-20.0, abs=NEAR)
+    assert transient_check.error(-0.8e-11, -1.0e-11) == pytest.approx(20.0, abs=NEAR)
+
+
+@pytest.mark.parametrize("kind", ["delay", "slew"])
+@pytest.mark.parametrize("errors", [[-4.2, 3.1, 1.0], [1.0, 3.1, -4.2], [3.1, -4.2, 1.0]])
+def test_worst_picks_the_largest_magnitude(kind, errors):
+    other = "slew" if kind == "delay" else "delay"
+    frame = rows(*({f"{kind}_error_pct": value, f"{other}_error_pct": 0.5 * (at + 1), "sample": at}
+                   for at, value in enumerate(errors)))
+    row = transient_check.worst(frame, kind)
+    assert row[f"{kind}_error_pct"] == -4.2
+    assert row["sample"] == errors.index(-4.2)
+
+
+def test_worst_of_a_group_keeps_its_own_rows():
+    frame = rows({"vdd": 0.70, "delay_error_pct": 4.0}, {"vdd": 0.40, "delay_error_pct": 2.0},
+                 {"vdd": 0.40, "delay_error_pct": -3.0})
+    assert transient_check.worst(frame[frame["vdd"] == 0.40], "delay")["delay_error_pct"] == -3.0
+
+
+def test_worst_of_an_empty_frame_raises():
+    with pytest.raises(CavminError):
+        transient_check.worst(rows(), "delay")
+
+
+@pytest.mark.parametrize("kind", ["delay", "slew"])
+def test_worst_with_a_nan_raises(kind):
+    frame = rows({}, {f"{kind}_error_pct": 2.0})
+    frame.loc[0, f"{kind}_error_pct"] = np.nan
+    with pytest.raises(CavminError):
+        transient_check.worst(frame, kind)
+
+
+# summary
+
+def test_summary_lists_exactly_the_edges_past_the_bound():
+    frame = rows({"slew": SLEWS[0], "load": LOADS[0], "delay_error_pct": 4.99},
+                 {"cell": "nor3_1", "arc": "B->Y A=0 C=0", "edge": "fall", "slew": SLEWS[1], "load": LOADS[2], "sample": 3,
+                  "delay_error_pct": 5.01, "slew_error_pct": 0.5},
+                 {"cell": "nor3_1", "arc": "C->Y A=0 B=0", "edge": "rise", "vdd": 0.40, "slew": SLEWS[2], "load": LOADS[1],
+                  "sample": 7, "delay_error_pct": 0.2, "slew_error_pct": -5.01})
+    lines, misses = transient_check.summary(frame)
+    assert len(lines) == 3
+    assert misses == [
+        "nor3_1 B->Y A=0 C=0 input fall at 0.7 V, slew 1.2e-09 s, load 3.2e-14 F, sample 3: delay +5.01 %, slew +0.50 %",
+        "nor3_1 C->Y A=0 B=0 input rise at 0.4 V, slew 9.6e-09 s, load 4e-15 F, sample 7: delay +0.20 %, slew -5.01 %"]
+
+
+def test_summary_within_the_bound_gives_one_line_per_cell_and_supply():
+    changes = [{"cell": cell, "vdd": vdd, "sample": sample, "delay_error_pct": sign * (sample + 1), "slew_error_pct": -sign * sample}
+               for cell in ("inv_2", "nor3_1") for vdd in (0.70, 0.40) for sample, sign in ((0, 1), (1, -1), (2, 1))]
+    lines, misses = transient_check.summary(rows(*changes))
+    assert misses == []
+    assert [line.split(":")[0] for line in lines] == ["inv_2 at 0.7 V", "inv_2 at 0.4 V", "nor3_1 at 0.7 V", "nor3_1 at 0.4 V"]
+    assert all("3 edges, worst delay error +3.00 %" in line and "worst slew error -2.00 %" in line for line in lines)
+
+
+# output edge
+
+def test_output_falls_on_a_rising_input_of_a_negative_unate_state():
+    [state] = cell_states(kit.FUNCTIONS["inv_2"], ["A"])
+    assert state.sense == "negative_unate"
+    assert not transient_check.output_rises(state, "rise")
+    assert transient_check.output_rises(state, "fall")
+
+
+def test_output_rises_on_a_rising_input_of_a_positive_unate_state():
+    state = SimpleNamespace(sense="positive_unate")
+    assert transient_check.output_rises(state, "rise")
+    assert not transient_check.output_rises(state, "fall")
+
+
+# report
+
+def test_transient_report_writes_the_worst_of_each_group(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "source_commit", lambda: "abc1234")
+    frame = rows({"delay_error_pct": 1.0, "slew_error_pct": 0.5, "slew": SLEWS[0], "load": LOADS[0], "sample": 0},
+                 {"edge": "fall", "output_edge": "rise", "delay_error_pct": -1.0, "slew_error_pct": 2.0},
+                 {"delay_error_pct": -4.0, "slew_error_pct": 0.2, "slew": SLEWS[2], "load": LOADS[1], "sample": 4},
+                 {"vdd": 0.40, "delay_error_pct": 0.3, "slew_error_pct": -0.4},
+                 {"edge": "fall", "output_edge": "rise", "delay_error_pct": 6.0, "slew_error_pct": -1.5, "sample": 2},
+                 {"delay_error_pct": 2.5, "slew_error_pct": 3.0, "slew": SLEWS[1], "load": LOADS[2], "sample": 8},
+                 {"cell": "nor3_1", "arc": "A->Y B=0 C=0", "delay_error_pct": -2.0, "slew_error_pct": 4.5})
+    source = tmp_path / "build" / "check" / "transient_tt_25.csv"
+    source.parent.mkdir(parents=True)
+    frame.to_csv(source, index=False, float_format="%.9g")
+
+    path = cli.transient_report("tt", 25.0, tmp_path / "build", tmp_path / "results", "cavmin transientreport")
+    assert path == tmp_path / "results" / "transient_agreement_tt_25.csv"
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("# made by 'cavmin transientreport' at commit abc1234")
+    table = pd.read_csv(path, skiprows=1)
+    groups = [("inv_2", "A->Y none", "rise", 0.7), ("inv_2", "A->Y none", "fall", 0.7), ("inv_2", "A->Y none", "rise", 0.4),
+              ("nor3_1", "A->Y B=0 C=0", "rise", 0.7)]
+    assert list(table[["cell", "arc", "input_edge", "vdd_v"]].itertuples(index=False, name=None)) == groups
+    assert table["edges"].tolist() == [3, 2, 1, 1]
+    assert table["worst_delay_error_pct"].tolist() == [-4.0, 6.0, 0.3, -2.0]
+    assert table["worst_slew_error_pct"].tolist() == [3.0, 2.0, -0.4, 4.5]
+    assert table["pass"].tolist() == [True, False, True, True]
+    rise = table.iloc[0]
+    assert (rise["delay_at_slew_s"], rise["delay_at_load_f"], rise["delay_at_sample"]) == (SLEWS[2], LOADS[1], 4)
+    assert (rise["slew_at_slew_s"], rise["slew_at_load_f"], rise["slew_at_sample"]) == (SLEWS[1], LOADS[2], 8)
+
+
+def test_transient_report_without_the_check_csv_raises(tmp_path):
+    with pytest.raises(CavminError, match="transient stage"):
+        cli.transient_report("tt", 25.0, tmp_path / "build", tmp_path / "results", "cavmin transientreport")
+    assert not (tmp_path / "results").exists()
