@@ -73,19 +73,25 @@ def check_tables(process, temp, build):
         raise CavminError("device tables miss their bounds: " + "; ".join(misses))
 
 
-def check_solver(cells, process, temp, build):
-    """Solver against ngspice for each cell; writes build/check/solver_PROCESS_T.csv and raises on a miss."""
+def compared(check, name, cells, process, temp, build):
+    """The frames of one agreement check over the cells, written to build/check/NAME_PROCESS_T.csv, and that path."""
     avts = mismatch.avt(build)
     device_tables = solver.load_tables(process, temp, build)
     frames = []
     for cell in cells:
-        frame, seconds = solver_check.agreement(cell, process, temp, build, avts, device_tables)
-        print(f"{kit.short_name(cell)}: solver {seconds['solver']:.1f} s, ngspice {seconds['ngspice']:.1f} s")
+        frame, seconds = check.agreement(cell, process, temp, build, avts, device_tables)
+        print(f"{kit.short_name(cell)}: solver {seconds['solver']:.1f} s, ngspice {seconds['ngspice']:.1f} s of CPU")
         frames.append(frame)
     frame = pd.concat(frames, ignore_index=True)
-    path = Path(build) / "check" / f"solver_{process}_{temp:g}.csv"
+    path = Path(build) / "check" / f"{name}_{process}_{temp:g}.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     frame.to_csv(path, index=False, float_format="%.9g")
+    return frame, path
+
+
+def check_solver(cells, process, temp, build):
+    """Solver against ngspice for each cell; writes build/check/solver_PROCESS_T.csv and raises on a miss."""
+    frame, path = compared(solver_check, "solver", cells, process, temp, build)
     lines, misses = solver_check.summary(frame)
     print("\n".join(lines))
     if misses:
@@ -95,17 +101,7 @@ def check_solver(cells, process, temp, build):
 
 def check_transient(cells, process, temp, build):
     """Transient delay and slew of the solver against ngspice; writes build/check/transient_PROCESS_T.csv, raises on a miss."""
-    avts = mismatch.avt(build)
-    device_tables = solver.load_tables(process, temp, build)
-    frames = []
-    for cell in cells:
-        frame, seconds = transient_check.agreement(cell, process, temp, build, avts, device_tables)
-        print(f"{kit.short_name(cell)}: solver {seconds['solver']:.1f} s, ngspice {seconds['ngspice']:.1f} s of CPU")
-        frames.append(frame)
-    frame = pd.concat(frames, ignore_index=True)
-    path = Path(build) / "check" / f"transient_{process}_{temp:g}.csv"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    frame.to_csv(path, index=False, float_format="%.9g")
+    frame, path = compared(transient_check, "transient", cells, process, temp, build)
     lines, misses = transient_check.summary(frame)
     print("\n".join(lines))
     if misses:

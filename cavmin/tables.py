@@ -224,7 +224,9 @@ def extrinsic(device, process, temp, build, table):
     gate_axis = np.round(np.arange(0, round(RAMPS["gate"] / RAMP_STEP) + 1) * RAMP_STEP, 6)
     drain_axis = np.round(np.arange(0, round(RAMPS["drain"] / RAMP_STEP) + 1) * RAMP_STEP, 6)
     body_axis = np.round(np.arange(0, round(RAMPS["body"] / RAMP_STEP) + 1) * RAMP_STEP, 6)
-    time = lambda span, driven: span / RAMPS[driven] * RAMP_TIME
+
+    def time(span, driven):
+        return span / RAMPS[driven] * RAMP_TIME
 
     # gate ramp: the drain takes minus the overlap charge, and the body none
     flowed = sampled("gate", gate_axis)

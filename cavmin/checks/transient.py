@@ -113,7 +113,7 @@ def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, proces
     """ngspice delay and slew of every case of one batch, one load for each arc state, and its CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = [None] * len(cases)
-    for state in dict.fromkeys(case[0] for case in cases):
+    for number, state in enumerate(dict.fromkeys(case[0] for case in cases)):
         mine = [at for at, case in enumerate(cases) if case[0] == state]
         runs = []
         for at in mine:
@@ -124,7 +124,7 @@ def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, proces
             window = max(settled, corners[1]) - corners[0]
             runs.append(ramps.Ramp(vdd, tuple(float(value) for value in shifts[sample]), load, edge, float(corners[0]),
                                    float(corners[1]), float(corners[0] + STOP * window), float(window * STEP_SHARE)))
-        waves = ramps.run(cell, state, runs, Path(folder) / state.pin, process, temp)
+        waves = ramps.run(cell, state, runs, Path(folder) / f"{number}_{state.pin}", process, temp)
         for at, ramp, (stamp, volts_in, volts_out) in zip(mine, runs, waves):
             final = solved[at][3]
             if abs(volts_out[-1] - final) > transient.SETTLED * vdd:

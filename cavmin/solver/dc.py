@@ -66,6 +66,15 @@ class Cell:
         """All node voltages, shape (cases, nodes), from the supply, the inputs and the unknowns."""
         return np.concatenate([vdd[:, None], np.zeros((len(vdd), 1)), inputs, unknown], axis=1)
 
+    @staticmethod
+    def biases(group, voltage, shifts):
+        """Whether each transistor of a group conducts from its drain, and its shifted V_GS, V_DS and V_BS from the
+        lower of its channel ends, all with the signs of the NMOS."""
+        drain, gate, source, body = (group.polarity * voltage[:, nodes] for nodes in (group.drain, group.gate, group.source, group.body))
+        forward = drain >= source
+        high, low = np.where(forward, drain, source), np.where(forward, source, drain)
+        return forward, gate - low - shifts[:, group.columns], high - low, body - low
+
     def equations(self, vdd, inputs, unknown, shifts, conductance=0.0, strict=True):
         """Currents into the devices at each unknown node and their Jacobian, with a conductance to ground at each."""
         voltage = self.voltages(vdd, inputs, unknown)
@@ -74,11 +83,9 @@ class Cell:
         jacobian = np.zeros((cases, self.nodes, self.nodes))
         for group in self.groups:
             sign = group.polarity
-            drain, gate, source, body = (sign * voltage[:, nodes] for nodes in (group.drain, group.gate, group.source, group.body))
-            forward = drain >= source
-            high, low = np.where(forward, drain, source), np.where(forward, source, drain)
-            current, by_gate, by_drain, by_body = group.table.current(gate - low - shifts[:, group.columns], high - low, body - low,
-                                                                      strict=strict)
+            forward, *bias = self.biases(group, voltage, shifts)
+            current, by_gate, by_drain, by_body = group.table.current(*bias, strict=strict)
+            body, drain, source = (sign * voltage[:, nodes] for nodes in (group.body, group.drain, group.source))
             by_source = -(by_gate + by_drain + by_body)
             direction = np.where(forward, 1.0, -1.0)
             junction, slope = group.table.junction(np.stack([body - drain, body - source]), strict)

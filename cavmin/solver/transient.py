@@ -70,11 +70,8 @@ class Cell(dc.Cell):
         jacobian = np.zeros((cases, self.nodes, self.nodes))
         for group in self.groups:
             sign = group.polarity
-            drain, gate, source, body = (sign * voltage[:, nodes] for nodes in (group.drain, group.gate, group.source, group.body))
-            forward = drain >= source
-            high, low = np.where(forward, drain, source), np.where(forward, source, drain)
-            values, slopes = group.table.total_charges(gate - low - shifts[:, group.columns], high - low, body - low,
-                                                 derivatives=True, strict=strict)
+            forward, *bias = self.biases(group, voltage, shifts)
+            values, slopes = group.table.total_charges(*bias, derivatives=True, strict=strict)
 
             # slopes of the table's Qg, Q_high, Q_low and Qb against the four terminals, the low one taking the rest
             terminal = []
@@ -249,6 +246,7 @@ class Cell(dc.Cell):
                     if stop is not None:
                         break
                     upcoming = None
+                    step /= FIRST_SHARE
                 else:
                     upcoming = later[0]
                     largest = (upcoming - ahead) / SEGMENT_STEPS

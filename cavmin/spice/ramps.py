@@ -127,7 +127,7 @@ def run(cell, state, ramps, folder, process="tt", temp=25.0, gmin=kit.GMIN):
     folder = Path(folder)
     models, _ = kit.model_deck(process, folder / "models")
 
-    parts = [list(part) for part in np.array_split(np.arange(len(ramps)), min(runner.workers(), len(ramps)))]
+    parts = runner.parts(len(ramps))
     runs = []
     for count, part in enumerate(parts):
         text = deck(subcircuit, state, [ramps[at] for at in part], models, temp, gmin)

@@ -6,6 +6,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from cavmin import CavminError
 
 TEMPLATES = Path(__file__).parent
@@ -152,6 +154,11 @@ class Session:
         self.close()
 
 
+def parts(count):
+    """Indices 0 to count - 1 cut into one run of consecutive cases per worker, none of them empty."""
+    return [list(part) for part in np.array_split(range(count), min(workers(), count))]
+
+
 def run_all(runs):
     """Logs of all runs, in order, from a pool of workers; the first failure raises."""
     runs = list(runs)
@@ -176,8 +183,6 @@ def measured(log, name):
 
 def waveform(path, columns):
     """Time and the vectors of a wrdata file written under wr_singlescale."""
-    import numpy as np
-
     path = Path(path)
     if not path.is_file():
         raise RunFailed(f"no waveform {path}")
@@ -192,8 +197,6 @@ def waveform(path, columns):
 
 def raw(path):
     """The vectors of a binary raw file of one real plot, as {lower-case name: values}; raises on a missing or garbled file."""
-    import numpy as np
-
     path = Path(path)
     if not path.is_file():
         raise RunFailed(f"ngspice wrote no {path}")

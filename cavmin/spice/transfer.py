@@ -135,7 +135,7 @@ def curves(cell, state, cases, folder, process="tt", temp=25.0, points=401, gmin
     folder = Path(folder)
     models, _ = kit.model_deck(process, folder / "models")
 
-    parts = [list(part) for part in np.array_split(np.arange(len(cases)), min(runner.workers(), len(cases)))]
+    parts = runner.parts(len(cases))
     runs = []
     for number, part in enumerate(parts):
         text = deck(subcircuit, state, [cases[at] for at in part], models, process, temp, points, gmin)

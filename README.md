@@ -18,13 +18,13 @@ The machine needs Python 3.11 or newer, GNU make, ngspice 45, OpenSTA (`sta`), Y
 | Command | Does |
 |---|---|
 | `make lib` | characterises the cells at both corners, runs the own off-grid check and writes the Liberty files under build/lib/ |
-| `make test` | removes the built models and tables, builds them afresh as `make lib`, `make dc` and `make vmin` do, and runs the unit tests with pytest |
+| `make test` | removes the built models and tables, builds them afresh as `make lib`, `make dc`, `make transient` and `make vmin` do, and runs the unit tests with pytest |
 
-`make dc` builds the device tables of both transistors at tt and 25 °C, checks them against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo and compares VM and SNM of CAVMIN's own DC solver with ngspice for inv_2 and nor3_1. Each of these fails on a missed bound. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
+`make dc` builds the device tables of both transistors at tt and 25 °C, checks them against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo and compares VM and SNM of CAVMIN's own DC solver with ngspice for inv_2 and nor3_1. Each of these fails on a missed bound. `make transient` compares the delay and slew of the solver's transient with ngspice for inv_2 and nor3_1 at 0.70 V on the index of the ntv library, and at 0.40 and 1.80 V, and fails on an error of more than 5 %. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
 
 `make vmin` finds Vmin of inv_2 and nor3_1 at 25 °C and 3σ over 256 Sobol pairs with the solver, and fails where the solver's Vmin over the 64-sample reference set, or the per-sample Vmin of one of its samples, lies more than 10 mV from the ngspice bisection on the same samples. `make schemes` compares per-sample Vmin of plain Sobol draws with the kit's own Monte Carlo draws. Both are described in doc/vmin.rst.
 
-Other targets are `make all` (`lib`, `dc`, `vmin` and `schemes`), `make report`, which writes the short tables of doc/results/ from the last `make all` and copies the Liberty files to lib/ from the last build, and `make clean`. The copies under lib/ are committed samples, and sign-off requires them to equal the files that CI builds, within 1 %. `CAVMIN_JOBS` sets the number of ngspice runs in parallel (default: the cores that `nproc` counts). Each run uses one thread.
+Other targets are `make all` (`lib`, `dc`, `transient`, `vmin` and `schemes`), `make report`, which writes the short tables of doc/results/ from the last `make all` and copies the Liberty files to lib/ from the last build, and `make clean`. The copies under lib/ are committed samples, and sign-off requires them to equal the files that CI builds, within 1 %. `CAVMIN_JOBS` sets the number of ngspice runs in parallel (default: the cores that `nproc` counts). Each run uses one thread.
 
 ## Sign-off
 
@@ -39,9 +39,9 @@ The Python packages are numpy, scipy, scikit-learn, pandas, matplotlib and pytes
 | Path | Contents |
 |---|---|
 | cavmin/kit.py | kit paths, corners, model deck, shipped Liberty header reader, cell netlist reader, cell functions |
-| cavmin/spice/ | ngspice deck templates, the batch runner, the open session of a search and the transfer-curve sweeps with threshold shifts |
-| cavmin/tables.py | device tables from ngspice dc sweeps and their interpolation |
-| cavmin/solver/ | the DC nodal solver on the device tables |
+| cavmin/spice/ | ngspice deck templates, the batch runner, the open session of a search, and the transfer-curve sweeps and input ramps with threshold shifts |
+| cavmin/tables.py | device tables from ngspice dc sweeps, their overlap and junction charges from ngspice ramps, and their interpolation |
+| cavmin/solver/ | the DC and transient nodal solver on the device tables |
 | cavmin/margins.py | switching point VM and the signed noise margin SNM, for both engines |
 | cavmin/mismatch.py | the Pelgrom fit of A_VT, the Sobol threshold shifts and the kit's own draws read back from delvto |
 | cavmin/failure.py | the solver and ngspice failure tests behind one interface |
@@ -50,8 +50,8 @@ The Python packages are numpy, scipy, scikit-learn, pandas, matplotlib and pytes
 | cavmin/measure.py | crossing times, delay, slew and charge from a waveform |
 | cavmin/arcs.py | arc states and timing groups of a cell from its Liberty function |
 | cavmin/liberty/ | characterisation, table lookup, Liberty reader and writer |
-| cavmin/checks/ | the own off-grid check, the check of left-out cells against signoff/pending, the table check, and the solver's agreement with ngspice on VM, SNM and Vmin |
-| cavmin/cli.py | the command `python -m cavmin`, one subcommand per stage (char, offgrid, liberty, listed, report, tables, tablecheck, pelgrom, agreement, dcreport, benchmark, vmin, schemes, vminreport) |
+| cavmin/checks/ | the own off-grid check, the check of left-out cells against signoff/pending, the table check, and the solver's agreement with ngspice on VM, SNM, delay, slew and Vmin |
+| cavmin/cli.py | the command `python -m cavmin`, one subcommand per stage (char, offgrid, liberty, listed, report, tables, tablecheck, pelgrom, agreement, dcreport, benchmark, transient, transientreport, transientbench, vmin, schemes, vminreport) |
 | lib/ | the Liberty files of the last `make report`, committed as samples |
 | signoff/ | cavmin.toml and pending |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
