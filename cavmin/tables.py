@@ -491,8 +491,9 @@ class DeviceTable:
             return values
         return values, np.stack([slope.reshape((len(CHARGES),) + shape) for slope in slopes], axis=1)
 
-    def _capacitor(self, axis_key, value_key, voltage):
-        """Charge from 0 V and capacitance of one extrinsic capacitor, taken on straight past its axis."""
+    def _capacitor(self, axis_key, value_key, voltage, strict=True):
+        """Charge from 0 V and capacitance of one extrinsic capacitor; past its axis a strict lookup raises, and a loose
+        one goes on along the end slope."""
         if self._extrinsic_splines is None:
             self._extrinsic_splines = {}
         if value_key not in self._extrinsic_splines:
@@ -500,6 +501,8 @@ class DeviceTable:
             self._extrinsic_splines[value_key] = (spline, float(spline(0.0)))
         spline, origin = self._extrinsic_splines[value_key]
         grid = self.extrinsic[axis_key]
+        if strict:
+            self._check((voltage,), [Bounds(value_key, grid[0], grid[-1])])
         inside = np.clip(voltage, grid[0], grid[-1])
         capacitance = spline(inside, 1)
         return spline(inside) - origin + capacitance * (voltage - inside), capacitance
@@ -512,10 +515,11 @@ class DeviceTable:
         vgs, vds, vbs = self._check((vgs, vds, vbs), self.bounds, strict)
         values, slopes = self.charges(vgs, vds, vbs, derivatives=True, strict=strict)
         values, slopes = values.copy(), slopes.copy()
-        drain_side, drain_overlap = self._capacitor("overlap_v", "overlap_q", vgs - vds)
-        source_side, source_overlap = self._capacitor("overlap_v", "overlap_q", vgs)
-        drain_junction, drain_junction_c = self._capacitor("junction_v", "junction_q", vds - vbs)
-        source_junction, source_junction_c = self._capacitor("junction_v", "junction_q", -vbs)
+        # the overlap capacitance is flat past its axis, where the junction's is not
+        drain_side, drain_overlap = self._capacitor("overlap_v", "overlap_q", vgs - vds, False)
+        source_side, source_overlap = self._capacitor("overlap_v", "overlap_q", vgs, False)
+        drain_junction, drain_junction_c = self._capacitor("junction_v", "junction_q", vds - vbs, strict)
+        source_junction, source_junction_c = self._capacitor("junction_v", "junction_q", -vbs, strict)
         values[0] += drain_side + source_side
         values[1] += drain_junction - drain_side
         values[2] += source_junction - source_side

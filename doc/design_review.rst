@@ -298,3 +298,83 @@ Building the Vmin search changed the plan in five places: an ngspice search driv
      - medium
      - None in this work: the plan fixes how A_VT is fitted. The comparison of schemes reports it, with the Sobol median Vmin 1.7 to 2.7 mV below the kit's.
      - ``python -m cavmin schemes``; doc/results/sampling_schemes_tt_25.csv
+
+Review of the transient solver
+------------------------------
+
+Building the transient changed the plan in five places: overlap and junction charges beside the channel charges of the tables, found from ngspice ramps; V_BS planes in forward bias to +0.40 V; a table check bound for the junction current under forward bias; a limit on how far a node moves in one step; and a node held at the iterate limit counted as a failed step. Rows 6.1 to 6.5 were found while building. A reviewer given only the requirements, the plan and doc/solver.rst worked cases through the built transient, most of them with short solver and ngspice runs on commit 93f2e58, and reported rows 6.6 to 6.13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 6.1
+     - The terminal charges of a DC sweep hold the channel alone, since BSIM4 adds its overlap and junction charges only where it integrates charge. The gate-to-drain capacitance of the swept nfet_01v8 was 0.0003 fF against 0.160 fF from an ``ac`` run, and the first transients of inv_2 came out 5 to 13 % fast.
+     - high
+     - Fixed: the tables carry the overlap charge against V_GD and the junction charge against V_DB from slow ngspice ramps, and the transient adds them.
+     - tests/test_extrinsic.py; the planted fault channel_charges_only
+   * - 6.2
+     - A transient pushes a node past its rail and biases a body forward, which the tables did not reach. inv_2 at 0.70 V with 0.5 fF and the fastest input overshoots to 0.95 V. A straight extension of the last reverse plane put the subthreshold current 14 % low at +0.20 V.
+     - high
+     - Fixed: V_BS planes to +0.40 V, 25 mV apart in forward bias, and the table check draws 40 forward points with their own seed, leaving its 200 reverse points as they were.
+     - ``python -m cavmin tablecheck``; tests/test_table_check.py
+   * - 6.3
+     - Under forward body bias ngspice's junction current grows with the channel current (64 % above the table's at V_BS = +0.31 V with 123 µA in the channel), so the 1 % junction bound failed at 4 of the 40 forward points. A reverse-bias point of a wider draw also read 1.02 of the bound at V_GS = 2.09 V, where the junction current changes by 1 % with the gate.
+     - medium
+     - Under forward bias the junction current is held to 1 % of itself or 1e-6 of the channel current, whichever is larger. The reverse points and their bound are unchanged, and the gate dependence of 1 % stands as a named weakness of a table in V_BD alone.
+     - tests/test_table_check.py (the least bound just inside and past, both orders)
+   * - 6.4
+     - With the truncation error alone a step across the slowest edge could be 1/20 of its 2.3 µs ramp, and the linear interpolation of the measurement put inv_2's delay 3.6 % early.
+     - medium
+     - Fixed: no node moves more than 1 % of VDD in one step.
+     - ``python -m cavmin transient``
+   * - 6.5
+     - With an iterate limit of 0.20 V, inv_2 with no load and a 0.2 ns input at 0.70 V held its output at the limit, and Newton converged there at ever shorter steps down to 1e-18 s instead of failing.
+     - medium
+     - Fixed: a node held at the limit fails the step, and a step below 2^−24 of the shortest segment is refused.
+     - tests/test_transient.py (a node held at the limit, the smallest step)
+   * - 6.6
+     - A delay near zero fails the 5 % bound on a correct solver. inv_2 at 1.80 V with the middle load and a 7.60 ns input gives 0.815 ps against 0.925 ps, −11.8 % from 0.11 ps. The committed 1.80 V points pass because of where the index falls, and the index is rebuilt in every CI run.
+     - medium
+     - None in this work: the bound of the requirements is 5 % on delay. The char stage is deterministic, so the index does not move between runs of the same code. A floor such as the Liberty's 2 ps is a change for the plan's bound table.
+     - ``python -m cavmin transient`` at the committed points
+   * - 6.7
+     - The stage has no line in the CI budget and the solver is slower than ngspice on a transient, 4 to 7 s of CPU for a single case against 0.3 to 1.0 s, and 53 s against 10 s for a batch of 162 nor3_1 cases. The solver batches run one after another.
+     - medium
+     - The measured times stand in doc/solver.rst and in the closing note. Not done: spreading the solver's batches over the workers and making the table lookups cheaper.
+     - ``python -m cavmin transientbench``; .ci/run step times
+   * - 6.8
+     - A real overshoot beyond the 0.40 V reach is refused: inv_2 at 0.80 V with no load, the fastest input and 5σ shifts overshoots by 0.419 V in ngspice, and the solver refuses the step blaming Newton.
+     - low
+     - The refusal now names the node held past the rail. No load and 5σ lie outside the comparison points, and the written library's least load is 0.5 fF.
+     - tests/test_transient.py (a node held at the limit)
+   * - 6.9
+     - The junction charge axis ends at V_DB = 1.90 V while the grid allows 3.7 V, and a lookup between went on along the end slope, 4.3 % (nfet) and 8.3 % (pfet) of C_gg off at V_DB = 3.7 V. The overlap past its −1.90 V end stays within 0.04 % of C_gg.
+     - low
+     - Fixed: a strict lookup past the junction axis raises. The overlap goes on along its end slope. Neither end is reached by these cells, whose bodies sit at the rails.
+     - tests/test_transient.py (a lookup past the junction axis)
+   * - 6.10
+     - The truncation error never set the step, and a case's figure depended on its batch by 0.18 % (58.971 ns alone, 58.866 ns in its batch of 54). The error bound took the node's charge, whose zero is arbitrary.
+     - low
+     - The bound now takes the node's capacitance times VDD. The batch dependence follows the move limit and stays far inside 5 %.
+     - ``python -m cavmin transient``
+   * - 6.11
+     - Only 7 of the 8 samples differed, because the signs are drawn for pairs and the first instances of two pairs coincide.
+     - low
+     - Fixed: the samples are the first eight distinct instances of the fixed pairs.
+     - tests/test_transient_check.py (a repeated instance is skipped)
+   * - 6.12
+     - The planted fault channel_charges_only was caught only at the table. The same fault placed in the transient's own charges passed tests/test_extrinsic.py and was caught only by the hand case (−2.3 % on a 1 % bound).
+     - low
+     - Fixed: the fault's command runs the hand case as well.
+     - signoff/cavmin.toml
+   * - 6.13
+     - ngspice's step of 1/400 of the window could hide a solver error. A step of 1/4000 moved ngspice's delay by at most 0.08 % at the worst point.
+     - none
+     - None needed.
+     - the reviewer's run

@@ -82,7 +82,7 @@ BSIM4 adds its overlap and junction charges only in an analysis that integrates 
      - body charge, then drain charge
      - −0.40 V to +1.90 V
 
-Each is the charge that flowed into the terminal less the table's own channel charge at the same bias and less the charge that the table's junction current carried over the ramp. The same overlap stands on the gate-to-source side and the same junction on the source side, as the netlists give both ends of a transistor the same geometry. A gate-to-body overlap charge of more than 1e-3 of the gate-to-drain one is refused, as none is modelled (the kit's models give none). Past an axis end the charge goes on along the end slope. The junction capacitance of the kit's models steps at zero bias (from 0.132 to 0.154 fF for the nfet_01v8 and from 0.156 to 0.247 fF for the pfet_01v8_hvt), and the charge, which is continuous, is what the table holds. The total charges sum to zero at every bias within 1e-3 of the largest (tests/test_transient.py), and their slopes agree with ngspice ``ac`` capacitances at three off-grid biases for each device, one of them under forward body bias, within 0.02 % of C_gg (tests/test_extrinsic.py).
+Each is the charge that flowed into the terminal less the table's own channel charge at the same bias and less the charge that the table's junction current carried over the ramp. The same overlap stands on the gate-to-source side and the same junction on the source side, as the netlists give both ends of a transistor the same geometry. A gate-to-body overlap charge of more than 1e-3 of the gate-to-drain one is refused, as none is modelled (the kit's models give none). Past the −1.90 V end of its axis the overlap charge goes on along the end slope, which a fresh review found within 0.04 % of C_gg at V_GD of −1.97 and −2.30 V. A strict lookup past the junction axis raises, because the same extension was 4 to 8 % of C_gg off at V_DB = 3.7 V. Neither end is reached by these cells, whose bodies sit at the rails. The junction capacitance of the kit's models steps at zero bias (from 0.132 to 0.154 fF for the nfet_01v8 and from 0.156 to 0.247 fF for the pfet_01v8_hvt), and the charge, which is continuous, is what the table holds. The total charges sum to zero at every bias within 1e-3 of the largest (tests/test_transient.py), and their slopes agree with ngspice ``ac`` capacitances at three off-grid biases for each device, one of them under forward body bias, within 0.011 % of C_gg against a bound of 2 % (tests/test_extrinsic.py).
 
 Accuracy
 ~~~~~~~~
@@ -219,7 +219,7 @@ cavmin/solver/transient.py adds charge to the nodal equations of the DC solver. 
    * - integration
      - trapezoidal on the node charges, backward Euler for the first step of every segment between breakpoints
    * - truncation error
-     - h³·|d³Q/dt³|/12 from the third divided difference of each node charge, within 1e-3 of the charge plus 1 aC
+     - h³·|d³Q/dt³|/12 from the third divided difference of each node charge, within 1e-3 of the node's capacitance times VDD plus 1 aC
    * - node move
      - at most 1 % of VDD in one step
    * - step
@@ -235,7 +235,7 @@ cavmin/solver/transient.py adds charge to the nodal equations of the DC solver. 
 
 The run starts from the operating point of the DC solver at t = 0, as ngspice starts a transient. The input is the straight ramp of the characterisation, from one rail to the other, whose 20 % to 80 % time is the slew times slew_derate_from_library, and its two corners are breakpoints that the steps land on exactly. A run ends at a given time, or at the first point after the ramp at which every output lies within 1 % of VDD of its DC value at the final inputs. A batch of cases, with its own supplies, shifts, loads and input levels, shares one time grid and one Newton loop, so a step is taken only when every case accepts it. The comparison batches every arc state, input edge, load and sample of one supply and slew together.
 
-Delay and slew are measured from the solver's waveforms by cavmin/measure.py, the code that measures every ngspice waveform of the characterisation. The move limit is there for this measurement. With only the truncation error the steps across a slow edge were up to 50 ns long, and the linear interpolation between points put the delay of inv_2 at the slowest input 3.6 % early, although the points themselves were accurate.
+Delay and slew are measured from the solver's waveforms by cavmin/measure.py, the code that measures every ngspice waveform of the characterisation. The move limit is there for this measurement. With only the truncation error a step across the slowest edge could be as long as 1/20 of its 2.3 µs ramp, and the linear interpolation between points put the delay of inv_2 at that input 3.6 % early, although the points themselves were accurate (a run with 200 steps a segment moved the delay by 2.5 % and ngspice's by 0.1 %).
 
 A node held at the iterate limit has not found its solution, so its step is cut. Without that rule, inv_2 with no load and a 0.2 ns input at 0.70 V, whose output overshoots by 0.38 V, crept on in steps of 1e-18 s.
 
@@ -247,7 +247,7 @@ cavmin/spice/ramps.py runs the same transients on the flat netlist of the DC pat
 Agreement with ngspice
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m cavmin transient inv_2 nor3_1`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the index of the written ntv library (build/char/ntv), nine points, and at 0.40 V and 1.80 V the middle slew and load of the same index. Each point runs nominal and with the 8 fixed ±2σ samples of the DC agreement (the first instance of each pair). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage.
+``python -m cavmin transient inv_2 nor3_1`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the index of the written ntv library (build/char/ntv), nine points, and at 0.40 V and 1.80 V the middle slew and load of the same index. Each point runs nominal and with 8 samples at ±2σ, the first eight distinct instances of the fixed pairs of the DC agreement (two pairs can share an instance). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage.
 
 AGREEMENT_TABLE
 
@@ -267,4 +267,4 @@ Planted faults
 
 tests/faults/swapped_device_tables.patch makes the solver use the NMOS current table for the PMOS of inv_2 and the PMOS table for its NMOS. signoff/cavmin.toml lists it as a [[fault]] whose command runs tests/test_solver_vm.py, which fails on the VM of inv_2 at 0.20 V (140.3 mV against 59.7 mV in ngspice on a planted copy of this work).
 
-tests/faults/channel_charges_only.patch makes the transient take the channel charges of the DC sweep alone, without the overlap and junction charges, which is the error that the first transient runs of this work made. It is listed as a [[fault]] whose command runs tests/test_extrinsic.py, which fails on the capacitances against an ngspice ``ac`` run (C_gg of the nfet_01v8 0.303 fF from the table against 0.623 fF from ngspice at the first bias, on a planted copy of this work).
+tests/faults/channel_charges_only.patch makes the transient take the channel charges of the DC sweep alone, without the overlap and junction charges, which is the error that the first transient runs of this work made. It is listed as a [[fault]] whose command runs tests/test_extrinsic.py and the hand case of tests/test_transient.py. The first fails on the capacitances against an ngspice ``ac`` run (C_gg of the nfet_01v8 0.303 fF from the table against 0.623 fF from ngspice at the first bias, on a planted copy of this work).

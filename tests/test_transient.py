@@ -90,8 +90,9 @@ def test_charges_sum_to_zero(device_tables, device):
     on_grid = [grid[rng.integers(0, len(grid), 500)] for grid in grids]
     ends = [values.ravel() for values in np.meshgrid(*(grid[[0, -1]] for grid in grids), indexing="ij")]
     bias = [np.concatenate(parts) for parts in zip(anywhere, on_grid, ends)]
+    # junction voltages past the extrinsic axis are taken on along its end slope here, as a loose lookup does
     for lookup in (table.charges, table.total_charges):
-        found = lookup(*bias)
+        found = lookup(*bias, strict=False)
         largest = np.abs(found).max(axis=0)
         assert np.all(largest > 0)
         assert np.all(np.abs(found.sum(axis=0)) <= 1e-3 * largest), lookup.__name__
@@ -234,6 +235,19 @@ def test_total_charges_add_the_overlap_and_junctions(tmp_path):
     assert added == pytest.approx(expected, rel=1e-9)
 
 
+def test_a_strict_lookup_past_the_junction_axis_raises_and_a_loose_one_goes_on_straight(tmp_path):
+    short = {"junction_v": np.array([-0.4, 0.0, 0.2, 0.5])}
+    short["junction_q"] = JUNCTION * short["junction_v"]
+    table = tables.DeviceTable(write_table(tmp_path, EXTRINSIC | short))
+    # V_DB of 0.9 V lies past the 0.5 V end of the junction axis, though inside the channel grid
+    gate, drain, body = 0.3, 0.3, -0.6
+    with pytest.raises(CavminError, match="junction_q lies outside -0.4 to 0.5 V"):
+        table.total_charges(gate, drain, body)
+    added = table.total_charges(gate, drain, body, strict=False) - table.charges(gate, drain, body)
+    assert added[3] == pytest.approx(-JUNCTION * (drain - body) + JUNCTION * body, rel=1e-9)
+    table.total_charges(gate, drain, -0.2)
+
+
 def test_total_charges_without_the_extrinsic_arrays_raise(tmp_path):
     table = tables.DeviceTable(write_table(tmp_path))
     with pytest.raises(CavminError, match="no overlap and junction capacitance"):
@@ -269,7 +283,7 @@ def test_a_node_held_at_the_clamp_is_refused_within_the_cut_limit(inv_2, monkeyp
     vdd, shifts = np.array([VDD]), np.zeros((1, len(inv_2.names)))
     levels = np.array([[[0.0, VDD]]])
     final = inv_2.solve(vdd, levels[:, :, -1], np.full((1, 1), VDD / 2), shifts)[:, 0]
-    with pytest.raises(transient.StepRefused, match=r"past a rail \(case 0\)$"):
+    with pytest.raises(transient.StepRefused, match=r"past a rail, the reach of the tables' forward body bias \(case 0\)$"):
         inv_2.run(vdd, shifts, [0.0], [1e-10, 3e-10], levels, final=final)
     assert transient.MAX_STEPS > 1000
 

@@ -111,14 +111,27 @@ def test_points_are_nine_at_the_grid_supply_and_one_at_each_other():
 
 
 @pytest.mark.parametrize("cell", ["inv_2", "nor3_1"])
-def test_samples_are_nominal_then_first_instance_of_each_fixed_pair(cell):
+def test_samples_are_nominal_then_the_first_eight_distinct_instances_of_the_fixed_pairs(cell):
     devices = kit.read_cell(cell).devices
     found = transient_check.samples(cell, AVTS)
     assert found.shape == (9, len(devices))
     assert not found[0].any()
-    assert np.array_equal(found[1:], solver_check.fixed_samples(cell, AVTS)[:, 0, :])
+    assert len({tuple(row) for row in found[1:]}) == 8
+    instances = solver_check.fixed_samples(cell, AVTS).reshape(-1, len(devices))
+    # each sample is an instance of the fixed pairs, and they come in the pairs' order
+    places = [next(at for at, row in enumerate(instances) if np.array_equal(row, sample)) for sample in found[1:]]
+    assert places == sorted(places) and places[0] == 0
     sigma = np.array([AVTS[device.model] / math.sqrt(device.width * device.length) for device in devices])
     assert np.allclose(np.abs(found[1:]), 2 * sigma, rtol=1e-12, atol=0)
+
+
+def test_samples_skip_an_instance_that_repeats_an_earlier_one(monkeypatch):
+    pairs = np.array([[[1.0, -1.0], [1.0, -1.0]], [[-1.0, 1.0], [1.0, -1.0]], [[-1.0, -1.0], [1.0, 1.0]]])
+    monkeypatch.setattr(solver_check, "fixed_samples", lambda cell, avts: pairs)
+    found = transient_check.samples("inv_2", AVTS, count=4)
+    assert found[1:].tolist() == [[1.0, -1.0], [-1.0, 1.0], [-1.0, -1.0], [1.0, 1.0]]
+    with pytest.raises(CavminError, match="only 4 distinct instances"):
+        transient_check.samples("inv_2", AVTS, count=5)
 
 
 def test_samples_without_an_avt_raise():

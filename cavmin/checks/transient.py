@@ -57,10 +57,17 @@ def points(slews, loads):
     return found
 
 
-def samples(cell, avts):
-    """Shifts of the nominal cell and of the first instance of each fixed ±2σ pair, shape (9, devices)."""
+def samples(cell, avts, count=solver_check.SAMPLES):
+    """Shifts of the nominal cell and of the first count distinct instances of the fixed ±2σ pairs, taken in order."""
     pairs = solver_check.fixed_samples(cell, avts)
-    return np.concatenate([np.zeros((1, pairs.shape[2])), pairs[:, 0, :]])
+    found = []
+    # the signs are drawn for pairs, so two instances can repeat each other
+    for shifts in pairs.reshape(-1, pairs.shape[2]):
+        if not any(np.array_equal(shifts, other) for other in found):
+            found.append(shifts)
+    if len(found) < count:
+        raise CavminError(f"{kit.short_name(cell)}: only {len(found)} distinct instances among the fixed pairs, not {count}")
+    return np.concatenate([np.zeros((1, pairs.shape[2])), found[:count]])
 
 
 def error(solver, ngspice):

@@ -13,7 +13,8 @@ CUTS = 12
 # is refused
 MAX_STEPS = 20_000
 SMALLEST = 24
-# truncation error bound on a node charge: a share of the charge above a floor of 1 aC (1 mV on 1 fF)
+# truncation error bound on a node charge: a share of the node's capacitance times VDD, above a floor of 1 aC (1 mV on
+# 1 fF), as the charge itself has no fixed zero
 RELTOL = 1e-3
 CHARGE_FLOOR = 1e-18
 GROWTH = 2.0
@@ -102,7 +103,8 @@ class Cell(dc.Cell):
         return charge[:, self.known:], jacobian[:, self.known:, self.known:]
 
     def _newton(self, vdd, inputs, guess, shifts, loads, charge, current, step, theta):
-        """The unknowns at the end of one step, a mask of the converged cases and the iterations taken."""
+        """The unknowns at the end of one step, a mask of the converged cases, the iterations taken and a mask of the
+        cases with a node held at the clamp."""
         unknown = np.clip(guess.copy(), -OVERSHOOT, vdd[:, None] + OVERSHOOT)
         active = np.ones(len(vdd), bool)
         taken = 0
@@ -123,7 +125,7 @@ class Cell(dc.Cell):
                 break
         # a node held at the clamp has not found its solution, however small its last change
         pinned = ((unknown <= -OVERSHOOT + dc.TOLERANCE) | (unknown >= vdd[:, None] + OVERSHOOT - dc.TOLERANCE)).any(axis=1)
-        return unknown, ~active & ~pinned, taken
+        return unknown, ~active & ~pinned, taken, pinned
 
     def run(self, vdd, shifts, loads, corners, levels, stop=None, final=None, start=None, name=""):
         """Node voltages of a batch of cases on one time grid from t = 0.
@@ -197,20 +199,22 @@ class Cell(dc.Cell):
                 estimated = False
                 guess = unknown if previous is None else unknown + (unknown - previous[1]) * step / (moment - previous[0])
                 there = drive(ahead)
-                solved, converged, taken = self._newton(vdd, there, guess, shifts, loads, charge, current, step, theta)
+                solved, converged, taken, pinned = self._newton(vdd, there, guess, shifts, loads, charge, current, step, theta)
                 counts["iterations"] += taken
-                if not converged.all():
-                    reason = (f"newton did not converge in {ITERATIONS} iterations or held a node {OVERSHOOT:g} V past a rail "
-                              f"(case {int(np.flatnonzero(~converged)[0])})")
+                if pinned.any():
+                    reason = (f"a node is held {OVERSHOOT:g} V past a rail, the reach of the tables' forward body bias "
+                              f"(case {int(np.flatnonzero(pinned)[0])})")
+                elif not converged.all():
+                    reason = f"newton did not converge in {ITERATIONS} iterations (case {int(np.flatnonzero(~converged)[0])})"
                 else:
-                    found = self.charges(vdd, there, solved, shifts, loads)[0]
+                    found, capacitance = self.charges(vdd, there, solved, shifts, loads)
                     flowing = self.equations(vdd, there, solved, shifts)[0]
                     ratio = 0.0
                     estimated = theta == 0.5 and len(history) >= 3
                     if estimated:
                         points = history[-3:] + [(ahead, found)]
                         error = step ** 3 * np.abs(divided([time for time, _ in points], [value for _, value in points])) / 2
-                        bound = RELTOL * np.maximum(np.abs(found), np.abs(charge)) + CHARGE_FLOOR
+                        bound = RELTOL * np.diagonal(capacitance, axis1=1, axis2=2) * vdd[:, None] + CHARGE_FLOOR
                         ratio = float((error / bound).max())
                     moves = np.abs(solved - unknown).max(axis=1) / (MOVE * vdd)
                     move = float(moves.max())
