@@ -82,12 +82,12 @@ BSIM4 adds its overlap and junction charges only in an analysis that integrates 
      - body charge, then drain charge
      - −0.40 V to +1.90 V
 
-Each is the charge that flowed into the terminal less the table's own channel charge at the same bias and less the charge that the table's junction current carried over the ramp. The same overlap stands on the gate-to-source side and the same junction on the source side, as the netlists give both ends of a transistor the same geometry. A gate-to-body overlap charge of more than 1e-3 of the gate-to-drain one is refused, as none is modelled (the kit's models give none). Past the −1.90 V end of its axis the overlap charge goes on along the end slope, which a fresh review found within 0.04 % of C_gg at V_GD of −1.97 and −2.30 V. A strict lookup past the junction axis raises, because the same extension was 4 to 8 % of C_gg off at V_DB = 3.7 V. Neither end is reached by these cells, whose bodies sit at the rails. The junction capacitance of the kit's models steps at zero bias (from 0.132 to 0.154 fF for the nfet_01v8 and from 0.156 to 0.247 fF for the pfet_01v8_hvt), and the charge, which is continuous, is what the table holds. The total charges sum to zero at every bias within 1e-3 of the largest (tests/test_transient.py), and their slopes agree with ngspice ``ac`` capacitances at three off-grid biases for each device, one of them under forward body bias, within 0.011 % of C_gg against a bound of 2 % (tests/test_extrinsic.py).
+Each is the charge that flowed into the terminal less the table's own channel charge at the same bias and less the charge that the table's junction current carried over the ramp. The same overlap stands on the gate-to-source side and the same junction on the source side, as the netlists give both ends of a transistor the same geometry. A gate-to-body overlap charge of more than 1e-3 of the gate-to-drain one is refused, as none is modelled (the kit's models give none). Past the −1.90 V end of its axis the overlap charge goes on along the end slope, which runs of the design review (row 6.9) found within 0.04 % of C_gg at V_GD of −1.97 and −2.30 V. A strict lookup past the junction axis raises, because the same extension was 4 to 8 % of C_gg off at V_DB = 3.7 V. Neither end is reached by these cells, whose bodies sit at the rails. The junction capacitance of the kit's models steps at zero bias (from 0.132 to 0.154 fF for the nfet_01v8 and from 0.156 to 0.247 fF for the pfet_01v8_hvt), and the charge, which is continuous, is what the table holds. The total charges sum to zero at every bias within 1e-3 of the largest (tests/test_transient.py), and their slopes agree with ngspice ``ac`` capacitances at three off-grid biases for each device, one of them under forward body bias, within 0.011 % of C_gg against a bound of 2 % (tests/test_extrinsic.py).
 
 Accuracy
 ~~~~~~~~
 
-``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases with V_BS at or below zero drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V, and at 40 more under forward body bias drawn with a second seed. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. Under forward body bias ngspice's junction current grows with the channel current (at V_BS = +0.31 V it lies 64 % above the table's with 123 µA in the channel, and equal to it with the channel off), which a table in V_BD alone cannot follow. There the junction bound is widened to 1e-6 of the channel current wherever that is the larger, which leaves a node's current unchanged to within a millionth. The figures below are shares of the bound, from ``make dc`` at commit aa18f51 (doc/results/table_accuracy_tt_25.csv).
+``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases with V_BS at or below zero drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V, and at 40 more under forward body bias drawn with a second seed. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. Under forward body bias ngspice's junction current grows with the channel current (at V_BS = +0.31 V it lies 64 % above the table's with 123 µA in the channel, and equal to it with the channel off), which a table in V_BD alone cannot follow. There the junction current is held to 1 % of itself or to 1e-6 of the channel current, whichever is larger, which holds a node's current to within a millionth. The figures below are shares of the bound over all 240 points, from ``.ci/run`` at commit b65d014 (doc/results/table_accuracy_tt_25.csv). Over the 200 reverse points they are the same as at commit aa18f51, before the forward planes, except the nfet current, which reaches 0.197 at a forward point.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ Accuracy
      - Charge
      - Least dI/dV_DS (S)
    * - nfet_01v8
-     - 0.174
+     - 0.197
      - 0.120
      - 0.354
      - 0.030
@@ -187,7 +187,7 @@ Agreement with ngspice
      - +0.070
      - +0.070
 
-The figures are from ``make dc`` at commit aa18f51, and doc/results/solver_agreement_tt_25.csv gives the worst error of each cell, arc, figure and supply. tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
+The figures are from ``make dc`` at commit aa18f51, and the same to the digits shown from ``.ci/run`` at commit b65d014. doc/results/solver_agreement_tt_25.csv, made at b65d014, gives the worst error of each cell, arc, figure and supply. tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
 
 A tenth of the gmin (1e-16 instead of 1e-15) moves inv_2's nominal VM at 0.15 V by 0.048 mV and its SNM by 0.072 mV in ngspice (tests/test_gmin.py, bound 0.5 mV).
 
@@ -249,9 +249,46 @@ Agreement with ngspice
 
 ``python -m cavmin transient inv_2 nor3_1`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the index of the written ntv library (build/char/ntv), nine points, and at 0.40 V and 1.80 V the middle slew and load of the same index. Each point runs nominal and with 8 samples at ±2σ, the first eight distinct instances of the fixed pairs of the DC agreement (two pairs can share an instance). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage.
 
-AGREEMENT_TABLE
+.. list-table::
+   :header-rows: 1
 
-FIGURES_SENTENCE doc/results/transient_agreement_tt_25.csv gives the worst error of each cell, arc, input edge and supply with the point where it falls. The worst delay errors of both cells at 0.70 V fall at the slowest input (1.38 µs for inv_2) and the 0.5 fF load, where the delay is a small part of the ramp.
+   * - Cell
+     - Supply (V)
+     - Edges
+     - Worst delay error (%)
+     - Worst slew error (%)
+   * - inv_2
+     - 0.70
+     - 162
+     - −0.22
+     - +0.14
+   * - inv_2
+     - 0.40
+     - 18
+     - −0.01
+     - +0.00
+   * - inv_2
+     - 1.80
+     - 18
+     - −0.05
+     - −0.18
+   * - nor3_1
+     - 0.70
+     - 486
+     - −0.25
+     - +0.34
+   * - nor3_1
+     - 0.40
+     - 54
+     - −0.06
+     - −0.06
+   * - nor3_1
+     - 1.80
+     - 54
+     - −0.11
+     - −0.36
+
+The figures are from ``.ci/run`` at commit b65d014, on 2 cores, where the stage took 368 s of solver CPU and 54 s of ngspice CPU. doc/results/transient_agreement_tt_25.csv gives the worst error of each cell, arc, input edge and supply with the point where it falls. The worst delay errors of both cells at 0.70 V fall at the slowest input (1.38 µs for inv_2) and the 0.5 fF load, where the delay is a small part of the ramp.
 
 tests/test_transient.py holds the hand case, a single nfet_01v8 held in saturation at V_GS = 0.7 V discharging 10 fF from 1.8 V, whose time to 1.0 V must match the integral of C(V)/I(V) over the tables within 1 % (3.3399 ns against 3.3398 ns). It also checks charge neutrality of both tables, a step refused at the cut limit and naming its case and time, a Newton failure that cuts the step and leaves the delay within 0.5 %, a ramp whose corners fall between the natural steps, a node held at the iterate limit, the smallest step, and missing or garbled charge tables. The swapped_device_tables fault below is caught as before.
 
@@ -260,7 +297,23 @@ Transient speed
 
 ``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python -m cavmin transientbench`` times inv_2 at 0.70 V on the middle slew and load, rising input, for batches of 1 and 128 samples of the 3σ Sobol set in one run (doc/results/transient_benchmark_inv_2.csv). The solver's CPU time is that of its own process after a warm-up that builds the splines, and ngspice's that of its runs.
 
-BENCHMARK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Solver (ms a sample)
+     - ngspice (ms a sample)
+     - ngspice over solver
+   * - 1
+     - 3381
+     - 283
+     - 0.084
+   * - 128
+     - 127
+     - 40
+     - 0.32
+
+The figures are from that command at commit b65d014. The solver is slower than ngspice on a transient, 12 times for one sample and 3.2 times per sample for 128, while it is faster on a DC curve. Its steps are shared by the whole batch, and each step costs four bicubic table lookups (current and charges on two V_BS planes) for every transistor, which ngspice replaces with one evaluation of the model. The delays of the two engines differ by at most 0.033 % on these samples.
 
 Planted faults
 --------------
