@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import cumulative_trapezoid
 from scipy.interpolate import CubicSpline, RectBivariateSpline
 
 from cavmin import CavminError, kit
@@ -157,7 +158,7 @@ def tabulate(device, process, temp, build):
         "device": device, "process": process, "temp": temp, "width": width, "length": length, "polarity": sign,
         "model_hash": model_hash, "ngspice": version(log), "gmin": kit.GMIN, "grid": grid(),
     }, indent=1) + "\n")
-    # the small-signal runs need the channel charges, and a table left without them is removed
+    # the ramps are read against the channel charges, and a table left without their charges is removed
     try:
         table |= extrinsic(device, process, temp, build, DeviceTable(npz))
     except BaseException:
@@ -192,7 +193,7 @@ def ramped(folder, driven):
     if abs(time[-1] - RAMP_TIME) > 1e-6 * RAMP_TIME or np.any(np.diff(time) <= 0):
         raise runner.RunFailed(f"{folder}: the ramp does not run from 0 to {RAMP_TIME:g} s")
     # a source's current flows out of the device, so the charge into each terminal is minus its integral
-    flowed = [-np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)]) for current in currents]
+    flowed = [-cumulative_trapezoid(current, time, initial=0.0) for current in currents]
     return RAMPS[driven] * time / RAMP_TIME, dict(zip(("gate", "drain", "body"), flowed))
 
 
@@ -216,17 +217,11 @@ def extrinsic(device, process, temp, build, table):
         # measured charges of a PMOS are mirrored into the table's own signs
         return {terminal: sign * np.interp(span, volts, charge) for terminal, charge in flowed.items()}
 
-    def leaked(voltage, time):
+    def leaked(voltage, driven):
         """Charge that the table's junction current carries from body to terminal over the ramp."""
-        current = table.junction(voltage)[0]
-        return np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+        return cumulative_trapezoid(table.junction(voltage)[0], np.abs(voltage) / RAMPS[driven] * RAMP_TIME, initial=0.0)
 
-    gate_axis = np.round(np.arange(0, round(RAMPS["gate"] / RAMP_STEP) + 1) * RAMP_STEP, 6)
-    drain_axis = np.round(np.arange(0, round(RAMPS["drain"] / RAMP_STEP) + 1) * RAMP_STEP, 6)
-    body_axis = np.round(np.arange(0, round(RAMPS["body"] / RAMP_STEP) + 1) * RAMP_STEP, 6)
-
-    def time(span, driven):
-        return span / RAMPS[driven] * RAMP_TIME
+    gate_axis, drain_axis, body_axis = (axis((0.0, RAMPS[name], RAMP_STEP)) for name in ("gate", "drain", "body"))
 
     # gate ramp: the drain takes minus the overlap charge, and the body none
     flowed = sampled("gate", gate_axis)
@@ -239,12 +234,12 @@ def extrinsic(device, process, temp, build, table):
     zero = np.zeros(len(drain_axis))
     channel = table.charges(zero, drain_axis, zero)
     overlap_down = flowed["gate"] - (channel[0] - channel[0][0])
-    junction_reverse = -(flowed["body"] - (channel[3] - channel[3][0]) - leaked(-drain_axis, time(drain_axis, "drain")))
+    junction_reverse = -(flowed["body"] - (channel[3] - channel[3][0]) - leaked(-drain_axis, "drain"))
     # body ramp: both junctions forward, the drain's own charge read at the drain
     flowed = sampled("body", body_axis)
     zero = np.zeros(len(body_axis))
     channel = table.charges(zero, zero, body_axis)
-    junction_forward = flowed["drain"] - (channel[1] - channel[1][0]) + leaked(body_axis, time(body_axis, "body"))
+    junction_forward = flowed["drain"] - (channel[1] - channel[1][0]) + leaked(body_axis, "body")
 
     if np.abs(gate_body).max() > GATE_BODY * np.abs(overlap_up).max():
         raise runner.RunFailed(f"{device}: a gate to body overlap charge of {np.abs(gate_body).max():.3g} C, which the charges "
@@ -510,11 +505,10 @@ class DeviceTable:
     def total_charges(self, vgs, vds, vbs, derivatives=False, strict=True):
         """The channel charges with the gate overlap and the drain and source junctions added, as charges does."""
         if not self.extrinsic:
-            raise CavminError(f"{self.name} table: no overlap and junction capacitance; run the tables stage again")
+            raise CavminError(f"{self.name} table: no overlap and junction charges; run the tables stage again")
         vgs, vds, vbs = (np.asarray(value, float) for value in np.broadcast_arrays(vgs, vds, vbs))
         vgs, vds, vbs = self._check((vgs, vds, vbs), self.bounds, strict)
         values, slopes = self.charges(vgs, vds, vbs, derivatives=True, strict=strict)
-        values, slopes = values.copy(), slopes.copy()
         # the overlap capacitance is flat past its axis, where the junction's is not
         drain_side, drain_overlap = self._capacitor("overlap_v", "overlap_q", vgs - vds, False)
         source_side, source_overlap = self._capacitor("overlap_v", "overlap_q", vgs, False)

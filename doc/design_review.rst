@@ -371,8 +371,8 @@ Building the transient changed the plan in five places: overlap and junction cha
    * - 6.12
      - The planted fault channel_charges_only was caught only at the table. The same fault placed in the transient's own charges passed tests/test_extrinsic.py and was caught only by the hand case (−2.3 % on a 1 % bound).
      - low
-     - Fixed: the fault's command runs the hand case as well.
-     - signoff/cavmin.toml
+     - Fixed: the same error in the transient's own charges is planted as a second fault, transient_channel_charges, whose command runs the hand case. The hand case cannot catch the first fault, whose integral takes the same table charges as the solver.
+     - signoff/cavmin.toml (channel_charges_only, transient_channel_charges)
    * - 6.13
      - ngspice's step of 1/400 of the window could hide a solver error. A step of 1/4000 moved ngspice's delay by at most 0.08 % at the worst point.
      - none

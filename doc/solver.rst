@@ -320,4 +320,6 @@ Planted faults
 
 tests/faults/swapped_device_tables.patch makes the solver use the NMOS current table for the PMOS of inv_2 and the PMOS table for its NMOS. signoff/cavmin.toml lists it as a [[fault]] whose command runs tests/test_solver_vm.py, which fails on the VM of inv_2 at 0.20 V (140.3 mV against 59.7 mV in ngspice on a planted copy of this work).
 
-tests/faults/channel_charges_only.patch makes the transient take the channel charges of the DC sweep alone, without the overlap and junction charges, which is the error that the first transient runs of this work made. It is listed as a [[fault]] whose command runs tests/test_extrinsic.py and the hand case of tests/test_transient.py. The first fails on the capacitances against an ngspice ``ac`` run (C_gg of the nfet_01v8 0.303 fF from the table against 0.623 fF from ngspice at the first bias, on a planted copy of this work).
+tests/faults/channel_charges_only.patch makes the transient take the channel charges of the DC sweep alone, without the overlap and junction charges, which is the error that the first transient runs of this work made. It is listed as a [[fault]] whose command runs tests/test_extrinsic.py, which fails on the capacitances against an ngspice ``ac`` run (C_gg of the nfet_01v8 0.303 fF from the table against 0.623 fF from ngspice at the first bias, on a planted copy of this work). The hand case of tests/test_transient.py cannot catch this fault, because its integral takes the same table charges as the solver.
+
+tests/faults/transient_channel_charges.patch makes the same error in the transient's own assembly of node charges, which takes the channel charges while the tables still carry the rest. It is listed as a [[fault]] whose command runs the hand case, which fails (3.263 ns from the solver against 3.340 ns by hand, on a planted copy of this work), while tests/test_extrinsic.py passes.

@@ -112,6 +112,50 @@ def test_job_count(monkeypatch):
     assert runner.workers() == 1
 
 
+# runs split over the workers
+
+@pytest.mark.parametrize("jobs, count, expected", [("2", 5, [[0, 1, 2], [3, 4]]), ("4", 2, [[0], [1]]), ("1", 3, [[0, 1, 2]])])
+def test_parts_are_consecutive_and_never_empty(monkeypatch, jobs, count, expected):
+    monkeypatch.setenv("CAVMIN_JOBS", jobs)
+    assert [[int(at) for at in part] for part in runner.parts(count)] == expected
+
+
+def test_parts_of_no_case_raise():
+    with pytest.raises(CavminError, match="no case to run"):
+        runner.parts(0)
+
+
+PART = """* the first case of each part prints its value
+v1 in 0 {value}
+r1 in 0 1k
+.control
+op
+wrdata case0.txt v(in)
+{second}
+quit
+.endc
+.end
+"""
+
+
+def test_run_in_parts_gives_each_case_its_own_file_in_order(tmp_path, monkeypatch):
+    monkeypatch.setenv("CAVMIN_JOBS", "2")
+
+    def deck(part):
+        second = f"alter v1 dc = {float(part[1] + 1):.9g}\nop\nwrdata case1.txt v(in)" if len(part) > 1 else ""
+        return PART.format(value=float(part[0] + 1), second=second)
+
+    files = runner.run_in_parts(3, tmp_path, deck, lambda at: f"case{at}.txt")
+    assert [path.parent.name for path in files] == ["part0", "part0", "part1"]
+    assert [float(np.loadtxt(path, ndmin=2)[0, 1]) for path in files] == [1.0, 2.0, 3.0]
+
+
+def test_run_in_parts_raises_on_a_file_that_a_part_did_not_write(tmp_path, monkeypatch):
+    monkeypatch.setenv("CAVMIN_JOBS", "1")
+    with pytest.raises(runner.RunFailed, match="wrote no case1.txt"):
+        runner.run_in_parts(2, tmp_path, lambda part: PART.format(value=1.0, second=""), lambda at: f"case{at}.txt")
+
+
 # a load kept open
 
 SESSION = """* resistor divider kept open

@@ -250,7 +250,7 @@ def test_a_strict_lookup_past_the_junction_axis_raises_and_a_loose_one_goes_on_s
 
 def test_total_charges_without_the_extrinsic_arrays_raise(tmp_path):
     table = tables.DeviceTable(write_table(tmp_path))
-    with pytest.raises(CavminError, match="no overlap and junction capacitance"):
+    with pytest.raises(CavminError, match="no overlap and junction charges"):
         table.total_charges(0.3, 0.07, -0.3)
 
 

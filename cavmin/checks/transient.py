@@ -79,7 +79,7 @@ def output_rises(state, edge):
     return (edge == "rise") == (state.sense == "positive_unate")
 
 
-def batches(model, states, points_found, shifts):
+def batches(states, points_found, shifts):
     """Cases grouped by supply and slew, each group on one time grid: [(vdd, slew, [(state, edge, load, sample)])]."""
     found = {}
     for vdd, slew, load in points_found:
@@ -152,7 +152,7 @@ def agreement(cell, process, temp, build, avts, device_tables):
     states = solver_check.states(cell)
     shifts = samples(cell, avts)
     rows, seconds = [], {"solver": 0.0, "ngspice": 0.0}
-    for vdd, slew, cases in batches(model, states, points(*index(cell, build)), shifts):
+    for vdd, slew, cases in batches(states, points(*index(cell, build)), shifts):
         name = f" at {vdd:g} V, slew {slew:.4g} s"
         corners, solved, spent, _ = solve_batch(model, vdd, slew, cases, shifts, thresholds, name)
         seconds["solver"] += spent

@@ -127,15 +127,6 @@ def run(cell, state, ramps, folder, process="tt", temp=25.0, gmin=kit.GMIN):
     folder = Path(folder)
     models, _ = kit.model_deck(process, folder / "models")
 
-    parts = runner.parts(len(ramps))
-    runs = []
-    for count, part in enumerate(parts):
-        text = deck(subcircuit, state, [ramps[at] for at in part], models, temp, gmin)
-        runs.append(runner.Run(folder / f"part{count}", text, tuple(f"case{at}.txt" for at in range(len(part)))))
-    runner.run_all(runs)
-
-    found = [None] * len(ramps)
-    for job, part in zip(runs, parts):
-        for at, index in enumerate(part):
-            found[index] = read(job.folder / f"case{at}.txt", ramps[index])
-    return found
+    files = runner.run_in_parts(len(ramps), folder, lambda part: deck(subcircuit, state, [ramps[at] for at in part], models, temp, gmin),
+                                lambda at: f"case{at}.txt")
+    return [read(path, ramp) for path, ramp in zip(files, ramps)]

@@ -156,7 +156,23 @@ class Session:
 
 def parts(count):
     """Indices 0 to count - 1 cut into one run of consecutive cases per worker, none of them empty."""
+    if count < 1:
+        raise CavminError("no case to run")
     return [list(part) for part in np.array_split(range(count), min(workers(), count))]
+
+
+def run_in_parts(count, folder, deck, name):
+    """The file of each of count cases, in case order, from one ngspice load per worker under folder/part<K>.
+
+    deck(indices) gives the deck of a part's cases and name(at) the file that it writes for its at-th case."""
+    jobs = [(Run(Path(folder) / f"part{number}", deck(part), tuple(name(at) for at in range(len(part)))), part)
+            for number, part in enumerate(parts(count))]
+    run_all([job for job, _ in jobs])
+    files = [None] * count
+    for job, part in jobs:
+        for at, index in enumerate(part):
+            files[index] = job.folder / name(at)
+    return files
 
 
 def run_all(runs):

@@ -135,18 +135,13 @@ def curves(cell, state, cases, folder, process="tt", temp=25.0, points=401, gmin
     folder = Path(folder)
     models, _ = kit.model_deck(process, folder / "models")
 
-    parts = runner.parts(len(cases))
-    runs = []
-    for number, part in enumerate(parts):
-        text = deck(subcircuit, state, [cases[at] for at in part], models, process, temp, points, gmin)
-        runs.append(runner.Run(folder / f"part{number}", text, tuple(f"case{at}.raw" for at in range(len(part)))))
-    runner.run_all(runs)
+    files = runner.run_in_parts(len(cases), folder,
+                                lambda part: deck(subcircuit, state, [cases[at] for at in part], models, process, temp, points, gmin),
+                                lambda at: f"case{at}.raw")
 
     inputs, outputs = np.empty((len(cases), points)), np.empty((len(cases), points))
-    for run, part in zip(runs, parts):
-        for at, index in enumerate(part):
-            path = run.folder / f"case{at}.raw"
-            sweep, output = read_raw(path, (SWEEP, f"v({node(state.output)})"), points)
-            check_sweep(sweep, cases[index][0], points, path)
-            inputs[index], outputs[index] = sweep, output
+    for index, path in enumerate(files):
+        sweep, output = read_raw(path, (SWEEP, f"v({node(state.output)})"), points)
+        check_sweep(sweep, cases[index][0], points, path)
+        inputs[index], outputs[index] = sweep, output
     return inputs, outputs
