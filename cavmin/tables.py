@@ -433,6 +433,18 @@ class DeviceTable:
     def _splines(self, grids):
         return Patches(self.vgs, self.vds, grids)
 
+    def patches(self, quantity):
+        """The bicubic patches of the transformed current ("current") or of the four charges' planes ("charges")."""
+        if quantity == "current":
+            if self._current_splines is None:
+                self._current_splines = self._splines(self._transformed())
+            return self._current_splines
+        if quantity == "charges":
+            if self._charge_splines is None:
+                self._charge_splines = self._splines(self.charge_table.reshape(-1, len(self.vgs), len(self.vds)))
+            return self._charge_splines
+        raise CavminError(f"{self.name} table: no patches of {quantity!r}")
+
     def _blend(self, patches, vgs, vds, vbs, derivatives, offset=0):
         """Cubic in V_GS and V_DS on each V_BS plane, linear between planes; offset picks a stack of planes."""
         below = np.clip(np.searchsorted(self.vbs, vbs, side="right") - 1, 0, len(self.vbs) - 2)
@@ -451,11 +463,9 @@ class DeviceTable:
         strict=False takes a bias outside the grid onto its edge instead of raising, for Newton iterates only."""
         vgs, vds, vbs = (np.asarray(value, float) for value in np.broadcast_arrays(vgs, vds, vbs))
         vgs, vds, vbs = self._check((vgs, vds, vbs), self.bounds, strict)
-        if self._current_splines is None:
-            self._current_splines = self._splines(self._transformed())
         shape = vgs.shape
         vgs, vds, vbs = vgs.ravel(), vds.ravel(), vbs.ravel()
-        level, slopes = self._blend(self._current_splines, vgs, vds, vbs, derivatives)
+        level, slopes = self._blend(self.patches("current"), vgs, vds, vbs, derivatives)
         conductance = FEMTOAMP * np.sinh(level)
         spread = -np.expm1(-vds / self.thermal)
         current = conductance * spread
@@ -473,13 +483,11 @@ class DeviceTable:
         With derivatives, also their slopes against V_GS, V_DS and V_BS, shape (4, 3, ...)."""
         vgs, vds, vbs = (np.asarray(value, float) for value in np.broadcast_arrays(vgs, vds, vbs))
         vgs, vds, vbs = self._check((vgs, vds, vbs), self.bounds, strict)
-        if self._charge_splines is None:
-            self._charge_splines = self._splines(self.charge_table.reshape(-1, len(self.vgs), len(self.vds)))
         shape = vgs.shape
         # the four charges are one stack of planes, so all of them are looked up in one pass
         count = vgs.size
         offset = np.repeat(np.arange(len(CHARGES)) * len(self.vbs), count)
-        value, slopes = self._blend(self._charge_splines, np.tile(vgs.ravel(), len(CHARGES)), np.tile(vds.ravel(), len(CHARGES)),
+        value, slopes = self._blend(self.patches("charges"), np.tile(vgs.ravel(), len(CHARGES)), np.tile(vds.ravel(), len(CHARGES)),
                                     np.tile(vbs.ravel(), len(CHARGES)), derivatives, offset)
         values = value.reshape((len(CHARGES),) + shape)
         if not derivatives:

@@ -114,8 +114,9 @@ def test_job_count(monkeypatch):
 
 # runs split over the workers
 
-@pytest.mark.parametrize("jobs, count, expected", [("2", 5, [[0, 1, 2], [3, 4]]), ("4", 2, [[0], [1]]), ("1", 3, [[0, 1, 2]])])
-def test_parts_are_consecutive_and_never_empty(monkeypatch, jobs, count, expected):
+@pytest.mark.parametrize("jobs, count, expected", [("2", 5, [[0, 2, 4], [1, 3]]), ("4", 2, [[0], [1]]), ("1", 3, [[0, 1, 2]]),
+                                                  ("3", 7, [[0, 3, 6], [1, 4], [2, 5]])])
+def test_parts_are_dealt_in_turn_and_never_empty(monkeypatch, jobs, count, expected):
     monkeypatch.setenv("CAVMIN_JOBS", jobs)
     assert [[int(at) for at in part] for part in runner.parts(count)] == expected
 
@@ -146,7 +147,7 @@ def test_run_in_parts_gives_each_case_its_own_file_in_order(tmp_path, monkeypatc
         return PART.format(value=float(part[0] + 1), second=second)
 
     files = runner.run_in_parts(3, tmp_path, deck, lambda at: f"case{at}.txt")
-    assert [path.parent.name for path in files] == ["part0", "part0", "part1"]
+    assert [path.parent.name for path in files] == ["part0", "part1", "part0"]
     assert [float(np.loadtxt(path, ndmin=2)[0, 1]) for path in files] == [1.0, 2.0, 3.0]
 
 

@@ -411,9 +411,10 @@ def test_mux2i_1_select_arc_at_1v8_solves_and_matches_ngspice(device_tables, tmp
     assert abs(solver - ngspice) <= solver_check.BOUND
 
 
-def test_a_batch_split_into_blocks_gives_the_same_curves(inv_2, monkeypatch):
+def test_curves_of_one_batch_equal_curves_solved_alone(inv_2):
+    # each curve starts afresh from mid-supply, so no curve of a batch takes its start from the curve before
     supplies = [0.15, 0.3, 0.7]
     shifts = np.array([[0.03, -0.01, 0.0, 0.02], [0.0, 0.0, 0.0, 0.0], [-0.02, 0.01, 0.03, -0.03]])
     whole = inv_2.transfer(inv_state(), supplies, shifts, 41)[1]
-    monkeypatch.setattr(dc, "BLOCK", 7)
-    assert np.array_equal(inv_2.transfer(inv_state(), supplies, shifts, 41)[1], whole)
+    for at, vdd in enumerate(supplies):
+        assert np.array_equal(inv_2.transfer(inv_state(), [vdd], shifts[at:at + 1], 41)[1][0], whole[at])

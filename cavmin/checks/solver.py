@@ -7,7 +7,7 @@ import pandas as pd
 from cavmin import CavminError, kit, margins, mismatch
 from cavmin.arcs import cell_states
 from cavmin.solver import dc
-from cavmin.spice import transfer
+from cavmin.spice import runner, transfer
 
 SUPPLIES = (0.10, 0.15, 0.20, 0.30, 0.50, 0.70, 1.80)
 SAMPLES = 8
@@ -88,26 +88,31 @@ def worst(frame, figure, below=None):
 
 
 def agreement(cell, process, temp, build, avts, device_tables):
-    """Solver against ngspice over every arc state, supply and fixed sample of one cell; returns (frame, seconds)."""
+    """Solver against ngspice over every arc state, supply and fixed sample of one cell; returns (frame, seconds).
+
+    The ngspice loads of every arc state share one pool, so that no worker waits for the slowest load of a state."""
     cell = kit.short_name(cell)
     model = dc.Cell(cell, device_tables)
     curves = cases(cell, avts)
     supplies = np.array([vdd for vdd, *_ in curves])
     shifts = np.array([values for *_, values in curves])
     keys = [(vdd, sample, instance) for vdd, sample, instance, _ in curves]
-    frames, seconds = [], {"solver": 0.0, "ngspice": 0.0}
+    seconds = {"solver": 0.0, "ngspice": 0.0}
+    mine, runs, readers = {}, [], {}
     for state in states(cell):
         start = time.perf_counter()
-        inputs, outputs = model.transfer(state, supplies, shifts, POINTS)
+        mine[state] = figures(state, keys, *model.transfer(state, supplies, shifts, POINTS))
         seconds["solver"] += time.perf_counter() - start
-        mine = figures(state, keys, inputs, outputs)
-        start = time.perf_counter()
         folder = Path(build) / "runs" / "agreement" / f"{cell}_{state.pin}"
-        spice_inputs, spice_outputs = transfer.curves(cell, state, [(vdd, dict(zip(model.names, values))) for vdd, values in
-                                                                   zip(supplies, shifts)], folder, process, temp, POINTS)
-        seconds["ngspice"] += time.perf_counter() - start
-        theirs = figures(state, keys, spice_inputs, spice_outputs)
-        frame = compare(mine, theirs)
+        planned, readers[state] = transfer.planned(cell, state, [(vdd, dict(zip(model.names, values))) for vdd, values in
+                                                                 zip(supplies, shifts)], folder, process, temp, POINTS)
+        runs += planned
+    start = time.perf_counter()
+    runner.run_all(runs)
+    seconds["ngspice"] += time.perf_counter() - start
+    frames = []
+    for state in states(cell):
+        frame = compare(mine[state], figures(state, keys, *readers[state]()))
         frame.insert(0, "arc", arc_name(state))
         frame.insert(0, "cell", cell)
         frames.append(frame)

@@ -3,14 +3,15 @@ from dataclasses import dataclass
 import numpy as np
 
 from cavmin import CavminError, kit, tables
+from cavmin.solver import kernel
 from cavmin.spice.transfer import checked_points, checked_state
 
 ITERATIONS = 50
 # the largest change of a node voltage in one Newton step
 STEP_LIMIT = 0.1
 TOLERANCE = 1e-9
-# cases solved together, which holds a batch near half a gigabyte whatever the number of curves
-BLOCK = 50_000
+# a curve's points are solved one after another from the points before, and every tenth from mid-supply again
+RESTART = 10
 # gmin stepping from a conductance that swamps every channel down to none at all
 GMIN_STEPS = tuple(10.0 ** -exponent for exponent in range(3, 19)) + (0.0,)
 
@@ -34,6 +35,8 @@ class Group:
 
 class Cell:
     """Nodal equations of one cell on the device tables: supplies and inputs known, outputs and inner nets unknown."""
+
+    with_charges = False
 
     def __init__(self, cell, device_tables):
         self.subcircuit = cell if isinstance(cell, kit.Subcircuit) else kit.read_cell(cell)
@@ -59,6 +62,14 @@ class Cell:
             self.groups.append(Group(device_tables[model], kit.polarity(model), np.array([at for at, _ in members]),
                                      *(np.array([index[getattr(device, terminal)] for _, device in members])
                                        for terminal in ("drain", "gate", "source", "body"))))
+        self.packed = kernel.pack([device_tables[model] for model in models], self.with_charges)
+        devices = self.subcircuit.devices
+        unknown = np.full(self.nodes, -1)
+        unknown[self.known:] = np.arange(len(self.unknown))
+        self.netlist = kernel.Netlist(np.array([models.index(device.model) for device in devices]),
+                                      np.array([float(kit.polarity(device.model)) for device in devices]),
+                                      *(np.array([index[getattr(device, terminal)] for device in devices])
+                                        for terminal in ("drain", "gate", "source", "body")), unknown, self.known)
 
     # node voltages
 
@@ -110,29 +121,24 @@ class Cell:
         jacobian = jacobian[:, self.known:, self.known:] + conductance * np.eye(count)
         return residual, jacobian
 
-    def newton(self, vdd, inputs, guess, shifts, conductance=0.0):
-        """Newton iteration with step limiting; returns (unknowns, converged mask)."""
-        unknown = np.clip(guess.copy(), 0.0, vdd[:, None])
-        active = np.ones(len(vdd), bool)
-        for _ in range(ITERATIONS):
-            pick = np.flatnonzero(active)
-            if not len(pick):
-                break
-            residual, jacobian = self.equations(vdd[pick], inputs[pick], unknown[pick], shifts[pick], conductance, strict=False)
-            try:
-                step = -np.linalg.solve(jacobian, residual[..., None])[..., 0]
-            except np.linalg.LinAlgError:
-                step = -np.stack([np.linalg.lstsq(matrix, vector, rcond=None)[0] for matrix, vector in zip(jacobian, residual)])
-            largest = np.abs(step).max(axis=1)
-            # each node is limited on its own, because one scale for all would let a node pinned at a rail and
-            # pushing outward freeze every other node of the case
-            unknown[pick] = np.clip(unknown[pick] + np.clip(step, -STEP_LIMIT, STEP_LIMIT), 0.0, vdd[pick, None])
-            active[pick[largest < TOLERANCE]] = False
-        return unknown, ~active
+    def newton(self, vdd, inputs, guess, shifts, conductance=0.0, curve=0):
+        """Newton iteration with step limiting in the compiled kernel; returns (unknowns, converged mask).
 
-    def solve(self, vdd, inputs, guess, shifts):
+        With curve > 0 the cases are curves of that many points in order, each point started on the straight line
+        through the two points before and every RESTART-th point from its guess. A singular Jacobian stops a case
+        unconverged, so that gmin stepping takes it."""
+        vdd, inputs, guess, shifts = (np.ascontiguousarray(value, float) for value in (vdd, inputs, guess, shifts))
+        unknown = np.empty_like(guess)
+        converged = np.zeros(len(vdd), bool)
+        count = len(self.unknown)
+        kernel.newton(self.packed, self.netlist, vdd, inputs, guess, shifts, float(conductance), ITERATIONS, STEP_LIMIT,
+                      TOLERANCE, curve, RESTART, unknown, converged, np.empty(self.nodes), np.empty(count),
+                      np.empty((count, count)), np.empty(count))
+        return unknown, converged
+
+    def solve(self, vdd, inputs, guess, shifts, curve=0):
         """Operating points of a batch: plain Newton from the guess, and gmin stepping for the cases it misses."""
-        unknown, done = self.newton(vdd, inputs, guess, shifts)
+        unknown, done = self.newton(vdd, inputs, guess, shifts, curve=curve)
         if not done.all():
             pick = np.flatnonzero(~done)
             stepped = guess[pick]
@@ -143,16 +149,23 @@ class Cell:
                     raise NoConvergence(f"{self.short}: no operating point within {ITERATIONS} iterations at gmin {conductance:g} S "
                                         f"(case {case}: VDD {vdd[case]:.6g} V, inputs {inputs[case].round(6).tolist()})")
             unknown[pick] = stepped
-        # an iterate may stray off the tables, a solution may not
-        self.equations(vdd, inputs, unknown, shifts)
+        self.on_tables(vdd, inputs, unknown, shifts)
         return unknown
+
+    def on_tables(self, vdd, inputs, unknown, shifts):
+        """Raises where a bias of a solution lies off the tables; an iterate may stray off them, a solution may not."""
+        voltage = self.voltages(vdd, inputs, unknown)
+        for group in self.groups:
+            _, *bias = self.biases(group, voltage, shifts)
+            group.table._check(bias, group.table.bounds)
+            body, drain, source = (group.polarity * voltage[:, nodes] for nodes in (group.body, group.drain, group.source))
+            group.table._check([np.stack([body - drain, body - source])], [tables.Bounds("V_BD", group.table.vj[0], group.table.vj[-1])])
 
     def transfer(self, state, vdd, shifts, points=401):
         """Output of one arc state against its input swept from 0 to VDD in equal steps; arrays (cases, points).
 
-        Every point of every curve is solved from mid-supply in blocks of BLOCK points, because a static gate has
-        exactly one operating point for each input and a large batch costs far less a case than a sweep from point
-        to point."""
+        Each point starts from the points before it and every RESTART-th point from mid-supply. A static gate has
+        exactly one operating point for each input, so the start changes only the iterations that Newton takes."""
         vdd = np.asarray(vdd, float)
         shifts = np.asarray(shifts, float)
         if vdd.ndim != 1 or not len(vdd):
@@ -171,11 +184,7 @@ class Cell:
         guess = np.full((len(supply), len(self.unknown)), 0.5) * supply[:, None]
         shifts = np.repeat(shifts, points, axis=0)
         column = self.unknown.index(state.output)
-        outputs = np.empty(len(supply))
-        for start in range(0, len(supply), BLOCK):
-            part = slice(start, start + BLOCK)
-            outputs[part] = self.solve(supply[part], inputs[part], guess[part], shifts[part])[:, column]
-        outputs = outputs.reshape(len(vdd), points)
+        outputs = self.solve(supply, inputs, guess, shifts, curve=points)[:, column].reshape(len(vdd), points)
         return fraction[None, :] * vdd[:, None], outputs
 
 

@@ -155,23 +155,34 @@ class Session:
 
 
 def parts(count):
-    """Indices 0 to count - 1 cut into one run of consecutive cases per worker, none of them empty."""
+    """Indices 0 to count - 1 dealt out to one run per worker in turn, none of them empty.
+
+    Dealing rather than cutting gives every run its share of each kind of case, so that the runs of a batch ordered
+    by supply take about the same time (a dc sweep at 0.10 V takes three times as long as one at 1.80 V)."""
     if count < 1:
         raise CavminError("no case to run")
-    return [list(part) for part in np.array_split(range(count), min(workers(), count))]
+    loads = min(workers(), count)
+    return [list(range(first, count, loads)) for first in range(loads)]
+
+
+def planned(count, folder, deck, name):
+    """The runs of count cases, one ngspice load per worker under folder/part<K>, and the file of each case in case
+    order that the runs will write.
+
+    deck(indices) gives the deck of a part's cases and name(at) the file that it writes for its at-th case."""
+    runs, files = [], [None] * count
+    for number, part in enumerate(parts(count)):
+        run = Run(Path(folder) / f"part{number}", deck(part), tuple(name(at) for at in range(len(part))))
+        runs.append(run)
+        for at, index in enumerate(part):
+            files[index] = run.folder / name(at)
+    return runs, files
 
 
 def run_in_parts(count, folder, deck, name):
-    """The file of each of count cases, in case order, from one ngspice load per worker under folder/part<K>.
-
-    deck(indices) gives the deck of a part's cases and name(at) the file that it writes for its at-th case."""
-    jobs = [(Run(Path(folder) / f"part{number}", deck(part), tuple(name(at) for at in range(len(part)))), part)
-            for number, part in enumerate(parts(count))]
-    run_all([job for job, _ in jobs])
-    files = [None] * count
-    for job, part in jobs:
-        for at, index in enumerate(part):
-            files[index] = job.folder / name(at)
+    """The file of each of count cases, in case order, from one ngspice load per worker under folder/part<K>."""
+    runs, files = planned(count, folder, deck, name)
+    run_all(runs)
     return files
 
 

@@ -123,25 +123,34 @@ def read_raw(path, vectors, points):
     return values
 
 
-def curves(cell, state, cases, folder, process="tt", temp=25.0, points=401, gmin=kit.GMIN):
-    """Input and output voltages, each of shape (cases, points), of dc sweeps of the input of state from 0 to vdd.
-
-    cases holds (vdd, shifts), with shifts mapping a device of the kit netlist (X0) to its threshold shift in volts.
-    The batch is cut into one run per worker, each a single ngspice load, and the case order is kept."""
+def planned(cell, state, cases, folder, process="tt", temp=25.0, points=401, gmin=kit.GMIN):
+    """The ngspice runs of curves() and the function that reads their curves once they have run."""
     points = checked_points(points)
     subcircuit = kit.read_cell(cell)
     state = checked_state(subcircuit, state)
     cases = checked_cases(subcircuit, cases)
     folder = Path(folder)
     models, _ = kit.model_deck(process, folder / "models")
+    runs, files = runner.planned(len(cases), folder,
+                                 lambda part: deck(subcircuit, state, [cases[at] for at in part], models, process, temp, points, gmin),
+                                 lambda at: f"case{at}.raw")
 
-    files = runner.run_in_parts(len(cases), folder,
-                                lambda part: deck(subcircuit, state, [cases[at] for at in part], models, process, temp, points, gmin),
-                                lambda at: f"case{at}.raw")
+    def read():
+        inputs, outputs = np.empty((len(cases), points)), np.empty((len(cases), points))
+        for index, path in enumerate(files):
+            sweep, output = read_raw(path, (SWEEP, f"v({node(state.output)})"), points)
+            check_sweep(sweep, cases[index][0], points, path)
+            inputs[index], outputs[index] = sweep, output
+        return inputs, outputs
 
-    inputs, outputs = np.empty((len(cases), points)), np.empty((len(cases), points))
-    for index, path in enumerate(files):
-        sweep, output = read_raw(path, (SWEEP, f"v({node(state.output)})"), points)
-        check_sweep(sweep, cases[index][0], points, path)
-        inputs[index], outputs[index] = sweep, output
-    return inputs, outputs
+    return runs, read
+
+
+def curves(cell, state, cases, folder, process="tt", temp=25.0, points=401, gmin=kit.GMIN):
+    """Input and output voltages, each of shape (cases, points), of dc sweeps of the input of state from 0 to vdd.
+
+    cases holds (vdd, shifts), with shifts mapping a device of the kit netlist (X0) to its threshold shift in volts.
+    The batch is dealt out to one run per worker, each a single ngspice load, and the case order is kept."""
+    runs, read = planned(cell, state, cases, folder, process, temp, points, gmin)
+    runner.run_all(runs)
+    return read()

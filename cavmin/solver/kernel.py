@@ -1,0 +1,420 @@
+import math
+from typing import NamedTuple
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from cavmin import CavminError
+
+try:
+    import numba
+except ImportError as error:
+    raise CavminError(f"the solver's compiled kernel needs numba ({error}); install requirements.txt") from None
+
+FEMTOAMP = 1e-15
+# the extrinsic charges past their axes, as DeviceTable._capacitor takes them
+EXTRINSIC = (("overlap_v", "overlap_q"), ("junction_v", "junction_q"))
+
+jit = numba.njit(cache=True, nogil=True, error_model="numpy", _nrt=False)
+# the helpers are inlined into the kernels, because a call that passes the packed tables counts references on every
+# array it holds, which cost more than the lookup itself
+inline = numba.njit(cache=True, nogil=True, error_model="numpy", inline="always", _nrt=False)
+
+
+class Axis(NamedTuple):
+    """A rising axis with a uniform index of its intervals, so that a lookup reads the hint and steps at most a
+    point or two instead of searching."""
+
+    points: np.ndarray
+    start: float
+    inverse: float
+    hint: np.ndarray
+
+
+def indexed(points):
+    points = np.ascontiguousarray(points, float)
+    step = float(np.diff(points).min())
+    cells = int(np.ceil((points[-1] - points[0]) / step)) + 1
+    starts = points[0] + step * np.arange(cells)
+    hint = np.clip(np.searchsorted(points, starts, side="right") - 1, 0, len(points) - 2)
+    return Axis(points, float(points[0]), 1.0 / step, hint)
+
+
+class Packed(NamedTuple):
+    """Every device kind of a cell on one grid, stacked along a first axis of kinds, as the kernels read them."""
+
+    vgs: Axis
+    vds: Axis
+    vbs: Axis
+    # bicubic corners (value, d/dV_GS, d/dV_DS, cross slope) of each plane: (kinds, planes, V_GS, V_DS, 4)
+    current: np.ndarray
+    # the four charges' planes one after another: (kinds, 4·planes, V_GS, V_DS, 4)
+    charges: np.ndarray
+    # spline breakpoints and coefficients (kinds, 4, intervals) of asinh(J/1 fA) against V_BD
+    vj: Axis
+    junction: np.ndarray
+    # overlap charge against V_GD and junction charge against V_DB, with their values at 0 V
+    overlap_v: Axis
+    overlap: np.ndarray
+    overlap_origin: np.ndarray
+    junction_v: Axis
+    junction_charge: np.ndarray
+    junction_origin: np.ndarray
+    thermal: np.ndarray
+
+
+def shared(tables, axes):
+    """The given axes of the tables, which every table must share."""
+    found = []
+    for name, axis in axes:
+        first = axis(tables[0])
+        if any(not np.array_equal(axis(table), first) for table in tables[1:]):
+            raise CavminError(f"the device tables of one cell must share their {name} axis for the compiled kernel")
+        found.append(np.ascontiguousarray(first))
+    return found
+
+
+def spline(axis, values):
+    """Coefficients (4, intervals) of the cubic spline that scipy's CubicSpline puts through the values."""
+    return np.ascontiguousarray(CubicSpline(axis, values).c)
+
+
+def pack(tables, with_charges=False):
+    """The tables of a cell's device kinds, in the order given, for the kernels. The charges, whose patches take
+    seconds to build, are packed only when asked for, and then every table must hold its overlap and junction charges."""
+    tables = list(tables)
+    vgs, vds, vbs, vj = shared(tables, [(name, lambda table, name=name: getattr(table, name))
+                                        for name in ("vgs", "vds", "vbs", "vj")])
+    current = np.stack([table.patches("current").corners for table in tables])
+    junction = np.stack([spline(table.vj, np.arcsinh(table.junction_table / FEMTOAMP)) for table in tables])
+    kinds = len(tables)
+    charges = np.zeros((kinds, 1, 2, 2, 4))
+    extrinsic = [indexed([0.0, 1.0]), np.zeros((kinds, 4, 1)), np.zeros(kinds)] * 2
+    if with_charges:
+        if missing := [table.name for table in tables if not table.extrinsic]:
+            raise CavminError(f"{missing[0]} table: no overlap and junction charges; run the tables stage again")
+        charges = np.stack([table.patches("charges").corners for table in tables])
+        extrinsic = []
+        for axis_key, value_key in EXTRINSIC:
+            (axis,) = shared(tables, [(axis_key, lambda table, key=axis_key: table.extrinsic[key])])
+            values = [table.extrinsic[value_key] for table in tables]
+            origins = [float(CubicSpline(axis, value)(0.0)) for value in values]
+            extrinsic += [indexed(axis), np.stack([spline(axis, value) for value in values]), np.array(origins)]
+    return Packed(indexed(vgs), indexed(vds), indexed(vbs), np.ascontiguousarray(current), np.ascontiguousarray(charges),
+                  indexed(vj), junction, *extrinsic, np.array([table.thermal for table in tables]))
+
+
+# lookups
+
+@inline
+def interval(axis, value):
+    """The interval of an axis that holds value, as searchsorted(side="right") − 1 gives it, the end intervals taking
+    whatever lies beyond them."""
+    points = axis.points
+    cell = min(max(int((value - axis.start) * axis.inverse), 0), len(axis.hint) - 1) if value == value else 0
+    at = axis.hint[cell]
+    while at < len(points) - 2 and points[at + 1] <= value:
+        at += 1
+    while at > 0 and points[at] > value:
+        at -= 1
+    return at
+
+
+@inline
+def blended(corners, kind, offset, vgs_axis, vds_axis, vbs_axis, vgs, vds, vbs):
+    """Value and slopes against V_GS, V_DS and V_BS, bicubic on the two V_BS planes around vbs (from offset on) and
+    linear between them."""
+    column, row, below = interval(vgs_axis, vgs), interval(vds_axis, vds), interval(vbs_axis, vbs)
+    gates, drains, bodies = vgs_axis.points, vds_axis.points, vbs_axis.points
+    width, height = gates[column + 1] - gates[column], drains[row + 1] - drains[row]
+    s, t = (vgs - gates[column]) / width, (vds - drains[row]) / height
+
+    # hermite basis of both ends in each axis, the slope terms scaled by the interval
+    s2, t2 = s * s, t * t
+    s3, t3 = s2 * s, t2 * t
+    hx0, hx1 = 2 * s3 - 3 * s2 + 1, -2 * s3 + 3 * s2
+    gx0, gx1 = width * (s3 - 2 * s2 + s), width * (s3 - s2)
+    dhx0 = (6 * s2 - 6 * s) / width
+    dgx0, dgx1 = 3 * s2 - 4 * s + 1, 3 * s2 - 2 * s
+    hy0, hy1 = 2 * t3 - 3 * t2 + 1, -2 * t3 + 3 * t2
+    gy0, gy1 = height * (t3 - 2 * t2 + t), height * (t3 - t2)
+    dhy0 = (6 * t2 - 6 * t) / height
+    dgy0, dgy1 = 3 * t2 - 4 * t + 1, 3 * t2 - 2 * t
+
+    first = plane_at(corners, kind, offset + below, column, row, hx0, hx1, gx0, gx1, dhx0, dgx0, dgx1, hy0, hy1, gy0, gy1,
+                     dhy0, dgy0, dgy1)
+    second = plane_at(corners, kind, offset + below + 1, column, row, hx0, hx1, gx0, gx1, dhx0, dgx0, dgx1, hy0, hy1, gy0,
+                      gy1, dhy0, dgy0, dgy1)
+    planes = bodies[below + 1] - bodies[below]
+    share = (vbs - bodies[below]) / planes
+    return (first[0] + share * (second[0] - first[0]), first[1] + share * (second[1] - first[1]),
+            first[2] + share * (second[2] - first[2]), (second[0] - first[0]) / planes)
+
+
+@inline
+def corners_of(corners, kind, plane, column, row):
+    return (corners[kind, plane, column, row, 0], corners[kind, plane, column, row, 1], corners[kind, plane, column, row, 2],
+            corners[kind, plane, column, row, 3])
+
+
+@inline
+def plane_at(corners, kind, plane, column, row, hx0, hx1, gx0, gx1, dhx0, dgx0, dgx1, hy0, hy1, gy0, gy1, dhy0, dgy0, dgy1):
+    """Value and slopes of one plane's patch from the hermite basis of both axes."""
+    c00, c01 = corners_of(corners, kind, plane, column, row), corners_of(corners, kind, plane, column, row + 1)
+    c10, c11 = corners_of(corners, kind, plane, column + 1, row), corners_of(corners, kind, plane, column + 1, row + 1)
+
+    # along V_DS at both V_GS ends, the value and the V_GS slope, then across V_GS
+    value0 = c00[0] * hy0 + c00[2] * gy0 + c01[0] * hy1 + c01[2] * gy1
+    slope0 = c00[1] * hy0 + c00[3] * gy0 + c01[1] * hy1 + c01[3] * gy1
+    value1 = c10[0] * hy0 + c10[2] * gy0 + c11[0] * hy1 + c11[2] * gy1
+    slope1 = c10[1] * hy0 + c10[3] * gy0 + c11[1] * hy1 + c11[3] * gy1
+    rise0 = (c00[0] - c01[0]) * dhy0 + c00[2] * dgy0 + c01[2] * dgy1
+    lean0 = (c00[1] - c01[1]) * dhy0 + c00[3] * dgy0 + c01[3] * dgy1
+    rise1 = (c10[0] - c11[0]) * dhy0 + c10[2] * dgy0 + c11[2] * dgy1
+    lean1 = (c10[1] - c11[1]) * dhy0 + c10[3] * dgy0 + c11[3] * dgy1
+    return (value0 * hx0 + slope0 * gx0 + value1 * hx1 + slope1 * gx1, (value0 - value1) * dhx0 + slope0 * dgx0 + slope1 * dgx1,
+            rise0 * hx0 + lean0 * gx0 + rise1 * hx1 + lean1 * gx1)
+
+
+@inline
+def sinh_cosh(level):
+    # one exponential serves both, except near zero, where the difference would cancel
+    if abs(level) < 0.5:
+        return math.sinh(level), math.cosh(level)
+    grown = math.exp(level)
+    shrunk = 1.0 / grown
+    return 0.5 * (grown - shrunk), 0.5 * (grown + shrunk)
+
+
+@inline
+def clipped(value, axis):
+    return min(max(value, axis.points[0]), axis.points[-1])
+
+
+@inline
+def current(packed, kind, vgs, vds, vbs):
+    """Channel current for V_DS ≥ 0 and its slopes against V_GS, V_DS and V_BS, the biases taken onto the grid."""
+    vgs, vds, vbs = clipped(vgs, packed.vgs), clipped(vds, packed.vds), clipped(vbs, packed.vbs)
+    level, by_gate, by_drain, by_body = blended(packed.current, kind, 0, packed.vgs, packed.vds, packed.vbs, vgs, vds, vbs)
+    thermal = packed.thermal[kind]
+    sinh, cosh = sinh_cosh(level)
+    conductance, scale = FEMTOAMP * sinh, FEMTOAMP * cosh
+    spread = -math.expm1(-vds / thermal)
+    return (conductance * spread, scale * by_gate * spread, scale * by_drain * spread + conductance * (1 - spread) / thermal,
+            scale * by_body * spread)
+
+
+@inline
+def polynomial(axis, coefficients, kind, value):
+    """Value and slope of a cubic spline in scipy's piecewise form at value."""
+    at = interval(axis, value)
+    step = value - axis.points[at]
+    c0, c1, c2, c3 = (coefficients[kind, 0, at], coefficients[kind, 1, at], coefficients[kind, 2, at],
+                      coefficients[kind, 3, at])
+    return ((c0 * step + c1) * step + c2) * step + c3, (3 * c0 * step + 2 * c1) * step + c2
+
+
+@inline
+def junction(packed, kind, voltage):
+    """Current from body into a terminal at body-to-terminal voltage, and its slope, the voltage taken onto the grid."""
+    level, slope = polynomial(packed.vj, packed.junction, kind, clipped(voltage, packed.vj))
+    sinh, cosh = sinh_cosh(level)
+    return FEMTOAMP * sinh, FEMTOAMP * cosh * slope
+
+
+@inline
+def capacitor(axis, coefficients, origin, kind, voltage):
+    """Charge from 0 V and capacitance of an extrinsic capacitor, going on along the end slope past its axis."""
+    inside = clipped(voltage, axis)
+    value, capacitance = polynomial(axis, coefficients, kind, inside)
+    return value - origin[kind] + capacitance * (voltage - inside), capacitance
+
+
+@inline
+def charges(packed, kind, vgs, vds, vbs, values, slopes):
+    """Channel charges Qg, Qd, Qs, Qb into values (4,) and their slopes against V_GS, V_DS, V_BS into slopes (4, 3),
+    with the overlap and junction charges added, the biases taken onto the grid."""
+    planes = len(packed.vbs.points)
+    # a cell packed without its charges reads none
+    if packed.charges.shape[1] != 4 * planes:
+        values[:] = np.nan
+        slopes[:, :] = np.nan
+        return
+    vgs, vds, vbs = clipped(vgs, packed.vgs), clipped(vds, packed.vds), clipped(vbs, packed.vbs)
+    for quantity in range(4):
+        value, by_gate, by_drain, by_body = blended(packed.charges, kind, quantity * planes, packed.vgs, packed.vds,
+                                                    packed.vbs, vgs, vds, vbs)
+        values[quantity] = value
+        slopes[quantity, 0] = by_gate
+        slopes[quantity, 1] = by_drain
+        slopes[quantity, 2] = by_body
+    drain_side, drain_overlap = capacitor(packed.overlap_v, packed.overlap, packed.overlap_origin, kind, vgs - vds)
+    source_side, source_overlap = capacitor(packed.overlap_v, packed.overlap, packed.overlap_origin, kind, vgs)
+    drain_junction, drain_junction_c = capacitor(packed.junction_v, packed.junction_charge, packed.junction_origin, kind,
+                                                 vds - vbs)
+    source_junction, source_junction_c = capacitor(packed.junction_v, packed.junction_charge, packed.junction_origin, kind,
+                                                   -vbs)
+    values[0] += drain_side + source_side
+    values[1] += drain_junction - drain_side
+    values[2] += source_junction - source_side
+    values[3] -= drain_junction + source_junction
+    slopes[0, 0] += drain_overlap + source_overlap
+    slopes[0, 1] -= drain_overlap
+    slopes[1, 0] -= drain_overlap
+    slopes[1, 1] += drain_overlap + drain_junction_c
+    slopes[1, 2] -= drain_junction_c
+    slopes[2, 0] -= source_overlap
+    slopes[2, 2] -= source_junction_c
+    slopes[3, 1] -= drain_junction_c
+    slopes[3, 2] += drain_junction_c + source_junction_c
+
+
+# nodal equations
+
+class Netlist(NamedTuple):
+    """Transistors as columns: table kind, polarity and node numbers of each terminal, with the unknown number of each
+    node (−1 for the supplies and inputs)."""
+
+    kind: np.ndarray
+    polarity: np.ndarray
+    drain: np.ndarray
+    gate: np.ndarray
+    source: np.ndarray
+    body: np.ndarray
+    unknown: np.ndarray
+    known: int
+
+
+@inline
+def node_voltages(netlist, vdd, inputs, unknown, case, voltage):
+    voltage[0] = vdd[case]
+    voltage[1] = 0.0
+    for at in range(inputs.shape[1]):
+        voltage[2 + at] = inputs[case, at]
+    for at in range(unknown.shape[1]):
+        voltage[netlist.known + at] = unknown[case, at]
+
+
+@inline
+def add(residual, jacobian, netlist, row, value, column, slope):
+    """Adds value to the residual of row's node and slope to its Jacobian entry against column's node, where known
+    nodes have neither."""
+    row = netlist.unknown[row]
+    if row < 0:
+        return
+    residual[row] += value
+    column = netlist.unknown[column]
+    if column >= 0:
+        jacobian[row, column] += slope
+
+
+@inline
+def stamp(residual, jacobian, netlist, node, slope_node, slope):
+    row, column = netlist.unknown[node], netlist.unknown[slope_node]
+    if row >= 0 and column >= 0:
+        jacobian[row, column] += slope
+
+
+@inline
+def equations(packed, netlist, voltage, shifts, case, conductance, residual, jacobian):
+    """Currents into the devices at each unknown node and their Jacobian, as dc.Cell.equations forms them."""
+    residual[:] = 0.0
+    jacobian[:, :] = 0.0
+    for member in range(len(netlist.kind)):
+        kind, sign = netlist.kind[member], netlist.polarity[member]
+        drain_node, gate_node, source_node, body_node = (netlist.drain[member], netlist.gate[member],
+                                                         netlist.source[member], netlist.body[member])
+        drain, gate, source, body = (sign * voltage[drain_node], sign * voltage[gate_node], sign * voltage[source_node],
+                                     sign * voltage[body_node])
+        forward = drain >= source
+        high, low = (drain, source) if forward else (source, drain)
+        flow, by_gate, by_drain, by_body = current(packed, kind, gate - low - shifts[case, member], high - low, body - low)
+        by_source = -(by_gate + by_drain + by_body)
+        direction = 1.0 if forward else -1.0
+        into_drain = sign * direction * flow
+        at_drain = by_drain if forward else by_source
+        at_source = by_source if forward else by_drain
+
+        # channel current and its slopes against the real node voltages
+        for row, value, scale in ((drain_node, into_drain, direction), (source_node, -into_drain, -direction)):
+            add(residual, jacobian, netlist, row, value, gate_node, scale * by_gate)
+            stamp(residual, jacobian, netlist, row, body_node, scale * by_body)
+            stamp(residual, jacobian, netlist, row, drain_node, scale * at_drain)
+            stamp(residual, jacobian, netlist, row, source_node, scale * at_source)
+
+        # drain and source junctions to the body
+        leak_drain, slope_drain = junction(packed, kind, body - drain)
+        leak_source, slope_source = junction(packed, kind, body - source)
+        add(residual, jacobian, netlist, drain_node, -sign * leak_drain, drain_node, slope_drain)
+        stamp(residual, jacobian, netlist, drain_node, body_node, -slope_drain)
+        add(residual, jacobian, netlist, source_node, -sign * leak_source, source_node, slope_source)
+        stamp(residual, jacobian, netlist, source_node, body_node, -slope_source)
+        add(residual, jacobian, netlist, body_node, sign * (leak_drain + leak_source), body_node, slope_drain + slope_source)
+        stamp(residual, jacobian, netlist, body_node, drain_node, -slope_drain)
+        stamp(residual, jacobian, netlist, body_node, source_node, -slope_source)
+    for at in range(len(residual)):
+        residual[at] += conductance * voltage[netlist.known + at]
+        jacobian[at, at] += conductance
+
+
+@inline
+def solved(matrix, vector, step):
+    """step = matrix⁻¹·vector by elimination with partial pivoting, both inputs overwritten; False where singular."""
+    size = len(vector)
+    for column in range(size):
+        pivot = column
+        for row in range(column + 1, size):
+            if abs(matrix[row, column]) > abs(matrix[pivot, column]):
+                pivot = row
+        if matrix[pivot, column] == 0.0:
+            return False
+        if pivot != column:
+            for other in range(size):
+                matrix[column, other], matrix[pivot, other] = matrix[pivot, other], matrix[column, other]
+            vector[column], vector[pivot] = vector[pivot], vector[column]
+        for row in range(column + 1, size):
+            factor = matrix[row, column] / matrix[column, column]
+            for other in range(column, size):
+                matrix[row, other] -= factor * matrix[column, other]
+            vector[row] -= factor * vector[column]
+    for row in range(size - 1, -1, -1):
+        total = vector[row]
+        for other in range(row + 1, size):
+            total -= matrix[row, other] * step[other]
+        step[row] = total / matrix[row, row]
+    return True
+
+
+@jit
+def newton(packed, netlist, vdd, inputs, guess, shifts, conductance, iterations, limit, tolerance, curve, restart,
+           unknown, converged, voltage, residual, jacobian, step):
+    """Operating points of independent cases, or of curves of `curve` points one after another, each point from the
+    point before and every `restart`-th point from its guess. Fills unknown and converged."""
+    count = unknown.shape[1]
+    for case in range(len(vdd)):
+        point = case % curve if curve > 0 else 0
+        warm = curve > 0 and point % restart != 0 and converged[case - 1]
+        # two points solved in the same run of a curve give a straight-line start, one gives its own solution
+        trend = warm and point % restart > 1 and converged[case - 2]
+        for at in range(count):
+            start = guess[case, at]
+            if trend:
+                start = 2.0 * unknown[case - 1, at] - unknown[case - 2, at]
+            elif warm:
+                start = unknown[case - 1, at]
+            unknown[case, at] = min(max(start, 0.0), vdd[case])
+        converged[case] = False
+        for _ in range(iterations):
+            node_voltages(netlist, vdd, inputs, unknown, case, voltage)
+            equations(packed, netlist, voltage, shifts, case, conductance, residual, jacobian)
+            if not solved(jacobian, residual, step):
+                break
+            largest = 0.0
+            for at in range(count):
+                change = -step[at]
+                largest = max(largest, abs(change))
+                moved = unknown[case, at] + min(max(change, -limit), limit)
+                unknown[case, at] = min(max(moved, 0.0), vdd[case])
+            if largest < tolerance:
+                converged[case] = True
+                break
