@@ -136,7 +136,9 @@ A threshold shift ΔV_T enters as a gate shift, V_GS − ΔV_T for the NMOS and 
 
 Each node's step is limited on its own. One scale on the whole step let a node pinned at a rail and pushing outward shrink every other node's step, and mux2i_1 with S at 0.756 V (A0 = 0, A1 = 1, VDD 1.8 V) then found no operating point in 50 iterations.
 
-A transfer curve is 401 equal steps of the swept input from 0 to VDD with the side inputs at the levels of the arc state. Every point of every curve of a batch is solved from mid-supply, in blocks of 50,000 points, because a static gate has one operating point for each input and a large batch costs far less a case than a sweep from point to point. A block holds about half a gigabyte whatever the number of curves. A case that does not converge raises NoConvergence with its supply and inputs.
+A transfer curve is 401 equal steps of the swept input from 0 to VDD with the side inputs at the levels of the arc state (101 in the Vmin failure test). Each point starts from a straight line through the solutions of the two points before (from the one point before at the second point of a run), and every tenth point starts from mid-supply again, so that no error can run far along a curve. A static gate has one operating point for each input, so the start changes only the number of Newton iterations, which falls from 5 to 8 a point from mid-supply to about 3.6 (inv_2 and nor3_1 at 0.25 V, 101 points, a probe of this work). Where a point fails from the point before, the next point starts from mid-supply, and the failed point goes to gmin stepping from mid-supply. A case that does not converge raises NoConvergence with its supply and inputs. A solution is checked against the grid of both tables by its biases alone, without a further lookup, and a bias off the grid raises as a lookup would.
+
+The Newton iteration, the table lookups and the assembly of the nodal equations run in a compiled kernel (cavmin/solver/kernel.py, numba, one thread), one case after another, with only the unknown rows and columns assembled and the small system solved by elimination with partial pivoting. A Jacobian that is singular stops its case unconverged, and gmin stepping takes it. The kernel evaluates the same bicubic patches, the same linear blend between V_BS planes and the same cubic junction spline as the numpy lookup of the tables, which stays as the reference: tests/test_kernel.py compares them off the grid in each axis and in the last interval of a table whose corner values all differ (within 1e-9 of the value), the kernel's Newton with a Newton written with the numpy equations at 40 random cases of inv_2 and nor3_1 (within 10 nV), and curves solved from the point before with curves solved point by point from mid-supply (within 10 nV), on a loop of inv_2 with both lobes at 0.20 V and on nor3_1 at 0.10 V, whose output stays within 12 mV of ground. Each axis carries a uniform index of its intervals, so a lookup steps at most a point or two from its hint instead of searching. numba is a requirement of the project. The kernel module raises on import where numba is missing, and there is no other path to fall back to. The first run after a change of the kernel compiles it (about 10 to 15 s) and caches it beside the module.
 
 Margins
 -------

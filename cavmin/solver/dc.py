@@ -1,4 +1,6 @@
+import functools
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -189,4 +191,10 @@ class Cell:
 
 
 def load_tables(process, temp, build):
+    """Both devices' tables; a process loads them once, so that the lookups' patches are built once a worker."""
+    return dict(loaded(process, float(temp), str(Path(build).resolve())))
+
+
+@functools.lru_cache(maxsize=4)
+def loaded(process, temp, build):
     return {device: tables.load(device, process, temp, build) for device in kit.DEVICES}
