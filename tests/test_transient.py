@@ -276,6 +276,132 @@ def test_charge_jacobian_matches_finite_differences(inv_2):
     assert np.all(np.abs(jacobian - numeric) <= 1e-4 * largest)
 
 
+# compiled kernel
+
+# the kernel sums the same lookups as the numpy assembly in another order
+SHARE = 1e-9
+
+
+def random_cases(cell, count, seed):
+    """Supplies, inputs, unknowns, shifts and loads of random cases, some nodes and inputs past the rails."""
+    rng = np.random.default_rng(seed)
+    vdd = rng.uniform(0.3, 1.8, count)
+    inputs = rng.uniform(-0.1, 1.1, (count, len(cell.inputs))) * vdd[:, None]
+    unknown = rng.uniform(-0.2, 1.2, (count, len(cell.unknown))) * vdd[:, None]
+    shifts = rng.normal(0.0, 0.03, (count, len(cell.names)))
+    return vdd, inputs, unknown, shifts, rng.uniform(0.0, 3e-14, count)
+
+
+def near(found, wanted, scale=None):
+    """Within SHARE of the scale of each case, by default its largest value."""
+    scale = np.abs(wanted).reshape(len(wanted), -1).max(axis=1) if scale is None else scale
+    return np.all(np.abs(found - wanted).reshape(len(wanted), -1) <= SHARE * scale[:, None])
+
+
+def largest_current(cell, vdd, inputs, unknown, shifts):
+    """The largest channel or junction current of any transistor of each case, the scale of its node currents, which
+    can cancel to far less."""
+    voltage = cell.voltages(vdd, inputs, unknown)
+    largest = np.zeros(len(vdd))
+    for group in cell.groups:
+        _, *bias = cell.biases(group, voltage, shifts)
+        body, drain, source = (group.polarity * voltage[:, nodes] for nodes in (group.body, group.drain, group.source))
+        leaks = group.table.junction(np.stack([body - drain, body - source]))[0]
+        flows = group.table.current(*bias, derivatives=False)
+        largest = np.maximum(largest, np.maximum(np.abs(flows).max(axis=1), np.abs(leaks).max(axis=(0, 2))))
+    return largest
+
+
+@pytest.fixture(scope="module")
+def nor3_1(device_tables):
+    return transient.Cell("nor3_1", device_tables)
+
+
+@pytest.mark.parametrize("name", ["inv_2", "nor3_1"])
+def test_compiled_node_charges_match_the_numpy_assembly(request, name):
+    cell = request.getfixturevalue(name)
+    cases = random_cases(cell, 300, 41)
+    charge, jacobian = cell.compiled_charges(*cases)
+    wanted, wanted_jacobian = cell.charges(*cases, strict=False)
+    assert np.all(np.abs(wanted).max(axis=1) > 0)
+    assert near(charge, wanted)
+    assert near(jacobian, wanted_jacobian)
+
+
+def numpy_step(cell, vdd, inputs, guess, shifts, loads, charge, current, step, theta):
+    """One step of Newton on the numpy charges and currents, as the transient solved it before its kernel."""
+    unknown = np.clip(guess, -transient.OVERSHOOT, vdd[:, None] + transient.OVERSHOOT)
+    active = np.ones(len(vdd), bool)
+    for _ in range(transient.ITERATIONS):
+        pick = np.flatnonzero(active)
+        found, capacitance = cell.charges(vdd[pick], inputs[pick], unknown[pick], shifts[pick], loads[pick], strict=False)
+        flowing, conductance = cell.equations(vdd[pick], inputs[pick], unknown[pick], shifts[pick], strict=False)
+        residual = found - charge[pick] + step * (theta * flowing + (1 - theta) * current[pick])
+        change = -np.linalg.solve(capacitance + theta * step * conductance, residual[..., None])[..., 0]
+        unknown[pick] = np.clip(unknown[pick] + np.clip(change, -dc.STEP_LIMIT, dc.STEP_LIMIT), -transient.OVERSHOOT,
+                                vdd[pick, None] + transient.OVERSHOOT)
+        active[pick[np.abs(change).max(axis=1) < dc.TOLERANCE]] = False
+        if not active.any():
+            break
+    return unknown, ~active
+
+
+@pytest.mark.parametrize("name", ["inv_2", "nor3_1"])
+def test_compiled_step_matches_a_numpy_newton(request, name):
+    cell = request.getfixturevalue(name)
+    vdd, inputs, _, shifts, loads = random_cases(cell, 40, 43)
+    inputs = np.clip(inputs, 0.0, vdd[:, None])
+    before = cell.solve(vdd, inputs, 0.5 * np.repeat(vdd[:, None], len(cell.unknown), axis=1), shifts)
+    charge, _, current = cell.state(vdd, inputs, before, shifts, loads)
+    # every input moves by up to a tenth of VDD in 20 ps
+    after = np.clip(inputs + np.random.default_rng(47).uniform(-0.1, 0.1, inputs.shape) * vdd[:, None], 0.0, vdd[:, None])
+    for theta in (1.0, 0.5):
+        found = cell._newton(vdd, after, before, shifts, loads, charge, current, 2e-11, theta)
+        wanted, converged = numpy_step(cell, vdd, after, before, shifts, loads, charge, current, 2e-11, theta)
+        assert found.converged.all() and converged.all() and not found.pinned.any()
+        assert np.abs(found.unknown - wanted).max() <= 1e-8
+        wanted_charge, wanted_capacitance = cell.charges(vdd, after, found.unknown, shifts, loads)
+        assert near(found.charge, wanted_charge)
+        assert near(found.capacitance, wanted_capacitance)
+        assert near(found.current, cell.equations(vdd, after, found.unknown, shifts)[0],
+                    largest_current(cell, vdd, after, found.unknown, shifts))
+
+
+def test_a_state_just_past_the_drain_axis_raises_as_the_numpy_lookup(inv_2, device_tables):
+    # with A low and VDD at the end of the V_DS axis, Y at that end biases the nfet to it and the pfet to none
+    end = device_tables[NFET].vds[-1]
+    vdd, inputs, shifts, loads = np.array([end]), np.zeros((1, 1)), np.zeros((1, 4)), np.array([1e-15])
+    inv_2.state(vdd, inputs, np.array([[end + 0.5 * tables.EDGE]]), shifts, loads)
+    with pytest.raises(CavminError, match=f"^{NFET} table: V_DS lies outside"):
+        inv_2.state(vdd, inputs, np.array([[end + 2 * tables.EDGE]]), shifts, loads)
+
+
+def test_a_nan_state_raises(inv_2):
+    with pytest.raises(CavminError, match=r"^inv_2: case 1 lies off the tables"):
+        inv_2.state(np.full(2, 0.7), np.zeros((2, 1)), np.array([[0.7], [np.nan]]), np.zeros((2, 4)), np.full(2, 1e-15))
+
+
+# a wrong shape of each argument, and the name that the refusal gives it
+KERNEL_SHAPES = {
+    "supplies": ("vdd", np.full((2, 1), 0.7)),
+    "inputs": ("inputs", np.zeros((2, 2))),
+    "unknowns": ("unknown", np.zeros((2, 2))),
+    "shifts": ("shifts", np.zeros((2, 3))),
+    "loads": ("loads", np.zeros(3)),
+}
+
+
+@pytest.mark.parametrize("name, change", KERNEL_SHAPES.items(), ids=KERNEL_SHAPES.keys())
+def test_a_wrong_shape_is_refused_before_the_kernel(inv_2, name, change):
+    key, value = change
+    arguments = {"vdd": np.full(2, 0.7), "inputs": np.zeros((2, 1)), "unknown": np.full((2, 1), 0.35),
+                 "shifts": np.zeros((2, 4)), "loads": np.full(2, 1e-15)}
+    with pytest.raises(CavminError, match=f"^inv_2: {name} need shape"):
+        inv_2.state(**(arguments | {key: value}))
+    with pytest.raises(CavminError, match=f"^inv_2: {name} need shape"):
+        inv_2.compiled_charges(**(arguments | {key: value}))
+
+
 def test_a_node_held_at_the_clamp_is_refused_within_the_cut_limit(inv_2, monkeypatch):
     # with no load a 0.2 ns ramp pushes Y about 0.38 V past VDD, beyond a clamp of 0.20 V; the run must stop at the cut
     # limit rather than creep on in ever shorter steps

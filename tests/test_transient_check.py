@@ -1,15 +1,17 @@
 import json
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from cavmin import CavminError, cli, kit
+from cavmin import CavminError, cli, kit, measure
 from cavmin.arcs import cell_states
 from cavmin.checks import solver as solver_check
 from cavmin.checks import transient as transient_check
+from cavmin.solver import dc, transient
 
 NFET, PFET = kit.DEVICES
 # A_VT of 10 and 5 mV*um, in the V*um that fixed_samples takes
@@ -17,6 +19,7 @@ AVTS = {NFET: 10.0 / 1e3, PFET: 5.0 / 1e3}
 SLEWS = [1.5e-10, 1.2e-9, 9.6e-9]
 LOADS = [5e-16, 4e-15, 3.2e-14]
 NEAR = 1e-9
+BUILD = Path(__file__).resolve().parent.parent / "build"
 
 
 def rows(*changes):
@@ -256,3 +259,55 @@ def test_transient_report_without_the_check_csv_raises(tmp_path):
     with pytest.raises(CavminError, match="transient stage"):
         cli.transient_report("tt", 25.0, tmp_path / "build", tmp_path / "results", "cavmin transientreport")
     assert not (tmp_path / "results").exists()
+
+
+# batches over the workers
+
+@pytest.fixture(scope="module")
+def inv_2():
+    try:
+        device_tables = dc.load_tables("tt", 25.0, BUILD)
+    except CavminError as error:
+        pytest.fail(f"the batch tests need the tt device tables at 25 C in build/tables ({error}); "
+                    "run `.venv/bin/python -m cavmin tables` first", pytrace=False)
+    return transient.Cell("inv_2", device_tables)
+
+
+def two_batches():
+    """A batch of one case and a later batch of two, so that the larger one is handed out first."""
+    [state] = solver_check.states("inv_2")
+    return [(0.70, 1e-10, [(state, "rise", 2e-15, 0)]), (0.70, 2e-10, [(state, "rise", 2e-15, 0), (state, "fall", 4e-15, 1)])]
+
+
+SHIFTS = np.array([[0.0] * 4, [0.02, -0.01, 0.015, -0.03]])
+
+
+def test_batches_over_two_workers_come_back_in_order_as_solved_in_one(inv_2, monkeypatch):
+    thresholds = measure.Thresholds.from_header(kit.read_header())
+    monkeypatch.setenv("CAVMIN_JOBS", "1")
+    alone = transient_check.solve_batches(inv_2, two_batches(), SHIFTS, thresholds)
+    monkeypatch.setenv("CAVMIN_JOBS", "2")
+    spread = transient_check.solve_batches(inv_2, two_batches(), SHIFTS, thresholds)
+    assert [len(found) for _, found, _ in spread] == [1, 2]
+    for (corners, found, seconds), (corners_alone, found_alone, _) in zip(spread, alone):
+        assert np.array_equal(corners, corners_alone)
+        assert found == found_alone
+        assert seconds > 0
+    assert spread[1][1][0][0] != spread[1][1][1][0]
+    assert transient_check.shared == {}
+
+
+def test_a_step_refused_in_a_worker_raises_naming_its_batch(inv_2, monkeypatch):
+    thresholds = measure.Thresholds.from_header(kit.read_header())
+    monkeypatch.setenv("CAVMIN_JOBS", "2")
+    monkeypatch.setattr(transient, "ITERATIONS", 1)
+    monkeypatch.setattr(transient, "CUTS", 0)
+    with pytest.raises(transient.StepRefused, match=r"^inv_2 at 0\.7 V, slew 1e-10 s: the step from \S+ s was refused after 1 cuts"):
+        transient_check.solve_batches(inv_2, two_batches(), SHIFTS, thresholds)
+    assert transient_check.shared == {}
+
+
+def test_a_garbled_worker_count_raises(inv_2, monkeypatch):
+    monkeypatch.setenv("CAVMIN_JOBS", "two")
+    with pytest.raises(CavminError, match="CAVMIN_JOBS"):
+        transient_check.solve_batches(inv_2, two_batches(), SHIFTS, measure.Thresholds.from_header(kit.read_header()))

@@ -1,6 +1,8 @@
 import json
+import multiprocessing
 import resource
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +12,7 @@ from cavmin import CavminError, kit, measure
 from cavmin.checks import solver as solver_check
 from cavmin.liberty.characterise import EDGES
 from cavmin.solver import transient
-from cavmin.spice import ramps
+from cavmin.spice import ramps, runner
 
 # the index of the written ntv library is taken at its first, middle and last slew and load at 0.70 V, and at its
 # middle slew and load at the other supplies
@@ -116,6 +118,39 @@ def solve_batch(model, vdd, slew, cases, shifts, thresholds, name):
     return corners, found, seconds, waves
 
 
+def solved_batch(model, batch, shifts, thresholds):
+    vdd, slew, cases = batch
+    return solve_batch(model, vdd, slew, cases, shifts, thresholds, f" at {vdd:g} V, slew {slew:.4g} s")[:3]
+
+
+# what the forked workers inherit: the cell with its packed tables, and the batches to solve
+shared = {}
+
+
+def solved_in_worker(number):
+    return solved_batch(shared["model"], shared["batches"][number], shared["shifts"], shared["thresholds"])
+
+
+def solve_batches(model, batches_found, shifts, thresholds):
+    """(corners, found, CPU seconds) of every batch in order, the batches spread over the workers, largest first."""
+    count = min(runner.workers(), len(batches_found))
+    if count <= 1:
+        return [solved_batch(model, batch, shifts, thresholds) for batch in batches_found]
+
+    # the kernel is compiled here before the workers are forked, so that each inherits it with the packed tables
+    # instead of compiling or loading it again
+    model.compiled_charges([1.0], np.zeros((1, len(model.inputs))), np.full((1, len(model.unknown)), 0.5),
+                           np.zeros((1, len(model.names))), [0.0])
+    shared.update(model=model, batches=batches_found, shifts=shifts, thresholds=thresholds)
+    order = sorted(range(len(batches_found)), key=lambda number: -len(batches_found[number][2]))
+    try:
+        with ProcessPoolExecutor(count, mp_context=multiprocessing.get_context("fork")) as pool:
+            futures = {number: pool.submit(solved_in_worker, number) for number in order}
+            return [futures[number].result() for number in range(len(batches_found))]
+    finally:
+        shared.clear()
+
+
 def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds):
     """ngspice delay and slew of every case of one batch, one load for each arc state, and its CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -152,9 +187,8 @@ def agreement(cell, process, temp, build, avts, device_tables):
     states = solver_check.states(cell)
     shifts = samples(cell, avts)
     rows, seconds = [], {"solver": 0.0, "ngspice": 0.0}
-    for vdd, slew, cases in batches(states, points(*index(cell, build)), shifts):
-        name = f" at {vdd:g} V, slew {slew:.4g} s"
-        corners, solved, spent, _ = solve_batch(model, vdd, slew, cases, shifts, thresholds, name)
+    grouped = batches(states, points(*index(cell, build)), shifts)
+    for (vdd, slew, cases), (corners, solved, spent) in zip(grouped, solve_batches(model, grouped, shifts, thresholds)):
         seconds["solver"] += spent
         folder = Path(build) / "runs" / "transient" / cell / f"{vdd:g}_{slew:.4g}"
         measured, spent = spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds)

@@ -4,7 +4,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from cavmin import CavminError
+from cavmin import CavminError, tables
 
 try:
     import numba
@@ -12,6 +12,7 @@ except ImportError as error:
     raise CavminError(f"the solver's compiled kernel needs numba ({error}); install requirements.txt") from None
 
 FEMTOAMP = 1e-15
+EDGE = tables.EDGE
 # the extrinsic charges past their axes, as DeviceTable._capacitor takes them
 EXTRINSIC = (("overlap_v", "overlap_q"), ("junction_v", "junction_q"))
 
@@ -121,34 +122,37 @@ def interval(axis, value):
 
 
 @inline
-def blended(corners, kind, offset, vgs_axis, vds_axis, vbs_axis, vgs, vds, vbs):
-    """Value and slopes against V_GS, V_DS and V_BS, bicubic on the two V_BS planes around vbs (from offset on) and
-    linear between them."""
+def basis(vgs_axis, vds_axis, vbs_axis, vgs, vds, vbs):
+    """Where a bias falls on the grid: its V_GS and V_DS interval, the hermite basis of both ends in each axis with the
+    slope terms scaled by the interval, its lower V_BS plane, its share of the way to the next and their distance."""
     column, row, below = interval(vgs_axis, vgs), interval(vds_axis, vds), interval(vbs_axis, vbs)
     gates, drains, bodies = vgs_axis.points, vds_axis.points, vbs_axis.points
     width, height = gates[column + 1] - gates[column], drains[row + 1] - drains[row]
     s, t = (vgs - gates[column]) / width, (vds - drains[row]) / height
-
-    # hermite basis of both ends in each axis, the slope terms scaled by the interval
     s2, t2 = s * s, t * t
     s3, t3 = s2 * s, t2 * t
-    hx0, hx1 = 2 * s3 - 3 * s2 + 1, -2 * s3 + 3 * s2
-    gx0, gx1 = width * (s3 - 2 * s2 + s), width * (s3 - s2)
-    dhx0 = (6 * s2 - 6 * s) / width
-    dgx0, dgx1 = 3 * s2 - 4 * s + 1, 3 * s2 - 2 * s
-    hy0, hy1 = 2 * t3 - 3 * t2 + 1, -2 * t3 + 3 * t2
-    gy0, gy1 = height * (t3 - 2 * t2 + t), height * (t3 - t2)
-    dhy0 = (6 * t2 - 6 * t) / height
-    dgy0, dgy1 = 3 * t2 - 4 * t + 1, 3 * t2 - 2 * t
-
-    first = plane_at(corners, kind, offset + below, column, row, hx0, hx1, gx0, gx1, dhx0, dgx0, dgx1, hy0, hy1, gy0, gy1,
-                     dhy0, dgy0, dgy1)
-    second = plane_at(corners, kind, offset + below + 1, column, row, hx0, hx1, gx0, gx1, dhx0, dgx0, dgx1, hy0, hy1, gy0,
-                      gy1, dhy0, dgy0, dgy1)
+    along_gate = (2 * s3 - 3 * s2 + 1, -2 * s3 + 3 * s2, width * (s3 - 2 * s2 + s), width * (s3 - s2),
+                  (6 * s2 - 6 * s) / width, 3 * s2 - 4 * s + 1, 3 * s2 - 2 * s)
+    along_drain = (2 * t3 - 3 * t2 + 1, -2 * t3 + 3 * t2, height * (t3 - 2 * t2 + t), height * (t3 - t2),
+                   (6 * t2 - 6 * t) / height, 3 * t2 - 4 * t + 1, 3 * t2 - 2 * t)
     planes = bodies[below + 1] - bodies[below]
-    share = (vbs - bodies[below]) / planes
+    return column, row, below, (vbs - bodies[below]) / planes, planes, along_gate, along_drain
+
+
+@inline
+def mixed(corners, kind, offset, where):
+    """Value and slopes against V_GS, V_DS and V_BS of the planes from offset on at a bias placed by basis(), bicubic on
+    the two V_BS planes around it and linear between them."""
+    column, row, below, share, planes, along_gate, along_drain = where
+    first = plane_at(corners, kind, offset + below, column, row, along_gate, along_drain)
+    second = plane_at(corners, kind, offset + below + 1, column, row, along_gate, along_drain)
     return (first[0] + share * (second[0] - first[0]), first[1] + share * (second[1] - first[1]),
             first[2] + share * (second[2] - first[2]), (second[0] - first[0]) / planes)
+
+
+@inline
+def blended(corners, kind, offset, vgs_axis, vds_axis, vbs_axis, vgs, vds, vbs):
+    return mixed(corners, kind, offset, basis(vgs_axis, vds_axis, vbs_axis, vgs, vds, vbs))
 
 
 @inline
@@ -158,8 +162,10 @@ def corners_of(corners, kind, plane, column, row):
 
 
 @inline
-def plane_at(corners, kind, plane, column, row, hx0, hx1, gx0, gx1, dhx0, dgx0, dgx1, hy0, hy1, gy0, gy1, dhy0, dgy0, dgy1):
+def plane_at(corners, kind, plane, column, row, along_gate, along_drain):
     """Value and slopes of one plane's patch from the hermite basis of both axes."""
+    hx0, hx1, gx0, gx1, dhx0, dgx0, dgx1 = along_gate
+    hy0, hy1, gy0, gy1, dhy0, dgy0, dgy1 = along_drain
     c00, c01 = corners_of(corners, kind, plane, column, row), corners_of(corners, kind, plane, column, row + 1)
     c10, c11 = corners_of(corners, kind, plane, column + 1, row), corners_of(corners, kind, plane, column + 1, row + 1)
 
@@ -231,23 +237,29 @@ def capacitor(axis, coefficients, origin, kind, voltage):
 
 
 @inline
-def charges(packed, kind, vgs, vds, vbs, values, slopes):
-    """Channel charges Qg, Qd, Qs, Qb into values (4,) and their slopes against V_GS, V_DS, V_BS into slopes (4, 3),
-    with the overlap and junction charges added, the biases taken onto the grid."""
+def channel_charges(packed, kind, vgs, vds, vbs, values, slopes):
+    """Channel charges Qg, Qd, Qs, Qb of the table into values (4,) and their slopes against V_GS, V_DS, V_BS into
+    slopes (4, 3), the biases taken onto the grid; NaN where the cell was packed without its charges."""
     planes = len(packed.vbs.points)
-    # a cell packed without its charges reads none
     if packed.charges.shape[1] != 4 * planes:
         values[:] = np.nan
         slopes[:, :] = np.nan
         return
     vgs, vds, vbs = clipped(vgs, packed.vgs), clipped(vds, packed.vds), clipped(vbs, packed.vbs)
+    where = basis(packed.vgs, packed.vds, packed.vbs, vgs, vds, vbs)
     for quantity in range(4):
-        value, by_gate, by_drain, by_body = blended(packed.charges, kind, quantity * planes, packed.vgs, packed.vds,
-                                                    packed.vbs, vgs, vds, vbs)
+        value, by_gate, by_drain, by_body = mixed(packed.charges, kind, quantity * planes, where)
         values[quantity] = value
         slopes[quantity, 0] = by_gate
         slopes[quantity, 1] = by_drain
         slopes[quantity, 2] = by_body
+
+
+@inline
+def charges(packed, kind, vgs, vds, vbs, values, slopes):
+    """The channel charges with the overlap and junction charges added, as DeviceTable.total_charges gives them."""
+    channel_charges(packed, kind, vgs, vds, vbs, values, slopes)
+    vgs, vds, vbs = clipped(vgs, packed.vgs), clipped(vds, packed.vds), clipped(vbs, packed.vbs)
     drain_side, drain_overlap = capacitor(packed.overlap_v, packed.overlap, packed.overlap_origin, kind, vgs - vds)
     source_side, source_overlap = capacitor(packed.overlap_v, packed.overlap, packed.overlap_origin, kind, vgs)
     drain_junction, drain_junction_c = capacitor(packed.junction_v, packed.junction_charge, packed.junction_origin, kind,
@@ -418,3 +430,123 @@ def newton(packed, netlist, vdd, inputs, guess, shifts, conductance, iterations,
             if largest < tolerance:
                 converged[case] = True
                 break
+
+
+# node charges and transient steps
+
+@inline
+def node_charges(packed, netlist, voltage, shifts, case, load, values, slopes, charge, jacobian):
+    """Charge at each unknown node and its Jacobian against the unknowns, as Cell.charges forms them."""
+    charge[:] = 0.0
+    jacobian[:, :] = 0.0
+    for member in range(len(netlist.kind)):
+        kind, sign = netlist.kind[member], netlist.polarity[member]
+        drain_node, gate_node, source_node, body_node = (netlist.drain[member], netlist.gate[member],
+                                                         netlist.source[member], netlist.body[member])
+        drain, gate, source, body = (sign * voltage[drain_node], sign * voltage[gate_node], sign * voltage[source_node],
+                                     sign * voltage[body_node])
+        forward = drain >= source
+        high, low = (drain, source) if forward else (source, drain)
+        high_node, low_node = (drain_node, source_node) if forward else (source_node, drain_node)
+        charges(packed, kind, gate - low - shifts[case, member], high - low, body - low, values, slopes)
+
+        # the table's Qg, Q_high, Q_low and Qb, the low terminal taking the rest of each slope
+        for quantity, node in ((0, gate_node), (1, high_node), (2, low_node), (3, body_node)):
+            row = netlist.unknown[node]
+            if row < 0:
+                continue
+            charge[row] += sign * values[quantity]
+            by_gate, by_high, by_body = slopes[quantity, 0], slopes[quantity, 1], slopes[quantity, 2]
+            by_low = -(by_gate + by_high + by_body)
+            for other, slope in ((gate_node, by_gate), (high_node, by_high), (low_node, by_low), (body_node, by_body)):
+                column = netlist.unknown[other]
+                if column >= 0:
+                    jacobian[row, column] += slope
+    charge[0] += load * voltage[netlist.known]
+    jacobian[0, 0] += load
+
+
+@inline
+def within(axis, value):
+    return axis.points[0] - EDGE <= value <= axis.points[-1] + EDGE
+
+
+@inline
+def on_tables(packed, netlist, voltage, shifts, case):
+    """Whether every bias lies on the tables as the strict numpy lookups of charge and current take them."""
+    for member in range(len(netlist.kind)):
+        sign = netlist.polarity[member]
+        drain, gate, source, body = (sign * voltage[netlist.drain[member]], sign * voltage[netlist.gate[member]],
+                                     sign * voltage[netlist.source[member]], sign * voltage[netlist.body[member]])
+        high, low = (drain, source) if drain >= source else (source, drain)
+        vgs, vds, vbs = gate - low - shifts[case, member], high - low, body - low
+        if not (within(packed.vgs, vgs) and within(packed.vds, vds) and within(packed.vbs, vbs)
+                and within(packed.vj, body - drain) and within(packed.vj, body - source)):
+            return False
+        vds, vbs = clipped(vds, packed.vds), clipped(vbs, packed.vbs)
+        if not (within(packed.junction_v, vds - vbs) and within(packed.junction_v, -vbs)):
+            return False
+    return True
+
+
+@inline
+def held(unknown, case, low, high, tolerance):
+    for at in range(unknown.shape[1]):
+        if unknown[case, at] <= low + tolerance or unknown[case, at] >= high - tolerance:
+            return True
+    return False
+
+
+@jit
+def step_of(packed, netlist, vdd, inputs, guess, shifts, loads, charge, current, step, theta, iterations, limit, tolerance,
+            overshoot, unknown, converged, pinned, taken, found, capacitance, flowing, outside, voltage, values, slopes,
+            residual, jacobian, flow, conductance, change):
+    """Newton iteration of one step of every case, and the state at each solution that converged off the clamp. With
+    no iterations, the state at the guess as it stands."""
+    count = unknown.shape[1]
+    for case in range(len(vdd)):
+        low, high = -overshoot, vdd[case] + overshoot
+        for at in range(count):
+            unknown[case, at] = guess[case, at] if iterations == 0 else min(max(guess[case, at], low), high)
+        converged[case] = iterations == 0
+        pinned[case] = False
+        outside[case] = False
+        taken[case] = iterations
+
+        # the pass after convergence looks up the state at the solution, the same lookups as an iteration
+        for iteration in range(iterations + 1):
+            node_voltages(netlist, vdd, inputs, unknown, case, voltage)
+            node_charges(packed, netlist, voltage, shifts, case, loads[case], values, slopes, residual, jacobian)
+            equations(packed, netlist, voltage, shifts, case, 0.0, flow, conductance)
+            if converged[case]:
+                for row in range(count):
+                    found[case, row] = residual[row]
+                    flowing[case, row] = flow[row]
+                    for column in range(count):
+                        capacitance[case, row, column] = jacobian[row, column]
+                outside[case] = not on_tables(packed, netlist, voltage, shifts, case)
+                break
+            if iteration == iterations:
+                break
+            for row in range(count):
+                residual[row] += step * (theta * flow[row] + (1 - theta) * current[case, row]) - charge[case, row]
+                for column in range(count):
+                    jacobian[row, column] += theta * step * conductance[row, column]
+
+            # a singular Jacobian leaves the case unconverged, so that the step is cut
+            if not solved(jacobian, residual, change):
+                break
+            largest = 0.0
+            for at in range(count):
+                move = -change[at]
+                largest = max(largest, abs(move)) if move == move else np.inf
+                unknown[case, at] = min(max(unknown[case, at] + min(max(move, -limit), limit), low), high)
+            if largest < tolerance:
+                converged[case] = True
+                taken[case] = iteration + 1
+                # a node held at the clamp has not found its solution, however small its last change
+                pinned[case] = held(unknown, case, low, high, tolerance)
+                if pinned[case]:
+                    break
+        if not converged[case]:
+            pinned[case] = held(unknown, case, low, high, tolerance)

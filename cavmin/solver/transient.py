@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from cavmin import CavminError, measure
-from cavmin.solver import dc
+from cavmin.solver import dc, kernel
 
 # newton iterations of one step before the step is cut
 ITERATIONS = 20
@@ -60,8 +60,25 @@ def divided(times, values):
     return values[0]
 
 
+@dataclass
+class Step:
+    """The unknowns at the end of one step with the masks of its cases, and the state at the solutions with a mask of
+    those that lie off the tables."""
+
+    unknown: np.ndarray
+    converged: np.ndarray
+    pinned: np.ndarray
+    taken: int
+    charge: np.ndarray
+    capacitance: np.ndarray
+    current: np.ndarray
+    outside: np.ndarray
+
+
 class Cell(dc.Cell):
     """The DC cell with the table charges of its transistors and a load capacitor on its output."""
+
+    with_charges = True
 
     def charges(self, vdd, inputs, unknown, shifts, loads, strict=True):
         """Charge at each unknown node and its Jacobian against the unknowns."""
@@ -102,30 +119,53 @@ class Cell(dc.Cell):
         jacobian[:, output, output] += loads
         return charge[:, self.known:], jacobian[:, self.known:, self.known:]
 
+    def _stepped(self, vdd, inputs, guess, shifts, loads, charge, current, step, theta, iterations):
+        vdd, inputs, guess, shifts, loads, charge, current = (np.ascontiguousarray(value, float) for value in
+                                                              (vdd, inputs, guess, shifts, loads, charge, current))
+        cases, count = len(vdd), len(self.unknown)
+
+        # the kernel reads its arrays unchecked, so a wrong shape is refused here
+        shapes = {"supplies": (vdd, (cases,)), "inputs": (inputs, (cases, len(self.inputs))),
+                  "unknowns": (guess, (cases, count)), "shifts": (shifts, (cases, len(self.names))),
+                  "loads": (loads, (cases,)), "charges": (charge, (cases, count)), "currents": (current, (cases, count))}
+        for name, (value, shape) in shapes.items():
+            if value.shape != shape:
+                raise CavminError(f"{self.short}: {name} need shape {shape}, not {value.shape}")
+        unknown, found, flowing = (np.empty((cases, count)) for _ in range(3))
+        capacitance = np.empty((cases, count, count))
+        converged, pinned, outside = (np.zeros(cases, bool) for _ in range(3))
+        taken = np.zeros(cases, np.int64)
+        kernel.step_of(self.packed, self.netlist, vdd, inputs, guess, shifts, loads, charge, current, float(step), float(theta),
+                iterations, dc.STEP_LIMIT, dc.TOLERANCE, OVERSHOOT, unknown, converged, pinned, taken, found, capacitance,
+                flowing, outside, np.empty(self.nodes), np.empty(4), np.empty((4, 3)), np.empty(count),
+                np.empty((count, count)), np.empty(count), np.empty((count, count)), np.empty(count))
+        return Step(unknown, converged & ~pinned, pinned, int(taken.max()), found, capacitance, flowing, outside)
+
+    def compiled_charges(self, vdd, inputs, unknown, shifts, loads):
+        """Cell.charges from the compiled kernel, loose as the Newton iterates take it."""
+        empty = np.zeros(np.shape(unknown))
+        found = self._stepped(vdd, inputs, unknown, shifts, loads, empty, empty, 0.0, 1.0, 0)
+        return found.charge, found.capacitance
+
+    def _strict(self, vdd, inputs, unknown, shifts, loads, outside):
+        """Raises as the strict numpy lookups do for the cases that lie off the tables."""
+        if outside.any():
+            self.charges(vdd, inputs, unknown, shifts, loads)
+            self.equations(vdd, inputs, unknown, shifts)
+            case = int(np.flatnonzero(outside)[0])
+            raise CavminError(f"{self.short}: case {case} lies off the tables at node voltages {unknown[case].round(6).tolist()}")
+
+    def state(self, vdd, inputs, unknown, shifts, loads):
+        """Node charges, their Jacobians and the currents of every case at the given unknowns; raises where a bias
+        lies off the tables."""
+        empty = np.zeros(np.shape(unknown))
+        found = self._stepped(vdd, inputs, unknown, shifts, loads, empty, empty, 0.0, 1.0, 0)
+        self._strict(vdd, inputs, unknown, shifts, loads, found.outside)
+        return found.charge, found.capacitance, found.current
+
     def _newton(self, vdd, inputs, guess, shifts, loads, charge, current, step, theta):
-        """The unknowns at the end of one step, a mask of the converged cases, the iterations taken and a mask of the
-        cases with a node held at the clamp."""
-        unknown = np.clip(guess.copy(), -OVERSHOOT, vdd[:, None] + OVERSHOOT)
-        active = np.ones(len(vdd), bool)
-        taken = 0
-        for taken in range(1, ITERATIONS + 1):
-            pick = np.flatnonzero(active)
-            found, capacitance = self.charges(vdd[pick], inputs[pick], unknown[pick], shifts[pick], loads[pick], strict=False)
-            flowing, conductance = self.equations(vdd[pick], inputs[pick], unknown[pick], shifts[pick], strict=False)
-            residual = found - charge[pick] + step * (theta * flowing + (1 - theta) * current[pick])
-            jacobian = capacitance + theta * step * conductance
-            try:
-                change = -np.linalg.solve(jacobian, residual[..., None])[..., 0]
-            except np.linalg.LinAlgError:
-                change = -np.stack([np.linalg.lstsq(matrix, vector, rcond=None)[0] for matrix, vector in zip(jacobian, residual)])
-            unknown[pick] = np.clip(unknown[pick] + np.clip(change, -dc.STEP_LIMIT, dc.STEP_LIMIT), -OVERSHOOT,
-                                    vdd[pick, None] + OVERSHOOT)
-            active[pick[np.abs(change).max(axis=1) < dc.TOLERANCE]] = False
-            if not active.any():
-                break
-        # a node held at the clamp has not found its solution, however small its last change
-        pinned = ((unknown <= -OVERSHOOT + dc.TOLERANCE) | (unknown >= vdd[:, None] + OVERSHOOT - dc.TOLERANCE)).any(axis=1)
-        return unknown, ~active & ~pinned, taken, pinned
+        """One step of every case in the compiled kernel, with the state at the solutions for the step control."""
+        return self._stepped(vdd, inputs, guess, shifts, loads, charge, current, step, theta, ITERATIONS)
 
     def run(self, vdd, shifts, loads, corners, levels, stop=None, final=None, start=None, name=""):
         """Node voltages of a batch of cases on one time grid from t = 0.
@@ -134,7 +174,7 @@ class Cell(dc.Cell):
         end levels outside them. Every corner is a breakpoint. The run starts from the operating point at t = 0, or
         from the unknowns given as start, and ends at stop, or, where final holds each case's settled output, at the
         first time after the last corner at which every output lies within SETTLED of VDD of it."""
-        vdd, shifts, loads = (np.asarray(value, float) for value in (vdd, shifts, loads))
+        vdd, shifts, loads = (np.ascontiguousarray(value, float) for value in (vdd, shifts, loads))
         corners, levels = np.asarray(corners, float), np.asarray(levels, float)
         cases = len(vdd)
         checks = [(vdd.ndim == 1 and cases > 0, "supplies must be a list of at least one value"),
@@ -169,8 +209,7 @@ class Cell(dc.Cell):
                    if start is None else np.array(start, float))
         if unknown.shape != (cases, len(self.unknown)):
             raise CavminError(f"{self.short}: a start needs shape ({cases}, {len(self.unknown)})")
-        charge = self.charges(vdd, drive(0.0), unknown, shifts, loads)[0]
-        current = self.equations(vdd, drive(0.0), unknown, shifts)[0]
+        charge, _, current = self.state(vdd, drive(0.0), unknown, shifts, loads)
 
         breaks = sorted({float(corner) for corner in corners if corner > 0} | ({float(stop)} if stop is not None else set()))
         least = float(np.diff([0.0] + breaks).min()) * 2.0 ** -SMALLEST
@@ -199,16 +238,17 @@ class Cell(dc.Cell):
                 estimated = False
                 guess = unknown if previous is None else unknown + (unknown - previous[1]) * step / (moment - previous[0])
                 there = drive(ahead)
-                solved, converged, taken, pinned = self._newton(vdd, there, guess, shifts, loads, charge, current, step, theta)
-                counts["iterations"] += taken
-                if pinned.any():
+                result = self._newton(vdd, there, guess, shifts, loads, charge, current, step, theta)
+                solved, converged = result.unknown, result.converged
+                counts["iterations"] += result.taken
+                if result.pinned.any():
                     reason = (f"a node is held {OVERSHOOT:g} V past a rail, the reach of the tables' forward body bias "
-                              f"(case {int(np.flatnonzero(pinned)[0])})")
+                              f"(case {int(np.flatnonzero(result.pinned)[0])})")
                 elif not converged.all():
                     reason = f"newton did not converge in {ITERATIONS} iterations (case {int(np.flatnonzero(~converged)[0])})"
                 else:
-                    found, capacitance = self.charges(vdd, there, solved, shifts, loads)
-                    flowing = self.equations(vdd, there, solved, shifts)[0]
+                    self._strict(vdd, there, solved, shifts, loads, result.outside)
+                    found, capacitance, flowing = result.charge, result.capacitance, result.current
                     ratio = 0.0
                     estimated = theta == 0.5 and len(history) >= 3
                     if estimated:
