@@ -6,7 +6,7 @@ CELLS := inv_2 nor3_1
 CORNERS := ntv ss_n40C_1v28
 CAVMIN := $(PY) -m cavmin --build $(BUILD)
 
-.PHONY: all lib dc transient vmin schemes test pytest report clean-models clean $(CORNERS)
+.PHONY: all lib dc transient vmin schemes benchmark test pytest report clean-models clean $(CORNERS)
 
 all: lib dc transient vmin schemes
 
@@ -43,13 +43,18 @@ vmin: $(VENV)/ready
 schemes: $(VENV)/ready
 	$(CAVMIN) schemes $(CELLS)
 
-# the fixed sample is built afresh before the unit tests
+# CPU per DC point and transient sample of the solver and ngspice on one thread each, and the study's projected cost,
+# after lib and dc; not part of test
+benchmark: $(VENV)/ready
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 $(CAVMIN) benchmark
+
+# the fixed sample is built afresh before the unit tests, and each step prints its wall time
 test: clean-models
-	$(MAKE) lib
-	$(MAKE) dc
-	$(MAKE) transient
-	$(MAKE) vmin
-	$(MAKE) pytest
+	@for target in lib dc transient vmin pytest; do \
+		begin=$$(date +%s); \
+		$(MAKE) $$target || exit 1; \
+		echo "== make $$target took $$(( $$(date +%s) - begin )) s"; \
+	done
 
 pytest: $(VENV)/ready
 	$(PY) -m pytest -q tests

@@ -1,13 +1,11 @@
 import argparse
 import datetime
 import sys
-import time
 from pathlib import Path
 
-import numpy as np
 import pandas as pd
 
-from cavmin import CavminError, kit, margins, measure, mismatch, source_commit, study, tables
+from cavmin import CavminError, benchmark, kit, mismatch, source_commit, study, tables
 from cavmin.checks import listed, offgrid
 from cavmin.checks import solver as solver_check
 from cavmin.checks import tables as table_check
@@ -15,8 +13,6 @@ from cavmin.checks import transient as transient_check
 from cavmin.checks import vmin as vmin_check
 from cavmin.liberty import characterise, library
 from cavmin.solver import dc as solver
-from cavmin.solver import transient
-from cavmin.spice import transfer
 
 
 def report(corner, build, out, command):
@@ -130,44 +126,6 @@ def transient_report(process, temp, build, out, command):
     return path
 
 
-def transient_benchmark(cell, vdd, counts, build, out, command, process="tt", temp=25.0):
-    """Solver and ngspice CPU time per transient sample for batches of each count, in one run."""
-    if not counts or min(counts) < 1:
-        raise CavminError(f"sample counts {counts} must each be at least 1")
-    short = kit.short_name(cell)
-    model = transient.Cell(short, solver.load_tables(process, temp, build))
-    thresholds = measure.Thresholds.from_header(kit.read_header())
-    devices = kit.read_cell(short).devices
-    slews, loads = transient_check.index(short, build)
-    slew, load = transient_check.picked(slews)[1], transient_check.picked(loads)[1]
-    state = solver_check.states(short)[0]
-    # one Sobol set of pairs, its instances taken in order, so that the smaller batch is the start of the larger one
-    pairs = 2 ** max(1, int(np.ceil(np.log2(max(counts) / 2))))
-    every = mismatch.sobol(devices, mismatch.avt(build), pairs, 3.0).reshape(-1, len(devices))
-    # the first lookups build the tables' splines, which is left out of the timing
-    transient_check.solve_batch(model, vdd, slew, [(state, "rise", load, 0)], every, thresholds, " warm-up")
-    rows = []
-    for count in counts:
-        shifts = every[:count]
-        cases = [(state, "rise", load, at) for at in range(count)]
-        name = f" benchmark of {count}"
-        corners, solved, solver_seconds, _ = transient_check.solve_batch(model, vdd, slew, cases, shifts, thresholds, name)
-        folder = Path(build) / "runs" / "transient_benchmark" / str(count)
-        measured, spice_seconds = transient_check.spice_batch(short, model, vdd, corners, cases, shifts, solved, folder, process,
-                                                              temp, thresholds)
-        spread = max(abs(transient_check.error(mine[0], theirs[0])) for mine, theirs in zip(solved, measured))
-        rows.append([short, state.pin, vdd, slew, load, count, solver_seconds / count * 1e3, spice_seconds / count * 1e3,
-                     spice_seconds / solver_seconds, spread])
-    frame = pd.DataFrame(rows, columns=["cell", "pin", "vdd_v", "slew_s", "load_f", "samples", "solver_ms_per_sample",
-                                        "ngspice_ms_per_sample", "ngspice_over_solver", "worst_delay_error_pct"])
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"transient_benchmark_{short}.csv"
-    path.write_text(stamp(command) + "# CPU seconds of this process for the solver and of the ngspice runs, each run on one thread\n"
-                    + frame.to_csv(index=False, float_format="%.4g"))
-    return path
-
-
 def check_vmin(cells, process, temp, build, level, count):
     """Vmin of the solver against ngspice for each cell; writes build/vmin/ and raises on a miss."""
     out = Path(build) / "vmin"
@@ -265,39 +223,6 @@ def dc_report(process, temp, build, out, command):
     return written
 
 
-def benchmark(cell, count, vdd, build, out, command, process="tt", temp=25.0):
-    """Solver and ngspice time per transfer curve on the same Sobol samples at 401 points each, and their VM spread."""
-    import resource
-
-    short = kit.short_name(cell)
-    model = solver.Cell(short, solver.load_tables(process, temp, build))
-    devices = kit.read_cell(short).devices
-    shifts = mismatch.sobol(devices, mismatch.avt(build), count // 2, 3.0).reshape(count, len(devices))
-    state = solver_check.states(short)[0]
-    supplies = np.full(count, vdd)
-    model.transfer(state, supplies[:2], shifts[:2], solver_check.POINTS)
-    start = time.process_time()
-    inputs, outputs = model.transfer(state, supplies, shifts, solver_check.POINTS)
-    solver_seconds = time.process_time() - start
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice_inputs, spice_outputs = transfer.curves(short, state, [(vdd, dict(zip(model.names, values))) for values in shifts],
-                                                  Path(build) / "runs" / "benchmark", process, temp, solver_check.POINTS)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice_seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    spread = max(abs(margins.switching_point(inputs[at], outputs[at]) - margins.switching_point(spice_inputs[at], spice_outputs[at]))
-                 for at in range(count))
-    frame = pd.DataFrame([[short, state.pin, vdd, count, solver_check.POINTS, solver_seconds / count * 1e3, spice_seconds / count * 1e3,
-                           spice_seconds / solver_seconds, spread * 1e3]],
-                         columns=["cell", "pin", "vdd_v", "curves", "points", "solver_ms_per_curve", "ngspice_ms_per_curve",
-                                  "ngspice_over_solver", "worst_vm_difference_mv"])
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"solver_benchmark_{short}.csv"
-    path.write_text(stamp(command) + "# CPU seconds of this process for the solver and of the ngspice runs, each run on one thread\n"
-                    + frame.to_csv(index=False, float_format="%.4g"))
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cavmin", description="near-threshold characterisation of sky130_fd_sc_hd cells")
     parser.add_argument("--build", default="build", help="folder of built files (default: build)")
@@ -323,10 +248,9 @@ def main(argv=None):
                        ("vmin", "Vmin of the solver over a Sobol set against the ngspice bisection on its reference set"),
                        ("schemes", "per-sample Vmin of the Sobol scheme against the kit's own draws"),
                        ("vminreport", "short tables of the Vmin agreement and the two schemes for doc/results"),
-                       ("benchmark", "solver time against ngspice time per transfer curve, for doc/results"),
+                       ("benchmark", "solver and ngspice CPU per DC point and transient sample, and the study's projected cost"),
                        ("transient", "transient delay and slew of the solver against ngspice"),
-                       ("transientreport", "short table of the transient agreement for doc/results"),
-                       ("transientbench", "solver time against ngspice time per transient sample, for doc/results")):
+                       ("transientreport", "short table of the transient agreement for doc/results")):
         stage = stages.add_parser(name, help=text)
         if name != "pelgrom":
             stage.add_argument("--process", default="tt")
@@ -337,16 +261,11 @@ def main(argv=None):
             stage.add_argument("--level", type=float, default=vmin_check.LEVEL)
         if name == "vmin":
             stage.add_argument("--count", type=int, default=vmin_check.COUNT)
-        if name in ("dcreport", "benchmark", "vminreport", "transientreport", "transientbench"):
+        if name in ("dcreport", "benchmark", "vminreport", "transientreport"):
             stage.add_argument("--out", default="doc/results")
         if name == "benchmark":
-            stage.add_argument("--cell", default="inv_2")
-            stage.add_argument("--curves", type=int, default=256)
-            stage.add_argument("--vdd", type=float, default=0.30)
-        if name == "transientbench":
-            stage.add_argument("--cell", default="inv_2")
-            stage.add_argument("--vdd", type=float, default=transient_check.GRID_SUPPLY)
-            stage.add_argument("--samples", type=int, nargs="+", default=[1, 128])
+            stage.add_argument("--ngspice-evaluations", type=int, default=None,
+                               help="ngspice evaluations a sample of the reference's per-sample search (default: the bisection's own)")
     args = parser.parse_args(argv)
     command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
     try:
@@ -374,13 +293,12 @@ def main(argv=None):
         elif args.stage == "agreement":
             print(check_solver(args.cells, args.process, args.temp, args.build))
         elif args.stage == "benchmark":
-            print(benchmark(args.cell, args.curves, args.vdd, args.build, args.out, command))
+            for path in benchmark.stage(args.build, args.out, stamp(command), args.process, args.temp, args.ngspice_evaluations):
+                print(path)
         elif args.stage == "transient":
             print(check_transient(args.cells, args.process, args.temp, args.build))
         elif args.stage == "transientreport":
             print(transient_report(args.process, args.temp, args.build, args.out, command))
-        elif args.stage == "transientbench":
-            print(transient_benchmark(args.cell, args.vdd, args.samples, args.build, args.out, command))
         elif args.stage == "vmin":
             print(check_vmin(args.cells, args.process, args.temp, args.build, args.level, args.count))
         elif args.stage == "schemes":

@@ -224,7 +224,7 @@ Building the device tables and the DC solver changed the plan in six places: a j
      - Fixed: the hash covers every model file reached through nested includes, and a table whose gmin, grid or ngspice version differs is made again.
      - tests/test_model_deck.py, tests/test_tables.py
    * - 4.7
-     - The speed figures of doc/solver.rst disagreed with doc/results/solver_benchmark_inv_2.csv.
+     - The speed figures of doc/solver.rst disagreed with the benchmark's own table in doc/results.
      - low
      - Fixed: the table in doc/solver.rst names the run that made it.
      - doc/solver.rst
@@ -347,7 +347,7 @@ Building the transient changed the plan in five places: overlap and junction cha
      - The stage has no line in the CI budget and the solver is slower than ngspice on a transient, 4 to 7 s of CPU for a single case against 0.3 to 1.0 s, and 53 s against 10 s for a batch of 162 nor3_1 cases. The solver batches run one after another.
      - medium
      - The measured times stand in doc/solver.rst and in the closing note. Not done: spreading the solver's batches over the workers and making the table lookups cheaper.
-     - ``python -m cavmin transientbench``; .ci/run step times
+     - ``python -m cavmin benchmark``; .ci/run step times
    * - 6.8
      - A real overshoot beyond the 0.40 V reach is refused: inv_2 at 0.80 V with no load, the fastest input and 5σ shifts overshoots by 0.419 V in ngspice, and the solver refuses the step blaming Newton.
      - low

@@ -59,3 +59,14 @@ def test_offgrid_without_characterisation_fails(tmp_path, capsys):
     code, err = run(capsys, "--build", str(tmp_path), "offgrid", "--corner", "ntv", "inv_2")
     assert code == 1 and "char" in err
     assert not (tmp_path / "check").exists()
+
+
+def test_transientbench_is_part_of_benchmark(tmp_path):
+    with pytest.raises(SystemExit):
+        cli.main(["--build", str(tmp_path), "transientbench"])
+
+
+def test_benchmark_without_tables_fails_and_writes_nothing(tmp_path, capsys):
+    code, err = run(capsys, "--build", str(tmp_path / "build"), "benchmark", "--out", str(tmp_path / "out"))
+    assert code == 1 and "cavmin benchmark" in err
+    assert not (tmp_path / "out").exists()

@@ -18,7 +18,8 @@ The machine needs Python 3.11 or newer, GNU make, ngspice 45, OpenSTA (`sta`), Y
 | Command | Does |
 |---|---|
 | `make lib` | characterises the cells at both corners, runs the own off-grid check and writes the Liberty files under build/lib/ |
-| `make test` | removes the built models and tables, builds them afresh as `make lib`, `make dc`, `make transient` and `make vmin` do, and runs the unit tests with pytest |
+| `make test` | removes the built models and tables, builds them afresh as `make lib`, `make dc`, `make transient` and `make vmin` do, and runs the unit tests with pytest, printing the wall time of each of these targets |
+| `make benchmark` | after `make lib` and `make dc`, measures the CPU time of the solver and of ngspice per DC point and per transient sample of inv_2 and nor3_1, and projects the study's cost from the measured evaluation costs (not part of `make test`) |
 
 `make dc` builds the device tables of both transistors at tt and 25 °C, checks them against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo and compares VM and SNM of CAVMIN's own DC solver with ngspice for inv_2 and nor3_1. Each of these fails on a missed bound. `make transient` compares the delay and slew of the solver's transient with ngspice for inv_2 and nor3_1 at 0.70 V on the index of the ntv library, and at 0.40 and 1.80 V, and fails on an error of more than 5 %. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
 
@@ -28,7 +29,7 @@ Other targets are `make all` (`lib`, `dc`, `transient`, `vmin` and `schemes`), `
 
 ## Sign-off
 
-`signoff run signoff/cavmin.toml` is the project's sign-off and is run whole by CI. It reads the written Liberty files with OpenSTA and Yosys, simulates their arcs again in ngspice and compares the ss_n40C_1v28 tables with the kit's. Its last line decides: only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff run` and prints signoff/pending.
+`signoff run signoff/cavmin.toml` is the project's sign-off and is run whole by CI. It reads the written Liberty files with OpenSTA and Yosys, simulates their arcs again in ngspice and compares the ss_n40C_1v28 tables with the kit's. Its last line decides: only SIGNOFF PASS is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff run` and prints signoff/pending, with the wall time of each step. The CI time budget is kept in doc/ci.rst.
 
 ## Packages
 
@@ -51,7 +52,8 @@ The Python packages are numpy, scipy, scikit-learn, pandas, matplotlib and pytes
 | cavmin/arcs.py | arc states and timing groups of a cell from its Liberty function |
 | cavmin/liberty/ | characterisation, table lookup, Liberty reader and writer |
 | cavmin/checks/ | the own off-grid check, the check of left-out cells against signoff/pending, the table check, and the solver's agreement with ngspice on VM, SNM, delay, slew and Vmin |
-| cavmin/cli.py | the command `python -m cavmin`, one subcommand per stage (char, offgrid, liberty, listed, report, tables, tablecheck, pelgrom, agreement, dcreport, benchmark, transient, transientreport, transientbench, vmin, schemes, vminreport) |
+| cavmin/cli.py | the command `python -m cavmin`, one subcommand per stage (char, offgrid, liberty, listed, report, tables, tablecheck, pelgrom, agreement, dcreport, transient, transientreport, vmin, schemes, vminreport, benchmark) |
+| cavmin/benchmark.py | the benchmark of both engines and the projection of the study's cost |
 | lib/ | the Liberty files of the last `make report`, committed as samples |
 | signoff/ | cavmin.toml and pending |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults |
