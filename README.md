@@ -33,7 +33,7 @@ Other targets are `make all` (`lib`, `dc`, `transient`, `vmin` and `schemes`), `
 
 ## Packages
 
-The Python packages are numpy, scipy, scikit-learn, pandas, matplotlib and pytest at the versions of requirements.txt, all served as named. No package had to be replaced.
+The Python packages are numpy, scipy, scikit-learn, pandas, matplotlib, pytest and numba (with its llvmlite) at the versions of requirements.txt, all served as named. No package had to be replaced. numba compiles the solver's kernel (cavmin/solver/kernel.py) on its first use after a change and caches it beside the module. Without numba the solver refuses to load, as it has no slower path to fall back to.
 
 ## Layout
 
@@ -42,7 +42,7 @@ The Python packages are numpy, scipy, scikit-learn, pandas, matplotlib and pytes
 | cavmin/kit.py | kit paths, corners, model deck, shipped Liberty header reader, cell netlist reader, cell functions |
 | cavmin/spice/ | ngspice deck templates, the batch runner, the open session of a search, and the transfer-curve sweeps and input ramps with threshold shifts |
 | cavmin/tables.py | device tables from ngspice dc sweeps, their overlap and junction charges from ngspice ramps, and their interpolation |
-| cavmin/solver/ | the DC and transient nodal solver on the device tables |
+| cavmin/solver/ | the DC and transient nodal solver on the device tables, with its compiled kernel of table lookups, nodal equations and Newton steps |
 | cavmin/margins.py | switching point VM and the signed noise margin SNM, for both engines |
 | cavmin/mismatch.py | the Pelgrom fit of A_VT, the Sobol threshold shifts and the kit's own draws read back from delvto |
 | cavmin/failure.py | the solver and ngspice failure tests behind one interface |
