@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -180,33 +181,64 @@ def deck(subcircuit, models, process, temp, gmin=kit.GMIN):
 
 
 class NgspiceTest(FailureTest):
-    """The failure test on ngspice transfer curves of the kit netlist, one load for the whole search.
+    """The failure test on ngspice transfer curves of the kit netlist, in loads kept open for the whole search.
 
     Samples are taken one at a time, worst first by the guide's SNM at the supply, so that a failing supply usually
-    stops at its first sample. Each curve has sum(SEGMENTS) + 1 points, densest across the window that the guide's
-    curve of the same instance gives."""
+    stops at its first sample. With more than one load, run() evaluates as many samples at once as there are loads and
+    still names the first failing sample in that order. Each curve has sum(SEGMENTS) + 1 points, densest across the
+    window that the guide's curve of the same instance gives."""
 
     chunk = 1
 
-    def __init__(self, cell, guide, folder, process="tt", temp=25.0, gmin=kit.GMIN):
+    def __init__(self, cell, guide, folder, process="tt", temp=25.0, gmin=kit.GMIN, loads=1):
         if guide.cell != kit.short_name(cell):
             raise CavminError(f"the guide is a solver test of {guide.cell}, not of {kit.short_name(cell)}")
+        if isinstance(loads, bool) or not isinstance(loads, int) or loads < 1:
+            raise CavminError(f"{loads!r} ngspice loads; a search needs at least one")
         super().__init__(cell, guide.pairs)
         self.guide = guide
         self.folder = Path(folder)
         models, _ = kit.model_deck(process, self.folder / "models")
-        self.session = runner.Session(self.folder / "session", deck(self.subcircuit, models, process, temp, gmin))
+        text = deck(self.subcircuit, models, process, temp, gmin)
+        self.sessions = []
+        try:
+            for number in range(loads):
+                self.sessions.append(runner.Session(self.folder / ("session" if number == 0 else f"session{number}"), text))
+        except Exception:
+            self.close()
+            raise
+        self.session = self.sessions[0]
         self.names = [device.name.lower() for device in self.subcircuit.devices]
         self.found = {}
 
     def close(self):
-        self.session.close()
+        for session in self.sessions:
+            session.close()
 
     def __enter__(self):
         return self
 
     def __exit__(self, *_):
         self.close()
+
+    def run(self, vdd):
+        if len(self.sessions) == 1:
+            return super().run(vdd)
+        order = np.asarray(self.ranked(vdd), int)
+        if sorted(order.tolist()) != list(range(self.count)):
+            raise CavminError(f"{self.cell}: the order of samples must hold each of the {self.count} samples once")
+        least = math.inf
+        for start in range(0, self.count, len(self.sessions)):
+            part = order[start:start + len(self.sessions)]
+            found = np.asarray(self.margins(np.full(len(part), vdd), part), float)
+            if found.shape != part.shape or not np.all(np.isfinite(found)):
+                raise CavminError(f"{self.cell}: the failure test gave no finite margin for every sample at {vdd:.6g} V")
+            failing = np.flatnonzero(found <= 0)
+            if len(failing):
+                at = int(failing[0])
+                return Outcome("lo", int(part[at]), float(found[at]), start + at + 1)
+            least = min(least, float(found.min()))
+        return Outcome("hi", None, least, self.count)
 
     def guided(self, supplies, samples):
         """Guide curves of each (supply, sample), solved together for those not yet at hand."""
@@ -241,25 +273,41 @@ class NgspiceTest(FailureTest):
 
     def margins(self, supplies, samples):
         supplies, samples = self.checked(supplies, samples)
-        least = np.full(len(samples), math.inf)
-        for at, (vdd, sample, guides) in enumerate(zip(supplies, samples, self.guided(supplies, samples))):
-            commands, names = [], []
-            for number, state in enumerate(self.states):
-                x, y = guides[state]
-                for instance in range(2):
-                    name = f"curve{number}_{instance}"
-                    commands += self.sweep(state, float(vdd), self.pairs[sample, instance], window(x[instance], y[instance], vdd), name)
-                    names.append((state, name))
-            self.session.send(commands)
-            found = {}
-            for state, name in names:
-                path = self.session.folder / f"{name}.raw"
-                values = transfer.read_raw(path, ("v(v-sweep)", f"v({transfer.node(state.pin)})", f"v({transfer.node(state.output)})"),
-                                           sum(SEGMENTS) + 1)
-                path.unlink()
-                found.setdefault(state, []).append(values[1:])
-            least[at] = min(margins.snm(*found[state][0], *found[state][1], state.sense == "negative_unate") for state in self.states)
+        jobs = list(zip(supplies.tolist(), samples.tolist(), self.guided(supplies, samples)))
+        if len(self.sessions) == 1 or len(jobs) == 1:
+            return np.array([self.measured(self.session, *job) for job in jobs])
+
+        # each load takes every n-th sample in a thread of its own, and its ngspice runs while the thread waits on the
+        # pipe, so the loads run at once
+        loads = self.sessions[:len(jobs)]
+
+        def share(number):
+            return [self.measured(loads[number], *job) for job in jobs[number::len(loads)]]
+
+        least = np.empty(len(jobs))
+        with ThreadPoolExecutor(len(loads)) as threads:
+            for number, values in enumerate(list(threads.map(share, range(len(loads))))):
+                least[number::len(loads)] = values
         return least
+
+    def measured(self, session, vdd, sample, guides):
+        """The least SNM over the arc states of one sample at vdd, from one batch of sweeps in session."""
+        commands, names = [], []
+        for number, state in enumerate(self.states):
+            x, y = guides[state]
+            for instance in range(2):
+                name = f"curve{number}_{instance}"
+                commands += self.sweep(state, vdd, self.pairs[sample, instance], window(x[instance], y[instance], vdd), name)
+                names.append((state, name))
+        session.send(commands)
+        found = {}
+        for state, name in names:
+            path = session.folder / f"{name}.raw"
+            values = transfer.read_raw(path, ("v(v-sweep)", f"v({transfer.node(state.pin)})", f"v({transfer.node(state.output)})"),
+                                       sum(SEGMENTS) + 1)
+            path.unlink()
+            found.setdefault(state, []).append(values[1:])
+        return min(margins.snm(*found[state][0], *found[state][1], state.sense == "negative_unate") for state in self.states)
 
 
 def pick(pair):

@@ -8,6 +8,10 @@ from cavmin import CavminError, mismatch
 LOW = 0.0
 HIGH = 1.80
 TOLERANCE = 0.001
+# spare on either side of the guess's last interval when a per-sample search starts from a bracket. None is kept,
+# because the solver's per-sample Vmin has matched ngspice's on 120 of 128 reference samples and missed the others by
+# one step, and a miss costs a widening of one or two tests where one step to spare costs about three more tests a sample.
+SPREAD = 0.0
 # the reference set: the solver's worst samples by per-sample Vmin, then the lowest-numbered others
 WORST = 16
 REFERENCE = 64
@@ -77,6 +81,82 @@ def per_sample(test, low=LOW, high=HIGH, tolerance=TOLERANCE):
         if found.shape != (test.count,) or not np.all(np.isfinite(found)):
             raise CavminError(f"{test.cell}: the failure test gave no finite margin for every sample")
         lows, highs = moved(lows, highs, middle, found <= 0)
+    return highs
+
+
+def tree(centres, low, high, tolerance):
+    """(lows, highs) of shape (levels, samples): the intervals of the full search from [low, high] down to its last
+    halving that hold each centre."""
+    lows, highs = [np.full(len(centres), float(low))], [np.full(len(centres), float(high))]
+    while np.max(highs[-1] - lows[-1]) > tolerance:
+        middle = (lows[-1] + highs[-1]) / 2
+        low_end, high_end = moved(lows[-1], highs[-1], middle, middle < centres)
+        lows.append(low_end)
+        highs.append(high_end)
+    return np.array(lows), np.array(highs)
+
+
+def bracketed(test, guesses, spread=SPREAD, low=LOW, high=HIGH, tolerance=TOLERANCE):
+    """Per-sample Vmin from a bracket around each guess, equal to per_sample wherever margins are monotone in supply.
+
+    The bracket is the deepest interval of the full search's tree that holds the last interval below the guess with
+    spread to spare on either side. Its lo must fail and its hi pass, or it is widened to its parent, up to the whole
+    range, whose low is never tested, as in the full search. The confirmed bracket is then halved."""
+    checked_range(low, high, tolerance)
+    guesses = np.asarray(guesses, float)
+    if guesses.shape != (test.count,) or not np.all(np.isfinite(guesses)) or np.any((guesses < low) | (guesses > high)):
+        raise CavminError(f"{test.cell}: a guess of Vmin from {low:g} to {high:g} V for each of {test.count} samples, "
+                          f"not {guesses!r}")
+    if not (math.isfinite(spread) and spread >= 0):
+        raise CavminError(f"spread {spread!r} must be zero or positive")
+    # a guess such as the solver's own per-sample Vmin is the hi of its last interval, so the tree is followed down
+    # through the middle of that interval
+    last = high - low
+    while last > tolerance:
+        last /= 2
+    centres = guesses - last / 2
+    lows, highs = tree(centres, low, high, tolerance)
+
+    # a quarter of the last interval absorbs rounding where the band ends on a point of the tree
+    bottom = np.maximum(centres - last / 2 - spread, low) + last / 4
+    top = np.minimum(centres + last / 2 + spread, high) - last / 4
+    depths = np.sum((lows <= bottom) & (highs >= top), axis=0) - 1
+
+    found = {}
+
+    def fails(supplies, asked):
+        keys = list(zip(supplies.tolist(), asked.tolist()))
+        new = [key for key in dict.fromkeys(keys) if key not in found]
+        if new:
+            margins = np.asarray(test.margins(np.array([key[0] for key in new]), np.array([key[1] for key in new])), float)
+            if margins.shape != (len(new),) or not np.all(np.isfinite(margins)):
+                raise CavminError(f"{test.cell}: the failure test gave no finite margin for every sample")
+            found.update(zip(new, margins.tolist()))
+        return np.array([found[key] <= 0 for key in keys], bool)
+
+    # confirm each bracket, hi first so that a failing hi spares the test of lo, and widen those that fail to
+    pending = np.arange(test.count)
+    while len(pending):
+        bottoms, tops = lows[depths[pending], pending], highs[depths[pending], pending]
+        confirmed = ~fails(tops, pending)
+        failing = pending[~confirmed & (depths[pending] == 0)]
+        if len(failing):
+            at = int(failing[0])
+            raise CavminError(f"{test.cell}: sample {at} fails at the top of the range, {high:g} V "
+                              f"(SNM {found[(float(high), at)] * 1e3:.3f} mV)")
+        tested = confirmed & (bottoms > low)
+        confirmed[tested] = fails(bottoms[tested], pending[tested])
+        pending = pending[~confirmed]
+        depths[pending] -= 1
+
+    # halve
+    samples, deepest = np.arange(test.count), len(lows) - 1
+    lows, highs = lows[depths, samples], highs[depths, samples]
+    while np.any(depths < deepest):
+        pick = np.flatnonzero(depths < deepest)
+        middle = (lows[pick] + highs[pick]) / 2
+        lows[pick], highs[pick] = moved(lows[pick], highs[pick], middle, fails(middle, pick))
+        depths[pick] += 1
     return highs
 
 

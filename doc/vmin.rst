@@ -47,6 +47,8 @@ The search follows the DRV evaluation paper, Section 2.1. The range starts at lo
 
 Per-sample Vmin halves every sample's own range at once, each at its own midpoint, in one call of the failure test per halving. Both searches move their endpoints with the same rule (cavmin/vmin.py). Where every sample's SNM changes sign once with supply, the set's Vmin equals the largest per-sample Vmin exactly, because both walk the same midpoints. A difference is the only sign that some sample's margin is not monotone, and the stage raises on it.
 
+The per-sample ngspice search of the stage starts each sample from a bracket instead of the whole range. The solver's per-sample Vmin of the sample is the hi of its last interval of the search tree, and the bracket is the deepest interval of the tree that holds that last interval with a spare on either side. The spare is zero, because the two engines agreed on 120 of the 128 reference samples in ``make test`` at 8d13855 and missed the others by one step of 0.88 mV, and a miss costs one or two more tests, where one step of spare would cost about three more on every sample. ngspice tests the bracket's hi, then its lo once the hi passes (the lo = 0 of the whole range is never tested, as in the full search). A bracket that is not confirmed is widened to its parent interval, up to the whole range, and the confirmed bracket is halved with the same endpoint rule, without testing any outcome twice. Where a sample's SNM changes sign once with supply, the result is exactly that of the full search, because both end in the same interval of the same tree. Where it does not, the two can part. A sample that fails only in a narrow window of supply around the solver's value is given the top of the window while the full search ends near zero, and the set's bisection then equals the largest per-sample Vmin, so the consistency check cannot show that margin (tests/test_vmin.py). In this work's run at 65c0c4a (Agreement, last table) the bracket took 140 ngspice evaluations over the 64 reference samples of inv_2 and 130 over those of nor3_1, against 768 for the full search, with the same per-sample Vmin on every sample.
+
 Failure tests
 -------------
 
@@ -63,14 +65,14 @@ The SNM of a sample at a supply is the least over the cell's arc states of the s
      - all samples at once, or worst first by a priority (an earlier per-sample Vmin) in chunks of 16
    * - ngspice
      - 40 points, 8 below, 23 across and 8 above the transition window
-     - one sample at a time, worst first by the solver's SNM at that supply
+     - one sample at a time in each load, worst first by the solver's SNM at that supply
 
-The ngspice test keeps one load for the whole search (cavmin/spice/failure.sp), driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. In a probe of the design review, the window spanned 22 to 45 % of VDD at the Vmin of the six worst inv_2 samples, and the 40-point SNM at each sample's Vmin lay within 0.09 mV of a 401-point ngspice sweep, and a guide deliberately wrong by 50 to 200 mV on every nfet moved it by no more than 0.4 mV. The guide sets only the order and the points, and a supply passes only when every sample passes, so it cannot hide a failing sample.
+The ngspice test keeps its loads open for the whole search (cavmin/spice/failure.sp), each driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. In a probe of the design review, the window spanned 22 to 45 % of VDD at the Vmin of the six worst inv_2 samples, and the 40-point SNM at each sample's Vmin lay within 0.09 mV of a 401-point ngspice sweep, and a guide deliberately wrong by 50 to 200 mV on every nfet moved it by no more than 0.4 mV. The guide sets only the order and the points, and a supply passes only when every sample passes, so it cannot hide a failing sample.
 
 Agreement
 ---------
 
-``python -m cavmin vmin inv_2 nor3_1`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches in the worker pool: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The per-sample ngspice search is split among the workers, each part in a load of its own. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, and so must the per-sample Vmin of every reference sample, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them.
+``python -m cavmin vmin inv_2 nor3_1`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches in the worker pool: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The solver's per-sample search is split among the workers, and each part also finds the side of each of its samples at the sample's own Vmin (used for the reach below) and keeps every margin that it finds. Both set bisections of the solver take those margins instead of solving the same curves again. The solver's and ngspice's bisections of the reference set run one after the other in one worker, and the ngspice guide takes the curves that the solver's bisection has solved. The ngspice bisection runs in one load for each worker, each load taking the next sample in the solver's order, and it still names the first failing sample in that order, as a single load would. The per-sample ngspice search starts from the bracket described under Bisection and is split among the workers, each part in a load of its own. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, and so must the per-sample Vmin of every reference sample, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them.
 
 .. list-table:: Vmin at tt, 25 °C and 3σ over 256 Sobol pairs (``make test`` in ``.ci/run`` at 8d13855, 2 cores)
    :header-rows: 1
@@ -119,6 +121,30 @@ The solver's CPU time includes the guide curves of the ngspice searches and the 
      - 0.69
 
 In both cells the sample of highest Vmin is also the farthest along the gradient, about 3σ out or a little beyond, as the level scale intends. Before the pairs were folded, the plane over the raw coordinates explained a third of the variance and put inv_2's sample of highest Vmin 0.90σ out (``make test`` at ce09b26).
+
+The stage was timed in this work's runs with ``CAVMIN_JOBS=2 taskset -c 2,3 python -m cavmin --build BUILD vmin inv_2 nor3_1``, on the same device tables, with the compiled solver's cache already built where there is one. Every Vmin, worst sample, per-sample Vmin and reach came out the same in all three runs.
+
+.. list-table:: Time of the Vmin stage on 2 cores (this work's runs)
+   :header-rows: 1
+
+   * - Source
+     - Wall time
+     - inv_2 CPU s, solver and ngspice
+     - nor3_1 CPU s, solver and ngspice
+   * - 2c6aee9
+     - 584 s
+     - 138 and 33
+     - 595 and 274
+   * - 65c0c4a, the compiled solver
+     - 276 s
+     - 30 and 34
+     - 87 and 362
+   * - 65c0c4a with the changes of this work
+     - 157 s
+     - 21 and 19
+     - 60 and 195
+
+With the compiled solver, most of what is left is ngspice's bisection of the reference set, which evaluates every reference sample at the top and at each passing midpoint (453 evaluations for inv_2 and 579 for nor3_1 in one load). In probes of this work, two loads added at most one evaluation at each failing midpoint (458 and 582) and took the worker that runs the bisection from 169 s to 130 s for nor3_1. Taking the guide's curves from the solver's bisection cut the guide's solver time from 6.5 to 3.7 s for nor3_1 and from 1.6 to 0.85 s for inv_2, and starting the solver's bisection over all 256 from the per-sample margins cut it from 21.6 to 12.6 s for nor3_1.
 
 Comparison of schemes
 ---------------------

@@ -57,6 +57,70 @@ def test_a_guide_of_another_cell_raises(device_tables, tmp_path):
         failure.NgspiceTest("nor3_1", guide, tmp_path)
 
 
+class Speculating(failure.NgspiceTest):
+    """An ngspice test's run over margins known in advance, with no ngspice, in loads of None."""
+
+    def __init__(self, known, order, loads):
+        self.cell, self.count = "synthetic", len(known)
+        self.known, self.order = np.asarray(known, float), np.asarray(order)
+        self.sessions = [None] * loads
+        self.asked = []
+
+    def ranked(self, vdd):
+        return self.order
+
+    def margins(self, supplies, samples):
+        self.asked.append(np.asarray(samples).tolist())
+        return self.known[np.asarray(samples)]
+
+
+@pytest.mark.parametrize("known, order", [([0.2, -0.1, -0.5, 0.3], [0, 1, 2, 3]), ([0.2, -0.5, -0.1, 0.3], [0, 2, 1, 3]),
+                                          ([0.2, -0.1, -0.5, 0.3], [2, 1, 0, 3]), ([0.2, 0.1, 0.5, 0.3], [3, 1, 0, 2]),
+                                          ([0.2, 0.1, 0.5, -0.3], [0, 1, 2, 3])])
+@pytest.mark.parametrize("loads", [2, 3])
+def test_a_run_over_several_loads_names_the_first_failure_in_order(known, order, loads):
+    # two failing samples in one round are named by their order, never by the lesser margin, as chunks of one do
+    alone = Speculating(known, order, 1).run(0.2)
+    test = Speculating(known, order, loads)
+    assert test.run(0.2) == alone
+    assert all(len(part) <= loads for part in test.asked)
+
+
+def test_a_run_over_two_loads_stops_at_the_round_of_the_first_failure():
+    test = Speculating([0.2, 0.1, -0.5, 0.3, -0.1], [0, 1, 2, 3, 4], 2)
+    assert test.run(0.2) == failure.Outcome("lo", 2, -0.5, 3)
+    assert test.asked == [[0, 1], [2, 3]]
+
+
+@pytest.mark.parametrize("loads", [0, 1.0, True, -2])
+def test_a_bad_count_of_loads_raises(device_tables, tmp_path, loads):
+    guide = failure.SolverTest("inv_2", device_tables, pairs("inv_2"))
+    with pytest.raises(CavminError, match="ngspice loads"):
+        failure.NgspiceTest("inv_2", guide, tmp_path, loads=loads)
+
+
+def test_two_loads_give_the_margins_and_outcomes_of_one(device_tables, tmp_path):
+    shifts = pairs("inv_2", pick=slice(0, 5))
+    guide = failure.SolverTest("inv_2", device_tables, shifts)
+    found = {}
+    for loads in (1, 2):
+        with failure.NgspiceTest("inv_2", guide, tmp_path / str(loads), loads=loads) as test:
+            found[loads] = (test.margins(np.full(5, 0.15), np.arange(5)), test.run(0.15), test.run(0.3))
+    assert found[2][0] == pytest.approx(found[1][0], abs=1e-9)
+    assert found[1][1].moves == "lo" and found[1][2].moves == "hi"
+    for one, two in zip(found[1][1:], found[2][1:]):
+        assert (two.moves, two.sample, two.evaluated) == (one.moves, one.sample, one.evaluated)
+        assert two.margin == pytest.approx(one.margin, abs=1e-9)
+
+
+def test_an_ngspice_error_in_any_load_fails_the_margins(device_tables, tmp_path):
+    guide = failure.SolverTest("inv_2", device_tables, pairs("inv_2"))
+    with failure.NgspiceTest("inv_2", guide, tmp_path, loads=2) as test:
+        test.names = ["nokit"] + test.names[1:]
+        with pytest.raises(runner.RunFailed, match="no such device"):
+            test.margins(np.full(4, 0.2), np.arange(4))
+
+
 # solver test
 
 def test_a_solver_case_that_does_not_converge_fails_the_search(device_tables, monkeypatch):

@@ -165,6 +165,130 @@ def test_per_sample_and_set_agree_on_the_set():
     assert vmin.bisect(Thresholds(thresholds)).vmin == pytest.approx(vmin.per_sample(Thresholds(thresholds)).max())
 
 
+# per-sample Vmin from a bracket
+
+STEP = vmin.HIGH / 2 ** 11
+
+
+def test_a_confirmed_bracket_takes_one_test_at_each_end():
+    thresholds = [0.3, 1.2, 0.05]
+    full = vmin.per_sample(Thresholds(thresholds))
+    test = Thresholds(thresholds)
+    found = vmin.bracketed(test, full)
+    assert np.array_equal(found, full)
+    assert len(test.asked) == 2
+    (tops, first), (bottoms, second) = test.asked
+    assert first.tolist() == second.tolist() == [0, 1, 2]
+    assert np.array_equal(tops, full) and bottoms == pytest.approx(full - STEP, abs=1e-12)
+
+
+def ends(test):
+    """The supply of each call of a test of one sample, in steps."""
+    return [round(float(supplies[0]) / STEP) for supplies, _ in test.asked]
+
+
+@pytest.mark.parametrize("offset, tests", [(-1e-9, [342, 341]), (0.0, [342, 344, 340, 343])])
+def test_a_threshold_at_the_top_of_the_bracket_widens_it(offset, tests):
+    # a margin of exactly zero at the bracket's hi, 342 steps, fails there. Its parent shares that hi, so the next
+    # test is the hi of the grandparent, and lo is tested only once a hi passes.
+    guess = vmin.per_sample(Thresholds([0.3]))
+    test = Thresholds([float(guess[0]) + offset])
+    found = vmin.bracketed(test, guess)
+    assert ends(test) == tests
+    assert np.array_equal(found, vmin.per_sample(Thresholds([float(guess[0]) + offset])))
+
+
+@pytest.mark.parametrize("offset, tests", [(0.0, [342, 341]), (-1e-9, [342, 341, 340])])
+def test_a_threshold_at_the_bottom_of_the_bracket_keeps_it(offset, tests):
+    guess = vmin.per_sample(Thresholds([0.3]))
+    probe = Thresholds([0.3])
+    vmin.bracketed(probe, guess)
+    bottom = float(probe.asked[1][0][0])
+    test = Thresholds([bottom + offset])
+    found = vmin.bracketed(test, guess)
+    assert ends(test) == tests
+    assert np.array_equal(found, vmin.per_sample(Thresholds([bottom + offset])))
+
+
+def test_a_guess_one_step_low_widens_once():
+    # the guess's last interval, 340 to 341 steps, fails at its hi and is the lower half of its parent, which holds
+    # the threshold; the parent's midpoint is the old hi, already tested, so three tests find Vmin
+    thresholds = [341.5 * STEP]
+    test = Thresholds(thresholds)
+    found = vmin.bracketed(test, [341 * STEP])
+    assert ends(test) == [341, 342, 340]
+    assert np.array_equal(found, vmin.per_sample(Thresholds(thresholds)))
+    assert found[0] == pytest.approx(342 * STEP, abs=1e-12)
+
+
+@pytest.mark.parametrize("thresholds, guesses", [([1.2], [0.3]), ([0.3], [1.2]), ([0.3, 1.2], [1.2, 0.3])])
+def test_a_guess_in_the_wrong_half_widens_to_the_whole_range(thresholds, guesses):
+    # every interval around a guess in the wrong half has 0.9 V as an end, so only [0.9, 1.8] or the whole range holds
+    # the threshold
+    test = Thresholds(thresholds)
+    found = vmin.bracketed(test, guesses)
+    assert np.array_equal(found, vmin.per_sample(Thresholds(thresholds)))
+    assert np.all(found > thresholds) and np.all(found <= np.array(thresholds) + vmin.TOLERANCE)
+    assert vmin.HIGH in np.concatenate([supplies for supplies, _ in test.asked]).tolist()
+
+
+def test_the_bracket_is_the_deepest_interval_that_holds_the_spread():
+    guess, spread = 700 * STEP, 2 * STEP
+    test = Thresholds([699.5 * STEP])
+    found = vmin.bracketed(test, [guess], spread=spread)
+    # 696 to 704 steps holds 697 to 702 and neither of its halves does, so two tests confirm it and three halve it
+    assert ends(test) == [704, 696, 700, 698, 699]
+    assert found[0] == pytest.approx(guess, abs=1e-12)
+
+
+@pytest.mark.parametrize("spread", [0.0, STEP, 0.005])
+def test_the_bracket_equals_the_full_search_on_monotone_margins(spread):
+    generator = np.random.default_rng(11)
+    thresholds = generator.uniform(0.01, 1.75, 200)
+    full = vmin.per_sample(Thresholds(thresholds))
+    guesses = np.clip(full + generator.integers(-3, 4, len(full)) * STEP, vmin.LOW, vmin.HIGH)
+    test = Thresholds(thresholds)
+    assert np.array_equal(vmin.bracketed(test, guesses, spread=spread), full)
+    assert sum(len(samples) for _, samples in test.asked) < 12 * len(thresholds)
+
+
+class Curved(Thresholds):
+    """A monotone margin that is not straight: log(vdd / threshold)."""
+
+    def margins(self, supplies, samples):
+        self.asked.append((np.array(supplies), np.array(samples)))
+        return np.log(np.asarray(supplies) / self.thresholds[np.asarray(samples)])
+
+
+def test_the_bracket_equals_the_full_search_on_a_curved_margin():
+    thresholds = [0.0123, 0.2, 0.9, 0.45, 1.7]
+    full = vmin.per_sample(Curved(thresholds))
+    assert np.array_equal(vmin.bracketed(Curved(thresholds), full[::-1]), full)
+
+
+@pytest.mark.parametrize("guesses", [[0.3], [0.3, 0.4, 0.5], [0.3, math.nan], [0.3, -0.001], [0.3, 1.801], [[0.3, 0.4]]])
+def test_a_garbled_guess_raises(guesses):
+    with pytest.raises(CavminError, match="a guess of Vmin"):
+        vmin.bracketed(Thresholds([0.2, 0.4]), guesses)
+
+
+@pytest.mark.parametrize("spread", [-STEP, math.nan, math.inf])
+def test_a_bad_spread_raises(spread):
+    with pytest.raises(CavminError, match="spread"):
+        vmin.bracketed(Thresholds([0.2]), [0.2], spread=spread)
+
+
+def test_a_bracket_that_widens_to_a_failing_top_raises():
+    with pytest.raises(CavminError, match="sample 1 fails at the top of the range"):
+        vmin.bracketed(Thresholds([0.3, 1.8]), [0.3, 0.5])
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_a_margin_that_is_not_finite_fails_the_bracket(value):
+    with pytest.raises(CavminError, match="no finite margin"):
+        vmin.bracketed(Broken([0.3], value=value), [0.3])
+
+
 # reference set
 
 @pytest.mark.parametrize("vmins, expected", [([0.1, 0.3, 0.2, 0.4], [3, 1, 0, 2]), ([0.4, 0.2, 0.3, 0.1], [0, 2, 1, 3])])
@@ -267,6 +391,19 @@ def test_a_margin_that_is_not_monotone_parts_the_two_searches_and_raises():
     assert 0.69 < found.vmin <= 0.691 and 0.5 < each.max() <= 0.501
     with pytest.raises(CavminError, match="not monotone in supply"):
         vmin.consistent(found, each, "synthetic")
+
+
+def test_a_window_of_failure_at_the_guess_is_what_the_bracket_finds():
+    # a known weakness: sample 1 fails only between 0.66 and 0.69 V, and its guess lies there. The bracket confirms a
+    # failing lo and a passing hi at 0.69 V, where the full search, which passes at 0.45 V, ends at the bottom. The
+    # set's bisection then agrees with the largest per-sample Vmin, so the consistency check no longer sees the
+    # margin that is not monotone.
+    guesses = [vmin.per_sample(Thresholds([0.5]))[0], 0.69]
+    each = vmin.bracketed(Window([0.0, 0.0]), guesses)
+    full = vmin.per_sample(Window([0.0, 0.0]))
+    assert 0.69 < each[1] <= 0.691 and full[1] <= STEP
+    assert each[0] == full[0]
+    vmin.consistent(vmin.bisect(Window([0.0, 0.0])), each, "synthetic")
 
 
 # folding of pairs

@@ -6,6 +6,8 @@ import pytest
 
 from cavmin import CavminError, kit, mismatch
 from cavmin.checks import vmin as vmin_check
+from cavmin.failure import SolverTest
+from cavmin.solver import dc
 
 AVTS = {"sky130_fd_pr__nfet_01v8": 10.4693e-3, "sky130_fd_pr__pfet_01v8_hvt": 4.81e-3}
 
@@ -85,3 +87,47 @@ def test_the_summary_lists_a_miss_and_only_a_miss():
 def test_the_summary_lists_a_per_sample_miss():
     lines, misses = vmin_check.summary([row(0.4, sample_error=-10.2), row(0.0, sample_error=10.0)])
     assert misses == ["inv_2: per-sample Vmin of sample 3 off by -10.2 mV"]
+
+
+# the solver test that keeps its curves and margins
+
+@pytest.fixture(scope="module")
+def device_tables():
+    return dc.load_tables("tt", 25.0, "build")
+
+
+def shifts(cell="inv_2", count=8):
+    return mismatch.sobol(kit.read_cell(cell).devices, AVTS, 256)[:count]
+
+
+def stuck(*_, **__):
+    raise AssertionError("the solver ran for a curve it had kept")
+
+
+def test_kept_curves_and_margins_equal_fresh_ones(device_tables, monkeypatch):
+    pairs = shifts()
+    fresh = SolverTest("inv_2", device_tables, pairs)
+    test = vmin_check.Remembered("inv_2", device_tables, pairs, np.arange(8))
+    supplies = np.array([0.15, 0.2, 0.15, 0.25])
+    samples = np.array([3, 0, 5, 3])
+    first = test.margins(supplies, samples)
+    monkeypatch.setattr(test.model, "transfer", stuck)
+    assert np.array_equal(test.margins(supplies[::-1], samples[::-1]), first[::-1])
+    assert np.array_equal(first, fresh.margins(supplies, samples))
+    for state, (x, y) in test.curves(supplies, samples).items():
+        assert np.array_equal(y, fresh.curves(supplies, samples)[state][1])
+
+
+def test_margins_found_by_another_search_are_taken_by_sample_number(device_tables, monkeypatch):
+    pairs = shifts()
+    part = vmin_check.Remembered("inv_2", device_tables, pairs[[6, 2]], [6, 2], {(0.2, 2): -0.5, (0.2, 6): 0.25})
+    monkeypatch.setattr(part.model, "transfer", stuck)
+    assert part.margins(np.array([0.2, 0.2]), np.array([0, 1])).tolist() == [0.25, -0.5]
+    with pytest.raises(AssertionError, match="kept"):
+        part.margins(np.array([0.3]), np.array([0]))
+
+
+@pytest.mark.parametrize("numbers", [[0, 1], [0, 1, 2, 2], [0.0, 1.0, 2.0, 3.0], [[0, 1, 2, 3]]])
+def test_garbled_sample_numbers_raise(device_tables, numbers):
+    with pytest.raises(CavminError, match="distinct sample number"):
+        vmin_check.Remembered("inv_2", device_tables, shifts(count=4), numbers)

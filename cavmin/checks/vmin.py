@@ -30,6 +30,43 @@ def normals(cell, pairs, avts, level, count):
     return (pairs / (sigmas * mismatch.level_scale(level, count))).reshape(len(pairs), -1)
 
 
+class Remembered(SolverTest):
+    """The solver test that keeps each curve it solves and each margin it finds by supply and by the sample's number in
+    the whole set, and starts from margins found by another search of the same set."""
+
+    def __init__(self, cell, device_tables, pairs, numbers, found=None, priority=None, chunk=None):
+        super().__init__(cell, device_tables, pairs, priority=priority, chunk=chunk)
+        numbers = np.asarray(numbers)
+        if numbers.shape != (self.count,) or numbers.dtype.kind not in "iu" or len(set(numbers.tolist())) != self.count:
+            raise CavminError(f"{self.cell}: a distinct sample number for each of {self.count} samples, not {numbers!r}")
+        self.numbers = numbers
+        self.found = dict(found or {})
+        self.kept = {}
+
+    def keys(self, supplies, samples):
+        return list(zip(supplies.tolist(), self.numbers[samples].tolist()))
+
+    def curves(self, supplies, samples):
+        supplies, samples = self.checked(supplies, samples)
+        keys = self.keys(supplies, samples)
+        missing = {key: sample for key, sample in zip(keys, samples.tolist()) if key not in self.kept}
+        if missing:
+            solved = super().curves(np.array([vdd for vdd, _ in missing]), np.array(list(missing.values())))
+            for row, key in enumerate(missing):
+                self.kept[key] = {state: (x[2 * row:2 * row + 2], y[2 * row:2 * row + 2]) for state, (x, y) in solved.items()}
+        return {state: tuple(np.concatenate([self.kept[key][state][end] for key in keys]) for end in range(2))
+                for state in self.states}
+
+    def margins(self, supplies, samples):
+        supplies, samples = self.checked(supplies, samples)
+        keys = self.keys(supplies, samples)
+        missing = {key: sample for key, sample in zip(keys, samples.tolist()) if key not in self.found}
+        if missing:
+            least = super().margins(np.array([vdd for vdd, _ in missing]), np.array(list(missing.values())))
+            self.found.update(zip(missing, least.tolist()))
+        return np.array([self.found[key] for key in keys])
+
+
 def solver_samples(cell, process, temp, build, pairs):
     """Per-sample Vmin of the solver for a part of the samples, in a worker of its own."""
     started = time.process_time()
@@ -44,9 +81,19 @@ def solver_per_sample(cell, process, temp, build, pairs, pool, workers):
     return np.concatenate([values for values, _ in found]), sum(seconds for _, seconds in found)
 
 
-def solver_set(cell, process, temp, build, pairs, priority):
+def solver_part(cell, process, temp, build, pairs, numbers):
+    """Per-sample Vmin of the solver for the samples of the given numbers, the side of each at its own Vmin, and the
+    margins found on the way; returns them with the CPU seconds of this worker."""
     started = time.process_time()
-    test = SolverTest(cell, dc.load_tables(process, temp, build), pairs, priority=priority, chunk=CHUNK)
+    test = Remembered(cell, dc.load_tables(process, temp, build), pairs[numbers], numbers)
+    vmins = vmin.per_sample(test)
+    sides = test.sides(vmins, np.arange(len(numbers)))
+    return vmins, sides, test.found, time.process_time() - started
+
+
+def solver_set(cell, process, temp, build, pairs, priority, found):
+    started = time.process_time()
+    test = Remembered(cell, dc.load_tables(process, temp, build), pairs, np.arange(len(pairs)), found, priority, CHUNK)
     return vmin.bisect(test), time.process_time() - started
 
 
@@ -55,15 +102,28 @@ def children():
     return used.ru_utime + used.ru_stime
 
 
-def ngspice_search(kind, cell, process, temp, build, pairs, folder):
-    """The ngspice bisection of the set ("set") or of each sample ("samples"), guided by the solver, in one load.
+def ngspice_samples(cell, process, temp, build, pairs, guesses, folder):
+    """Per-sample Vmin of ngspice from a bracket around each guess, guided by the solver, in one load.
 
-    Returns the search, the CPU seconds of this worker and those of its ngspice."""
+    Returns Vmin of each sample, the CPU seconds of this worker and those of its ngspice."""
     started, before = time.process_time(), children()
     guide = SolverTest(cell, dc.load_tables(process, temp, build), pairs)
     with NgspiceTest(cell, guide, folder, process, temp) as test:
-        found = vmin.bisect(test) if kind == "set" else vmin.per_sample(test)
+        found = vmin.bracketed(test, guesses)
     return found, time.process_time() - started, children() - before
+
+
+def reference_sets(cell, process, temp, build, pairs, chosen, priority, found, folder, loads):
+    """The solver's bisection of the reference set, then the ngspice bisection of the same set in the given number of
+    loads, guided by the curves that the first has solved.
+
+    Returns both searches, the CPU seconds of this worker and those of its ngspice."""
+    started, before = time.process_time(), children()
+    test = Remembered(cell, dc.load_tables(process, temp, build), pairs[chosen], chosen, found, priority, CHUNK)
+    mine = vmin.bisect(test)
+    with NgspiceTest(cell, test, folder, process, temp, loads=loads) as ngspice:
+        theirs = vmin.bisect(ngspice)
+    return mine, theirs, time.process_time() - started, children() - before
 
 
 def residuals(build):
@@ -110,23 +170,29 @@ def agreement(cell, process, temp, build, level=LEVEL, count=COUNT):
     folder = Path(build) / "runs" / "vmin" / f"{cell}_{process}_{temp:g}"
 
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        vmins, solver_seconds = solver_per_sample(cell, process, temp, build, pairs, pool, workers)
+        shares = np.array_split(np.arange(count), min(workers, count))
+        found = list(pool.map(solver_part, *zip(*[(cell, process, temp, build, pairs, share) for share in shares])))
+        vmins, sides = (np.concatenate([values[at] for values in found]) for at in range(2))
+        margins = {key: value for *_, share, _ in found for key, value in share.items()}
+        solver_seconds = sum(seconds for *_, seconds in found)
 
-        # the longest searches go first, and the per-sample ngspice search is split among the workers, each part in
-        # a load of its own, so that the workers finish together
+        # the two longest jobs go first. The ngspice bisection of the reference set, the longest of all with the
+        # compiled solver, runs in a load for each worker, and the per-sample ngspice search is split among the
+        # workers, each part in a load of its own, so that the workers finish together
         chosen = vmin.reference_set(vmins)
+        reference = pool.submit(reference_sets, cell, process, temp, build, pairs, chosen, vmins[chosen], margins, folder / "set",
+                                workers)
+        whole = pool.submit(solver_set, cell, process, temp, build, pairs, vmins, margins)
         parts = np.array_split(np.arange(len(chosen)), min(workers, len(chosen)))
-        searches = [pool.submit(ngspice_search, "set", cell, process, temp, build, pairs[chosen], folder / "set")]
-        searches += [pool.submit(ngspice_search, "samples", cell, process, temp, build, pairs[chosen[part]], folder / f"samples{number}")
-                     for number, part in enumerate(parts)]
-        sets = [pool.submit(solver_set, cell, process, temp, build, pairs, vmins),
-                pool.submit(solver_set, cell, process, temp, build, pairs[chosen], vmins[chosen])]
-        (theirs, *_), *samples = found = [job.result() for job in searches]
-        (whole, first), (mine, second) = (job.result() for job in sets)
+        samples = [pool.submit(ngspice_samples, cell, process, temp, build, pairs[chosen[part]], vmins[chosen[part]],
+                               folder / f"samples{number}") for number, part in enumerate(parts)]
+        mine, theirs, first, ngspice_seconds = reference.result()
+        whole, second = whole.result()
+        samples = [job.result() for job in samples]
     each = np.concatenate([values for values, *_ in samples])
     # the ngspice workers' own time is the guide's solver and the margin code
-    solver_seconds += first + second + sum(seconds for _, seconds, _ in found)
-    ngspice_seconds = sum(seconds for *_, seconds in found)
+    solver_seconds += first + second + sum(seconds for _, seconds, _ in samples)
+    ngspice_seconds += sum(seconds for *_, seconds in samples)
 
     per_sample = pd.DataFrame({"sample": np.arange(count), "solver_vmin_v": vmins})
     per_sample["reference"] = np.isin(per_sample["sample"], chosen)
@@ -139,9 +205,6 @@ def agreement(cell, process, temp, build, level=LEVEL, count=COUNT):
     vmin.consistent(mine, vmins[chosen], f"{cell} solver over the reference set")
     vmin.consistent(theirs, each, f"{cell} ngspice over the reference set")
     largest_at, largest_error = largest(per_sample.loc[chosen, "error_mv"])
-    started = time.process_time()
-    sides = SolverTest(cell, dc.load_tables(process, temp, build), pairs).sides(vmins, np.arange(count))
-    solver_seconds += time.process_time() - started
     reach = vmin.reach(vmin.folded(normals(cell, pairs, avts, level, count), sides), vmins, level, count)
     error = (mine.vmin - theirs.vmin) * 1e3
     row = dict(zip(SUMMARY_COLUMNS, (
