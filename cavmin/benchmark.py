@@ -27,6 +27,9 @@ LEVEL = 3.0
 SAMPLES = (1, 128)
 TARGETS = {"dc": 10.0, "transient": 3.0}
 TARGET_SAMPLES = 128
+# ngspice evaluations a sample of the per-sample search from the solver's confirmed bracket: 140 over the 64 reference
+# samples of inv_2 and 130 over those of nor3_1 in the Vmin stage at 8b6691b, against 12 a sample of the whole bisection
+BRACKETED = 2.2
 NGSPICE_SAMPLES = 16
 SPEED_COLUMNS = ["cell", "kind", "vdd_v", "arc_states", "cases", "points", "unit", "solver_us", "ngspice_us", "ngspice_over_solver",
                  "target", "status", "solver_warmup_s", "worst_vm_mv", "worst_snm_mv", "worst_delay_pct", "worst_slew_pct", "agrees"]
@@ -282,12 +285,12 @@ def set_evaluations(count, passing=PASSING, chunk=vmin_check.CHUNK, steps=None):
 
 
 def checked_evaluations(count):
-    """ngspice evaluations a sample of the reference's per-sample search: the bisection's own without a count."""
+    """ngspice evaluations a sample of the reference's per-sample search, BRACKETED without a count."""
     if count is None:
-        return searched()
-    if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 1:
+        return BRACKETED
+    if isinstance(count, bool) or not isinstance(count, numbers.Real) or not math.isfinite(count) or count <= 0:
         raise CavminError(f"{count!r} ngspice evaluations a sample")
-    return int(count)
+    return float(count)
 
 
 def study_items(states, count=COUNT, settings=len(TEMPERATURES) * len(LEVELS), temperatures=len(TEMPERATURES),

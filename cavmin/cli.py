@@ -264,8 +264,9 @@ def main(argv=None):
         if name in ("dcreport", "benchmark", "vminreport", "transientreport"):
             stage.add_argument("--out", default="doc/results")
         if name == "benchmark":
-            stage.add_argument("--ngspice-evaluations", type=int, default=None,
-                               help="ngspice evaluations a sample of the reference's per-sample search (default: the bisection's own)")
+            stage.add_argument("--ngspice-evaluations", type=float, default=None,
+                               help="ngspice evaluations a sample of the reference's per-sample search (default: that of the "
+                                    "bracketed search of the Vmin stage)")
     args = parser.parse_args(argv)
     command = " ".join(["python -m cavmin", *(argv if argv is not None else sys.argv[1:])])
     try:

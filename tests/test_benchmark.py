@@ -76,7 +76,7 @@ def test_screened_share_past_its_range_raises(share):
         benchmark.study_items(2, screened_share=share, **TINY)
 
 
-@pytest.mark.parametrize("count", [0, 2.5, True, "12"])
+@pytest.mark.parametrize("count", [0, -2.5, float("nan"), True, "12"])
 def test_bad_ngspice_count_raises(count):
     with pytest.raises(CavminError, match="ngspice evaluations"):
         benchmark.study_items(2, **(TINY | {"ngspice_per_sample": count}))
