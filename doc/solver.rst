@@ -196,17 +196,205 @@ A tenth of the gmin (1e-16 instead of 1e-15) moves inv_2's nominal VM at 0.15 V 
 Speed
 -----
 
-``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python -m cavmin benchmark`` sweeps the same 256 curves of inv_2 (the 3σ Sobol pairs at 0.30 V, 401 points each) with both engines and compares the CPU time per curve. The VM of the two engines differs by at most 5e-5 mV on those curves. The figures below are from that command at commit aa18f51 (doc/results/solver_benchmark_inv_2.csv). Runs of the same command at earlier commits of this work gave ratios of 2.0 and 2.4, as the load of the machine changed.
+The solver's speed is measured by a benchmark and never asserted in a test. ``make benchmark`` (``python -m cavmin benchmark``, not part of ``make test``) times both engines on the same cases in one run on one machine and writes doc/results/benchmark.csv with the command and commit that made it. It needs the device tables, the Pelgrom fit and the ntv characterisation of ``make lib`` and ``make dc``.
 
-.. list-table::
+The solver's CPU time is that of its own process (``time.process_time``) after a warm-up call. The warm-up compiles the kernel and builds the splines, and its time is given in a column of its own. ngspice's CPU time is that of its finished runs, read from the resource usage of the child processes. ngspice is given its best form: every case of an arc state runs in one load and is changed by ``alter``. The stage forces one worker for these runs whatever ``CAVMIN_JOBS`` says, and raises where an arc state ran in more than one load. ``make benchmark`` sets ``OMP_NUM_THREADS``, ``OPENBLAS_NUM_THREADS``, ``MKL_NUM_THREADS`` and ``NUMBA_NUM_THREADS`` to 1, so that both engines run on one thread.
+
+.. list-table:: Cases of the benchmark
    :header-rows: 1
 
-   * - Solver (ms a curve)
-     - ngspice (ms a curve)
+   * - Kind
+     - Cases
+     - Unit
+     - Target (ngspice CPU over solver CPU)
+   * - DC
+     - inv_2 at 0.20 V and nor3_1 at 0.27 V, near each cell's Vmin, both instances of the 256 pairs of the 3σ Sobol set, every arc state, 101 input points a curve from 0 to VDD as in the solver's failure test
+     - solved point
+     - 10
+   * - transient
+     - inv_2 and nor3_1 at 0.70 V, the middle slew and load of the ntv index, the first arc state, rising input, the first 1 and the first 128 instances of the same set
+     - sample
+     - 3, for the batch of 128
+
+The two engines must agree on the benchmark's own cases, so that a fast but wrong solver cannot pass. The largest VM difference over the curves and SNM difference over the loops, and the largest delay and slew differences, are written beside the speed. A difference past the bound of the agreement stages (10 mV on VM and SNM, 5 % on delay and slew) fails the stage once the file is written.
+
+.. list-table:: CPU time of both engines on one thread
+   :header-rows: 1
+
+   * - Cell
+     - Kind
+     - Cases
+     - Solver
+     - ngspice
      - ngspice over solver
-   * - 23.7
-     - 62.7
-     - 2.6
+     - Target
+     - Solver warm-up (s)
+     - Largest difference
+   * - inv_2
+     - DC
+     - 512 curves
+     - 7.3 µs a point
+     - 213 µs a point
+     - 29.0
+     - 10, met
+     - 0.49
+     - VM 0.0001 mV, SNM 0.0002 mV
+   * - nor3_1
+     - DC
+     - 1536 curves
+     - 12.2 µs a point
+     - 1022 µs a point
+     - 84.2
+     - 10, met
+     - 0.012
+     - VM 0.024 mV, SNM 0.032 mV
+   * - inv_2
+     - transient
+     - 1 sample
+     - 56.9 ms
+     - 473 ms
+     - 8.3
+     - none
+     - 46.4
+     - delay −0.022 %, slew +0.18 %
+   * - inv_2
+     - transient
+     - 128 samples
+     - 8.7 ms a sample
+     - 48.4 ms a sample
+     - 5.6
+     - 3, met
+     - 46.4
+     - delay −0.027 %, slew +0.17 %
+   * - nor3_1
+     - transient
+     - 1 sample
+     - 78.5 ms
+     - 518 ms
+     - 6.6
+     - none
+     - 0.07
+     - delay −0.026 %, slew +0.18 %
+   * - nor3_1
+     - transient
+     - 128 samples
+     - 15.6 ms a sample
+     - 62.0 ms a sample
+     - 4.0
+     - 3, met
+     - 0.07
+     - delay −0.030 %, slew +0.18 %
+
+The figures are from ``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 4,5 python -m cavmin benchmark`` on the working tree at commit 65c0c4a with uncommitted changes to the transient solver (the stamp 65c0c4a+changes of doc/results/benchmark.csv). Other builds ran on the machine's other six cores at the time, and two earlier runs of the same command on the same day, on trees that differed in the solver, put the ratios at 28.6 and 28.8 (inv_2, DC), 75.4 and 52.3 (nor3_1, DC), 5.9 and 6.0 (inv_2, 128 samples) and 5.8 and 5.0 (nor3_1, 128 samples). ngspice's own time per DC point of nor3_1 ran from 663 to 1022 µs over the three runs, so a single figure can move by a third with the load of the machine. The warm-up of inv_2 holds the compilation of the kernels, which nor3_1, timed next in the same process, does not repeat. ngspice's time includes one load for each arc state (about 0.4 s of CPU).
+
+Projected cost of the study
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same stage projects the CPU time of the study from evaluation costs measured in the same run, and writes doc/results/study_projection.csv. An evaluation is one sample at one supply over every arc state of the cell. The solver's cost is the CPU time of its failure test's margins over the 256 pairs at the benchmark's DC supply, divided by 256. ngspice's cost is that of the ngspice failure test's margins over the first 16 pairs (40-point curves, every arc state), ngspice's own CPU time read from its open session plus the margin code and file reading of the calling process. The guide's curves are solved before this timing and are counted as solver evaluations. The load of an ngspice search is measured on its own. The other four study cells are not built, so each is given the largest measured cost per transistor and arc state, times its own transistors in the kit netlist and its arc states from its function.
+
+.. list-table:: Cost of one evaluation, in ms of CPU
+   :header-rows: 1
+
+   * - Cell
+     - Transistors
+     - Arc states
+     - Solver
+     - ngspice
+     - Source
+   * - inv_2
+     - 4
+     - 1
+     - 1.69
+     - 30.9
+     - measured
+   * - nor3_1
+     - 6
+     - 3
+     - 7.74
+     - 331
+     - measured
+   * - a2bb2oi_1
+     - 10
+     - 12
+     - 51.6
+     - 2209
+     - scaled
+   * - mux2i_1
+     - 10
+     - 6
+     - 25.8
+     - 1105
+     - scaled
+   * - xnor2_1
+     - 10
+     - 4
+     - 17.2
+     - 736
+     - scaled
+   * - buf_8
+     - 22
+     - 1
+     - 9.46
+     - 405
+     - scaled
+
+The study runs each cell at twelve settings (15, 25, 50 and 100 °C at 3σ, 4σ and 5σ) with N = 4096 Sobol pairs. A set bisection evaluates every sample at the top of the range and at each passing halving, and one chunk of 16 at each failing one. With 7.5 of its 11 halvings passing on average it costs about 8.5N. The searches of ``make vmin`` at 25 °C and 3σ passed 6 (inv_2) and 8 (nor3_1) of their halvings, so this count is on the high side. One sample's own bisection costs 12 evaluations, the top and 11 halvings.
+
+.. list-table:: Items counted for each cell
+   :header-rows: 1
+
+   * - Item
+     - Evaluations
+   * - unscreened set bisection
+     - about 8.5N at each setting
+   * - screened set bisection
+     - counted as unscreened, an upper bound, because the screen is not built
+   * - screen training
+     - 64 one-state evaluations for each arc state and temperature
+   * - per-sample prefix
+     - 12 for each of the first 1024 samples at each setting
+   * - final lo and hi
+     - 2N unscreened at each setting
+   * - worst sample bisection
+     - 12 at each setting
+   * - ngspice reference
+     - set bisection of the 64-sample reference set in chunks of one, and 12 for each of its samples in the per-sample search (``--ngspice-evaluations`` sets this count), at each setting, with one load for the set and one for each of 8 parts
+   * - ngspice reference guide
+     - solver curves of the guide, 64 samples at each of 12 supplies for each of the two ngspice searches, at each setting
+   * - sampling schemes
+     - per-sample Vmin of 256 Sobol and 256 kit pairs, at 25 °C only
+
+The table builds at the other temperatures and the deck of the kit's draws are not counted. The costs are measured at 25 °C and at one supply near Vmin, and are taken for every temperature and supply. The wall time on one 8-core machine is the total CPU time over 8, as if every item spread evenly over the cores.
+
+.. list-table:: Projected CPU hours of the study, all six cells
+   :header-rows: 1
+
+   * - Item
+     - CPU hours
+   * - unscreened set bisection
+     - 13.2
+   * - screened set bisection (upper bound)
+     - 13.2
+   * - screen training
+     - 0.01
+   * - per-sample prefix
+     - 4.7
+   * - final lo and hi
+     - 3.1
+   * - worst sample bisection
+     - 0.005
+   * - ngspice reference
+     - 21.2
+   * - ngspice reference guide
+     - 0.58
+   * - sampling schemes
+     - 0.19
+   * - total
+     - 56.1
+   * - on 8 cores
+     - 7.0 hours against the limit of 4 hours, missed
+
+The figures are from the same run as the speed table above (49.1 and 51.2 CPU hours in the two earlier runs). The ngspice reference is the largest item, at 38 % of the total, as one solver evaluation costs 18 (inv_2) to 43 (nor3_1) times less than one of ngspice. Without the screened bisections, which are counted at their upper bound, the total is 42.9 CPU hours, 5.4 hours on 8 cores, still past the limit. doc/results/study_projection.csv gives each item for each cell.
 
 Transient
 ---------
@@ -297,31 +485,39 @@ tests/test_transient.py holds the hand case, a single nfet_01v8 held in saturati
 Transient speed
 ~~~~~~~~~~~~~~~
 
-``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python -m cavmin transientbench`` times inv_2 at 0.70 V on the middle slew and load, rising input, for batches of 1 and 128 samples of the 3σ Sobol set in one run (doc/results/transient_benchmark_inv_2.csv). The solver's CPU time is that of its own process after a warm-up that builds the splines, and ngspice's that of its runs.
+The Newton iteration of a step runs in a compiled kernel (``step_of`` in cavmin/solver/kernel.py, on the same lookups and nodal equations as the DC kernel), one case of the batch after another. For each iterate it assembles the node charges and their Jacobian from the table charges with the overlap and junction charges and the load, and the currents and their Jacobian. It then solves C + θ·h·G by elimination, limits each node's step to 0.1 V and clamps the iterate within 0.40 V of the rails. Once a case has converged off the clamp, the kernel looks up its charges, capacitances and currents once more at the solution, because the step control needs them there. It also flags a bias that lies off the tables, and the strict numpy lookups then raise their own error for it. A singular Jacobian leaves its case unconverged, so the step is cut, where the numpy iteration fell back on least squares. The step control stays in Python, unchanged, and takes the same steps as before. On the benchmark's batch of 128 samples of inv_2 both paths take 369 steps, 5 of them rejected, and 972 Newton iterations (a probe of this work).
+
+The numpy assembly of Cell.charges stays as the reference. tests/test_transient.py compares the kernel's node charges and Jacobians with it at 300 random biases of inv_2 and of nor3_1, within 1e-9 of each case's largest value. It also compares one kernel step with a Newton iteration on the numpy lookups at 40 random cases of each cell, for backward Euler and for the trapezoidal rule. The node voltages must agree within 10 nV, the charges and capacitances within 1e-9 of the largest, and the node currents within 1e-9 of the largest transistor current, as node currents can cancel to far less.
+
+``python -m cavmin transient`` solves a cell's batches, one for each supply and slew as before, in a pool of CAVMIN_JOBS worker processes, the batches with the most cases first. The pool is forked after the kernel has compiled, so every worker inherits the packed tables and the compiled code. The ngspice runs follow, as before.
+
+The transient's kernel sits in cavmin/solver/kernel.py beside the DC kernel, because numba checks a cached kernel against its own file alone, and a kernel in another file would keep stale lookups after an edit of kernel.py. It compiles on its first use, in about 40 s, and numba caches it beside the module.
+
+The transient stage was timed with ``CAVMIN_JOBS=2 taskset -c 6,7 python -m cavmin transient inv_2 nor3_1``, each on its own copy of the same built tables.
 
 .. list-table::
    :header-rows: 1
 
-   * - Samples
-     - Solver (ms a sample)
-     - ngspice (ms a sample)
-     - ngspice over solver
-   * - 1
-     - 3381
-     - 283
-     - 0.084
-   * - 128
-     - 127
-     - 40
-     - 0.32
+   * - Code
+     - Wall time (s)
+     - Solver CPU (s)
+     - ngspice CPU (s)
+   * - commit 2c6aee9
+     - 474.5
+     - 427.6
+     - 58.9
+   * - this work
+     - 67.9
+     - 19.1
+     - 58.4
 
-The figures are from that command at commit b65d014. The solver is slower than ngspice on a transient, 12 times for one sample and 3.2 times per sample for 128, while it is faster on a DC curve. Its steps are shared by the whole batch, and each step costs four bicubic table lookups (current and charges on two V_BS planes) for every transistor, which ngspice replaces with one evaluation of the model. The delays of the two engines differ by at most 0.033 % on these samples.
+The stage runs 7.0 times faster. The solver's delays and slews of all 792 edges equal those of the numpy path at every one of the nine digits written to build/check/transient_tt_25.csv. ngspice's figures moved by at most 9e-9 of their value, because each ngspice run stops at a time taken from the solver's settling time. In an instrumented run of this work that took 58 s, 13 s went into building the charge patches of both tables in one process, 9 s into the solver batches and 31 s into ngspice.
 
 Planted faults
 --------------
 
 tests/faults/swapped_device_tables.patch makes the solver use the NMOS current table for the PMOS of inv_2 and the PMOS table for its NMOS. signoff/cavmin.toml lists it as a [[fault]] whose command runs tests/test_solver_vm.py, which fails on the VM of inv_2 at 0.20 V (140.3 mV against 59.7 mV in ngspice on a planted copy of this work).
 
-tests/faults/channel_charges_only.patch makes the transient take the channel charges of the DC sweep alone, without the overlap and junction charges, which is the error that the first transient runs of this work made. It is listed as a [[fault]] whose command runs tests/test_extrinsic.py, which fails on the capacitances against an ngspice ``ac`` run (C_gg of the nfet_01v8 0.303 fF from the table against 0.623 fF from ngspice at the first bias, on a planted copy of this work). The hand case of tests/test_transient.py cannot catch this fault, because its integral takes the same table charges as the solver.
+tests/faults/channel_charges_only.patch makes the tables' lookup of total charges return the channel charges of the DC sweep alone, without the overlap and junction charges, which is the error that the first transient runs of this work made. The compiled kernel reads the same overlap and junction charges from the tables, and tests/test_kernel.py holds its lookup to this one. It is listed as a [[fault]] whose command runs tests/test_extrinsic.py, which fails on the capacitances against an ngspice ``ac`` run (C_gg of the nfet_01v8 0.303 fF from the table against 0.623 fF from ngspice at the first bias, on a planted copy of this work). The hand case of tests/test_transient.py cannot catch this fault, because its integral takes the same table charges as the solver.
 
-tests/faults/transient_channel_charges.patch makes the same error in the transient's own assembly of node charges, which takes the channel charges while the tables still carry the rest. It is listed as a [[fault]] whose command runs the hand case, which fails (3.263 ns from the solver against 3.340 ns by hand, on a planted copy of this work), while tests/test_extrinsic.py passes.
+tests/faults/transient_channel_charges.patch makes the same error in the transient's own assembly of node charges in the compiled kernel, which takes the channel charges while the tables still carry the rest. It is listed as a [[fault]] whose command runs the hand case, which fails (3.263 ns from the solver against 3.340 ns by hand, on a planted copy of this work), while tests/test_extrinsic.py passes.
