@@ -27,6 +27,11 @@ LEVEL = 3.0
 SAMPLES = (1, 128)
 TARGETS = {"dc": 10.0, "transient": 3.0}
 TARGET_SAMPLES = 128
+# ngspice's own run length and output step in the transient benchmark, shares of the solver's settling time: the
+# comparison stage runs to 1.5 in steps of 1/400 to leave no doubt, while 1.05 and 1/200 moved delay and slew by at most
+# 0.02 % and 0.12 % against it (inv_2 and nor3_1, 128 samples, a probe of the design review of this work)
+BEST_STOP = 1.05
+BEST_STEP = 1 / 200
 # ngspice evaluations a sample of the per-sample search from the solver's confirmed bracket: 140 over the 64 reference
 # samples of inv_2 and 130 over those of nor3_1 in the Vmin stage at 8b6691b, against 12 a sample of the whole bisection
 BRACKETED = 2.2
@@ -150,13 +155,13 @@ def dc_differences(state, mine, theirs):
 
 def dc_speed(cell, vdd, pairs, device_tables, folder, process, temp):
     """Solver and ngspice CPU per solved point on both instances of every pair, every arc state, SOLVER_POINTS a curve."""
-    model = dc.Cell(cell, device_tables)
     states = solver_check.states(cell)
     shifts = pairs.reshape(-1, pairs.shape[2])
     supplies = np.full(len(shifts), vdd)
 
-    # a compiled kernel compiles on its first call, so that call is timed on its own
+    # building the cell's lookups and compiling the kernel on its first call are timed on their own
     began = time.process_time()
+    model = dc.Cell(cell, device_tables)
     for state in states:
         model.transfer(state, supplies[:2], shifts[:2], SOLVER_POINTS)
     warmup = time.process_time() - began
@@ -187,7 +192,6 @@ def transient_speed(cell, instances, device_tables, build, folder, process, temp
     rising input, for batches of each count taken from the start of instances."""
     if not counts or min(counts) < 1 or max(counts) > len(instances):
         raise CavminError(f"sample counts {counts} must each lie between 1 and {len(instances)}")
-    model = transient.Cell(cell, device_tables)
     thresholds = measure.Thresholds.from_header(kit.read_header())
     slews, loads = transient_check.index(cell, build)
     slew, load = transient_check.picked(slews)[1], transient_check.picked(loads)[1]
@@ -195,6 +199,7 @@ def transient_speed(cell, instances, device_tables, build, folder, process, temp
     vdd = transient_check.GRID_SUPPLY
 
     began = time.process_time()
+    model = transient.Cell(cell, device_tables)
     transient_check.solve_batch(model, vdd, slew, [(state, "rise", load, 0)], instances, thresholds, " warm-up")
     warmup = time.process_time() - began
 
@@ -205,8 +210,8 @@ def transient_speed(cell, instances, device_tables, build, folder, process, temp
                                                                          f" benchmark of {count}")
         where = Path(folder) / str(count)
         (measured, _), spice_seconds = in_one_load(
-            lambda: transient_check.spice_batch(cell, model, vdd, corners, cases, instances, solved, where, process, temp, thresholds),
-            where)
+            lambda: transient_check.spice_batch(cell, model, vdd, corners, cases, instances, solved, where, process, temp, thresholds,
+                                                BEST_STOP, BEST_STEP), where)
         delay = [transient_check.error(mine[0], theirs[0]) for mine, theirs in zip(solved, measured)]
         slew_out = [transient_check.error(mine[1], theirs[1]) for mine, theirs in zip(solved, measured)]
         rows.append({"cell": cell, "kind": "transient", "vdd_v": vdd, "arc_states": 1, "cases": count, "points": math.nan,

@@ -180,6 +180,32 @@ def test_curves_from_the_point_before_equal_curves_from_mid_supply(case, device_
     assert alone.max() >= above * vdd and alone.max() <= highest * vdd
 
 
+def test_curves_from_the_points_before_take_fewer_iterations(device_tables, monkeypatch):
+    cell = dc.Cell("nor3_1", device_tables)
+    state = solver_check.states("nor3_1")[0]
+    points = 101
+    supply = np.full(2 * points, 0.27)
+    inputs = np.zeros((len(supply), len(cell.inputs)))
+    inputs[:, cell.inputs.index(state.pin)] = np.tile(np.linspace(0.0, 0.27, points), 2)
+    guess = np.full((len(supply), len(cell.unknown)), 0.135)
+    shifts = np.zeros((len(supply), len(cell.names)))
+    _, converged, chained = cell.newton(supply, inputs, guess, shifts, curve=points)
+    monkeypatch.setattr(dc, "RESTART", 1)
+    _, alone_converged, alone = cell.newton(supply, inputs, guess, shifts, curve=points)
+    assert converged.all() and alone_converged.all()
+    # a start from mid-supply takes 5 to 8 iterations, one on the line through the points before about 3
+    assert chained.mean() < 0.75 * alone.mean(), (chained.mean(), alone.mean())
+
+
+def test_a_case_that_is_not_a_number_does_not_converge(device_tables):
+    cell = dc.Cell("inv_2", device_tables)
+    shifts = np.array([[0.0, np.nan, 0.0, 0.0]])
+    _, converged, _ = cell.newton(np.array([0.5]), np.array([[0.2]]), np.array([[0.25]]), shifts)
+    assert not converged.any()
+    with pytest.raises(dc.NoConvergence):
+        cell.solve(np.array([0.5]), np.array([[0.2]]), np.array([[0.25]]), shifts)
+
+
 def test_kernel_and_cell_share_the_node_numbers(device_tables):
     cell = dc.Cell("nor3_1", device_tables)
     assert cell.netlist.known == cell.known == 2 + len(cell.inputs)

@@ -151,8 +151,10 @@ def solve_batches(model, batches_found, shifts, thresholds):
         shared.clear()
 
 
-def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds):
-    """ngspice delay and slew of every case of one batch, one load for each arc state, and its CPU seconds."""
+def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds, stop=STOP,
+                step_share=STEP_SHARE):
+    """ngspice delay and slew of every case of one batch, one load for each arc state, and its CPU seconds; each case
+    runs to stop times the solver's settling time from the ramp start, in steps of step_share of it."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = [None] * len(cases)
     for number, state in enumerate(dict.fromkeys(case[0] for case in cases)):
@@ -165,7 +167,7 @@ def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, proces
                 raise CavminError(f"{model.short} {solver_check.arc_name(state)}: case {at} never settles in the solver")
             window = max(settled, corners[1]) - corners[0]
             runs.append(ramps.Ramp(vdd, tuple(float(value) for value in shifts[sample]), load, edge, float(corners[0]),
-                                   float(corners[1]), float(corners[0] + STOP * window), float(window * STEP_SHARE)))
+                                   float(corners[1]), float(corners[0] + stop * window), float(window * step_share)))
         waves = ramps.run(cell, state, runs, Path(folder) / f"{number}_{state.pin}", process, temp)
         for at, ramp, (stamp, volts_in, volts_out) in zip(mine, runs, waves):
             final = solved[at][3]

@@ -124,7 +124,8 @@ class Cell:
         return residual, jacobian
 
     def newton(self, vdd, inputs, guess, shifts, conductance=0.0, curve=0):
-        """Newton iteration with step limiting in the compiled kernel; returns (unknowns, converged mask).
+        """Newton iteration with step limiting in the compiled kernel; returns (unknowns, converged mask, iterations
+        taken by each case).
 
         With curve > 0 the cases are curves of that many points in order, each point started on the straight line
         through the two points before and every RESTART-th point from its guess. A singular Jacobian stops a case
@@ -132,20 +133,21 @@ class Cell:
         vdd, inputs, guess, shifts = (np.ascontiguousarray(value, float) for value in (vdd, inputs, guess, shifts))
         unknown = np.empty_like(guess)
         converged = np.zeros(len(vdd), bool)
+        taken = np.zeros(len(vdd), np.int64)
         count = len(self.unknown)
         kernel.newton(self.packed, self.netlist, vdd, inputs, guess, shifts, float(conductance), ITERATIONS, STEP_LIMIT,
-                      TOLERANCE, curve, RESTART, unknown, converged, np.empty(self.nodes), np.empty(count),
+                      TOLERANCE, curve, RESTART, unknown, converged, taken, np.empty(self.nodes), np.empty(count),
                       np.empty((count, count)), np.empty(count))
-        return unknown, converged
+        return unknown, converged, taken
 
     def solve(self, vdd, inputs, guess, shifts, curve=0):
         """Operating points of a batch: plain Newton from the guess, and gmin stepping for the cases it misses."""
-        unknown, done = self.newton(vdd, inputs, guess, shifts, curve=curve)
+        unknown, done, _ = self.newton(vdd, inputs, guess, shifts, curve=curve)
         if not done.all():
             pick = np.flatnonzero(~done)
             stepped = guess[pick]
             for conductance in GMIN_STEPS:
-                stepped, converged = self.newton(vdd[pick], inputs[pick], stepped, shifts[pick], conductance)
+                stepped, converged, _ = self.newton(vdd[pick], inputs[pick], stepped, shifts[pick], conductance)
                 if not converged.all():
                     case = pick[np.flatnonzero(~converged)[0]]
                     raise NoConvergence(f"{self.short}: no operating point within {ITERATIONS} iterations at gmin {conductance:g} S "
@@ -156,6 +158,9 @@ class Cell:
 
     def on_tables(self, vdd, inputs, unknown, shifts):
         """Raises where a bias of a solution lies off the tables; an iterate may stray off them, a solution may not."""
+        if not np.all(np.isfinite(unknown)):
+            case = int(np.flatnonzero(~np.isfinite(unknown).all(axis=1))[0])
+            raise NoConvergence(f"{self.short}: a solution that is not a number (case {case}: VDD {vdd[case]:.6g} V)")
         voltage = self.voltages(vdd, inputs, unknown)
         for group in self.groups:
             _, *bias = self.biases(group, voltage, shifts)

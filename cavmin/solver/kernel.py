@@ -4,7 +4,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from cavmin import CavminError, tables
+from cavmin import CavminError
 
 try:
     import numba
@@ -12,7 +12,6 @@ except ImportError as error:
     raise CavminError(f"the solver's compiled kernel needs numba ({error}); install requirements.txt") from None
 
 FEMTOAMP = 1e-15
-EDGE = tables.EDGE
 # the extrinsic charges past their axes, as DeviceTable._capacitor takes them
 EXTRINSIC = (("overlap_v", "overlap_q"), ("junction_v", "junction_q"))
 
@@ -20,6 +19,8 @@ jit = numba.njit(cache=True, nogil=True, error_model="numpy", _nrt=False)
 # the helpers are inlined into the kernels, because a call that passes the packed tables counts references on every
 # array it holds, which cost more than the lookup itself
 inline = numba.njit(cache=True, nogil=True, error_model="numpy", inline="always", _nrt=False)
+# the transient's larger helpers stay calls of their own, which halves the kernel's compile time at no cost in speed
+called = numba.njit(cache=True, nogil=True, error_model="numpy", _nrt=False)
 
 
 class Axis(NamedTuple):
@@ -399,9 +400,9 @@ def solved(matrix, vector, step):
 
 @jit
 def newton(packed, netlist, vdd, inputs, guess, shifts, conductance, iterations, limit, tolerance, curve, restart,
-           unknown, converged, voltage, residual, jacobian, step):
+           unknown, converged, taken, voltage, residual, jacobian, step):
     """Operating points of independent cases, or of curves of `curve` points one after another, each point from the
-    point before and every `restart`-th point from its guess. Fills unknown and converged."""
+    points before and every `restart`-th point from its guess. Fills unknown, converged and the iterations taken."""
     count = unknown.shape[1]
     for case in range(len(vdd)):
         point = case % curve if curve > 0 else 0
@@ -416,7 +417,9 @@ def newton(packed, netlist, vdd, inputs, guess, shifts, conductance, iterations,
                 start = unknown[case - 1, at]
             unknown[case, at] = min(max(start, 0.0), vdd[case])
         converged[case] = False
-        for _ in range(iterations):
+        taken[case] = 0
+        for iteration in range(iterations):
+            taken[case] = iteration + 1
             node_voltages(netlist, vdd, inputs, unknown, case, voltage)
             equations(packed, netlist, voltage, shifts, case, conductance, residual, jacobian)
             if not solved(jacobian, residual, step):
@@ -424,7 +427,8 @@ def newton(packed, netlist, vdd, inputs, guess, shifts, conductance, iterations,
             largest = 0.0
             for at in range(count):
                 change = -step[at]
-                largest = max(largest, abs(change))
+                # a step that is not a number never converges
+                largest = max(largest, abs(change)) if change == change else np.inf
                 moved = unknown[case, at] + min(max(change, -limit), limit)
                 unknown[case, at] = min(max(moved, 0.0), vdd[case])
             if largest < tolerance:
@@ -434,7 +438,7 @@ def newton(packed, netlist, vdd, inputs, guess, shifts, conductance, iterations,
 
 # node charges and transient steps
 
-@inline
+@called
 def node_charges(packed, netlist, voltage, shifts, case, load, values, slopes, charge, jacobian):
     """Charge at each unknown node and its Jacobian against the unknowns, as Cell.charges forms them."""
     charge[:] = 0.0
@@ -467,12 +471,12 @@ def node_charges(packed, netlist, voltage, shifts, case, load, values, slopes, c
 
 
 @inline
-def within(axis, value):
-    return axis.points[0] - EDGE <= value <= axis.points[-1] + EDGE
+def within(axis, value, edge):
+    return axis.points[0] - edge <= value <= axis.points[-1] + edge
 
 
-@inline
-def on_tables(packed, netlist, voltage, shifts, case):
+@called
+def on_tables(packed, netlist, voltage, shifts, case, edge):
     """Whether every bias lies on the tables as the strict numpy lookups of charge and current take them."""
     for member in range(len(netlist.kind)):
         sign = netlist.polarity[member]
@@ -480,11 +484,11 @@ def on_tables(packed, netlist, voltage, shifts, case):
                                      sign * voltage[netlist.source[member]], sign * voltage[netlist.body[member]])
         high, low = (drain, source) if drain >= source else (source, drain)
         vgs, vds, vbs = gate - low - shifts[case, member], high - low, body - low
-        if not (within(packed.vgs, vgs) and within(packed.vds, vds) and within(packed.vbs, vbs)
-                and within(packed.vj, body - drain) and within(packed.vj, body - source)):
+        if not (within(packed.vgs, vgs, edge) and within(packed.vds, vds, edge) and within(packed.vbs, vbs, edge)
+                and within(packed.vj, body - drain, edge) and within(packed.vj, body - source, edge)):
             return False
         vds, vbs = clipped(vds, packed.vds), clipped(vbs, packed.vbs)
-        if not (within(packed.junction_v, vds - vbs) and within(packed.junction_v, -vbs)):
+        if not (within(packed.junction_v, vds - vbs, edge) and within(packed.junction_v, -vbs, edge)):
             return False
     return True
 
@@ -499,7 +503,7 @@ def held(unknown, case, low, high, tolerance):
 
 @jit
 def step_of(packed, netlist, vdd, inputs, guess, shifts, loads, charge, current, step, theta, iterations, limit, tolerance,
-            overshoot, unknown, converged, pinned, taken, found, capacitance, flowing, outside, voltage, values, slopes,
+            overshoot, edge, unknown, converged, pinned, taken, found, capacitance, flowing, outside, voltage, values, slopes,
             residual, jacobian, flow, conductance, change):
     """Newton iteration of one step of every case, and the state at each solution that converged off the clamp. With
     no iterations, the state at the guess as it stands."""
@@ -524,7 +528,7 @@ def step_of(packed, netlist, vdd, inputs, guess, shifts, loads, charge, current,
                     flowing[case, row] = flow[row]
                     for column in range(count):
                         capacitance[case, row, column] = jacobian[row, column]
-                outside[case] = not on_tables(packed, netlist, voltage, shifts, case)
+                outside[case] = not on_tables(packed, netlist, voltage, shifts, case, edge)
                 break
             if iteration == iterations:
                 break

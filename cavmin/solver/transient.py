@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from cavmin import CavminError, measure
+from cavmin import CavminError, measure, tables
 from cavmin.solver import dc, kernel
 
 # newton iterations of one step before the step is cut
@@ -136,9 +136,10 @@ class Cell(dc.Cell):
         converged, pinned, outside = (np.zeros(cases, bool) for _ in range(3))
         taken = np.zeros(cases, np.int64)
         kernel.step_of(self.packed, self.netlist, vdd, inputs, guess, shifts, loads, charge, current, float(step), float(theta),
-                iterations, dc.STEP_LIMIT, dc.TOLERANCE, OVERSHOOT, unknown, converged, pinned, taken, found, capacitance,
-                flowing, outside, np.empty(self.nodes), np.empty(4), np.empty((4, 3)), np.empty(count),
-                np.empty((count, count)), np.empty(count), np.empty((count, count)), np.empty(count))
+                       iterations, dc.STEP_LIMIT, dc.TOLERANCE, OVERSHOOT, tables.EDGE, unknown, converged, pinned, taken,
+                       found, capacitance, flowing, outside, np.empty(self.nodes), np.empty(4), np.empty((4, 3)),
+                       np.empty(count), np.empty((count, count)), np.empty(count), np.empty((count, count)),
+                       np.empty(count))
         return Step(unknown, converged & ~pinned, pinned, int(taken.max()), found, capacitance, flowing, outside)
 
     def compiled_charges(self, vdd, inputs, unknown, shifts, loads):
