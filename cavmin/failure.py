@@ -236,7 +236,8 @@ class NgspiceTest(FailureTest):
             failing = np.flatnonzero(found <= 0)
             if len(failing):
                 at = int(failing[0])
-                return Outcome("lo", int(part[at]), float(found[at]), start + at + 1)
+                # every load evaluated a sample, the failing one first in the order or not
+                return Outcome("lo", int(part[at]), float(found[at]), start + len(part))
             least = min(least, float(found.min()))
         return Outcome("hi", None, least, self.count)
 

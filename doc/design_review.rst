@@ -378,3 +378,123 @@ Building the transient changed the plan in five places: overlap and junction cha
      - none
      - None needed.
      - the reviewer's run
+
+Review of the solver's speed
+----------------------------
+
+Making the solver the fast engine of the plan changed it in six places: the Newton iteration, the table lookups and the nodal equations of both the DC and the transient solver moved into a compiled kernel (numba), the points of a curve start from the points before, the transient's batches run in a pool of workers, the ngspice loads of the DC agreement are dealt out in turn and shared by the arc states, the ngspice per-sample Vmin search starts from the solver's last interval and widens it until ngspice confirms it, and one benchmark stage measures both engines and projects the study's cost. Rows 7.1 to 7.9 were found while building. Rows 7.1 and 7.2 are rows 16 and 17 of the plan's own review. A reviewer given only the requirements, the plan, doc/solver.rst and the Vmin search's part of doc/vmin.rst worked cases through the changes at commit d877e8e, most of them with short solver and ngspice runs, and reported rows 7.10 to 7.21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 7.1
+     - The study's cost was not counted item by item, and at the plan's evaluation costs it cannot meet its limit of 4 hours on 8 cores.
+     - high
+     - The benchmark stage projects the study from evaluation costs measured in the same run, item by item and cell by cell, with the four unbuilt cells scaled by transistors and arc states. The projection still misses the limit, mostly on the ngspice reference and on the screened bisections counted at their upper bound, and the miss stands in signoff/pending.
+     - ``python -m cavmin benchmark`` (doc/results/study_projection.csv); plan:study_time
+   * - 7.2
+     - CI was over its budget on its own figures, and printed only the time of ``make test`` as a whole.
+     - high
+     - ``make test`` prints the wall time of each target it runs and ``.ci/run`` that of each step. doc/ci.rst holds the budget table with the figures of a measured run.
+     - .ci/run step times; doc/ci.rst
+   * - 7.3
+     - numba counted references on every array of the packed tables at each call of a lookup, which cost more than the lookup itself (1.1 µs for one current lookup against 0.18 µs without it).
+     - medium
+     - Fixed: the kernel is compiled without reference counting, its work buffers come from Python, and the small helpers are inlined.
+     - ``python -m cavmin benchmark``
+   * - 7.4
+     - Building the patches of the four charges takes about 10 s a process, which every DC stage paid although only the transient reads the charges.
+     - medium
+     - Fixed: the charges are packed only for the transient, and a cell packed without them reads NaN charges, so a missing pack cannot pass unseen.
+     - tests/test_kernel.py (a table without its extrinsic charges)
+   * - 7.5
+     - numba checks a cached kernel against the file that defines it alone, so a transient kernel in transient.py kept the lookups of an older kernel.py after an edit of kernel.py.
+     - medium
+     - Fixed: every compiled function sits in kernel.py.
+     - none beyond the layout; a clean clone compiles afresh
+   * - 7.6
+     - The DC agreement stage is bound by ngspice, whose 401-point sweeps at 0.10 to 0.20 V take 25 to 50 Newton iterations a point (19,662 iterations for one sweep of nor3_1 at 0.20 V). At 2c6aee9 they took about 57 s of the stage's 84 s on 2 cores, so a faster solver alone cannot make the stage twice as fast.
+     - medium
+     - The ngspice loads are dealt the cases in turn, so that each gets its share of the slow low supplies, and the arc states of a cell share one pool. The stage is 1.5 times as fast, not twice, and the miss stands in signoff/pending. ngspice's own options were left as they are, because the agreement figures are taken against ngspice as it stands.
+     - the side-by-side stage run of this work; plan:dc_agreement_speed
+   * - 7.7
+     - A Jacobian that is exactly singular made the numpy Newton fall back on least squares. The kernel has no such fallback.
+     - low
+     - The kernel leaves such a case unconverged, so that gmin stepping takes it in the DC solver and the step is cut in the transient. No test builds a singular case, as none has been seen.
+     - none
+   * - 7.8
+     - The ngspice per-sample search from a bracket can give another answer than the full bisection where a margin is not monotone in supply, as it never tests the supplies outside the bracket: a sample that fails in a window above the solver's Vmin, or passes in a window below it, is reported within the bracket.
+     - low
+     - None: the ngspice bisection of the whole reference set still runs from the full range, so such a window is caught by the consistency check wherever it holds one of that search's midpoints. The case is held by a test that names it.
+     - tests/test_vmin.py (test_a_window_of_failure_at_the_guess_is_what_the_bracket_finds)
+   * - 7.9
+     - Compiling the kernels takes about 20 s (DC) and 30 s (transient) in a fresh clone, once per clone, which a stage's first run pays.
+     - low
+     - The kernels are cached beside the module, and the transient's node charges and bounds check are compiled as functions of their own rather than inlined, which cut its compile time from about 50 s.
+     - .ci/run step times
+   * - 7.10
+     - The transient benchmark took ngspice's settings from the comparison stage, which runs each case to 1.5 times the solver's settling time in steps of 1/400 of it to leave no doubt. With 1.05 and 1/200 ngspice moved delay and slew by at most 0.02 % and 0.12 % and ran in about half the time (inv_2 17 against 37 to 45 ms a sample), so the benchmark did not give ngspice its best form and the ratio flattered the solver.
+     - medium
+     - Fixed: the benchmark runs ngspice to 1.05 times the settling time in steps of 1/200 of it, and the figures were measured again.
+     - ``python -m cavmin benchmark`` (doc/results/benchmark.csv)
+   * - 7.11
+     - The committed projection came from a tree before the bracketed ngspice search, and its text still counted 12 ngspice evaluations a sample where the code counts 2.2.
+     - medium
+     - Fixed: the projection was made again by the benchmark at the commit that holds the code, and the text says what it counts.
+     - ``python -m cavmin benchmark`` (doc/results/study_projection.csv)
+   * - 7.12
+     - Building a cell's lookups was timed in neither engine's figure, 3.8 s for the current patches and 12.9 s for the charge patches, while ngspice's load stayed in its own.
+     - low
+     - Fixed: the solver's warm-up column includes the building of the cell.
+     - ``python -m cavmin benchmark``
+   * - 7.13
+     - A case whose shift is not a number came back from the DC kernel as converged, with NaN node voltages that the grid check let pass, as comparisons with NaN are false. transfer() refuses such input, so only a direct call of newton() or solve() reached it.
+     - low
+     - Fixed: a step that is not a number never converges, and a solution that is not a number raises.
+     - tests/test_kernel.py (a case that is not a number)
+   * - 7.14
+     - A constant that the transient kernel took from the tables module was frozen into its cache, which numba does not invalidate when that module changes.
+     - low
+     - Fixed: the edge of the grid reaches the kernel as an argument.
+     - none beyond the layout
+   * - 7.15
+     - The test of curves solved from the points before could not fail on a warm start that was never taken, because every start reaches the one operating point of a static gate. A start of VDD less the point before passed it.
+     - low
+     - Fixed: the kernel counts its iterations, and a test holds the chained curves of nor3_1 below three quarters of the iterations from mid-supply (3.7 against 8.2 a point).
+     - tests/test_kernel.py (test_curves_from_the_points_before_take_fewer_iterations)
+   * - 7.16
+     - The bracket of the ngspice per-sample search weakens the check that the set's Vmin equals the largest per-sample Vmin, as row 7.8 says.
+     - low
+     - The same as row 7.8. doc/vmin.rst states the check that is lost.
+     - tests/test_vmin.py
+   * - 7.17
+     - With several ngspice loads, a failing midpoint counted only the samples up to the failure, although every load had evaluated one.
+     - low
+     - Fixed: every sample that a load evaluated counts.
+     - tests/test_failure.py (the evaluations of a run over several loads)
+   * - 7.18
+     - The cost of an unbuilt cell scaled by transistors and arc states understates xnor2_1, whose five unknowns cost more: it measured 15.2 to 18.1 ms an evaluation against 13.7 to 15.5 ms scaled, about 1.3 CPU hours over the study. mux2i_1 could not be measured, because the margin code raises on sample 24 at 0.25 V ("no function v(u)"), at 2c6aee9 too.
+     - low
+     - None here: the requirements ask for the scaled estimate until the cells are built. The understatement is named beside the projection, and the mux2i_1 failure stands in signoff/pending with the cell.
+     - doc/solver.rst (Projected cost of the study); plan:solver_cells
+   * - 7.19
+     - A case's transient figures depend on its batch, which shares one time grid: alone instead of in its batch of 128, a delay moved by up to 0.05 % and a slew by up to 0.23 %.
+     - low
+     - None needed today, as the batches of the comparison are unchanged. doc/solver.rst states that a change of the batches needs a new baseline.
+     - doc/solver.rst (Transient speed)
+   * - 7.20
+     - The projection assumes what the study will only partly have: a bracket needs a solver per-sample Vmin, which the study has for its 1024-sample prefix alone, and one chunk at each failing step needs all N samples ranked worst first.
+     - low
+     - None here, as the study is not built. The assumptions are stated beside the projection, and the study must rank its samples by their margins at the last passing supply and search the reference samples outside the prefix with the solver first.
+     - doc/solver.rst (Projected cost of the study); plan:study
+   * - 7.21
+     - The benchmark stage never ran in CI, so its measurements could break unseen.
+     - low
+     - Fixed: a test runs its DC measurement on two pairs of inv_2 and checks the row and the agreement of both engines, never a time.
+     - tests/test_benchmark.py

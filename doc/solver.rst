@@ -136,9 +136,9 @@ A threshold shift ΔV_T enters as a gate shift, V_GS − ΔV_T for the NMOS and 
 
 Each node's step is limited on its own. One scale on the whole step let a node pinned at a rail and pushing outward shrink every other node's step, and mux2i_1 with S at 0.756 V (A0 = 0, A1 = 1, VDD 1.8 V) then found no operating point in 50 iterations.
 
-A transfer curve is 401 equal steps of the swept input from 0 to VDD with the side inputs at the levels of the arc state (101 in the Vmin failure test). Each point starts from a straight line through the solutions of the two points before (from the one point before at the second point of a run), and every tenth point starts from mid-supply again, so that no error can run far along a curve. A static gate has one operating point for each input, so the start changes only the number of Newton iterations, which falls from 5 to 8 a point from mid-supply to about 3.6 (inv_2 and nor3_1 at 0.25 V, 101 points, a probe of this work). Where a point fails from the point before, the next point starts from mid-supply, and the failed point goes to gmin stepping from mid-supply. A case that does not converge raises NoConvergence with its supply and inputs. A solution is checked against the grid of both tables by its biases alone, without a further lookup, and a bias off the grid raises as a lookup would.
+A transfer curve is 401 equal steps of the swept input from 0 to VDD with the side inputs at the levels of the arc state (101 in the Vmin failure test). Each point starts from a straight line through the solutions of the two points before (from the one point before at the second point of a run), and every tenth point starts from mid-supply again, so that no error can run far along a curve. A static gate has one operating point for each input, so the start changes only the number of Newton iterations, which falls from 5.0 a point from mid-supply to 3.1 for inv_2 at 0.19 V, and from 8.2 to 3.7 for nor3_1 at 0.27 V (64 curves of 101 points with random shifts, a probe of this work). tests/test_kernel.py holds the chained curves of nor3_1 below three quarters of the iterations from mid-supply, so that a start that is no longer taken shows. Where a point fails from the point before, the next point starts from mid-supply, and the failed point goes to gmin stepping from mid-supply. A case that does not converge raises NoConvergence with its supply and inputs. A solution is checked against the grid of both tables by its biases alone, without a further lookup, and a bias off the grid raises as a lookup would.
 
-The Newton iteration, the table lookups and the assembly of the nodal equations run in a compiled kernel (cavmin/solver/kernel.py, numba, one thread), one case after another, with only the unknown rows and columns assembled and the small system solved by elimination with partial pivoting. A Jacobian that is singular stops its case unconverged, and gmin stepping takes it. The kernel evaluates the same bicubic patches, the same linear blend between V_BS planes and the same cubic junction spline as the numpy lookup of the tables, which stays as the reference: tests/test_kernel.py compares them off the grid in each axis and in the last interval of a table whose corner values all differ (within 1e-9 of the value), the kernel's Newton with a Newton written with the numpy equations at 40 random cases of inv_2 and nor3_1 (within 10 nV), and curves solved from the point before with curves solved point by point from mid-supply (within 10 nV), on a loop of inv_2 with both lobes at 0.20 V and on nor3_1 at 0.10 V, whose output stays within 12 mV of ground. Each axis carries a uniform index of its intervals, so a lookup steps at most a point or two from its hint instead of searching. numba is a requirement of the project. The kernel module raises on import where numba is missing, and there is no other path to fall back to. The first run after a change of the kernel compiles it (about 10 to 15 s) and caches it beside the module.
+The Newton iteration, the table lookups and the assembly of the nodal equations run in a compiled kernel (cavmin/solver/kernel.py, numba, one thread), one case after another, with only the unknown rows and columns assembled and the small system solved by elimination with partial pivoting. A Jacobian that is singular stops its case unconverged, and gmin stepping takes it. The kernel evaluates the same bicubic patches, the same linear blend between V_BS planes and the same cubic junction spline as the numpy lookup of the tables, which stays as the reference: tests/test_kernel.py compares them off the grid in each axis and in the last interval of a table whose corner values all differ (within 1e-9 of the value), the kernel's Newton with a Newton written with the numpy equations at 40 random cases of inv_2 and nor3_1 (within 10 nV), and curves solved from the point before with curves solved point by point from mid-supply (within 10 nV), on a loop of inv_2 with both lobes at 0.20 V and on nor3_1 at 0.10 V, whose output stays within 12 mV of ground. Each axis carries a uniform index of its intervals, so a lookup steps at most a point or two from its hint instead of searching. numba is a requirement of the project. The kernel module raises on import where numba is missing, and there is no other path to fall back to. A case whose step is not a number never converges, and a solution that is not a number raises. The first run after a change of the kernel compiles it (about 20 s, and 30 s more for the transient's kernel) and caches it beside the module. Every compiled function sits in kernel.py, because numba checks a cached kernel against its own file alone, and a kernel in another file would keep stale lookups after an edit of kernel.py. The edge of the tables' grid reaches the kernel as an argument for the same reason.
 
 Margins
 -------
@@ -396,6 +396,33 @@ The table builds at the other temperatures and the deck of the kit's draws are n
 
 The figures are from the same run as the speed table above (49.1 and 51.2 CPU hours in the two earlier runs). The ngspice reference is the largest item, at 38 % of the total, as one solver evaluation costs 18 (inv_2) to 43 (nor3_1) times less than one of ngspice. Without the screened bisections, which are counted at their upper bound, the total is 42.9 CPU hours, 5.4 hours on 8 cores, still past the limit. doc/results/study_projection.csv gives each item for each cell.
 
+Stage times
+~~~~~~~~~~~
+
+The three stages that run the solver against ngspice were timed side by side on 2 cores, each stage at commit 2c6aee9 and then at commit d877e8e, one run right after the other, on the same cores (``taskset -c 0,1``, two workers), each on its own copy of the same device tables, Pelgrom fit and ntv index. The compiled kernels' cache was built before the runs. A clean clone compiles them once, in about 20 s for the DC kernel and 30 s for the transient's, in the first stage that uses each. Other work ran on the machine's other cores at the time.
+
+.. list-table:: Wall time of each stage on 2 cores, in seconds
+   :header-rows: 1
+
+   * - Stage
+     - 2c6aee9
+     - d877e8e
+     - Faster by
+   * - DC agreement (``python -m cavmin agreement inv_2 nor3_1``)
+     - 97.5
+     - 65.1
+     - 1.5
+   * - transient (``python -m cavmin transient inv_2 nor3_1``)
+     - 380.2
+     - 64.3
+     - 5.9
+   * - Vmin (``python -m cavmin vmin inv_2 nor3_1``)
+     - 613.5
+     - 129.4
+     - 4.7
+
+Every figure of the three stages is the same at both commits to the digits written: the solver's VM, SNM, delays, slews and per-sample Vmin to all nine, the Vmin of both cells (186.3 and 261.0 mV) and every column of the Vmin summary, and ngspice's transient figures to 9e-9 of their value, as each ngspice run stops at a time taken from the solver's settling time. The transient and Vmin stages are more than twice as fast. The DC agreement stage is not. Its ngspice sweeps of 401 points take 25 to 50 Newton iterations a point at 0.10 to 0.20 V (19,662 iterations for one sweep of nor3_1 at 0.20 V), and they took about 69 s of the stage's 98 s at 2c6aee9 and about 56 s of its 65 s at d877e8e (the stage's own timing of its runs), so a faster solver alone cannot halve the stage. The ngspice loads are dealt their cases in turn, so that each load gets its share of the slow low supplies, and the loads of every arc state of a cell share one pool. The miss stands in signoff/pending.
+
 Transient
 ---------
 
@@ -478,7 +505,7 @@ Agreement with ngspice
      - −0.11
      - −0.36
 
-The figures are from ``.ci/run`` at commit b65d014, on 2 cores, where the stage took 368 s of solver CPU and 54 s of ngspice CPU. doc/results/transient_agreement_tt_25.csv gives the worst error of each cell, arc, input edge and supply with the point where it falls. The worst delay errors of both cells at 0.70 V fall at the slowest input (1.38 µs for inv_2) and the 0.5 fF load, where the delay is a small part of the ramp.
+The figures are from ``.ci/run`` at commit b65d014, on 2 cores, and every solver figure is the same to the nine digits written in the side-by-side run of the stage times below. doc/results/transient_agreement_tt_25.csv gives the worst error of each cell, arc, input edge and supply with the point where it falls. The worst delay errors of both cells at 0.70 V fall at the slowest input (1.38 µs for inv_2) and the 0.5 fF load, where the delay is a small part of the ramp.
 
 tests/test_transient.py holds the hand case, a single nfet_01v8 held in saturation at V_GS = 0.7 V discharging 10 fF from 1.8 V, whose time to 1.0 V must match the integral of C(V)/I(V) over the tables within 1 % (3.3399 ns against 3.3398 ns). It also checks charge neutrality of both tables, a step refused at the cut limit and naming its case and time, a Newton failure that cuts the step and leaves the delay within 0.5 %, a ramp whose corners fall between the natural steps, a node held at the iterate limit, the smallest step, and missing or garbled charge tables. The swapped_device_tables fault below is caught as before.
 
@@ -491,27 +518,11 @@ The numpy assembly of Cell.charges stays as the reference. tests/test_transient.
 
 ``python -m cavmin transient`` solves a cell's batches, one for each supply and slew as before, in a pool of CAVMIN_JOBS worker processes, the batches with the most cases first. The pool is forked after the kernel has compiled, so every worker inherits the packed tables and the compiled code. The ngspice runs follow, as before.
 
-The transient's kernel sits in cavmin/solver/kernel.py beside the DC kernel, because numba checks a cached kernel against its own file alone, and a kernel in another file would keep stale lookups after an edit of kernel.py. It compiles on its first use, in about 40 s, and numba caches it beside the module.
+The transient's kernel compiles on its first use, in about 30 s, and numba caches it beside the module. Its node charges and its check of the grid are compiled as calls of their own rather than inlined, which halved the compile time at no measured cost in speed.
 
-The transient stage was timed with ``CAVMIN_JOBS=2 taskset -c 6,7 python -m cavmin transient inv_2 nor3_1``, each on its own copy of the same built tables.
+A case's figures depend on the batch it is solved in, because the batch shares one time grid: a case solved alone instead of in its batch of 128 moved its delay by up to 0.05 % and its slew by up to 0.23 % (a probe of the design review of this work). The batches of the comparison are the same as before (one for each supply and slew), so its figures have not moved, but a change of the batches needs a new baseline of the figures.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - Wall time (s)
-     - Solver CPU (s)
-     - ngspice CPU (s)
-   * - commit 2c6aee9
-     - 474.5
-     - 427.6
-     - 58.9
-   * - this work
-     - 67.9
-     - 19.1
-     - 58.4
-
-The stage runs 7.0 times faster. The solver's delays and slews of all 792 edges equal those of the numpy path at every one of the nine digits written to build/check/transient_tt_25.csv. ngspice's figures moved by at most 9e-9 of their value, because each ngspice run stops at a time taken from the solver's settling time. In an instrumented run of this work that took 58 s, 13 s went into building the charge patches of both tables in one process, 9 s into the solver batches and 31 s into ngspice.
+In the side-by-side run of the stage times below, the stage's solver time fell from 344 s to 20 s while ngspice's stayed at 51 to 55 s of CPU. Of what remains, most is ngspice, and about 13 s is the building of the charge patches of both tables in one process before the pool is forked.
 
 Planted faults
 --------------

@@ -144,6 +144,8 @@ The stage was timed in this work's runs with ``CAVMIN_JOBS=2 taskset -c 2,3 pyth
      - 21 and 19
      - 60 and 195
 
+The side-by-side run of the three stages in doc/solver.rst (Stage times) took the stage from 613 s at 2c6aee9 to 129 s at d877e8e, with the same figures to every digit written. The per-sample ngspice search never tests a supply outside its bracket, so the check that the set's Vmin equals the largest per-sample Vmin no longer sees every ngspice margin that is not monotone in supply. The ngspice bisection of the whole reference set still runs from the full range (design review, row 7.8).
+
 With the compiled solver, most of what is left is ngspice's bisection of the reference set, which evaluates every reference sample at the top and at each passing midpoint (453 evaluations for inv_2 and 579 for nor3_1 in one load). In probes of this work, two loads added at most one evaluation at each failing midpoint (458 and 582) and took the worker that runs the bisection from 169 s to 130 s for nor3_1. Taking the guide's curves from the solver's bisection cut the guide's solver time from 6.5 to 3.7 s for nor3_1 and from 1.6 to 0.85 s for inv_2, and starting the solver's bisection over all 256 from the per-sample margins cut it from 21.6 to 12.6 s for nor3_1.
 
 Comparison of schemes

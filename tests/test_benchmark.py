@@ -1,12 +1,14 @@
 import math
 import os
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from cavmin import CavminError, benchmark
+from cavmin import CavminError, benchmark, kit, mismatch
+from cavmin.solver import dc
 
 # a tiny study: 32 samples, two settings at one temperature, one of the 11 halvings passing, two cores
 TINY = {"count": 32, "settings": 2, "temperatures": 1, "passing": 1, "ngspice_per_sample": 3}
@@ -244,3 +246,22 @@ def test_study_projection_frame_holds_every_item_and_cell():
     assert list(frame.columns) == benchmark.PROJECTION_COLUMNS
     assert len(frame) == len(benchmark.ITEMS) * 3 + 1
     assert isinstance(frame, pd.DataFrame) and not frame["cpu_hours"].isna().any()
+
+
+# the stage's own measurements on a small case, which make benchmark otherwise runs only by hand
+
+BUILD = Path(__file__).resolve().parent.parent / "build"
+
+
+def test_dc_speed_of_two_pairs_gives_a_full_row_that_agrees(tmp_path):
+    try:
+        device_tables = dc.load_tables("tt", 25.0, BUILD)
+    except CavminError as error:
+        pytest.fail(f"the benchmark's own test needs the tt device tables at 25 C in build/tables ({error})", pytrace=False)
+    pairs = mismatch.sobol(kit.read_cell("inv_2").devices, mismatch.avt(BUILD), 2, 3.0)
+    row = benchmark.dc_speed("inv_2", 0.20, pairs, device_tables, tmp_path, "tt", 25.0)
+    frame = benchmark.speed_table([row])
+    assert list(frame.columns) == benchmark.SPEED_COLUMNS
+    assert row["cases"] == 4 and row["points"] == benchmark.SOLVER_POINTS
+    assert row["solver_us"] > 0 and row["ngspice_us"] > 0 and row["solver_warmup_s"] > 0
+    assert bool(frame["agrees"].iloc[0]) and abs(row["worst_vm_mv"]) < 0.1 and abs(row["worst_snm_mv"]) < 0.1

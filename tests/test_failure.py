@@ -82,13 +82,16 @@ def test_a_run_over_several_loads_names_the_first_failure_in_order(known, order,
     # two failing samples in one round are named by their order, never by the lesser margin, as chunks of one do
     alone = Speculating(known, order, 1).run(0.2)
     test = Speculating(known, order, loads)
-    assert test.run(0.2) == alone
+    found = test.run(0.2)
+    assert (found.moves, found.sample, found.margin) == (alone.moves, alone.sample, alone.margin)
     assert all(len(part) <= loads for part in test.asked)
+    # every sample asked of a load counts, the ones after the first failure of a round too
+    assert found.evaluated == sum(len(part) for part in test.asked) == min(len(known), -(-alone.evaluated // loads) * loads)
 
 
 def test_a_run_over_two_loads_stops_at_the_round_of_the_first_failure():
     test = Speculating([0.2, 0.1, -0.5, 0.3, -0.1], [0, 1, 2, 3, 4], 2)
-    assert test.run(0.2) == failure.Outcome("lo", 2, -0.5, 3)
+    assert test.run(0.2) == failure.Outcome("lo", 2, -0.5, 4)
     assert test.asked == [[0, 1], [2, 3]]
 
 
@@ -109,8 +112,10 @@ def test_two_loads_give_the_margins_and_outcomes_of_one(device_tables, tmp_path)
     assert found[2][0] == pytest.approx(found[1][0], abs=1e-9)
     assert found[1][1].moves == "lo" and found[1][2].moves == "hi"
     for one, two in zip(found[1][1:], found[2][1:]):
-        assert (two.moves, two.sample, two.evaluated) == (one.moves, one.sample, one.evaluated)
+        assert (two.moves, two.sample) == (one.moves, one.sample)
         assert two.margin == pytest.approx(one.margin, abs=1e-9)
+        # two loads evaluate the samples in pairs, so they count the pair that holds the first failure
+        assert two.evaluated == min(5, -(-one.evaluated // 2) * 2)
 
 
 def test_an_ngspice_error_in_any_load_fails_the_margins(device_tables, tmp_path):
