@@ -198,7 +198,7 @@ Speed
 
 The solver's speed is measured by a benchmark and never asserted in a test. ``make benchmark`` (``python -m cavmin benchmark``, not part of ``make test``) times both engines on the same cases in one run on one machine and writes doc/results/benchmark.csv with the command and commit that made it. It needs the device tables, the Pelgrom fit and the ntv characterisation of ``make lib`` and ``make dc``.
 
-The solver's CPU time is that of its own process (``time.process_time``) after a warm-up call. The warm-up compiles the kernel and builds the splines, and its time is given in a column of its own. ngspice's CPU time is that of its finished runs, read from the resource usage of the child processes. ngspice is given its best form: every case of an arc state runs in one load and is changed by ``alter``. The stage forces one worker for these runs whatever ``CAVMIN_JOBS`` says, and raises where an arc state ran in more than one load. ``make benchmark`` sets ``OMP_NUM_THREADS``, ``OPENBLAS_NUM_THREADS``, ``MKL_NUM_THREADS`` and ``NUMBA_NUM_THREADS`` to 1, so that both engines run on one thread.
+The solver's CPU time is that of its own process (``time.process_time``) after a warm-up call. The warm-up builds the cell's lookups and compiles the kernel, and its time is given in a column of its own. ngspice's CPU time is that of its finished runs, read from the resource usage of the child processes. ngspice is given its best form: every case of an arc state runs in one load and is changed by ``alter``. The stage forces one worker for these runs whatever ``CAVMIN_JOBS`` says, and raises where an arc state ran in more than one load. ``make benchmark`` sets ``OMP_NUM_THREADS``, ``OPENBLAS_NUM_THREADS``, ``MKL_NUM_THREADS`` and ``NUMBA_NUM_THREADS`` to 1, so that both engines run on one thread.
 
 .. list-table:: Cases of the benchmark
    :header-rows: 1
@@ -233,59 +233,61 @@ The two engines must agree on the benchmark's own cases, so that a fast but wron
    * - inv_2
      - DC
      - 512 curves
-     - 7.3 µs a point
-     - 213 µs a point
-     - 29.0
+     - 4.5 µs a point
+     - 134 µs a point
+     - 29.6
      - 10, met
-     - 0.49
+     - 2.7
      - VM 0.0001 mV, SNM 0.0002 mV
    * - nor3_1
      - DC
      - 1536 curves
-     - 12.2 µs a point
-     - 1022 µs a point
-     - 84.2
+     - 7.9 µs a point
+     - 797 µs a point
+     - 101
      - 10, met
-     - 0.012
+     - 0.15
      - VM 0.024 mV, SNM 0.032 mV
    * - inv_2
      - transient
      - 1 sample
-     - 56.9 ms
-     - 473 ms
-     - 8.3
+     - 33.9 ms
+     - 277 ms
+     - 8.2
      - none
-     - 46.4
-     - delay −0.022 %, slew +0.18 %
+     - 9.1
+     - delay −0.016 %, slew +0.11 %
    * - inv_2
      - transient
      - 128 samples
-     - 8.7 ms a sample
-     - 48.4 ms a sample
-     - 5.6
+     - 4.9 ms a sample
+     - 16.9 ms a sample
+     - 3.4
      - 3, met
-     - 46.4
-     - delay −0.027 %, slew +0.17 %
+     - 9.1
+     - delay +0.024 %, slew +0.14 %
    * - nor3_1
      - transient
      - 1 sample
-     - 78.5 ms
-     - 518 ms
-     - 6.6
+     - 42.1 ms
+     - 376 ms
+     - 8.9
      - none
-     - 0.07
-     - delay −0.026 %, slew +0.18 %
+     - 1.9
+     - delay −0.019 %, slew +0.090 %
    * - nor3_1
      - transient
      - 128 samples
-     - 15.6 ms a sample
-     - 62.0 ms a sample
-     - 4.0
-     - 3, met
-     - 0.07
-     - delay −0.030 %, slew +0.18 %
+     - 9.2 ms a sample
+     - 22.3 ms a sample
+     - 2.4
+     - 3, missed
+     - 1.9
+     - delay +0.022 %, slew −0.12 %
 
-The figures are from ``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 4,5 python -m cavmin benchmark`` on the working tree at commit 65c0c4a with uncommitted changes to the transient solver (the stamp 65c0c4a+changes of doc/results/benchmark.csv). Other builds ran on the machine's other six cores at the time, and two earlier runs of the same command on the same day, on trees that differed in the solver, put the ratios at 28.6 and 28.8 (inv_2, DC), 75.4 and 52.3 (nor3_1, DC), 5.9 and 6.0 (inv_2, 128 samples) and 5.8 and 5.0 (nor3_1, 128 samples). ngspice's own time per DC point of nor3_1 ran from 663 to 1022 µs over the three runs, so a single figure can move by a third with the load of the machine. The warm-up of inv_2 holds the compilation of the kernels, which nor3_1, timed next in the same process, does not repeat. ngspice's time includes one load for each arc state (about 0.4 s of CPU).
+The figures are from ``make benchmark`` (``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 4,5 python -m cavmin benchmark``) at commit a065aea, with changes to tests and to the counting of several ngspice loads that the benchmark does not run (the stamp a065aea+changes of doc/results/benchmark.csv). No other run used those two cores. ngspice runs each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the charge patches of both tables, which nor3_1, timed next in the same process, does not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
+
+The DC target is met with a wide margin. The transient target of three times ngspice at 128 samples is met for inv_2 and missed for nor3_1 (2.4), and the miss stands in signoff/pending. The solver's transient steps are shared by the whole batch, and each step of nor3_1 looks up eight charge planes and two current planes for each of its six transistors at every Newton iteration, where ngspice evaluates each model once. Earlier runs of the stage in this work, with ngspice still running each transient to 1.5 times in steps of 1/400 and other work on the machine's other cores, gave ratios from 4.0 to 5.9 at 128 samples and from 29 to 84 on DC, so a single figure can move by a third with the load of the machine.
 
 Projected cost of the study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -304,38 +306,38 @@ The same stage projects the CPU time of the study from evaluation costs measured
    * - inv_2
      - 4
      - 1
-     - 1.69
-     - 30.9
+     - 1.04
+     - 22.2
      - measured
    * - nor3_1
      - 6
      - 3
-     - 7.74
-     - 331
+     - 8.12
+     - 221
      - measured
    * - a2bb2oi_1
      - 10
      - 12
-     - 51.6
-     - 2209
+     - 54.1
+     - 1476
      - scaled
    * - mux2i_1
      - 10
      - 6
-     - 25.8
-     - 1105
+     - 27.1
+     - 738
      - scaled
    * - xnor2_1
      - 10
      - 4
-     - 17.2
-     - 736
+     - 18.0
+     - 492
      - scaled
    * - buf_8
      - 22
      - 1
-     - 9.46
-     - 405
+     - 9.92
+     - 271
      - scaled
 
 The study runs each cell at twelve settings (15, 25, 50 and 100 °C at 3σ, 4σ and 5σ) with N = 4096 Sobol pairs. A set bisection evaluates every sample at the top of the range and at each passing halving, and one chunk of 16 at each failing one. With 7.5 of its 11 halvings passing on average it costs about 8.5N. The searches of ``make vmin`` at 25 °C and 3σ passed 6 (inv_2) and 8 (nor3_1) of their halvings, so this count is on the high side. One sample's own bisection costs 12 evaluations, the top and 11 halvings.
@@ -358,7 +360,7 @@ The study runs each cell at twelve settings (15, 25, 50 and 100 °C at 3σ, 4σ 
    * - worst sample bisection
      - 12 at each setting
    * - ngspice reference
-     - set bisection of the 64-sample reference set in chunks of one, and 12 for each of its samples in the per-sample search (``--ngspice-evaluations`` sets this count), at each setting, with one load for the set and one for each of 8 parts
+     - set bisection of the 64-sample reference set in chunks of one, and 2.2 for each of its samples in the per-sample search from the solver's confirmed bracket (140 for inv_2 and 130 for nor3_1 over their 64 reference samples in the Vmin stage at 8b6691b; ``--ngspice-evaluations`` sets this count), at each setting, with one load for the set and one for each of 8 parts
    * - ngspice reference guide
      - solver curves of the guide, 64 samples at each of 12 supplies for each of the two ngspice searches, at each setting
    * - sampling schemes
@@ -372,29 +374,31 @@ The table builds at the other temperatures and the deck of the kit's draws are n
    * - Item
      - CPU hours
    * - unscreened set bisection
-     - 13.2
+     - 13.7
    * - screened set bisection (upper bound)
-     - 13.2
+     - 13.7
    * - screen training
      - 0.01
    * - per-sample prefix
-     - 4.7
+     - 4.8
    * - final lo and hi
-     - 3.1
+     - 3.2
    * - worst sample bisection
      - 0.005
    * - ngspice reference
-     - 21.2
+     - 7.4
    * - ngspice reference guide
-     - 0.58
+     - 0.61
    * - sampling schemes
-     - 0.19
+     - 0.20
    * - total
-     - 56.1
+     - 43.8
    * - on 8 cores
-     - 7.0 hours against the limit of 4 hours, missed
+     - 5.5 hours against the limit of 4 hours, missed
 
-The figures are from the same run as the speed table above (49.1 and 51.2 CPU hours in the two earlier runs). The ngspice reference is the largest item, at 38 % of the total, as one solver evaluation costs 18 (inv_2) to 43 (nor3_1) times less than one of ngspice. Without the screened bisections, which are counted at their upper bound, the total is 42.9 CPU hours, 5.4 hours on 8 cores, still past the limit. doc/results/study_projection.csv gives each item for each cell.
+The figures are from the same run as the speed table above. The two set bisections are the largest items, 63 % of the total, and the four unbuilt cells take 92 % of it by their scaled costs. Without the screened bisections, which are counted at their upper bound, the total is 30.1 CPU hours, 3.8 hours on 8 cores, inside the limit, so the limit now turns on how many samples the screen sends to the solver. The miss stands in signoff/pending until the screen is built and the study is timed. doc/results/study_projection.csv gives each item for each cell.
+
+Three assumptions of the projection can move it. The scaled cost understates xnor2_1, whose five unknowns cost more than its transistors and arc states say: the design review of this work measured 15.2 to 18.1 ms an evaluation against 13.7 to 15.5 ms scaled in the same runs, about 1.3 CPU hours over the study, while a2bb2oi_1 and buf_8 came out at or below their scaled cost. The bracketed ngspice search needs a solver per-sample Vmin for every reference sample, which the study has for its 1024-sample prefix alone, so the reference samples outside the prefix need a solver search of their own (12 evaluations each, a small item). A set bisection takes one chunk at each failing step only if every sample is ranked worst first, which the study must do by the margins at the last passing supply.
 
 Stage times
 ~~~~~~~~~~~
