@@ -329,6 +329,18 @@ def stamp(residual, jacobian, netlist, node, slope_node, slope):
 
 
 @inline
+def terminals(netlist, voltage, member):
+    """Drain, gate, source and body voltages of a transistor with the signs of the NMOS, whether it conducts from its
+    drain, and the higher and lower of its channel ends."""
+    sign = netlist.polarity[member]
+    drain, gate, source, body = (sign * voltage[netlist.drain[member]], sign * voltage[netlist.gate[member]],
+                                 sign * voltage[netlist.source[member]], sign * voltage[netlist.body[member]])
+    forward = drain >= source
+    high, low = (drain, source) if forward else (source, drain)
+    return drain, gate, source, body, forward, high, low
+
+
+@inline
 def equations(packed, netlist, voltage, shifts, case, conductance, residual, jacobian):
     """Currents into the devices at each unknown node and their Jacobian, as dc.Cell.equations forms them."""
     residual[:] = 0.0
@@ -337,10 +349,7 @@ def equations(packed, netlist, voltage, shifts, case, conductance, residual, jac
         kind, sign = netlist.kind[member], netlist.polarity[member]
         drain_node, gate_node, source_node, body_node = (netlist.drain[member], netlist.gate[member],
                                                          netlist.source[member], netlist.body[member])
-        drain, gate, source, body = (sign * voltage[drain_node], sign * voltage[gate_node], sign * voltage[source_node],
-                                     sign * voltage[body_node])
-        forward = drain >= source
-        high, low = (drain, source) if forward else (source, drain)
+        drain, gate, source, body, forward, high, low = terminals(netlist, voltage, member)
         flow, by_gate, by_drain, by_body = current(packed, kind, gate - low - shifts[case, member], high - low, body - low)
         by_source = -(by_gate + by_drain + by_body)
         direction = 1.0 if forward else -1.0
@@ -447,10 +456,7 @@ def node_charges(packed, netlist, voltage, shifts, case, load, values, slopes, c
         kind, sign = netlist.kind[member], netlist.polarity[member]
         drain_node, gate_node, source_node, body_node = (netlist.drain[member], netlist.gate[member],
                                                          netlist.source[member], netlist.body[member])
-        drain, gate, source, body = (sign * voltage[drain_node], sign * voltage[gate_node], sign * voltage[source_node],
-                                     sign * voltage[body_node])
-        forward = drain >= source
-        high, low = (drain, source) if forward else (source, drain)
+        drain, gate, source, body, forward, high, low = terminals(netlist, voltage, member)
         high_node, low_node = (drain_node, source_node) if forward else (source_node, drain_node)
         charges(packed, kind, gate - low - shifts[case, member], high - low, body - low, values, slopes)
 
@@ -479,10 +485,7 @@ def within(axis, value, edge):
 def on_tables(packed, netlist, voltage, shifts, case, edge):
     """Whether every bias lies on the tables as the strict numpy lookups of charge and current take them."""
     for member in range(len(netlist.kind)):
-        sign = netlist.polarity[member]
-        drain, gate, source, body = (sign * voltage[netlist.drain[member]], sign * voltage[netlist.gate[member]],
-                                     sign * voltage[netlist.source[member]], sign * voltage[netlist.body[member]])
-        high, low = (drain, source) if drain >= source else (source, drain)
+        drain, gate, source, body, _, high, low = terminals(netlist, voltage, member)
         vgs, vds, vbs = gate - low - shifts[case, member], high - low, body - low
         if not (within(packed.vgs, vgs, edge) and within(packed.vds, vds, edge) and within(packed.vbs, vbs, edge)
                 and within(packed.vj, body - drain, edge) and within(packed.vj, body - source, edge)):
