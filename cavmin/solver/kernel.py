@@ -15,9 +15,11 @@ FEMTOAMP = 1e-15
 # the extrinsic charges past their axes, as DeviceTable._capacitor takes them
 EXTRINSIC = (("overlap_v", "overlap_q"), ("junction_v", "junction_q"))
 
+# reference counting is off, because counting the references of every array of the packed tables at each call cost
+# more than the lookup itself; the kernels therefore take their work buffers from the caller
 jit = numba.njit(cache=True, nogil=True, error_model="numpy", _nrt=False)
-# the helpers are inlined into the kernels, because a call that passes the packed tables counts references on every
-# array it holds, which cost more than the lookup itself
+# the small helpers are inlined, because a call that passes the packed tables copies them, which still cost the DC
+# kernel half as much again
 inline = numba.njit(cache=True, nogil=True, error_model="numpy", inline="always", _nrt=False)
 # the transient's larger helpers stay calls of their own, which halves the kernel's compile time at no cost in speed
 called = numba.njit(cache=True, nogil=True, error_model="numpy", _nrt=False)
