@@ -2,7 +2,6 @@ import contextlib
 import math
 import numbers
 import os
-import resource
 import shutil
 import time
 from pathlib import Path
@@ -57,11 +56,6 @@ PROJECTION_COLUMNS = ["item", "cell", "engine", "evaluations", "loads", "ms_per_
                       "limit_hours", "status"]
 
 
-def children():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 @contextlib.contextmanager
 def one_worker():
     saved = os.environ.get("CAVMIN_JOBS")
@@ -80,10 +74,10 @@ def in_one_load(run, folder):
     state's folder whatever CAVMIN_JOBS says."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
-    before = children()
+    before = vmin_check.children()
     with one_worker():
         found = run()
-    spent = children() - before
+    spent = vmin_check.children() - before
     loads = [path for path in folder.rglob("part*") if path.is_dir()]
     if not loads or any(path.name != "part0" for path in loads):
         raise CavminError(f"{folder}: the ngspice batch ran in {len(loads)} loads, not one a state")
@@ -437,7 +431,8 @@ def stage(build, out, stamp, process="tt", temp=25.0, ngspice_per_sample=None):
 
     shapes = shapes_of()
     projected = projection(solver_costs, spice_costs, load_costs, shapes, ngspice_per_sample=ngspice_per_sample)
-    costs = {cell: (scaled_costs(solver_costs, shapes)[cell], scaled_costs(spice_costs, shapes)[cell]) for cell in shapes}
+    solver_scaled, spice_scaled = scaled_costs(solver_costs, shapes), scaled_costs(spice_costs, shapes)
+    costs = {cell: (solver_scaled[cell], spice_scaled[cell]) for cell in shapes}
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

@@ -46,10 +46,15 @@ class Remembered(SolverTest):
     def keys(self, supplies, samples):
         return list(zip(supplies.tolist(), self.numbers[samples].tolist()))
 
+    @staticmethod
+    def missing(keys, samples, store):
+        """{key: sample} of the keys that the store does not hold yet, each once."""
+        return {key: sample for key, sample in zip(keys, samples.tolist()) if key not in store}
+
     def curves(self, supplies, samples):
         supplies, samples = self.checked(supplies, samples)
         keys = self.keys(supplies, samples)
-        missing = {key: sample for key, sample in zip(keys, samples.tolist()) if key not in self.kept}
+        missing = self.missing(keys, samples, self.kept)
         if missing:
             solved = super().curves(np.array([vdd for vdd, _ in missing]), np.array(list(missing.values())))
             for row, key in enumerate(missing):
@@ -60,7 +65,7 @@ class Remembered(SolverTest):
     def margins(self, supplies, samples):
         supplies, samples = self.checked(supplies, samples)
         keys = self.keys(supplies, samples)
-        missing = {key: sample for key, sample in zip(keys, samples.tolist()) if key not in self.found}
+        missing = self.missing(keys, samples, self.found)
         if missing:
             least = super().margins(np.array([vdd for vdd, _ in missing]), np.array(list(missing.values())))
             self.found.update(zip(missing, least.tolist()))
