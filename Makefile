@@ -3,6 +3,11 @@ VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
 CELLS := inv_2 nor3_1
+# the cells on the device tables and the solver, and those of them that the library does not hold yet
+SOLVER_CELLS := inv_2 nor3_1 a2bb2oi_1 buf_8
+UNCHARACTERISED := a2bb2oi_1 buf_8
+# make test runs the cells built after inv_2 and nor3_1 on the reduced sample of CI
+REDUCED := $(if $(filter reduced,$(SAMPLE)),--reduced a2bb2oi_1 buf_8)
 CORNERS := ntv ss_n40C_1v28
 CAVMIN := $(PY) -m cavmin --build $(BUILD)
 
@@ -29,15 +34,16 @@ dc: $(VENV)/ready
 	$(CAVMIN) tables
 	$(CAVMIN) tablecheck
 	$(CAVMIN) pelgrom
-	$(CAVMIN) agreement $(CELLS)
+	$(CAVMIN) agreement $(SOLVER_CELLS) $(REDUCED)
 
 # transient delay and slew of the solver against ngspice on the ntv index, after lib and dc
 transient: $(VENV)/ready
-	$(CAVMIN) transient $(CELLS)
+	$(CAVMIN) index --corner ntv $(UNCHARACTERISED)
+	$(CAVMIN) transient $(SOLVER_CELLS) $(REDUCED)
 
 # Vmin at 25 C and 3 sigma of 256 Sobol pairs, the solver against the ngspice bisection on the reference set
 vmin: $(VENV)/ready
-	$(CAVMIN) vmin $(CELLS)
+	$(CAVMIN) vmin $(SOLVER_CELLS) $(REDUCED)
 
 # per-sample Vmin of the plain Sobol set against the kit's own draws
 schemes: $(VENV)/ready
@@ -52,7 +58,7 @@ benchmark: $(VENV)/ready
 test: clean-models
 	@for target in lib dc transient vmin pytest; do \
 		begin=$$(date +%s); \
-		$(MAKE) $$target || exit 1; \
+		$(MAKE) $$target SAMPLE=reduced || exit 1; \
 		echo "== make $$target took $$(( $$(date +%s) - begin )) s"; \
 	done
 
@@ -70,7 +76,8 @@ report: $(VENV)/ready
 	done
 
 clean-models:
-	rm -rf $(BUILD)/char $(BUILD)/lib $(BUILD)/check $(BUILD)/runs $(BUILD)/tables $(BUILD)/pelgrom $(BUILD)/vmin $(BUILD)/study
+	rm -rf $(BUILD)/char $(BUILD)/index $(BUILD)/lib $(BUILD)/check $(BUILD)/runs $(BUILD)/tables $(BUILD)/pelgrom $(BUILD)/vmin \
+		$(BUILD)/study
 
 clean:
 	rm -rf $(BUILD)

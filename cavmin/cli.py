@@ -69,13 +69,23 @@ def check_tables(process, temp, build):
         raise CavminError("device tables miss their bounds: " + "; ".join(misses))
 
 
-def compared(check, name, cells, process, temp, build):
+def reduced_cells(cells, reduced):
+    """The short names of the cells that take the reduced sample; each must be one of the cells run."""
+    short = {kit.short_name(cell) for cell in cells}
+    found = {kit.short_name(cell) for cell in reduced}
+    if stray := sorted(found - short):
+        raise CavminError(f"{', '.join(stray)} take the reduced sample but are not among the cells run")
+    return found
+
+
+def compared(check, name, cells, process, temp, build, reduced=()):
     """The frames of one agreement check over the cells, written to build/check/NAME_PROCESS_T.csv, and that path."""
+    reduced = reduced_cells(cells, reduced)
     avts = mismatch.avt(build)
     device_tables = solver.load_tables(process, temp, build)
     frames = []
     for cell in cells:
-        frame, seconds = check.agreement(cell, process, temp, build, avts, device_tables)
+        frame, seconds = check.agreement(cell, process, temp, build, avts, device_tables, kit.short_name(cell) in reduced)
         print(f"{kit.short_name(cell)}: solver {seconds['solver']:.1f} s, ngspice {seconds['ngspice']:.1f} s of CPU")
         frames.append(frame)
     frame = pd.concat(frames, ignore_index=True)
@@ -85,9 +95,9 @@ def compared(check, name, cells, process, temp, build):
     return frame, path
 
 
-def check_solver(cells, process, temp, build):
+def check_solver(cells, process, temp, build, reduced=()):
     """Solver against ngspice for each cell; writes build/check/solver_PROCESS_T.csv and raises on a miss."""
-    frame, path = compared(solver_check, "solver", cells, process, temp, build)
+    frame, path = compared(solver_check, "solver", cells, process, temp, build, reduced)
     lines, misses = solver_check.summary(frame)
     print("\n".join(lines))
     if misses:
@@ -95,9 +105,9 @@ def check_solver(cells, process, temp, build):
     return path
 
 
-def check_transient(cells, process, temp, build):
+def check_transient(cells, process, temp, build, reduced=()):
     """Transient delay and slew of the solver against ngspice; writes build/check/transient_PROCESS_T.csv, raises on a miss."""
-    frame, path = compared(transient_check, "transient", cells, process, temp, build)
+    frame, path = compared(transient_check, "transient", cells, process, temp, build, reduced)
     lines, misses = transient_check.summary(frame)
     print("\n".join(lines))
     if misses:
@@ -126,13 +136,19 @@ def transient_report(process, temp, build, out, command):
     return path
 
 
-def check_vmin(cells, process, temp, build, level, count):
-    """Vmin of the solver against ngspice for each cell; writes build/vmin/ and raises on a miss."""
+def check_vmin(cells, process, temp, build, level, count, reduced=()):
+    """Vmin of the solver against ngspice for each cell; writes build/vmin/ and raises on a miss. The cells of the
+    reduced sample take vmin_check.REDUCED_COUNT pairs and its smaller reference set."""
+    reduced = reduced_cells(cells, reduced)
     out = Path(build) / "vmin"
     out.mkdir(parents=True, exist_ok=True)
     rows = []
     for cell in cells:
-        per_sample, row = vmin_check.agreement(cell, process, temp, build, level, count)
+        if kit.short_name(cell) in reduced:
+            per_sample, row = vmin_check.agreement(cell, process, temp, build, level, vmin_check.REDUCED_COUNT,
+                                                   vmin_check.REDUCED_WORST, vmin_check.REDUCED_REFERENCE)
+        else:
+            per_sample, row = vmin_check.agreement(cell, process, temp, build, level, count)
         per_sample.to_csv(out / f"samples_{kit.short_name(cell)}_{process}_{temp:g}_{level:g}.csv", index=False, float_format="%.9g")
         print(f"{row['cell']}: solver {row['solver_seconds']:.1f} s, ngspice {row['ngspice_seconds']:.1f} s of CPU")
         rows.append(row)
@@ -230,11 +246,12 @@ def main(argv=None):
     for name, text in (("char", "NLDM tables and pin capacitance from ngspice transients"),
                        ("offgrid", "direct ngspice runs off the grid of each table"),
                        ("liberty", "the corner's Liberty from the cells that meet every bound"),
+                       ("index", "the index of the characterisation's first pass, for cells not characterised yet"),
                        ("listed", "every left-out cell stands in signoff/pending, and no other"),
                        ("report", "short tables of the corner's figures for doc/results")):
         stage = stages.add_parser(name, help=text)
         stage.add_argument("--corner", required=True, choices=sorted(kit.CORNERS))
-        if name in ("char", "offgrid", "liberty"):
+        if name in ("char", "offgrid", "liberty", "index"):
             stage.add_argument("cells", nargs="+")
         if name == "listed":
             stage.add_argument("--pending", default="signoff/pending")
@@ -257,6 +274,9 @@ def main(argv=None):
             stage.add_argument("--temp", type=float, default=25.0)
         if name in ("agreement", "vmin", "schemes", "transient"):
             stage.add_argument("cells", nargs="+")
+        if name in ("agreement", "vmin", "transient"):
+            stage.add_argument("--reduced", nargs="+", default=[], metavar="CELL",
+                               help="cells that take the reduced sample of CI instead of the full one")
         if name in ("vmin", "vminreport"):
             stage.add_argument("--level", type=float, default=vmin_check.LEVEL)
         if name == "vmin":
@@ -273,6 +293,9 @@ def main(argv=None):
         if args.stage == "char":
             for cell in args.cells:
                 print(characterise.characterise(cell, args.corner, args.build))
+        elif args.stage == "index":
+            for cell in args.cells:
+                print(characterise.first_pass_index(cell, args.corner, args.build))
         elif args.stage == "offgrid":
             print(offgrid.run(args.cells, args.corner, args.build))
         elif args.stage == "liberty":
@@ -292,16 +315,16 @@ def main(argv=None):
             for path in mismatch.fit_stage(args.build):
                 print(path)
         elif args.stage == "agreement":
-            print(check_solver(args.cells, args.process, args.temp, args.build))
+            print(check_solver(args.cells, args.process, args.temp, args.build, args.reduced))
         elif args.stage == "benchmark":
             for path in benchmark.stage(args.build, args.out, stamp(command), args.process, args.temp, args.ngspice_evaluations):
                 print(path)
         elif args.stage == "transient":
-            print(check_transient(args.cells, args.process, args.temp, args.build))
+            print(check_transient(args.cells, args.process, args.temp, args.build, args.reduced))
         elif args.stage == "transientreport":
             print(transient_report(args.process, args.temp, args.build, args.out, command))
         elif args.stage == "vmin":
-            print(check_vmin(args.cells, args.process, args.temp, args.build, args.level, args.count))
+            print(check_vmin(args.cells, args.process, args.temp, args.build, args.level, args.count, args.reduced))
         elif args.stage == "schemes":
             print(compare_schemes(args.cells, args.process, args.temp, args.build))
         elif args.stage == "vminreport":

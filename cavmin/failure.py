@@ -126,23 +126,25 @@ class SolverTest(FailureTest):
         curves = self.curves(supplies, samples)
         found = []
         for at in range(len(np.atleast_1d(samples))):
-            loops = [margins.butterfly(*pick((x[2 * at:2 * at + 2], y[2 * at:2 * at + 2])), state.sense == "negative_unate")
-                     for state, (x, y) in curves.items()]
-            limiting = min(loops, key=lambda loop: loop.snm)
+            loops = {state: margins.butterfly(*pick((x[2 * at:2 * at + 2], y[2 * at:2 * at + 2])), inverting(state))
+                     for state, (x, y) in curves.items()}
+            limiting = loops[margins.least({state: loop.snm for state, loop in loops.items()})[0]]
             found.append(1 if limiting.s1 <= limiting.s2 else -1)
         return np.array(found)
 
 
 def least_margins(states, curves, count):
     """The least SNM over the arc states of each of count loops, from {state: (x, y)} holding both instances of each."""
-    least = np.full(count, math.inf)
-    for state in states:
-        x, y = curves[state]
-        inverting = state.sense == "negative_unate"
-        for at in range(count):
-            one, two = 2 * at, 2 * at + 1
-            least[at] = min(least[at], margins.snm(x[one], y[one], x[two], y[two], inverting))
+    least = np.empty(count)
+    for at in range(count):
+        loops = {state: margins.snm(*pick((curves[state][0][2 * at:2 * at + 2], curves[state][1][2 * at:2 * at + 2])),
+                                    inverting(state)) for state in states}
+        least[at] = margins.least(loops)[1]
     return least
+
+
+def inverting(state):
+    return state.sense == "negative_unate"
 
 
 def window(x, y, vdd):
@@ -255,7 +257,8 @@ class NgspiceTest(FailureTest):
         self.found = {}
         samples = np.arange(self.count)
         guides = self.guided(np.full(self.count, float(vdd)), samples)
-        least = [min(margins.snm(*pick(found[state]), state.sense == "negative_unate") for state in self.states) for found in guides]
+        least = [margins.least({state: margins.snm(*pick(found[state]), inverting(state)) for state in self.states})[1]
+                 for found in guides]
         return np.argsort(least, kind="stable")
 
     def sweep(self, state, vdd, shifts, ends, name):
@@ -308,7 +311,7 @@ class NgspiceTest(FailureTest):
                                        sum(SEGMENTS) + 1)
             path.unlink()
             found.setdefault(state, []).append(values[1:])
-        return min(margins.snm(*found[state][0], *found[state][1], state.sense == "negative_unate") for state in self.states)
+        return margins.least({state: margins.snm(*found[state][0], *found[state][1], inverting(state)) for state in self.states})[1]
 
 
 def pick(pair):

@@ -1,6 +1,7 @@
 import pytest
 
-from cavmin.liberty.characterise import Characteriser, geometric, midpoints
+from cavmin.checks import transient as transient_check
+from cavmin.liberty.characterise import Characteriser, first_pass_index, geometric, midpoints
 
 
 @pytest.fixture
@@ -62,3 +63,11 @@ def test_a_transient_past_the_time_point_limit_is_refused_before_it_runs(mux):
     with pytest.raises(Exception, match="time points"):
         mux.deck(mux.states[0], [(1e-9, 1e-15)])
     assert not mux.folder.exists()
+
+
+def test_the_first_pass_index_is_written_for_the_transient_check(tmp_path, monkeypatch):
+    slews, loads = [1.1e-9, 3.7e-9, 1.3e-8], [5e-16, 2.3e-15, 1.1e-14]
+    monkeypatch.setattr(Characteriser, "grid", lambda self: (slews, loads))
+    path = first_pass_index("buf_8", "ntv", tmp_path)
+    assert path == tmp_path / "index" / "ntv" / "buf_8.json"
+    assert transient_check.index("buf_8", tmp_path) == (slews, loads)

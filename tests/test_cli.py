@@ -70,3 +70,10 @@ def test_benchmark_without_tables_fails_and_writes_nothing(tmp_path, capsys):
     code, err = run(capsys, "--build", str(tmp_path / "build"), "benchmark", "--out", str(tmp_path / "out"))
     assert code == 1 and "cavmin benchmark" in err
     assert not (tmp_path / "out").exists()
+
+
+def test_the_reduced_sample_names_cells_among_those_run():
+    assert cli.reduced_cells(["inv_2", "sky130_fd_sc_hd__buf_8"], ["buf_8"]) == {"buf_8"}
+    assert cli.reduced_cells(["inv_2"], []) == set()
+    with pytest.raises(CavminError, match="a2bb2oi_1 take the reduced sample but are not among the cells run"):
+        cli.reduced_cells(["inv_2", "buf_8"], ["buf_8", "a2bb2oi_1"])

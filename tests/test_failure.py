@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from cavmin import CavminError, failure, kit, mismatch, vmin
+from cavmin.arcs import ArcState
 from cavmin.solver import dc
 from cavmin.spice import runner
 
@@ -236,3 +237,29 @@ def test_exchanging_the_instances_flips_the_limiting_side(device_tables):
     assert second.margins(vdd, np.arange(6)) == pytest.approx(first.margins(vdd, np.arange(6)), abs=1e-9)
     assert (second.sides(vdd, np.arange(6)) == -first.sides(vdd, np.arange(6))).all()
     assert set(first.sides(vdd, np.arange(6))) == {-1, 1}
+
+
+# the least margin over the arc states
+
+def stepped(levels, inverting):
+    """(x, y) of two instances of an ideal gate on 1 V, switching at the given inputs."""
+    x = np.array([[0.0, level - 1e-9, level + 1e-9, 1.0] for level in levels])
+    y = np.array([[1.0, 1.0, 0.0, 0.0] if inverting else [0.0, 0.0, 1.0, 1.0]] * len(levels))
+    return x, y
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_margin_is_taken_over_states_of_both_senses_in_either_order(order):
+    inverting = ArcState("B1", "Y", "negative_unate", ())
+    following = ArcState("A1_N", "Y", "positive_unate", ())
+    # loop 0: the inverting state switches at 0.3 and 0.5 (SNM 0.3), the non-inverting one at 0.5 and 0.5 (0.5);
+    # loop 1 the other way round (0.5 and 0.4), so either state can limit
+    curves = {inverting: stepped([0.3, 0.5, 0.5, 0.5], True), following: stepped([0.5, 0.5, 0.4, 0.5], False)}
+    states = [(inverting, following)[at] for at in order]
+    assert failure.least_margins(states, curves, 2) == pytest.approx([0.3, 0.4], abs=1e-8)
+
+
+def test_a_state_taken_in_the_wrong_sense_raises():
+    state = ArcState("A1_N", "Y", "negative_unate", ())
+    with pytest.raises(CavminError, match="no function v"):
+        failure.least_margins([state], {state: stepped([0.5, 0.5], False)}, 1)

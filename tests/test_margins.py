@@ -137,6 +137,33 @@ def test_gain_below_one():
     assert loop.s2 == pytest.approx(-0.5 / ROOT2, abs=EXACT)
 
 
+def test_buffer_gain_below_one():
+    x = np.linspace(0.0, 1.0, 11)
+    y = 0.25 + 0.5 * x
+    loop = butterfly(x, y, x, y, False)
+    # both curves share u = (0.25 + 1.5x)/√2, where v2 - v1 = (x - 0.5)/√2, so Z = (0.5 - x)/√2 falls through zero at
+    # x = 0.5 and reaches 0.5/√2 of the wrong sign at either end: SNM = -0.5/2
+    assert loop.u_m is None
+    assert kinds(loop) == ["fall"]
+    assert loop.s1 == pytest.approx(-0.5 / ROOT2, abs=EXACT)
+    assert loop.s2 == pytest.approx(-0.5 / ROOT2, abs=EXACT)
+    assert loop.snm == pytest.approx(-0.25, abs=EXACT)
+
+
+@pytest.mark.parametrize("knee, s1, s2", [
+    (([0.0, 0.4, 0.6, 1.0], [0.5, 0.5, 1.0, 1.0]), -0.1, 0.4),
+    (([0.0, 0.4, 0.6, 1.0], [0.0, 0.0, 0.5, 0.5]), 0.4, -0.1),
+])
+def test_buffer_with_one_lobe_gone(knee, s1, s2):
+    loop = butterfly(*knee, *knee, False)
+    # two equal buffers give Z = √2·(f(x) - x), which never changes sign: the lost lobe leaves a remnant where f comes
+    # within 0.1 of y = x, between the 0.4 farthest point of the other side and the end, so SNM = -0.1
+    assert loop.u_m is None
+    assert loop.s1 == pytest.approx(s1 * ROOT2, abs=EXACT)
+    assert loop.s2 == pytest.approx(s2 * ROOT2, abs=EXACT)
+    assert loop.snm == pytest.approx(-0.1, abs=EXACT)
+
+
 @pytest.mark.parametrize("profile, s1, s2", [
     ([(-0.8, 0.2), (0.8, 0.1)], -0.2, 0.0),
     ([(-0.8, -0.1), (0.8, -0.2)], 0.0, -0.2),

@@ -203,6 +203,17 @@ def test_cases_hold_the_nominal_curve_and_both_instances_of_every_sample():
     assert solver_check.SUPPLIES == (0.10, 0.15, 0.20, 0.30, 0.50, 0.70, 1.80)
 
 
+def test_the_reduced_sample_takes_three_supplies_and_the_first_two_pairs():
+    found = solver_check.cases("buf_8", AVTS, reduced=True)
+    pairs = solver_check.fixed_samples("buf_8", AVTS)
+    assert len(found) == 3 * (1 + 2 * 2)
+    assert [case[0] for case in found[::5]] == [0.20, 0.40, 0.70]
+    for vdd, sample, instance, shifts in found:
+        assert shifts.shape == (22,)
+        assert np.array_equal(shifts, pairs[sample - 1, instance - 1] if sample else np.zeros(22))
+    assert {case[1] for case in found} == {0, 1, 2}
+
+
 # figures
 
 def curve_set(inverting=True):

@@ -64,7 +64,31 @@ def test_index_reads_slews_and_loads_of_the_char_json(tmp_path, small_char):
 
 
 def test_index_without_char_json_raises(tmp_path):
-    with pytest.raises(CavminError, match="char stage"):
+    with pytest.raises(CavminError, match="char or the index stage"):
+        transient_check.index("inv_2", tmp_path)
+
+
+def written_index(build, slews, loads):
+    path = build / "index" / "ntv" / "inv_2.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"index_1": slews, "index_2": loads}))
+    return path
+
+
+def test_index_of_a_cell_not_characterised_is_that_of_the_first_pass(tmp_path):
+    written_index(tmp_path, SLEWS, LOADS)
+    assert transient_check.index("inv_2", tmp_path) == (SLEWS, LOADS)
+
+
+def test_index_of_a_characterised_cell_is_that_of_its_tables(tmp_path, small_char):
+    written_index(tmp_path, [value * 3 for value in SLEWS], [value * 3 for value in LOADS])
+    written_char(tmp_path, small_char("inv_2"))
+    assert transient_check.index("inv_2", tmp_path) == (small_char("inv_2")["index_1"], small_char("inv_2")["index_2"])
+
+
+def test_index_of_a_garbled_first_pass_raises(tmp_path):
+    written_index(tmp_path, SLEWS[:2], LOADS)
+    with pytest.raises(CavminError, match="three positive values"):
         transient_check.index("inv_2", tmp_path)
 
 
@@ -105,6 +129,12 @@ def test_index_of_a_bad_char_json_raises(tmp_path, small_char, change):
 
 # points and samples
 
+def test_the_reduced_sample_takes_the_middle_point_at_the_grid_supply():
+    slews = [1e-10, 2e-10, 4e-10, 8e-10, 1.6e-9]
+    loads = [1e-15, 2e-15, 4e-15, 8e-15]
+    assert transient_check.points(slews, loads, reduced=True) == [(0.70, 4e-10, 4e-15)]
+
+
 def test_points_are_nine_at_the_grid_supply_and_one_at_each_other():
     slews = [1e-10, 2e-10, 4e-10, 8e-10, 1.6e-9]
     loads = [1e-15, 2e-15, 4e-15, 8e-15]
@@ -135,6 +165,25 @@ def test_samples_skip_an_instance_that_repeats_an_earlier_one(monkeypatch):
     assert found[1:].tolist() == [[1.0, -1.0], [-1.0, 1.0], [-1.0, -1.0], [1.0, 1.0]]
     with pytest.raises(CavminError, match="only 4 distinct instances"):
         transient_check.samples("inv_2", AVTS, count=5)
+
+
+@pytest.mark.parametrize("cell, expected", [
+    ("a2bb2oi_1", [("A1_N", "positive_unate", "A2_N=0 B1=0 B2=0"), ("A2_N", "positive_unate", "A1_N=0 B1=0 B2=0"),
+                   ("B1", "negative_unate", "A1_N=0 A2_N=1 B2=1"), ("B2", "negative_unate", "A1_N=0 A2_N=1 B1=1")]),
+    ("xnor2_1", [("A", "negative_unate", "B=0"), ("A", "positive_unate", "B=1"), ("B", "negative_unate", "A=0"),
+                 ("B", "positive_unate", "A=1")]),
+    ("buf_8", [("A", "positive_unate", "none")]),
+])
+def test_the_reduced_sample_takes_the_first_arc_state_of_each_pin_and_sense(cell, expected):
+    found = transient_check.reduced_states(solver_check.states(cell))
+    assert [(state.pin, state.sense, state.side_text) for state in found] == expected
+
+
+def test_the_reduced_sample_takes_the_nominal_cell_and_two_instances():
+    found = transient_check.samples("buf_8", AVTS, transient_check.REDUCED_SAMPLES)
+    assert found.shape == (3, 22)
+    assert not found[0].any()
+    assert np.array_equal(found[1:], transient_check.samples("buf_8", AVTS)[1:3])
 
 
 def test_samples_without_an_avt_raise():
@@ -311,3 +360,39 @@ def test_a_garbled_worker_count_raises(inv_2, monkeypatch):
     monkeypatch.setenv("CAVMIN_JOBS", "two")
     with pytest.raises(CavminError, match="CAVMIN_JOBS"):
         transient_check.solve_batches(inv_2, two_batches(), SHIFTS, measure.Thresholds.from_header(kit.read_header()))
+
+
+# the ngspice runs of a batch
+
+def captured_ramps(monkeypatch, solved):
+    """The ramps that spice_batch hands to ngspice for two cases of inv_2 whose solver figures are solved."""
+    found = []
+
+    def run(cell, state, runs, folder, process, temp):
+        found.extend(runs)
+        return [(np.array([0.0, 1.0]), np.array([0.0, 0.7]), np.array([0.7, solve[3]])) for solve in solved]
+
+    monkeypatch.setattr(transient_check.ramps, "run", run)
+    monkeypatch.setattr(transient_check.measure, "edge", lambda *args: (1e-10, 1e-10))
+    state = solver_check.states("inv_2")[0]
+    model = SimpleNamespace(short="inv_2")
+    cases = [(state, "rise", 1e-15, 0), (state, "fall", 1e-15, 0)]
+    transient_check.spice_batch("inv_2", model, 0.7, (1e-9, 3e-9), cases, np.zeros((1, 4)), solved, "unused", "tt", 25.0, None)
+    return found
+
+
+@pytest.mark.parametrize("slews", [(1e-7, 4e-11), (4e-11, 1e-7)])
+def test_the_ngspice_step_is_held_to_a_share_of_the_solver_slew(monkeypatch, slews):
+    # settled 4e-7 s after a ramp from 1 to 3 ns: the run's own share is 0.9975 ns, which a 100 ns slew leaves and a
+    # 40 ps slew cuts to 0.8 ps
+    solved = [(1e-10, slew, 4e-7, 0.0) for slew in slews]
+    found = captured_ramps(monkeypatch, solved)
+    expected = [min((4e-7 - 1e-9) * transient_check.STEP_SHARE, slew * transient_check.SLEW_SHARE) for slew in slews]
+    assert [ramp.step for ramp in found] == pytest.approx(expected, rel=1e-12)
+    assert sorted(ramp.step for ramp in found) == pytest.approx([0.8e-12, (4e-7 - 1e-9) / 400], rel=1e-12)
+
+
+@pytest.mark.parametrize("slew", [0.0, math.nan])
+def test_a_case_without_a_solver_slew_raises(monkeypatch, slew):
+    with pytest.raises(CavminError, match="no output slew"):
+        captured_ramps(monkeypatch, [(1e-10, slew, 4e-7, 0.0), (1e-10, 1e-9, 4e-7, 0.0)])

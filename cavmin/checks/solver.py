@@ -11,6 +11,9 @@ from cavmin.spice import runner, transfer
 
 SUPPLIES = (0.10, 0.15, 0.20, 0.30, 0.50, 0.70, 1.80)
 SAMPLES = 8
+# the reduced sample of CI for the cells built after inv_2 and nor3_1: three supplies and the first two fixed pairs
+REDUCED_SUPPLIES = (0.20, 0.40, 0.70)
+REDUCED_SAMPLES = 2
 LEVEL = 2.0
 SIGNS_SEED = 3
 POINTS = 401
@@ -38,11 +41,13 @@ def fixed_samples(cell, avts, count=SAMPLES, level=LEVEL, seed=SIGNS_SEED):
     return level * signs * sigma[None, None, :]
 
 
-def cases(cell, avts):
+def cases(cell, avts, reduced=False):
     """(VDD, sample, instance, shifts) of every curve: the nominal curve once, then both instances of each sample."""
     pairs = fixed_samples(cell, avts)
+    if reduced:
+        pairs = pairs[:REDUCED_SAMPLES]
     found = []
-    for vdd in SUPPLIES:
+    for vdd in REDUCED_SUPPLIES if reduced else SUPPLIES:
         found.append((vdd, 0, 1, np.zeros(pairs.shape[2])))
         for sample, pair in enumerate(pairs, start=1):
             found += [(vdd, sample, instance + 1, pair[instance]) for instance in range(2)]
@@ -87,23 +92,25 @@ def worst(frame, figure, below=None):
     return rows.loc[rows["error"].abs().idxmax()]
 
 
-def agreement(cell, process, temp, build, avts, device_tables):
-    """Solver against ngspice over every arc state, supply and fixed sample of one cell; returns (frame, seconds).
+def agreement(cell, process, temp, build, avts, device_tables, reduced=False):
+    """Solver against ngspice over every arc state, supply and fixed sample of one cell, or over the reduced sample;
+    returns (frame, seconds).
 
     The ngspice loads of every arc state share one pool, so that no worker waits for the slowest load of a state."""
     cell = kit.short_name(cell)
     model = dc.Cell(cell, device_tables)
-    curves = cases(cell, avts)
+    curves = cases(cell, avts, reduced)
     supplies = np.array([vdd for vdd, *_ in curves])
     shifts = np.array([values for *_, values in curves])
     keys = [(vdd, sample, instance) for vdd, sample, instance, _ in curves]
     seconds = {"solver": 0.0, "ngspice": 0.0}
     mine, runs, readers = {}, [], {}
-    for state in states(cell):
+    for number, state in enumerate(states(cell)):
         start = time.perf_counter()
         mine[state] = figures(state, keys, *model.transfer(state, supplies, shifts, POINTS))
         seconds["solver"] += time.perf_counter() - start
-        folder = Path(build) / "runs" / "agreement" / f"{cell}_{state.pin}"
+        # a pin can have several arc states, so each state runs in a folder of its own
+        folder = Path(build) / "runs" / "agreement" / f"{cell}_{number}_{state.pin}"
         planned, readers[state] = transfer.planned(cell, state, [(vdd, dict(zip(model.names, values))) for vdd, values in
                                                                  zip(supplies, shifts)], folder, process, temp, POINTS)
         runs += planned

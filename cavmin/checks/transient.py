@@ -9,6 +9,7 @@ import numpy as np
 import pandas as pd
 
 from cavmin import CavminError, kit, measure
+from cavmin.arcs import timing_groups
 from cavmin.checks import solver as solver_check
 from cavmin.liberty.characterise import EDGES
 from cavmin.solver import transient
@@ -19,12 +20,19 @@ from cavmin.spice import ramps, runner
 GRID_SUPPLY = 0.70
 SUPPLIES = (0.70, 0.40, 1.80)
 CORNER = "ntv"
+# the reduced sample of CI: one arc state of each pin and sense, the middle point at 0.70 V, the nominal cell and two
+# instances
+REDUCED_SAMPLES = 2
 BOUND = 5.0
 # the input holds its first rail for this share of the ramp before it moves
 QUIET = 0.5
 # ngspice runs to this many times the solver's settling time after the ramp starts, in steps of this share of it
 STOP = 1.5
 STEP_SHARE = 1 / 400
+# the step is also held to this share of the solver's output slew, because a fast output edge under a slow input
+# otherwise falls between a few time points: a2bb2oi_1 from A1_N at 1.80 V with a 40 ns input gave ngspice a slew of
+# 0.386 ns in steps of a 400th of the run against 0.367 ns in steps ten times finer, where the solver has 0.366 ns
+SLEW_SHARE = 1 / 50
 COLUMNS = ["cell", "arc", "edge", "output_edge", "vdd", "slew", "load", "sample", "delay_solver", "delay_ngspice",
            "slew_solver", "slew_ngspice", "delay_error_pct", "slew_error_pct", "pass"]
 
@@ -34,10 +42,13 @@ def picked(values):
 
 
 def index(cell, build, corner=CORNER):
-    """Slews and loads in seconds and farads of a cell's characterised index at the corner."""
-    path = Path(build) / "char" / corner / f"{kit.short_name(cell)}.json"
-    if not path.is_file():
-        raise CavminError(f"no {path}; run the char stage of {corner} first")
+    """Slews and loads in seconds and farads of a cell's index at the corner: that of its characterisation, or that of
+    the characterisation's first pass (the index stage) for a cell that the library does not hold yet."""
+    short = kit.short_name(cell)
+    paths = [Path(build) / "char" / corner / f"{short}.json", Path(build) / "index" / corner / f"{short}.json"]
+    path = next((path for path in paths if path.is_file()), None)
+    if path is None:
+        raise CavminError(f"no {paths[0]} and no {paths[1]}; run the char or the index stage of {corner} first")
     try:
         found = json.loads(path.read_text())
         slews, loads = [float(value) for value in found["index_1"]], [float(value) for value in found["index_2"]]
@@ -48,8 +59,10 @@ def index(cell, build, corner=CORNER):
     return slews, loads
 
 
-def points(slews, loads):
+def points(slews, loads, reduced=False):
     """(vdd, slew, load) of every comparison point."""
+    if reduced:
+        return [(GRID_SUPPLY, picked(slews)[1], picked(loads)[1])]
     found = []
     for vdd in SUPPLIES:
         if vdd == GRID_SUPPLY:
@@ -57,6 +70,11 @@ def points(slews, loads):
         else:
             found.append((vdd, picked(slews)[1], picked(loads)[1]))
     return found
+
+
+def reduced_states(states):
+    """The first arc state of each pin and sense."""
+    return [group[0] for group in timing_groups(states).values()]
 
 
 def samples(cell, avts, count=solver_check.SAMPLES):
@@ -154,7 +172,8 @@ def solve_batches(model, batches_found, shifts, thresholds):
 def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds, stop=STOP,
                 step_share=STEP_SHARE):
     """ngspice delay and slew of every case of one batch, one load for each arc state, and its CPU seconds; each case
-    runs to stop times the solver's settling time from the ramp start, in steps of step_share of it."""
+    runs to stop times the solver's settling time from the ramp start, in steps of step_share of it and of no more
+    than SLEW_SHARE of the solver's output slew."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = [None] * len(cases)
     for number, state in enumerate(dict.fromkeys(case[0] for case in cases)):
@@ -165,9 +184,12 @@ def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, proces
             settled = solved[at][2]
             if not np.isfinite(settled):
                 raise CavminError(f"{model.short} {solver_check.arc_name(state)}: case {at} never settles in the solver")
+            if not solved[at][1] > 0:
+                raise CavminError(f"{model.short} {solver_check.arc_name(state)}: case {at} has no output slew in the solver")
             window = max(settled, corners[1]) - corners[0]
+            step = min(window * step_share, solved[at][1] * SLEW_SHARE)
             runs.append(ramps.Ramp(vdd, tuple(float(value) for value in shifts[sample]), load, edge, float(corners[0]),
-                                   float(corners[1]), float(corners[0] + stop * window), float(window * step_share)))
+                                   float(corners[1]), float(corners[0] + stop * window), float(step)))
         waves = ramps.run(cell, state, runs, Path(folder) / f"{number}_{state.pin}", process, temp)
         for at, ramp, (stamp, volts_in, volts_out) in zip(mine, runs, waves):
             final = solved[at][3]
@@ -181,15 +203,18 @@ def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, proces
     return found, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def agreement(cell, process, temp, build, avts, device_tables):
-    """Solver against ngspice delay and slew of one cell; returns (frame, seconds of each engine)."""
+def agreement(cell, process, temp, build, avts, device_tables, reduced=False):
+    """Solver against ngspice delay and slew of one cell, over every point or over the reduced sample; returns (frame,
+    seconds of each engine)."""
     cell = kit.short_name(cell)
     model = transient.Cell(cell, device_tables)
     thresholds = measure.Thresholds.from_header(kit.read_header())
     states = solver_check.states(cell)
-    shifts = samples(cell, avts)
+    shifts = samples(cell, avts, REDUCED_SAMPLES if reduced else solver_check.SAMPLES)
+    if reduced:
+        states = reduced_states(states)
     rows, seconds = [], {"solver": 0.0, "ngspice": 0.0}
-    grouped = batches(states, points(*index(cell, build)), shifts)
+    grouped = batches(states, points(*index(cell, build), reduced), shifts)
     for (vdd, slew, cases), (corners, solved, spent) in zip(grouped, solve_batches(model, grouped, shifts, thresholds)):
         seconds["solver"] += spent
         folder = Path(build) / "runs" / "transient" / cell / f"{vdd:g}_{slew:.4g}"

@@ -13,6 +13,10 @@ from cavmin.spice import runner
 
 LEVEL = 3.0
 COUNT = 256
+# the reduced sample of CI: 64 pairs and a reference set of the 2 worst and 6 fixed samples
+REDUCED_COUNT = 64
+REDUCED_WORST = 2
+REDUCED_REFERENCE = 8
 # bound of the solver's Vmin against the ngspice bisection on the same samples
 BOUND = 0.010
 # solver samples a failure test takes at once when a priority ranks them
@@ -163,7 +167,7 @@ def largest(errors):
     return int(at), float(errors[at])
 
 
-def agreement(cell, process, temp, build, level=LEVEL, count=COUNT):
+def agreement(cell, process, temp, build, level=LEVEL, count=COUNT, worst=vmin.WORST, reference=vmin.REFERENCE):
     """Solver Vmin over the whole Sobol set and over the reference set, against the ngspice bisection on the latter.
 
     Returns (per-sample frame, summary row)."""
@@ -184,14 +188,14 @@ def agreement(cell, process, temp, build, level=LEVEL, count=COUNT):
         # the two longest jobs go first. The ngspice bisection of the reference set, the longest of all with the
         # compiled solver, runs in a load for each worker, and the per-sample ngspice search is split among the
         # workers, each part in a load of its own, so that the workers finish together
-        chosen = vmin.reference_set(vmins)
-        reference = pool.submit(reference_sets, cell, process, temp, build, pairs, chosen, vmins[chosen], margins, folder / "set",
-                                workers)
+        chosen = vmin.reference_set(vmins, worst, reference)
+        searched = pool.submit(reference_sets, cell, process, temp, build, pairs, chosen, vmins[chosen], margins, folder / "set",
+                               workers)
         whole = pool.submit(solver_set, cell, process, temp, build, pairs, vmins, margins)
         parts = np.array_split(np.arange(len(chosen)), min(workers, len(chosen)))
         samples = [pool.submit(ngspice_samples, cell, process, temp, build, pairs[chosen[part]], vmins[chosen[part]],
                                folder / f"samples{number}") for number, part in enumerate(parts)]
-        mine, theirs, first, ngspice_seconds = reference.result()
+        mine, theirs, first, ngspice_seconds = searched.result()
         whole, second = whole.result()
         samples = [job.result() for job in samples]
     each = np.concatenate([values for values, *_ in samples])

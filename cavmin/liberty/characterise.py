@@ -311,3 +311,15 @@ def characterise(cell, corner, build):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(found, indent=1))
     return path
+
+
+def first_pass_index(cell, corner, build):
+    """Writes build/index/CORNER/CELL.json, the index of the first pass before any refinement, for a cell whose tables
+    are not characterised yet."""
+    found = Characteriser(cell, corner, build)
+    slews, loads = found.grid()
+    path = Path(build) / "index" / found.corner.name / f"{found.short}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": found.name, "corner": asdict(found.corner), "model_hash": found.model_hash,
+                                "commit": source_commit(), "index_1": slews, "index_2": loads}, indent=1))
+    return path

@@ -18,12 +18,14 @@ The machine needs Python 3.11 or newer, GNU make, ngspice 45, OpenSTA (`sta`), Y
 | Command | Does |
 |---|---|
 | `make lib` | characterises the cells at both corners, runs the own off-grid check and writes the Liberty files under build/lib/ |
-| `make test` | removes the built models and tables, builds them afresh as `make lib`, `make dc`, `make transient` and `make vmin` do, and runs the unit tests with pytest, printing the wall time of each of these targets |
-| `make benchmark` | after `make lib` and `make dc`, measures the CPU time of the solver and of ngspice per DC point and per transient sample of inv_2 and nor3_1, and projects the study's cost from the measured evaluation costs (not part of `make test`) |
+| `make test` | removes the built models and tables, builds them afresh as `make lib`, `make dc`, `make transient` and `make vmin` do, with a2bb2oi_1 and buf_8 on the reduced sample of CI, and runs the unit tests with pytest, printing the wall time of each of these targets |
+| `make benchmark` | after `make lib` and `make dc`, measures the CPU time of the solver and of ngspice per DC point and per transient sample of inv_2, nor3_1, a2bb2oi_1 and buf_8, and projects the study's cost from the measured evaluation costs (not part of `make test`) |
 
-`make dc` builds the device tables of both transistors at tt and 25 °C, checks them against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo and compares VM and SNM of CAVMIN's own DC solver with ngspice for inv_2 and nor3_1. Each of these fails on a missed bound. `make transient` compares the delay and slew of the solver's transient with ngspice for inv_2 and nor3_1 at 0.70 V on the index of the ntv library, and at 0.40 and 1.80 V, and fails on an error of more than 5 %. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
+`make dc` builds the device tables of both transistors at tt and 25 °C, checks them against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo and compares VM and SNM of CAVMIN's own DC solver with ngspice for inv_2, nor3_1, a2bb2oi_1 and buf_8. Each of these fails on a missed bound. `make transient` compares the delay and slew of the solver's transient with ngspice for the same cells at 0.70 V on the index of the ntv library, and at 0.40 and 1.80 V, and fails on an error of more than 5 %. a2bb2oi_1 and buf_8 are not in the library yet, so they take the index of the first pass of their ntv characterisation. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
 
-`make vmin` finds Vmin of inv_2 and nor3_1 at 25 °C and 3σ over 256 Sobol pairs with the solver, and fails where the solver's Vmin over the 64-sample reference set, or the per-sample Vmin of one of its samples, lies more than 10 mV from the ngspice bisection on the same samples. `make schemes` compares per-sample Vmin of plain Sobol draws with the kit's own Monte Carlo draws. Both are described in doc/vmin.rst.
+`make vmin` finds Vmin of the same four cells at 25 °C and 3σ over 256 Sobol pairs with the solver, and fails where the solver's Vmin over the 64-sample reference set, or the per-sample Vmin of one of its samples, lies more than 10 mV from the ngspice bisection on the same samples. `make schemes` compares per-sample Vmin of plain Sobol draws with the kit's own Monte Carlo draws for inv_2 and nor3_1. Both are described in doc/vmin.rst.
+
+`make test` runs a2bb2oi_1 and buf_8 on the reduced sample of CI (`SAMPLE=reduced`): DC at 0.20, 0.40 and 0.70 V with two fixed samples, the transient of one arc state of each pin and sense at the middle point at 0.70 V with two samples, and Vmin over 64 pairs with an 8-sample reference set. `make all` runs them on the full sample.
 
 Other targets are `make all` (`lib`, `dc`, `transient`, `vmin` and `schemes`), `make report`, which writes the short tables of doc/results/ from the last `make all` and copies the Liberty files to lib/ from the last build, and `make clean`. The copies under lib/ are committed samples, and sign-off requires them to equal the files that CI builds, within 1 %. `CAVMIN_JOBS` sets the number of ngspice runs in parallel (default: the cores that `nproc` counts). Each run uses one thread.
 
