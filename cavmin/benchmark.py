@@ -27,8 +27,9 @@ SAMPLES = (1, 128)
 TARGETS = {"dc": 10.0, "transient": 3.0}
 TARGET_SAMPLES = 128
 # ngspice's own run length and output step in the transient benchmark, shares of the solver's settling time: the
-# comparison stage runs to 1.5 in steps of 1/400 to leave no doubt, while 1.05 and 1/200 moved delay and slew by at most
-# 0.02 % and 0.12 % against it (inv_2 and nor3_1, 128 samples, a probe of the design review of this work)
+# comparison stage runs to 1.5 in steps of 1/400, and of 1/50 of the solver's output slew, to leave no doubt, while 1.05
+# and 1/200 alone moved delay and slew by at most 0.02 % and 0.12 % against the first two (inv_2 and nor3_1, 128
+# samples, a probe of the design review of this work)
 BEST_STOP = 1.05
 BEST_STEP = 1 / 200
 # ngspice evaluations a sample of the per-sample search from the solver's confirmed bracket: 140 over the 64 reference
@@ -205,7 +206,7 @@ def transient_speed(cell, instances, device_tables, build, folder, process, temp
         where = Path(folder) / str(count)
         (measured, _), spice_seconds = in_one_load(
             lambda: transient_check.spice_batch(cell, model, vdd, corners, cases, instances, solved, where, process, temp, thresholds,
-                                                BEST_STOP, BEST_STEP), where)
+                                                BEST_STOP, BEST_STEP, None), where)
         delay = [transient_check.error(mine[0], theirs[0]) for mine, theirs in zip(solved, measured)]
         slew_out = [transient_check.error(mine[1], theirs[1]) for mine, theirs in zip(solved, measured)]
         rows.append({"cell": cell, "kind": "transient", "vdd_v": vdd, "arc_states": 1, "cases": count, "points": math.nan,

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from cavmin import CavminError, benchmark, kit, mismatch, source_commit, study, tables
+from cavmin import CavminError, benchmark, kit, mismatch, source_commit, study, tables, vmin
 from cavmin.checks import listed, offgrid
 from cavmin.checks import solver as solver_check
 from cavmin.checks import tables as table_check
@@ -51,6 +51,14 @@ def report(corner, build, out, command):
         path.write_text(stamp + frame.to_csv(index=False, float_format="%.5g"))
         written.append(path)
     return written
+
+
+def full_sample(frame, source):
+    """Raises where a check's rows come from the reduced sample of CI; the committed tables take the full one."""
+    if "sample_set" not in frame or frame["sample_set"].isna().any():
+        raise CavminError(f"{source}: no sample_set of every row")
+    if reduced := sorted(set(frame.loc[frame["sample_set"] != "full", "cell"])):
+        raise CavminError(f"{source}: {', '.join(reduced)} ran on the reduced sample; the report takes the full sample of make all")
 
 
 def stamp(command):
@@ -101,7 +109,8 @@ def check_solver(cells, process, temp, build, reduced=()):
     lines, misses = solver_check.summary(frame)
     print("\n".join(lines))
     if misses:
-        raise CavminError(f"{len(misses)} solver figures miss {solver_check.BOUND * 1e3:g} mV against ngspice: " + "; ".join(misses[:10]))
+        raise CavminError(f"{len(misses)} solver figures miss their bounds against ngspice ({solver_check.BOUND * 1e3:g} mV, and "
+                          f"{solver_check.TARGET * 1e3:g} mV on SNM below {solver_check.TARGET_BELOW:g} V): " + "; ".join(misses[:10]))
     return path
 
 
@@ -121,6 +130,7 @@ def transient_report(process, temp, build, out, command):
     if not source.is_file():
         raise CavminError(f"no {source}; run the transient stage first")
     frame = pd.read_csv(source)
+    full_sample(frame, source)
     rows = []
     for (cell, arc, edge, vdd), group in frame.groupby(["cell", "arc", "edge", "vdd"], sort=False):
         delay, slew = transient_check.worst(group, "delay"), transient_check.worst(group, "slew")
@@ -186,6 +196,9 @@ def vmin_report(process, temp, level, build, out, command):
     if missing := [str(path) for path in (summary_path, schemes_path) if not path.is_file()]:
         raise CavminError(f"no {', '.join(missing)}; run the vmin and schemes stages first")
     summary = pd.read_csv(summary_path)
+    if reduced := sorted(summary.loc[(summary["samples"] != vmin_check.COUNT) | (summary["reference_samples"] != vmin.REFERENCE), "cell"]):
+        raise CavminError(f"{summary_path}: {', '.join(reduced)} ran on fewer than {vmin_check.COUNT} pairs or another reference set; "
+                          f"the report takes the full sample of make all")
     frames = []
     for cell in summary["cell"]:
         path = build / "vmin" / f"samples_{cell}_{process}_{temp:g}_{level:g}.csv"
@@ -222,6 +235,7 @@ def dc_report(process, temp, build, out, command):
     accuracy = pd.DataFrame(rows, columns=["device", "points", "points_below_50mv", "current_share", "current_share_below_50mv",
                                            "junction_share", "charge_share", "vds_lines", "least_gds_s", "points_passed"])
     agreement = pd.read_csv(build / "check" / f"solver_{process}_{temp:g}.csv")
+    full_sample(agreement, build / "check" / f"solver_{process}_{temp:g}.csv")
     agreement["abs_error_mv"] = agreement["error"].abs() * 1e3
     worst = agreement.loc[agreement.groupby(["cell", "arc", "figure", "vdd"])["abs_error_mv"].idxmax()]
     worst = worst.assign(vdd_v=worst["vdd"], solver_mv=worst["value_solver"] * 1e3, ngspice_mv=worst["value_ngspice"] * 1e3,

@@ -71,6 +71,26 @@ def test_nor3_1_states():
         assert dict(state.side) == {pin: 0 for pin in "ABC" if pin != state.pin}
 
 
+def test_a2bb2oi_1_states():
+    states = arc_states("!((!A1_N & !A2_N) | (B1 & B2))", "Y", ("A1_N", "A2_N", "B1", "B2"))
+    # A1_N and A2_N pass through the inner NOR and follow their pin while the other is low and B1 & B2 is not high;
+    # B1 and B2 invert while their partner is high and either A input is
+    assert len(states) == 12
+    for state in states:
+        side = dict(state.side)
+        if state.pin in ("A1_N", "A2_N"):
+            assert state.sense == "positive_unate"
+            assert side["A2_N" if state.pin == "A1_N" else "A1_N"] == 0 and not (side["B1"] and side["B2"])
+        else:
+            assert state.sense == "negative_unate"
+            assert side["B2" if state.pin == "B1" else "B1"] == 1 and (side["A1_N"] or side["A2_N"])
+    assert [state.pin for state in states].count("A1_N") == 3
+
+
+def test_buf_8_state():
+    assert arc_states("A", "X", ("A",)) == [ArcState("A", "X", "positive_unate", ())]
+
+
 def test_xnor2_states():
     states = arc_states("!(A ^ B)", "Y", ("A", "B"))
     found = {(state.pin, state.sense, state.side) for state in states}

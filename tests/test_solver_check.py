@@ -54,6 +54,21 @@ def test_compare_passes_just_inside_the_bound_and_fails_just_past_it():
     assert np.allclose(frame["error"], [0.0099, -0.0099, 0.0101, -0.0101, 0.0], atol=NEAR)
 
 
+@pytest.mark.parametrize("vdd", [0.30, 0.49])
+def test_snm_below_half_a_volt_of_supply_passes_just_inside_5_mv_and_fails_just_past_it(vdd):
+    frame = compared([0.0049, -0.0049, 0.0051, -0.0051], figure="snm", vdd=vdd, ngspice=0.08)
+    assert frame["pass"].tolist() == [True, True, False, False]
+
+
+def test_the_5_mv_bound_takes_the_supply_not_the_margin():
+    # a margin below 0.5 V at a supply of 1.80 V keeps the 10 mV bound, and so does VM at a low supply
+    frame = compared([0.0090, 0.0101], figure="snm", vdd=1.80, ngspice=0.45)
+    assert frame["pass"].tolist() == [True, False]
+    frame = compared([0.0090, 0.0101], figure="snm", vdd=0.50, ngspice=0.6)
+    assert frame["pass"].tolist() == [True, False]
+    assert compared([0.0090, 0.0101], figure="vm", vdd=0.30)["pass"].tolist() == [True, False]
+
+
 def test_compare_raises_on_a_figure_without_counterpart():
     solver = figures([("vm", 0.3, 0, 1, 0.15), ("snm", 0.3, 0, 0, 0.05)])
     ngspice = figures([("vm", 0.3, 0, 1, 0.15), ("vm", 0.3, 1, 1, 0.16)])
@@ -102,12 +117,15 @@ def test_worst_compares_errors_by_size_not_sign(errors):
     assert solver_check.worst(compared(errors), "vm")["error"] == pytest.approx(-0.008, abs=NEAR)
 
 
-def test_worst_below_a_level_leaves_out_rows_at_or_above_it():
-    frame = compared([0.009, 0.0095, 0.002, 0.001], figure="snm", ngspice=[0.5, 0.6, 0.4, 0.45])
-    assert solver_check.worst(frame, "snm")["value_ngspice"] == 0.6
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_worst_below_a_supply_leaves_out_rows_at_or_above_it(order):
+    parts = [compared([0.009, 0.0095], figure="snm", vdd=0.5, ngspice=0.2),
+             compared([0.002, -0.003], figure="snm", vdd=0.4, ngspice=0.6)]
+    frame = pd.concat([parts[at] for at in order], ignore_index=True)
+    assert solver_check.worst(frame, "snm")["vdd"] == 0.5
     picked = solver_check.worst(frame, "snm", below=0.5)
-    assert picked["value_ngspice"] == 0.4
-    assert picked["error"] == pytest.approx(0.002, abs=NEAR)
+    assert picked["vdd"] == 0.4
+    assert picked["error"] == pytest.approx(-0.003, abs=NEAR)
 
 
 def test_worst_of_no_rows_raises():
@@ -133,12 +151,13 @@ def test_summary_lists_exactly_the_misses():
     assert lines[1].startswith("nor3_1: 2 VM and 2 SNM figures")
 
     failing = frame[~frame["pass"]]
-    assert len(misses) == len(failing) == 3
+    # the SNM of 9.8 mV at 0.3 V misses the 5 mV bound below 0.5 V, the one of 4.5 mV at 0.15 V meets it
+    assert len(misses) == len(failing) == 4
     for line, (_, row) in zip(misses, failing.iterrows()):
         assert line.startswith(f"{row['cell']} {row['arc']} {row['figure'].upper()} ")
         assert f"at {row['vdd']:g} V sample {row['sample']} " in line
         assert line.endswith(f"error {row['error'] * 1e3:+.3f} mV")
-    assert [line.split("error ")[-1] for line in misses] == ["+12.345 mV", "-15.432 mV", "-10.567 mV"]
+    assert [line.split("error ")[-1] for line in misses] == ["+12.345 mV", "-15.432 mV", "+9.800 mV", "-10.567 mV"]
 
 
 def test_summary_without_misses():

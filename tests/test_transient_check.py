@@ -27,13 +27,13 @@ def rows(*changes):
     found = []
     for change in changes:
         row = {"cell": "inv_2", "arc": "A->Y none", "edge": "rise", "output_edge": "fall", "vdd": 0.70, "slew": SLEWS[1],
-               "load": LOADS[1], "sample": 0, "delay_error_pct": 1.0, "slew_error_pct": 1.0} | change
+               "load": LOADS[1], "sample": 0, "delay_error_pct": 1.0, "slew_error_pct": 1.0, "sample_set": "full"} | change
         row["delay_ngspice"], row["slew_ngspice"] = 2e-10, 3e-10
         row["delay_solver"] = row["delay_ngspice"] * (1 + row["delay_error_pct"] / 100)
         row["slew_solver"] = row["slew_ngspice"] * (1 + row["slew_error_pct"] / 100)
         row["pass"] = abs(row["delay_error_pct"]) <= 5.0 and abs(row["slew_error_pct"]) <= 5.0
         found.append(row)
-    return pd.DataFrame(found, columns=transient_check.COLUMNS)
+    return pd.DataFrame(found, columns=transient_check.COLUMNS + ["sample_set"])
 
 
 def written_char(build, found):
@@ -304,6 +304,22 @@ def test_transient_report_writes_the_worst_of_each_group(tmp_path, monkeypatch):
     assert (rise["slew_at_slew_s"], rise["slew_at_load_f"], rise["slew_at_sample"]) == (SLEWS[1], LOADS[2], 8)
 
 
+@pytest.mark.parametrize("marks, message", [
+    (["full", "reduced", "full"], "nor3_1 ran on the reduced sample"),
+    (["reduced", "full", "reduced"], "inv_2 ran on the reduced sample"),
+    (["full", None, "full"], "no sample_set"),
+])
+def test_transient_report_refuses_rows_of_the_reduced_sample(tmp_path, marks, message):
+    frame = rows({"sample_set": marks[0]}, {"cell": "nor3_1", "arc": "A->Y B=0 C=0", "sample_set": marks[1]},
+                 {"sample_set": marks[2]})
+    source = tmp_path / "build" / "check" / "transient_tt_25.csv"
+    source.parent.mkdir(parents=True)
+    frame.to_csv(source, index=False)
+    with pytest.raises(CavminError, match=message):
+        cli.transient_report("tt", 25.0, tmp_path / "build", tmp_path / "results", "cavmin transientreport")
+    assert not (tmp_path / "results").exists()
+
+
 def test_transient_report_without_the_check_csv_raises(tmp_path):
     with pytest.raises(CavminError, match="transient stage"):
         cli.transient_report("tt", 25.0, tmp_path / "build", tmp_path / "results", "cavmin transientreport")
@@ -396,3 +412,14 @@ def test_the_ngspice_step_is_held_to_a_share_of_the_solver_slew(monkeypatch, sle
 def test_a_case_without_a_solver_slew_raises(monkeypatch, slew):
     with pytest.raises(CavminError, match="no output slew"):
         captured_ramps(monkeypatch, [(1e-10, slew, 4e-7, 0.0), (1e-10, 1e-9, 4e-7, 0.0)])
+
+
+def test_the_ngspice_step_without_a_slew_share_is_the_run_share(monkeypatch):
+    found = []
+    monkeypatch.setattr(transient_check.ramps, "run", lambda cell, state, runs, *rest: found.extend(runs) or
+                        [(np.array([0.0, 1.0]), np.array([0.0, 0.7]), np.array([0.7, 0.0]))] * len(runs))
+    monkeypatch.setattr(transient_check.measure, "edge", lambda *args: (1e-10, 1e-10))
+    state = solver_check.states("inv_2")[0]
+    transient_check.spice_batch("inv_2", SimpleNamespace(short="inv_2"), 0.7, (1e-9, 3e-9), [(state, "rise", 1e-15, 0)],
+                                np.zeros((1, 4)), [(1e-10, 4e-11, 4e-7, 0.0)], "unused", "tt", 25.0, None, 1.05, 1 / 200, None)
+    assert [ramp.step for ramp in found] == pytest.approx([(4e-7 - 1e-9) / 200], rel=1e-12)

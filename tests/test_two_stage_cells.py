@@ -14,12 +14,12 @@ def device_tables():
     return dc.load_tables("tt", 25.0, "build")
 
 
-def both_engines(cell, state, cases, device_tables, folder):
-    """(solver, ngspice) curves of one arc state, each a pair of arrays of shape (cases, POINTS)."""
+def both_engines(cell, state, cases, device_tables, folder, points=POINTS):
+    """(solver, ngspice) curves of one arc state, each a pair of arrays of shape (cases, points)."""
     model = dc.Cell(cell, device_tables)
     supplies = np.array([vdd for vdd, _ in cases])
     shifts = np.array([[shifts.get(name, 0.0) for name in model.names] for _, shifts in cases])
-    return model.transfer(state, supplies, shifts, POINTS), transfer.curves(cell, state, cases, folder, points=POINTS)
+    return model.transfer(state, supplies, shifts, points), transfer.curves(cell, state, cases, folder, points=points)
 
 
 def first_state(cell, pin):
@@ -70,9 +70,23 @@ def test_buf_8_shifts_each_finger_on_its_own_in_both_engines(device_tables, tmp_
     ngspice = np.array([margins.switching_point(spice_x[at], spice_y[at]) for at in range(len(cases))])
     # from 109.1 mV, a 150 mV shift moves VM by +7.1 mV on one first-stage nfet, +72.9 mV on all three, -7.0 mV on one
     # first-stage pfet and -0.25 mV on one output nfet (solver, agreeing with ngspice within 0.1 µV in the run made
-    # here), so a shift put on another transistor shows
-    assert np.abs(solver - ngspice).max() <= 0.5e-3, f"solver {solver} against ngspice {ngspice}"
+    # here), so a shift dropped or put on another stage or device kind shows; parallel fingers share every net, and a
+    # shift moved between two of them cannot show
+    assert np.abs(solver - ngspice).max() <= 5e-6, f"solver {solver} against ngspice {ngspice}"
     moved = dict(zip(FINGERS, (solver[1:] - solver[0]) * 1e3))
     assert 0 < moved["one first-stage nfet"] < moved["all three first-stage nfets"]
     assert moved["one first-stage pfet"] < 0
     assert abs(moved["one output nfet"]) < moved["one first-stage nfet"]
+
+
+# a listed miss: where the remnant of a lost lobe has just flattened in one engine and not yet in the other, the two
+# margins part by 50 mV on curves that agree within 0.03 mV; the sign is the same, so no search moves
+@pytest.mark.xfail(strict=True, reason="a lost non-inverting margin jumps where its remnant peak flattens (design review, row 8.5)")
+def test_a2bb2oi_1_lost_margin_agrees_at_its_jump(device_tables, tmp_path):
+    state = first_state("a2bb2oi_1", "A1_N")
+    # with 401 points the solver reads -3.79 mV and ngspice -53.63 mV at 0.15025 V, and both about -53.7 mV at 0.15020 V
+    ((x, y), (spice_x, spice_y)) = both_engines("a2bb2oi_1", state, [(0.15025, {})], device_tables, tmp_path, 401)
+    solver = margins.snm(x[0], y[0], x[0], y[0], False)
+    ngspice = margins.snm(spice_x[0], spice_y[0], spice_x[0], spice_y[0], False)
+    assert solver < 0 and ngspice < 0
+    assert abs(solver - ngspice) <= solver_check.BOUND

@@ -4,7 +4,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from cavmin import CavminError, kit, mismatch
+from cavmin import CavminError, cli, kit, mismatch
 from cavmin.checks import vmin as vmin_check
 from cavmin.failure import SolverTest
 from cavmin.solver import dc
@@ -131,3 +131,16 @@ def test_margins_found_by_another_search_are_taken_by_sample_number(device_table
 def test_garbled_sample_numbers_raise(device_tables, numbers):
     with pytest.raises(CavminError, match="distinct sample number"):
         vmin_check.Remembered("inv_2", device_tables, shifts(count=4), numbers)
+
+
+@pytest.mark.parametrize("samples, reference", [(64, 8), (256, 8), (64, 64)])
+def test_the_vmin_report_refuses_a_reduced_sample(tmp_path, samples, reference):
+    build = tmp_path / "build"
+    (build / "vmin").mkdir(parents=True)
+    (build / "study").mkdir()
+    rows = [{"cell": "inv_2", "samples": 256, "reference_samples": 64}, {"cell": "buf_8", "samples": samples, "reference_samples": reference}]
+    pd.DataFrame(rows).to_csv(build / "vmin" / "summary_tt_25_3.csv", index=False)
+    (build / "study" / "schemes_tt_25.csv").write_text("cell\ninv_2\n")
+    with pytest.raises(CavminError, match="buf_8 ran on fewer than 256 pairs or another reference set"):
+        cli.vmin_report("tt", 25.0, 3.0, build, tmp_path / "results", "cavmin vminreport")
+    assert not (tmp_path / "results").exists()

@@ -17,7 +17,7 @@ REDUCED_SAMPLES = 2
 LEVEL = 2.0
 SIGNS_SEED = 3
 POINTS = 401
-# bound against ngspice on VM and SNM, and the solver's own target for SNM below 0.5 V
+# bound against ngspice on VM and SNM, and the tighter bound on SNM below a supply of 0.5 V
 BOUND = 0.010
 TARGET = 0.005
 TARGET_BELOW = 0.5
@@ -78,15 +78,17 @@ def compare(solver, ngspice):
     if frame[["value_solver", "value_ngspice"]].isna().any().any():
         raise CavminError("a figure of one engine has no counterpart in the other")
     frame["error"] = frame["value_solver"] - frame["value_ngspice"]
+    low = (frame["figure"] == "snm") & (frame["vdd"] < TARGET_BELOW)
     frame["pass"] = frame["error"].abs() <= BOUND
+    frame.loc[low, "pass"] = frame.loc[low, "error"].abs() <= TARGET
     return frame
 
 
 def worst(frame, figure, below=None):
-    """The row of the largest error of one figure, optionally only where ngspice's value is below a level."""
+    """The row of the largest error of one figure, optionally only at supplies below a level."""
     rows = frame[frame["figure"] == figure]
     if below is not None:
-        rows = rows[rows["value_ngspice"] < below]
+        rows = rows[rows["vdd"] < below]
     if rows.empty:
         raise CavminError(f"no {figure} figures to pick the worst from")
     return rows.loc[rows["error"].abs().idxmax()]
@@ -122,6 +124,7 @@ def agreement(cell, process, temp, build, avts, device_tables, reduced=False):
         frame = compare(mine[state], figures(state, keys, *readers[state]()))
         frame.insert(0, "arc", arc_name(state))
         frame.insert(0, "cell", cell)
+        frame["sample_set"] = "reduced" if reduced else "full"
         frames.append(frame)
     return pd.concat(frames, ignore_index=True), seconds
 
@@ -131,12 +134,12 @@ def summary(frame):
     lines, misses = [], []
     for cell, rows in frame.groupby("cell", sort=False):
         vm, snm = worst(rows, "vm"), worst(rows, "snm")
-        low = rows[(rows["figure"] == "snm") & (rows["value_ngspice"] < TARGET_BELOW)]
+        low = rows[(rows["figure"] == "snm") & (rows["vdd"] < TARGET_BELOW)]
         target = worst(rows, "snm", TARGET_BELOW) if not low.empty else None
         lines.append(f"{cell}: {len(rows[rows['figure'] == 'vm'])} VM and {len(rows[rows['figure'] == 'snm'])} SNM figures; "
                      f"worst VM error {vm['error'] * 1e3:+.3f} mV ({vm['arc']}, {vm['vdd']:g} V, sample {vm['sample']}), "
                      f"worst SNM error {snm['error'] * 1e3:+.3f} mV ({snm['arc']}, {snm['vdd']:g} V, sample {snm['sample']})"
-                     + (f", worst SNM error below {TARGET_BELOW:g} V {target['error'] * 1e3:+.3f} mV against the {TARGET * 1e3:g} mV target"
+                     + (f", worst SNM error below {TARGET_BELOW:g} V {target['error'] * 1e3:+.3f} mV against its {TARGET * 1e3:g} mV bound"
                         if target is not None else ""))
         for _, row in rows[~rows["pass"]].iterrows():
             misses.append(f"{cell} {row['arc']} {row['figure'].upper()} at {row['vdd']:g} V sample {row['sample']} "

@@ -170,10 +170,10 @@ def solve_batches(model, batches_found, shifts, thresholds):
 
 
 def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds, stop=STOP,
-                step_share=STEP_SHARE):
+                step_share=STEP_SHARE, slew_share=SLEW_SHARE):
     """ngspice delay and slew of every case of one batch, one load for each arc state, and its CPU seconds; each case
-    runs to stop times the solver's settling time from the ramp start, in steps of step_share of it and of no more
-    than SLEW_SHARE of the solver's output slew."""
+    runs to stop times the solver's settling time from the ramp start, in steps of step_share of it and, unless
+    slew_share is None, of no more than slew_share of the solver's output slew."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = [None] * len(cases)
     for number, state in enumerate(dict.fromkeys(case[0] for case in cases)):
@@ -187,7 +187,7 @@ def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, proces
             if not solved[at][1] > 0:
                 raise CavminError(f"{model.short} {solver_check.arc_name(state)}: case {at} has no output slew in the solver")
             window = max(settled, corners[1]) - corners[0]
-            step = min(window * step_share, solved[at][1] * SLEW_SHARE)
+            step = window * step_share if slew_share is None else min(window * step_share, solved[at][1] * slew_share)
             runs.append(ramps.Ramp(vdd, tuple(float(value) for value in shifts[sample]), load, edge, float(corners[0]),
                                    float(corners[1]), float(corners[0] + stop * window), float(step)))
         waves = ramps.run(cell, state, runs, Path(folder) / f"{number}_{state.pin}", process, temp)
@@ -225,7 +225,9 @@ def agreement(cell, process, temp, build, avts, device_tables, reduced=False):
             rows.append([cell, solver_check.arc_name(state), edge, "rise" if output_rises(state, edge) else "fall", vdd, slew,
                          load, sample, mine[0], theirs[0], mine[1], theirs[1], delay_error, slew_error,
                          abs(delay_error) <= BOUND and abs(slew_error) <= BOUND])
-    return pd.DataFrame(rows, columns=COLUMNS), seconds
+    frame = pd.DataFrame(rows, columns=COLUMNS)
+    frame["sample_set"] = "reduced" if reduced else "full"
+    return frame, seconds
 
 
 def worst(frame, kind):
