@@ -50,7 +50,7 @@ schemes: $(VENV)/ready
 	$(CAVMIN) schemes $(CELLS)
 
 # CPU per DC point and transient sample of the solver and ngspice on one thread each, and the study's projected cost,
-# after lib and dc; not part of test
+# after lib, dc and transient; not part of test
 benchmark: $(VENV)/ready
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 $(CAVMIN) benchmark
 

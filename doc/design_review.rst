@@ -498,3 +498,88 @@ Making the solver the fast engine of the plan changed it in six places: the Newt
      - low
      - Fixed: a test runs its DC measurement on two pairs of inv_2 and checks the row and the agreement of both engines, never a time.
      - tests/test_benchmark.py
+
+Review of the two-stage cells
+-----------------------------
+
+Bringing a2bb2oi_1 and buf_8 onto the solver changed the plan in three places: a cell that the library does not hold yet takes the index of the first pass of its ntv characterisation for the transient comparison, the ngspice runs of that comparison step no longer than 1/50 of the solver's output slew, and CI runs the two cells on the plan's reduced sample, chosen cell by cell on the command line. Rows 8.1 to 8.6 were found while building. A reviewer given only the requirements, the plan, doc/solver.rst, doc/vmin.rst and the README worked cases through the change at commit 210836e, most of them with short solver and ngspice runs, and reported rows 8.7 to 8.13. Row 8.14 was found after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 8.1
+     - The DC agreement ran every arc state of a pin in one folder, named by cell and pin. a2bb2oi_1 has three states a pin, whose runs overwrote each other's curves, and the stage stopped on a missing raw file.
+     - high
+     - Fixed: each arc state runs in a folder of its own, numbered by its place among the cell's states.
+     - the DC agreement of a2bb2oi_1 in ``make test``
+   * - 8.2
+     - The transient comparison took its ngspice steps as 1/400 of the run alone. A fast output under a slow input then fell between a few time points: a2bb2oi_1 from A1_N at 1.80 V with a 40 ns input gave ngspice a slew of 0.386 ns against 0.367 ns in steps ten times finer, and the comparison passed at −4.99 % on a correct solver.
+     - medium
+     - Fixed: ngspice's step is also held to 1/50 of the solver's output slew. The worst slew error of a2bb2oi_1 at 1.80 V is now −0.03 %.
+     - tests/test_transient_check.py (the step of a batch, slews in both orders); doc/results/transient_agreement_tt_25.csv
+   * - 8.3
+     - The transient comparison reads the ntv index of the cell's characterisation, which a2bb2oi_1 and buf_8 do not have, as the library does not hold them yet.
+     - medium
+     - The index stage runs the first pass of the characterisation alone and writes its index. A cell's own characterisation takes precedence once it exists. The middle point of the refined index can differ, so the figures move when the cells enter the library.
+     - tests/test_transient_check.py and tests/test_characterise.py (the index of the first pass, precedence, a garbled file); plan:cell:a2bb2oi_1, plan:cell:buf_8
+   * - 8.4
+     - One plane of per-sample Vmin over the folded pairs does not describe a2bb2oi_1, whose samples are limited by four arc states of both senses (B1 148, B2 62, A1_N 27 and A2_N 19 of 256). It explains 0.43 of the variance and puts the sample of highest Vmin at −0.01σ.
+     - medium
+     - None here: the reach column belongs to the study. It needs the pairs folded and fitted for each limiting arc state, and plan:study says so.
+     - doc/vmin.rst (Agreement); plan:study
+   * - 8.5
+     - The signed margin of a non-inverting loop whose output high falls short of VDD jumps once the remnant of a lost lobe flattens: a2bb2oi_1 A1_N with nominal devices reads −2.27 mV at 0.151 V and −54.2 mV at 0.150 V, as the side then takes its most negative Z at the end of the range. Where the engines differ on whether the remnant is still there, a DC agreement figure can miss by tens of mV on correct curves.
+     - low
+     - None: the sign changes without a jump (+0.28 mV at 0.152 V), so the searches are unaffected, and no agreement figure has missed. The case is named in doc/solver.rst.
+     - tests/test_two_stage_cells.py; the DC agreement of a2bb2oi_1 at 0.10 and 0.15 V in ``make all``
+   * - 8.6
+     - The plan places buf_8's three crossings of y = x at 0.20 V near 13, 76 and 149 mV. Both engines put them at 0.19, 59.7 and 196.6 mV with nominal devices and gmin of 1e-15.
+     - low
+     - None: the plan's figures were not reproduced, and the test holds the engines' own.
+     - tests/test_two_stage_cells.py
+   * - 8.7
+     - The 5 mV bound on SNM below 0.5 V was printed and never failed the stage, and it was taken over margins below 0.5 V rather than supplies: a made-up a2bb2oi_1 row at 0.15 V with an SNM error of +8.0 mV passed, and a 1.80 V row with a margin of 0.45 V was reported as the worst below 0.5 V.
+     - medium
+     - Fixed: an SNM error past 5 mV at a supply below 0.5 V is a miss, and the worst below 0.5 V is taken over supplies.
+     - tests/test_solver_check.py (just inside and past 5 mV at 0.30 and 0.49 V, a margin below 0.5 V at 1.80 V, VM at a low supply)
+   * - 8.8
+     - The jump of row 8.5 lies within a few µV of supply, and the engines can stand on either side of it: at 0.15025 V the solver reads −3.79 mV and ngspice −53.63 mV on curves whose output highs differ by 0.03 mV, while both read about −53.7 mV at 0.15020 V and −3.7 mV at 0.15030 V. A fixed sample whose jump fell on a supply of the comparison would miss by about 50 mV.
+     - medium
+     - None here: a side without a lobe takes its most negative Z by the plan's rule, and reading it at its shoulder instead would change the margin of both engines. The case stands as a listed miss that does not fail CI.
+     - tests/test_two_stage_cells.py (listed miss, strict xfail)
+   * - 8.9
+     - The finger test of buf_8 allowed 0.5 mV between the engines, while a shift dropped from one output nfet moves VM by only 0.25 mV, so that error would pass.
+     - low
+     - Fixed: 5 µV, against 0.06 µV between the engines. A shift moved between parallel fingers cannot show, and the test says so.
+     - tests/test_two_stage_cells.py
+   * - 8.10
+     - The middle point of the first-pass index is not that of the library: inv_2's would be 19.78 ns and 12.87 fF against 50.6 ns and 25.44 fF, nor3_1's 28.14 ns and 5.11 fF against 46.98 ns and 8.10 fF. The committed middle points of a2bb2oi_1 and buf_8, and the one transient point of CI, will move once the cells are characterised.
+     - low
+     - None: the comparison takes the index that the library holds or will hold, and row 8.3 states that the middle point moves.
+     - doc/solver.rst (Agreement with ngspice of the transient)
+   * - 8.11
+     - The check files carried no mark of their sample, so ``make report`` after ``make test`` could commit the reduced rows of a2bb2oi_1 and buf_8 in place of the full ones.
+     - low
+     - Fixed: each row of the DC and transient checks names its sample set, and the reports refuse a reduced one. The Vmin report refuses a summary of other than 256 pairs and 64 reference samples.
+     - tests/test_transient_check.py, tests/test_vmin_check.py
+   * - 8.12
+     - The plan's crossings of buf_8 (row 8.6) are those of ngspice's default gmin: 13.34, 76.55 and 149.18 mV at 1e-12, against 0.19, 59.72 and 196.59 mV at 1e-15.
+     - none
+     - doc/solver.rst gives the cause. The plan's own text is outside this project and keeps the old figures.
+     - tests/test_two_stage_cells.py
+   * - 8.13
+     - The CI reference set of 8 for a2bb2oi_1 (samples 9, 57 and 0 to 5) holds no sample limited by A2_N, which limits 7 of the 64 pairs, and the sample of third-highest solver Vmin lies outside it. It could hide a solver error only past 23.2 mV on that sample (12.6 mV for buf_8).
+     - low
+     - None: the set follows the plan's composition, the worst and then fixed samples. The DC agreement compares every arc state of both cells, A2_N with ±2σ samples included, in CI.
+     - the DC agreement of a2bb2oi_1 in ``make test``
+   * - 8.14
+     - The limit of ngspice's step to 1/50 of the solver's output slew sat in the code that the benchmark shares, so the benchmark's ngspice lost its best form: 40.7 ms a sample of inv_2 against 16.9 ms before, which made the solver look 7.9 times as fast instead of 3.4.
+     - medium
+     - Fixed: the benchmark runs ngspice without the limit, as before, and the comparison stage keeps it.
+     - tests/test_transient_check.py (the step without a share of the slew); doc/results/benchmark.csv

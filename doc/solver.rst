@@ -1,7 +1,7 @@
 Device tables and the solver
 ============================
 
-CAVMIN's own engine finds the transfer curves of a cell, and the delay and slew of its arcs, by nodal analysis of the kit's cell netlist on tables of its two transistors, which ngspice makes once per process section and temperature. The margin code that turns a transfer curve into a switching point VM and a pair of curves into a signed noise margin SNM is shared by this engine and by the ngspice path, so that the two differ only in how the curves are found. inv_2 and nor3_1 are built at tt and 25 °C. The other four study cells and the other temperatures stand in signoff/pending.
+CAVMIN's own engine finds the transfer curves of a cell, and the delay and slew of its arcs, by nodal analysis of the kit's cell netlist on tables of its two transistors, which ngspice makes once per process section and temperature. The margin code that turns a transfer curve into a switching point VM and a pair of curves into a signed noise margin SNM is shared by this engine and by the ngspice path, so that the two differ only in how the curves are found. inv_2, nor3_1, a2bb2oi_1 and buf_8 are built at tt and 25 °C. mux2i_1, xnor2_1 and the other temperatures stand in signoff/pending.
 
 Device tables
 -------------
@@ -155,6 +155,8 @@ The noise margin of an arc state comes from a loop of a driving instance y = f1(
 
 For inv_2 under the nominal models the margin is −6.69 mV at 0.10 V and +17.79 mV at 0.15 V on both engines. tests/test_margins.py holds the hand cases: ideal and finite-gain piecewise-linear pairs in both rotation senses and with the lobes in both orders, a pair with gain below 1, a pair with one lobe gone, merged crossings just before and after the merge, a left stable crossing outside the common range, a µV wiggle at a rail, the dead band just inside and past 1 µV, and a three-crossing VM. The SNM of a cell is the least over its arc states (``margins.least``).
 
+a2bb2oi_1 and buf_8 bring the non-inverting arc. The A1_N and A2_N arcs of a2bb2oi_1 pass through its inner NOR stage and follow their pin, as buf_8's single arc does, while its B1 and B2 arcs invert. With nominal devices at 0.20 V, buf_8's curve crosses y = x at 0.19, 59.7 and 196.6 mV on both engines, and VM is the middle crossing. The plan's figures of 13, 76 and 149 mV are those of ngspice's default gmin of 1e-12 S (13.3, 76.6 and 149.2 mV in the design review's run), whose leak pulls the output off both rails, while a gmin of 1e-16 moves VM by 0.03 mV from the project's 1e-15. tests/test_two_stage_cells.py holds these crossings, and requires the margins of a2bb2oi_1's A1_N and B1 arcs to be positive at 0.20 V (solver +40.1 and +24.3 mV) and negative with no rise at 0.12 V (−88.7 and −13.4 mV) on both engines. The loop of A1_N shows how a lost margin can jump. Its output high stays well short of VDD at low supply (96 mV at 0.15 V), so the curves part far from y = x beyond the upper stable point. With nominal devices the margin reads +0.28 mV at 0.152 V and −2.27 mV at 0.151 V, where the remnant of the upper lobe still leaves a peak in Z, and −54.2 mV at 0.150 V, where the peak has flattened and the side takes its most negative Z out at the end of the range. The sign is unaffected, so the searches are too, but a value near such a jump can differ between the engines by tens of mV where one engine still finds the peak.
+
 tests/test_snm_mismatch.py takes sample 1 of the project's 3σ Sobol set of 256 inv_2 pairs, whose left stable crossing at 0.40 V lies outside the common range (margin +114.3 mV), and requires its margin against supply from 0.05 V to 0.80 V to change sign exactly once on both engines. It also takes sample 1 of the 5σ set, which loses its right lobe beyond the end of the common range below 0.20 V, and requires its margin to rise with supply from 0.16 V to 0.21 V in steps of less than 15 mV (−33.1, −27.5, −15.3, −4.1, +0.8 and +5.7 mV). Before the end-sample rule the same loop read −58.4 mV at 0.19 V and then +0.8 mV at 0.20 V. Over all 256 pairs of the 5σ set from 0.05 V to 0.50 V every margin changes sign once, and the largest change over 10 mV is 22 mV, on a steep but continuous rise (pair 152 from −34.7 mV at 0.21 V to −12.4 mV at 0.22 V, in 1 mV steps without a jump).
 
 The ngspice path
@@ -165,7 +167,7 @@ cavmin/spice/transfer.py writes the cell's transistors flat, each gate behind it
 Agreement with ngspice
 ----------------------
 
-``python -m cavmin agreement inv_2 nor3_1`` (in ``make dc``) compares VM and SNM of both engines for every arc state at 25 °C and VDD of 0.10, 0.15, 0.20, 0.30, 0.50, 0.70 and 1.80 V, nominal and with 8 fixed mismatch samples. A sample shifts every transistor of both instances of the loop by +2σ or −2σ, with signs drawn once from a fixed seed and σ = A_VT/√(W·L) from the Pelgrom fit (A_VT of 10.47 mV·µm for nfet_01v8 and 4.81 mV·µm for pfet_01v8_hvt, so σ of 33.5 and 12.4 mV at the cells' sizes, doc/results/pelgrom.csv). Both engines sweep 401 points and use the same margin code. The bound is 10 mV on VM and SNM. The solver's own design target is 5 mV on SNM below 0.5 V. Every miss is listed by cell, arc, supply and sample, and fails the stage.
+``python -m cavmin agreement inv_2 nor3_1 a2bb2oi_1 buf_8`` (in ``make dc``) compares VM and SNM of both engines for every arc state at 25 °C and VDD of 0.10, 0.15, 0.20, 0.30, 0.50, 0.70 and 1.80 V, nominal and with 8 fixed mismatch samples. A sample shifts every transistor of both instances of the loop by +2σ or −2σ, with signs drawn once from a fixed seed and σ = A_VT/√(W·L) from the Pelgrom fit (A_VT of 10.47 mV·µm for nfet_01v8 and 4.81 mV·µm for pfet_01v8_hvt, so σ of 33.5 and 12.4 mV at the cells' sizes, doc/results/pelgrom.csv). Both engines sweep 401 points and use the same margin code. The bound is 10 mV on VM and SNM, and 5 mV on SNM at supplies below 0.5 V, which the plan sets as the solver's design target so that a Vmin of 10 mV keeps its margin. Every miss is listed by cell, arc, supply and sample, and fails the stage. In CI (``make test``), a2bb2oi_1 and buf_8 take the reduced sample instead: 0.20, 0.40 and 0.70 V, nominal and with the first two fixed samples. Each arc state's sweeps run in a folder of their own, because a pin can have several arc states (three for each pin of a2bb2oi_1), and states that shared a folder read each other's curves.
 
 .. list-table::
    :header-rows: 1
@@ -181,22 +183,34 @@ Agreement with ngspice
      - 63
      - +0.0003
      - +0.013
-     - −0.0002
+     - +0.0002
    * - nor3_1
      - 357
      - 189
      - +0.033
      - +0.070
      - +0.070
+   * - a2bb2oi_1
+     - 1428
+     - 756
+     - +0.161
+     - +0.098
+     - +0.098
+   * - buf_8
+     - 119
+     - 63
+     - −0.0007
+     - −0.0005
+     - −0.0005
 
-The figures are from ``make dc`` at commit aa18f51, and the same to the digits shown from ``.ci/run`` at commit b65d014. doc/results/solver_agreement_tt_25.csv, made at b65d014, gives the worst error of each cell, arc, figure and supply. tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
+The four rows are from ``python -m cavmin --build build agreement inv_2 nor3_1 a2bb2oi_1 buf_8`` at commit 96f41a2, the full sample of ``make all``, in a clean clone with six workers, and an earlier run of the same stage in this work gave every figure the same. The VM and SNM columns of inv_2 and nor3_1 are those of ``make dc`` at aa18f51 and ``.ci/run`` at b65d014. The last column is taken over supplies below 0.5 V, where the stage took it over margins below 0.5 V before 96f41a2, which moves inv_2's figure from −0.0002 to +0.0002 mV. doc/results/solver_agreement_tt_25.csv, made from that run, gives the worst error of each cell, arc, figure and supply. The worst errors of a2bb2oi_1 fall on its A2_N arc at 0.20 V with ±2σ samples (VM 80.3 mV with sample 8, against 48.8 mV with nominal devices). The reduced sample gave a2bb2oi_1 −0.133 mV on VM and +0.097 mV on SNM, and buf_8 below 0.001 mV on both, in ``.ci/run`` at 210836e. tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
 
 A tenth of the gmin (1e-16 instead of 1e-15) moves inv_2's nominal VM at 0.15 V by 0.048 mV and its SNM by 0.072 mV in ngspice (tests/test_gmin.py, bound 0.5 mV).
 
 Speed
 -----
 
-The solver's speed is measured by a benchmark and never asserted in a test. ``make benchmark`` (``python -m cavmin benchmark``, not part of ``make test``) times both engines on the same cases in one run on one machine and writes doc/results/benchmark.csv with the command and commit that made it. It needs the device tables, the Pelgrom fit and the ntv characterisation of ``make lib`` and ``make dc``.
+The solver's speed is measured by a benchmark and never asserted in a test. ``make benchmark`` (``python -m cavmin benchmark``, not part of ``make test``) times both engines on the same cases in one run on one machine and writes doc/results/benchmark.csv with the command and commit that made it. It needs the device tables, the Pelgrom fit and the ntv characterisation of ``make lib`` and ``make dc``, and the first-pass index of ``make transient``.
 
 The solver's CPU time is that of its own process (``time.process_time``) after a warm-up call. The warm-up builds the cell's lookups and compiles the kernel, and its time is given in a column of its own. ngspice's CPU time is that of its finished runs, read from the resource usage of the child processes. ngspice is given its best form: every case of an arc state runs in one load and is changed by ``alter``. The stage forces one worker for these runs whatever ``CAVMIN_JOBS`` says, and raises where an arc state ran in more than one load. ``make benchmark`` sets ``OMP_NUM_THREADS``, ``OPENBLAS_NUM_THREADS``, ``MKL_NUM_THREADS`` and ``NUMBA_NUM_THREADS`` to 1, so that both engines run on one thread.
 
@@ -208,11 +222,11 @@ The solver's CPU time is that of its own process (``time.process_time``) after a
      - Unit
      - Target (ngspice CPU over solver CPU)
    * - DC
-     - inv_2 at 0.20 V and nor3_1 at 0.27 V, near each cell's Vmin, both instances of the 256 pairs of the 3σ Sobol set, every arc state, 101 input points a curve from 0 to VDD as in the solver's failure test
+     - inv_2 at 0.20 V, nor3_1 at 0.27 V, a2bb2oi_1 at 0.25 V and buf_8 at 0.17 V, near each cell's Vmin, both instances of the 256 pairs of the 3σ Sobol set, every arc state, 101 input points a curve from 0 to VDD as in the solver's failure test
      - solved point
      - 10
    * - transient
-     - inv_2 and nor3_1 at 0.70 V, the middle slew and load of the ntv index, the first arc state, rising input, the first 1 and the first 128 instances of the same set
+     - each cell at 0.70 V, the middle slew and load of its ntv index (the first-pass index for a2bb2oi_1 and buf_8), the first arc state, rising input, the first 1 and the first 128 instances of the same set
      - sample
      - 3, for the batch of 128
 
@@ -233,66 +247,120 @@ The two engines must agree on the benchmark's own cases, so that a fast but wron
    * - inv_2
      - DC
      - 512 curves
-     - 4.5 µs a point
-     - 134 µs a point
-     - 29.6
+     - 4.2 µs a point
+     - 133 µs a point
+     - 31.6
      - 10, met
-     - 2.7
-     - VM 0.0001 mV, SNM 0.0002 mV
-   * - nor3_1
-     - DC
-     - 1536 curves
-     - 7.9 µs a point
-     - 797 µs a point
-     - 101
-     - 10, met
-     - 0.15
-     - VM 0.024 mV, SNM 0.032 mV
+     - 17
+     - VM 0.00014 mV, SNM 0.00021 mV
    * - inv_2
      - transient
      - 1 sample
-     - 33.9 ms
-     - 277 ms
-     - 8.2
+     - 34.9 ms
+     - 260 ms
+     - 7.46
      - none
-     - 9.1
+     - 41
      - delay −0.016 %, slew +0.11 %
    * - inv_2
      - transient
      - 128 samples
-     - 4.9 ms a sample
-     - 16.9 ms a sample
+     - 4.85 ms a sample
+     - 16.5 ms a sample
      - 3.4
      - 3, met
-     - 9.1
+     - 41
      - delay +0.024 %, slew +0.14 %
+   * - nor3_1
+     - DC
+     - 1536 curves
+     - 8.2 µs a point
+     - 667 µs a point
+     - 81.7
+     - 10, met
+     - 0.14
+     - VM 0.024 mV, SNM 0.032 mV
    * - nor3_1
      - transient
      - 1 sample
-     - 42.1 ms
-     - 376 ms
-     - 8.9
+     - 36.4 ms
+     - 274 ms
+     - 7.52
      - none
-     - 1.9
-     - delay −0.019 %, slew +0.090 %
+     - 1.5
+     - delay −0.019 %, slew +0.09 %
    * - nor3_1
      - transient
      - 128 samples
-     - 9.2 ms a sample
-     - 22.3 ms a sample
-     - 2.4
+     - 8.93 ms a sample
+     - 21.8 ms a sample
+     - 2.44
      - 3, missed
-     - 1.9
+     - 1.5
      - delay +0.022 %, slew −0.12 %
+   * - a2bb2oi_1
+     - DC
+     - 6144 curves
+     - 14 µs a point
+     - 1.14e+03 µs a point
+     - 82
+     - 10, met
+     - 0.15
+     - VM 0.06 mV, SNM 0.042 mV
+   * - a2bb2oi_1
+     - transient
+     - 1 sample
+     - 72.5 ms
+     - 545 ms
+     - 7.52
+     - none
+     - 1.6
+     - delay −0.094 %, slew −0.034 %
+   * - a2bb2oi_1
+     - transient
+     - 128 samples
+     - 28.3 ms a sample
+     - 33 ms a sample
+     - 1.17
+     - 3, missed
+     - 1.6
+     - delay −0.11 %, slew −0.037 %
+   * - buf_8
+     - DC
+     - 512 curves
+     - 35 µs a point
+     - 1.37e+03 µs a point
+     - 38.7
+     - 10, met
+     - 0.13
+     - VM 0.00014 mV, SNM 0.00016 mV
+   * - buf_8
+     - transient
+     - 1 sample
+     - 73.9 ms
+     - 368 ms
+     - 4.98
+     - none
+     - 1.5
+     - delay −0.067 %, slew +0.011 %
+   * - buf_8
+     - transient
+     - 128 samples
+     - 30.7 ms a sample
+     - 65.5 ms a sample
+     - 2.13
+     - 3, missed
+     - 1.5
+     - delay −0.066 %, slew +0.018 %
 
-The figures are from ``make benchmark`` (``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 4,5 python -m cavmin benchmark``) at commit a065aea, with changes to tests and to the counting of several ngspice loads that the benchmark does not run (the stamp a065aea+changes of doc/results/benchmark.csv). No other run used those two cores. ngspice runs each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the charge patches of both tables, which nor3_1, timed next in the same process, does not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
+The figures are from ``make benchmark`` (``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 4,5 python -m cavmin --build BUILD benchmark``) in a clean clone of commit 96f41a2, on the device tables, Pelgrom fit and indices of this work's full-sample runs. Other work of this session ran on the machine's other cores. ngspice runs each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it and without the limit on the slew that the comparison stage adds. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. With the slew limit as well, a run of the benchmark at 210836e gave ngspice more than twice the time again for inv_2 and nor3_1 (40.7 and 48.4 ms a sample), which is not its best form. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the compilation of the clean clone and the charge patches of both tables, which the cells timed after it in the same process do not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
 
-The DC target is met with a wide margin. The transient target of three times ngspice at 128 samples is met for inv_2 and missed for nor3_1 (2.4), and the miss stands in signoff/pending. The solver's transient steps are shared by the whole batch, and each step of nor3_1 looks up eight charge planes and two current planes for each of its six transistors at every Newton iteration, where ngspice evaluates each model once. Earlier runs of the stage in this work, with ngspice still running each transient to 1.5 times in steps of 1/400 and other work on the machine's other cores, gave ratios from 4.0 to 5.9 at 128 samples and from 29 to 84 on DC, so a single figure can move by a third with the load of the machine.
+The DC target is met for every cell with a wide margin. The transient target of three times ngspice at 128 samples is met for inv_2 (3.4) and missed for nor3_1 (2.4), buf_8 (2.1) and a2bb2oi_1 (1.2), and the misses stand in signoff/pending. The solver's transient steps are shared by the whole batch, and each step looks up eight charge planes and two current planes for each transistor at every Newton iteration, where ngspice evaluates each model once. a2bb2oi_1 carries ten transistors and five unknown nodes, and buf_8 twenty-two transistors, so their steps cost the solver most. Earlier runs of the stage in this work, with ngspice still running each transient to 1.5 times in steps of 1/400 and other work on the machine's other cores, gave ratios from 4.0 to 5.9 at 128 samples and from 29 to 84 on DC, so a single figure can move by a third with the load of the machine.
 
 Projected cost of the study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same stage projects the CPU time of the study from evaluation costs measured in the same run, and writes doc/results/study_projection.csv. An evaluation is one sample at one supply over every arc state of the cell. The solver's cost is the CPU time of its failure test's margins over the 256 pairs at the benchmark's DC supply, divided by 256. ngspice's cost is that of the ngspice failure test's margins over the first 16 pairs (40-point curves, every arc state), ngspice's own CPU time read from its open session plus the margin code and file reading of the calling process. The guide's curves are solved before this timing and are counted as solver evaluations. The load of an ngspice search is measured on its own. The other four study cells are not built, so each is given the largest measured cost per transistor and arc state, times its own transistors in the kit netlist and its arc states from its function.
+The same stage projects the CPU time of the study from evaluation costs measured in the same run, and writes doc/results/study_projection.csv. An evaluation is one sample at one supply over every arc state of the cell. The solver's cost is the CPU time of its failure test's margins over the 256 pairs at the benchmark's DC supply, divided by 256. ngspice's cost is that of the ngspice failure test's margins over the first 16 pairs (40-point curves, every arc state), ngspice's own CPU time read from its open session plus the margin code and file reading of the calling process. The guide's curves are solved before this timing and are counted as solver evaluations. The load of an ngspice search is measured on its own. mux2i_1 and xnor2_1 are not built, so each is given the largest measured cost per transistor and arc state, times its own transistors in the kit netlist and its arc states from its function.
 
 .. list-table:: Cost of one evaluation, in ms of CPU
    :header-rows: 1
@@ -306,39 +374,39 @@ The same stage projects the CPU time of the study from evaluation costs measured
    * - inv_2
      - 4
      - 1
-     - 1.04
-     - 22.2
+     - 1.07
+     - 20.0
      - measured
    * - nor3_1
      - 6
      - 3
-     - 8.12
-     - 221
+     - 5.64
+     - 196
      - measured
    * - a2bb2oi_1
      - 10
      - 12
-     - 54.1
-     - 1476
-     - scaled
+     - 40.5
+     - 1407
+     - measured
    * - mux2i_1
      - 10
      - 6
-     - 27.1
-     - 738
+     - 20.3
+     - 704
      - scaled
    * - xnor2_1
      - 10
      - 4
-     - 18.0
-     - 492
+     - 13.5
+     - 469
      - scaled
    * - buf_8
      - 22
      - 1
-     - 9.92
-     - 271
-     - scaled
+     - 5.34
+     - 139
+     - measured
 
 The study runs each cell at twelve settings (15, 25, 50 and 100 °C at 3σ, 4σ and 5σ) with N = 4096 Sobol pairs. A set bisection evaluates every sample at the top of the range and at each passing halving, and one chunk of 16 at each failing one. With 7.5 of its 11 halvings passing on average it costs about 8.5N. The searches of ``make vmin`` at 25 °C and 3σ passed 6 (inv_2) and 8 (nor3_1) of their halvings, so this count is on the high side. One sample's own bisection costs 12 evaluations, the top and 11 halvings.
 
@@ -374,31 +442,31 @@ The table builds at the other temperatures and the deck of the kit's draws are n
    * - Item
      - CPU hours
    * - unscreened set bisection
-     - 13.7
+     - 10.0
    * - screened set bisection (upper bound)
-     - 13.7
+     - 10.0
    * - screen training
-     - 0.01
+     - 0.0061
    * - per-sample prefix
-     - 4.8
+     - 3.54
    * - final lo and hi
-     - 3.2
+     - 2.36
    * - worst sample bisection
-     - 0.005
+     - 0.0035
    * - ngspice reference
-     - 7.4
+     - 6.8
    * - ngspice reference guide
-     - 0.61
+     - 0.44
    * - sampling schemes
-     - 0.20
+     - 0.15
    * - total
-     - 43.8
+     - 33.4
    * - on 8 cores
-     - 5.5 hours against the limit of 4 hours, missed
+     - 4.2 hours against the limit of 4 hours, missed
 
-The figures are from the same run as the speed table above. The two set bisections are the largest items, 63 % of the total, and the four unbuilt cells take 92 % of it by their scaled costs. Without the screened bisections, which are counted at their upper bound, the total is 30.1 CPU hours, 3.8 hours on 8 cores, inside the limit, so the limit now turns on how many samples the screen sends to the solver. The miss stands in signoff/pending until the screen is built and the study is timed. doc/results/study_projection.csv gives each item for each cell.
+The figures are from the same run as the speed table above. The two set bisections are the largest items, 60 % of the total, and a2bb2oi_1 alone takes 47 % of it (15.7 CPU hours), by its twelve arc states. The measured costs of a2bb2oi_1 and buf_8 replace their scaled estimates, which were 54.1 and 9.92 ms of solver and 1476 and 271 ms of ngspice an evaluation in the run at a065aea, so the scaling from nor3_1 was high for both. mux2i_1 and xnor2_1 take 39 % of the total by their scaled costs, which now scale from a2bb2oi_1. Without the screened bisections, which are counted at their upper bound, the total is 23.3 CPU hours, 2.9 hours on 8 cores, inside the limit, so the limit turns on how many samples the screen sends to the solver. The miss stands in signoff/pending until the screen is built and the study is timed. doc/results/study_projection.csv gives each item for each cell.
 
-Three assumptions of the projection can move it. The scaled cost understates xnor2_1, whose five unknowns cost more than its transistors and arc states say: the design review of this work measured 15.2 to 18.1 ms an evaluation against 13.7 to 15.5 ms scaled in the same runs, about 1.3 CPU hours over the study, while a2bb2oi_1 and buf_8 came out at or below their scaled cost. The bracketed ngspice search needs a solver per-sample Vmin for every reference sample, which the study has for its 1024-sample prefix alone, so the reference samples outside the prefix need a solver search of their own (12 evaluations each, a small item). A set bisection takes one chunk at each failing step only if every sample is ranked worst first, which the study must do by the margins at the last passing supply.
+Three assumptions of the projection can move it. The scaled cost can understate xnor2_1, whose five unknowns cost more than its transistors and arc states say: the design review of the solver's speed measured 15.2 to 18.1 ms an evaluation against 13.7 to 15.5 ms scaled in the same runs, about 1.3 CPU hours over the study, with costs then scaled from nor3_1. The bracketed ngspice search needs a solver per-sample Vmin for every reference sample, which the study has for its 1024-sample prefix alone, so the reference samples outside the prefix need a solver search of their own (12 evaluations each, a small item). A set bisection takes one chunk at each failing step only if every sample is ranked worst first, which the study must do by the margins at the last passing supply.
 
 Stage times
 ~~~~~~~~~~~
@@ -463,12 +531,12 @@ A node held at the iterate limit has not found its solution, so its step is cut.
 The ngspice path
 ~~~~~~~~~~~~~~~~
 
-cavmin/spice/ramps.py runs the same transients on the flat netlist of the DC path, each gate behind its shift source (cavmin/spice/ramps.sp). One ngspice load runs every case of an arc state, and the supply, the side inputs, the shift sources, the load and the input's PWL are changed by ``alter`` between transients. Every transient starts from its own operating point (no ``uic``). The ramp is cut into 20 equal PWL pieces as in the characterisation, with ``.option method=gear reltol=1e-4``. Each case runs to 1.5 times the solver's settling time from the ramp start, in steps of 1/400 of that time, and must end within 1 % of VDD of the solver's final value.
+cavmin/spice/ramps.py runs the same transients on the flat netlist of the DC path, each gate behind its shift source (cavmin/spice/ramps.sp). One ngspice load runs every case of an arc state, and the supply, the side inputs, the shift sources, the load and the input's PWL are changed by ``alter`` between transients. Every transient starts from its own operating point (no ``uic``). The ramp is cut into 20 equal PWL pieces as in the characterisation, with ``.option method=gear reltol=1e-4``. Each case runs to 1.5 times the solver's settling time from the ramp start, in steps of 1/400 of that time but no longer than 1/50 of the solver's output slew, and must end within 1 % of VDD of the solver's final value. The second limit is there for a fast output edge under a slow input. a2bb2oi_1 from A1_N at 1.80 V with a 40 ns input switches its output in 0.37 ns, and ngspice in steps of 1/400 of the run gave a slew of 0.386 ns, 5.0 % above the solver's 0.366 ns, against 0.367 ns in steps ten times finer. With the limit it gives 0.3666 ns.
 
 Agreement with ngspice
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m cavmin transient inv_2 nor3_1`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the index of the written ntv library (build/char/ntv), nine points, and at 0.40 V and 1.80 V the middle slew and load of the same index. Each point runs nominal and with 8 samples at ±2σ, the first eight distinct instances of the fixed pairs of the DC agreement (two pairs can share an instance). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage.
+``python -m cavmin transient inv_2 nor3_1 a2bb2oi_1 buf_8`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the cell's index of the written ntv library (build/char/ntv), nine points, and at 0.40 V and 1.80 V the middle slew and load of the same index. a2bb2oi_1 and buf_8 are not in the library yet. They take the index of the first pass of their ntv characterisation (``python -m cavmin index --corner ntv a2bb2oi_1 buf_8``, build/index/ntv), the seven geometric slews before any refinement and the loads of the kit's index. Refinement only adds points between these, so the first and last point are those that the library will have, and the middle one can move. Each point runs nominal and with 8 samples at ±2σ, the first eight distinct instances of the fixed pairs of the DC agreement (two pairs can share an instance). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage. In CI, a2bb2oi_1 and buf_8 take the reduced sample: the first arc state of each pin and sense, both input edges, at the middle slew and load at 0.70 V, nominal and with the first two of the eight instances.
 
 .. list-table::
    :header-rows: 1
@@ -481,8 +549,8 @@ Agreement with ngspice
    * - inv_2
      - 0.70
      - 162
-     - −0.22
-     - +0.14
+     - −0.21
+     - +0.13
    * - inv_2
      - 0.40
      - 18
@@ -491,12 +559,12 @@ Agreement with ngspice
    * - inv_2
      - 1.80
      - 18
-     - −0.05
-     - −0.18
+     - −0.00
+     - −0.02
    * - nor3_1
      - 0.70
      - 486
-     - −0.25
+     - −0.24
      - +0.34
    * - nor3_1
      - 0.40
@@ -506,10 +574,40 @@ Agreement with ngspice
    * - nor3_1
      - 1.80
      - 54
-     - −0.11
-     - −0.36
+     - −0.01
+     - −0.04
+   * - a2bb2oi_1
+     - 0.70
+     - 1944
+     - +0.30
+     - −0.08
+   * - a2bb2oi_1
+     - 0.40
+     - 216
+     - −0.10
+     - −0.07
+   * - a2bb2oi_1
+     - 1.80
+     - 216
+     - −0.03
+     - −0.03
+   * - buf_8
+     - 0.70
+     - 162
+     - −0.05
+     - +0.07
+   * - buf_8
+     - 0.40
+     - 18
+     - +0.10
+     - +0.02
+   * - buf_8
+     - 1.80
+     - 18
+     - −0.00
+     - −0.02
 
-The figures are from ``.ci/run`` at commit b65d014, on 2 cores, and every solver figure is the same to the nine digits written in the side-by-side run of the stage times below. doc/results/transient_agreement_tt_25.csv gives the worst error of each cell, arc, input edge and supply with the point where it falls. The worst delay errors of both cells at 0.70 V fall at the slowest input (1.38 µs for inv_2) and the 0.5 fF load, where the delay is a small part of the ramp.
+The figures are from ``python -m cavmin --build build transient inv_2 nor3_1 a2bb2oi_1 buf_8`` at commit 96f41a2, the full sample of ``make all``, in a clean clone with six workers, and an earlier run of the same stage in this work gave every figure the same. doc/results/transient_agreement_tt_25.csv, made from that run, gives the worst error of each cell, arc, input edge and supply with the point where it falls. The limit on ngspice's step moved only ngspice's figures, and only where it binds: the worst slew errors at 1.80 V went from −0.18 to −0.02 % for inv_2 and from −0.36 to −0.04 % for nor3_1, and from −4.99 to −0.03 % for a2bb2oi_1, whose twelve largest slew errors at that supply without it (−4.2 to −5.0 %) all fell on its A1_N and A2_N arcs. The worst delay errors at 0.70 V fall at the slowest input (1.38 µs for inv_2) and the 0.5 fF load, where the delay is a small part of the ramp, and for a2bb2oi_1 at the fastest input and the 0.5 fF load. The reduced sample gave a2bb2oi_1 −0.04 % on delay and −0.05 % on slew over 24 edges, and buf_8 −0.02 % and −0.02 % over 6, in ``.ci/run`` at 210836e.
 
 tests/test_transient.py holds the hand case, a single nfet_01v8 held in saturation at V_GS = 0.7 V discharging 10 fF from 1.8 V, whose time to 1.0 V must match the integral of C(V)/I(V) over the tables within 1 % (3.3399 ns against 3.3398 ns). It also checks charge neutrality of both tables, a step refused at the cut limit and naming its case and time, a Newton failure that cuts the step and leaves the delay within 0.5 %, a ramp whose corners fall between the natural steps, a node held at the iterate limit, the smallest step, and missing or garbled charge tables. The swapped_device_tables fault below is caught as before.
 

@@ -1,7 +1,7 @@
 Mismatch sampling and Vmin
 ==========================
 
-The minimum functional supply Vmin of a cell is the lowest supply at which every mismatch sample of a loop of two instances of the cell still has a positive noise margin in every arc state. It is found by bisection over a set of threshold shifts, with a failure test that is either CAVMIN's own solver on the device tables or ngspice on the kit netlist. Both failure tests share the margin code of doc/solver.rst and the bisection code, so they differ only in how the transfer curves are found. inv_2 and nor3_1 are built at tt and 25 °C, at 3σ with 256 Sobol pairs. The other cells, temperatures and levels belong to the study and stand in signoff/pending.
+The minimum functional supply Vmin of a cell is the lowest supply at which every mismatch sample of a loop of two instances of the cell still has a positive noise margin in every arc state. It is found by bisection over a set of threshold shifts, with a failure test that is either CAVMIN's own solver on the device tables or ngspice on the kit netlist. Both failure tests share the margin code of doc/solver.rst and the bisection code, so they differ only in how the transfer curves are found. inv_2, nor3_1, a2bb2oi_1 and buf_8 are built at tt and 25 °C, at 3σ with 256 Sobol pairs. The other cells, temperatures and levels belong to the study and stand in signoff/pending.
 
 Pelgrom fit
 -----------
@@ -29,7 +29,7 @@ The kit scales the nfet's mismatch by size terms in 1/L, 1/W and 1/(W·L), so th
 Sobol scheme
 ------------
 
-A set of N pairs is drawn from scipy.stats.qmc.Sobol, scrambled with seed 1, with one dimension for each transistor of each instance of the loop pair (8 for inv_2, 12 for nor3_1). Each coordinate u becomes z = Φ⁻¹(u), and the shift of a transistor is σ·(k/q_N)·z with q_N = Φ⁻¹(1 − 1/(2N)). The worst of N Gaussian draws lies about q_N out along any direction, so the scale takes the set out to about kσ at a level of k sigma (2.886 for N = 256, 3.67 for N = 4096). A positive shift makes either device weaker: the solver takes V_GS − ΔV_T for the NMOS and V_SG − ΔV_T for the PMOS, and the ngspice netlist places a source of ΔV_T in series with each gate, pointing so that it subtracts from the gate drive of either kind. Parallel fingers (inv_2 has two of each kind) are separate transistors with their own draws. Without a level the shifts are plain Gaussian draws, which the per-sample distributions and the comparison of schemes use.
+A set of N pairs is drawn from scipy.stats.qmc.Sobol, scrambled with seed 1, with one dimension for each transistor of each instance of the loop pair (8 for inv_2, 12 for nor3_1, 20 for a2bb2oi_1 and 44 for buf_8). Each coordinate u becomes z = Φ⁻¹(u), and the shift of a transistor is σ·(k/q_N)·z with q_N = Φ⁻¹(1 − 1/(2N)). The worst of N Gaussian draws lies about q_N out along any direction, so the scale takes the set out to about kσ at a level of k sigma (2.886 for N = 256, 3.67 for N = 4096). A positive shift makes either device weaker: the solver takes V_GS − ΔV_T for the NMOS and V_SG − ΔV_T for the PMOS, and the ngspice netlist places a source of ΔV_T in series with each gate, pointing so that it subtracts from the gate drive of either kind. Parallel fingers (inv_2 has two of each kind, buf_8 three in its first stage and eight in its second) are separate transistors with their own draws. tests/test_two_stage_cells.py shifts single fingers of buf_8 by 150 mV on both engines, and they move VM by +7.1 mV (one of the three first-stage nfets), +72.9 mV (all three), −7.0 mV (one first-stage pfet) and −0.25 mV (one output nfet), with the engines within 0.1 µV of each other. Without a level the shifts are plain Gaussian draws, which the per-sample distributions and the comparison of schemes use.
 
 The reach of a set is reported along the direction in which Vmin grows fastest, the gradient of a least-squares plane of per-sample Vmin over z. A loop's Vmin does not change when its two instances are exchanged, and it grows with their difference in either direction, so a plane over the raw coordinates follows only the part where both instances lean the same way. Each pair is therefore folded first: where the right lobe of the limiting arc state is the smaller at the sample's own Vmin, the coordinates of the two instances are exchanged, so that the same lobe limits every sample. The reach of the sample of highest Vmin and that of the farthest sample are given in σ along the gradient of the plane over the folded pairs, together with the share of the variance of Vmin that it explains.
 
@@ -72,7 +72,7 @@ The ngspice test keeps its loads open for the whole search (cavmin/spice/failure
 Agreement
 ---------
 
-``python -m cavmin vmin inv_2 nor3_1`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches in the worker pool: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The solver's per-sample search is split among the workers, and each part also finds the side of each of its samples at the sample's own Vmin (used for the reach below) and keeps every margin that it finds. Both set bisections of the solver take those margins instead of solving the same curves again. The solver's and ngspice's bisections of the reference set run one after the other in one worker, and the ngspice guide takes the curves that the solver's bisection has solved. The ngspice bisection runs in one load for each worker, each load taking the next sample in the solver's order, and it still names the first failing sample in that order, as a single load would. The per-sample ngspice search starts from the bracket described under Bisection and is split among the workers, each part in a load of its own. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, and so must the per-sample Vmin of every reference sample, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them.
+``python -m cavmin vmin inv_2 nor3_1 a2bb2oi_1 buf_8`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches in the worker pool: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The solver's per-sample search is split among the workers, and each part also finds the side of each of its samples at the sample's own Vmin (used for the reach below) and keeps every margin that it finds. Both set bisections of the solver take those margins instead of solving the same curves again. The solver's and ngspice's bisections of the reference set run one after the other in one worker, and the ngspice guide takes the curves that the solver's bisection has solved. The ngspice bisection runs in one load for each worker, each load taking the next sample in the solver's order, and it still names the first failing sample in that order, as a single load would. The per-sample ngspice search starts from the bracket described under Bisection and is split among the workers, each part in a load of its own. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, and so must the per-sample Vmin of every reference sample, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them. In CI, a2bb2oi_1 and buf_8 take the reduced sample: 64 pairs and a reference set of 8 (the 2 of highest per-sample Vmin, then the 6 lowest-numbered others). A set of 64 pairs is scaled by 3/q_64 = 1.24 against 3/q_256 = 1.04, so its samples lie farther out, and its Vmin is not that of the 256 pairs.
 
 .. list-table:: Vmin at tt, 25 °C and 3σ over 256 Sobol pairs (``make test`` in ``.ci/run`` at 8d13855, 2 cores)
    :header-rows: 1
@@ -101,6 +101,49 @@ Agreement
      - 93 on both engines
      - 2 of 64, each by one step of 0.88 mV
      - 513 and 247
+   * - a2bb2oi_1
+     - 241.7 mV
+     - 241.7 mV
+     - 240.8 mV
+     - +0.9 mV
+     - 9 on both engines
+     - 3 of 64, each by one step of 0.88 mV
+     - 286 and 1041
+   * - buf_8
+     - 167.9 mV
+     - 167.9 mV
+     - 167.9 mV
+     - 0.0 mV
+     - 250 on both engines
+     - 4 of 64, each by one step of 0.88 mV
+     - 62 and 92
+
+The rows of a2bb2oi_1 and buf_8 are from ``python -m cavmin --build build vmin inv_2 nor3_1 a2bb2oi_1 buf_8`` at commit 96f41a2, the full sample of ``make all``, in a clean clone with six workers, which gave the Vmin, worst samples and per-sample Vmin of inv_2 and nor3_1 above, and an earlier run of the same stage in this work gave the same for all four. doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv are made from that run and hold its CPU times. a2bb2oi_1 costs ngspice most, as every evaluation sweeps its twelve arc states in both instances. The reduced sample gave the following in ``.ci/run`` at 210836e on 2 cores, and the same Vmin, worst samples and per-sample Vmin in this work's run of the same sources before the commit.
+
+.. list-table:: Vmin at tt, 25 °C and 3σ over 64 Sobol pairs, the reduced sample of CI
+   :header-rows: 1
+
+   * - Cell
+     - Solver, all 64
+     - Solver, reference set of 8
+     - ngspice, reference set of 8
+     - Error
+     - Per-sample Vmin that differ
+     - CPU s, solver and ngspice
+   * - a2bb2oi_1
+     - 263.7 mV
+     - 263.7 mV
+     - 262.8 mV
+     - +0.9 mV
+     - 1 of 8, by one step of 0.88 mV
+     - 60 and 117
+   * - buf_8
+     - 161.7 mV
+     - 161.7 mV
+     - 161.7 mV
+     - 0.0 mV
+     - 1 of 8, by one step of 0.88 mV
+     - 13 and 12
 
 The solver's CPU time includes the guide curves of the ngspice searches and the folding of the pairs. ``make test`` took 952 s in that CI run against 509 s in the CI run at 0f4edcb, before the stage. Nearly all of the difference is this stage, most of it nor3_1, whose ngspice curves cost about 1.2 ms a point. The Pelgrom residuals at the cells' sizes beside these figures are −3.3 % for the nfet_01v8 and −1.8 % for the pfet_01v8_hvt.
 
@@ -119,8 +162,16 @@ The solver's CPU time includes the guide curves of the ngspice searches and the 
      - 3.02
      - 3.02
      - 0.69
+   * - a2bb2oi_1
+     - −0.01
+     - 2.85
+     - 0.43
+   * - buf_8
+     - 2.86
+     - 3.28
+     - 0.45
 
-In both cells the sample of highest Vmin is also the farthest along the gradient, about 3σ out or a little beyond, as the level scale intends. Before the pairs were folded, the plane over the raw coordinates explained a third of the variance and put inv_2's sample of highest Vmin 0.90σ out (``make test`` at ce09b26).
+In inv_2 and nor3_1 the sample of highest Vmin is also the farthest along the gradient, about 3σ out or a little beyond, as the level scale intends. Before the pairs were folded, the plane over the raw coordinates explained a third of the variance and put inv_2's sample of highest Vmin 0.90σ out (``make test`` at ce09b26). The plane fails a2bb2oi_1, whose samples are limited by different arc states. At each sample's own Vmin the inverting B1 and B2 arcs limit 148 and 62 of the 256, and the non-inverting A1_N and A2_N arcs 27 and 19 (a probe of this work on the same run). The transistors that decide Vmin differ between these, and so does the meaning of the lobe that folds a pair, so one plane explains less than half of the variance and puts the sample of highest Vmin at the centre. Its reach needs the pairs folded and fitted for each limiting arc state, which signoff/pending carries with the study. buf_8's 44 coordinates leave a plane over 256 samples little to fit with, and it explains 0.45 of the variance.
 
 The stage was timed in this work's runs with ``CAVMIN_JOBS=2 taskset -c 2,3 python -m cavmin --build BUILD vmin inv_2 nor3_1``, on the same device tables, with the compiled solver's cache already built where there is one. Every Vmin, worst sample, per-sample Vmin and reach came out the same in all three runs.
 

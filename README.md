@@ -19,7 +19,7 @@ The machine needs Python 3.11 or newer, GNU make, ngspice 45, OpenSTA (`sta`), Y
 |---|---|
 | `make lib` | characterises the cells at both corners, runs the own off-grid check and writes the Liberty files under build/lib/ |
 | `make test` | removes the built models and tables, builds them afresh as `make lib`, `make dc`, `make transient` and `make vmin` do, with a2bb2oi_1 and buf_8 on the reduced sample of CI, and runs the unit tests with pytest, printing the wall time of each of these targets |
-| `make benchmark` | after `make lib` and `make dc`, measures the CPU time of the solver and of ngspice per DC point and per transient sample of inv_2, nor3_1, a2bb2oi_1 and buf_8, and projects the study's cost from the measured evaluation costs (not part of `make test`) |
+| `make benchmark` | after `make lib`, `make dc` and `make transient`, measures the CPU time of the solver and of ngspice per DC point and per transient sample of inv_2, nor3_1, a2bb2oi_1 and buf_8, and projects the study's cost from the measured evaluation costs (not part of `make test`) |
 
 `make dc` builds the device tables of both transistors at tt and 25 °C, checks them against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo and compares VM and SNM of CAVMIN's own DC solver with ngspice for inv_2, nor3_1, a2bb2oi_1 and buf_8. Each of these fails on a missed bound. `make transient` compares the delay and slew of the solver's transient with ngspice for the same cells at 0.70 V on the index of the ntv library, and at 0.40 and 1.80 V, and fails on an error of more than 5 %. a2bb2oi_1 and buf_8 are not in the library yet, so they take the index of the first pass of their ntv characterisation. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
 
