@@ -353,7 +353,7 @@ The two engines must agree on the benchmark's own cases, so that a fast but wron
      - 1.5
      - delay −0.066 %, slew +0.018 %
 
-The figures are from ``make benchmark`` (``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 4,5 python -m cavmin --build BUILD benchmark``) in a clean clone of commit 96f41a2, on the device tables, Pelgrom fit and indices of this work's full-sample runs. Other work of this session ran on the machine's other cores. ngspice runs each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it and without the limit on the slew that the comparison stage adds. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. With the slew limit as well, a run of the benchmark at 210836e gave ngspice more than twice the time again for inv_2 and nor3_1 (40.7 and 48.4 ms a sample), which is not its best form. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the compilation of the clean clone and the charge patches of both tables, which the cells timed after it in the same process do not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
+The figures are from ``make benchmark`` (``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 4,5 python -m cavmin --build /tmp/b15full benchmark``) in a clean clone of commit 96f41a2, on a build folder that held the device tables, Pelgrom fit and indices of this work's full-sample runs. Other runs of this work used the machine's other cores at the time. ngspice runs each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it and without the limit on the slew that the comparison stage adds. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. With the slew limit as well, a run of the benchmark at 210836e gave ngspice more than twice the time again for inv_2 and nor3_1 (40.7 and 48.4 ms a sample), which is not its best form. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the compilation of the clean clone and the charge patches of both tables, which the cells timed after it in the same process do not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
 
 The DC target is met for every cell with a wide margin. The transient target of three times ngspice at 128 samples is met for inv_2 (3.4) and missed for nor3_1 (2.4), buf_8 (2.1) and a2bb2oi_1 (1.2), and the misses stand in signoff/pending. The solver's transient steps are shared by the whole batch, and each step looks up eight charge planes and two current planes for each transistor at every Newton iteration, where ngspice evaluates each model once. a2bb2oi_1 carries ten transistors and five unknown nodes, and buf_8 twenty-two transistors, so their steps cost the solver most. Earlier runs of the stage in this work, with ngspice still running each transient to 1.5 times in steps of 1/400 and other work on the machine's other cores, gave ratios from 4.0 to 5.9 at 128 samples and from 29 to 84 on DC, so a single figure can move by a third with the load of the machine.
 
