@@ -110,6 +110,10 @@ class ArcState:
     side: tuple
 
     @property
+    def inverting(self):
+        return self.sense == "negative_unate"
+
+    @property
     def side_text(self):
         return " ".join(f"{pin}={level}" for pin, level in self.side) or "none"
 

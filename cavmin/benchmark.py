@@ -140,7 +140,7 @@ def speed_table(rows):
 
 def dc_differences(state, mine, theirs):
     """Largest VM difference over the curves and SNM difference over the loops, solver less ngspice, in volts."""
-    inverting = state.sense == "negative_unate"
+    inverting = state.inverting
     (x1, y1), (x2, y2) = mine, theirs
     vm = [margins.switching_point(x1[at], y1[at]) - margins.switching_point(x2[at], y2[at]) for at in range(len(x1))]
     snm = [margins.snm(x1[at], y1[at], x1[at + 1], y1[at + 1], inverting) - margins.snm(x2[at], y2[at], x2[at + 1], y2[at + 1], inverting)

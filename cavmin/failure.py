@@ -126,7 +126,7 @@ class SolverTest(FailureTest):
         curves = self.curves(supplies, samples)
         found = []
         for at in range(len(np.atleast_1d(samples))):
-            loops = {state: margins.butterfly(*pick((x[2 * at:2 * at + 2], y[2 * at:2 * at + 2])), inverting(state))
+            loops = {state: margins.butterfly(*pick((x[2 * at:2 * at + 2], y[2 * at:2 * at + 2])), state.inverting)
                      for state, (x, y) in curves.items()}
             limiting = loops[margins.least({state: loop.snm for state, loop in loops.items()})[0]]
             found.append(1 if limiting.s1 <= limiting.s2 else -1)
@@ -138,13 +138,10 @@ def least_margins(states, curves, count):
     least = np.empty(count)
     for at in range(count):
         loops = {state: margins.snm(*pick((curves[state][0][2 * at:2 * at + 2], curves[state][1][2 * at:2 * at + 2])),
-                                    inverting(state)) for state in states}
+                                    state.inverting) for state in states}
         least[at] = margins.least(loops)[1]
     return least
 
-
-def inverting(state):
-    return state.sense == "negative_unate"
 
 
 def window(x, y, vdd):
@@ -257,7 +254,7 @@ class NgspiceTest(FailureTest):
         self.found = {}
         samples = np.arange(self.count)
         guides = self.guided(np.full(self.count, float(vdd)), samples)
-        least = [margins.least({state: margins.snm(*pick(found[state]), inverting(state)) for state in self.states})[1]
+        least = [margins.least({state: margins.snm(*pick(found[state]), state.inverting) for state in self.states})[1]
                  for found in guides]
         return np.argsort(least, kind="stable")
 
@@ -311,7 +308,7 @@ class NgspiceTest(FailureTest):
                                        sum(SEGMENTS) + 1)
             path.unlink()
             found.setdefault(state, []).append(values[1:])
-        return margins.least({state: margins.snm(*found[state][0], *found[state][1], inverting(state)) for state in self.states})[1]
+        return margins.least({state: margins.snm(*found[state][0], *found[state][1], state.inverting) for state in self.states})[1]
 
 
 def pick(pair):

@@ -123,3 +123,8 @@ def test_slowest(values, expected):
 def test_slowest_of_nothing():
     with pytest.raises(CavminError):
         slowest({})
+
+
+def test_the_rotation_sense_follows_the_timing_sense():
+    assert ArcState("B1", "Y", "negative_unate", ()).inverting
+    assert not ArcState("A1_N", "Y", "positive_unate", ()).inverting

@@ -1,13 +1,13 @@
 import math
 import os
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
 import pytest
 
 from cavmin import CavminError, benchmark, kit, mismatch
+from cavmin.arcs import ArcState
 from cavmin.solver import dc
 
 # a tiny study: 32 samples, two settings at one temperature, one of the 11 halvings passing, two cores
@@ -206,7 +206,7 @@ def inverter(middle, gain=4.0):
 
 
 def test_dc_differences_by_hand():
-    state = SimpleNamespace(sense="negative_unate")
+    state = ArcState("A", "Y", "negative_unate", ())
     x, y = inverter(0.5)
     shifted = inverter(0.52)[1]
     mine = (np.array([x, x]), np.array([y, y]))

@@ -56,7 +56,7 @@ def cases(cell, avts, reduced=False):
 
 def figures(state, keys, inputs, outputs):
     """VM of every curve and SNM of every loop, from one engine's curves named by (VDD, sample, instance)."""
-    inverting = state.sense == "negative_unate"
+    inverting = state.inverting
     index = {key: at for at, key in enumerate(keys)}
     rows = []
     for (vdd, sample, instance), at in index.items():
