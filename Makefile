@@ -4,10 +4,15 @@ PY := $(VENV)/bin/python
 BUILD := build
 CELLS := inv_2 nor3_1
 # the cells on the device tables and the solver, and those of them that the library does not hold yet
-SOLVER_CELLS := inv_2 nor3_1 a2bb2oi_1 buf_8
-UNCHARACTERISED := a2bb2oi_1 buf_8
+SOLVER_CELLS := inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8
+UNCHARACTERISED := a2bb2oi_1 mux2i_1 xnor2_1 buf_8
 # make test runs the cells built after inv_2 and nor3_1 on the reduced sample of CI
-REDUCED := $(if $(filter reduced,$(SAMPLE)),--reduced a2bb2oi_1 buf_8)
+REDUCED := $(if $(filter reduced,$(SAMPLE)),--reduced $(UNCHARACTERISED))
+# the study's temperatures besides 25 C: make all tabulates all three and runs the DC agreement of every cell at 15 and
+# 100 C; make test tabulates 100 C alone, for the Vmin of inv_2 there on the reduced sample
+OTHER_TEMPS := $(if $(filter reduced,$(SAMPLE)),100,15 50 100)
+AGREEMENT_TEMPS := $(if $(filter reduced,$(SAMPLE)),,15 100)
+HOT_REDUCED := $(if $(filter reduced,$(SAMPLE)),--reduced inv_2)
 CORNERS := ntv ss_n40C_1v28
 CAVMIN := $(PY) -m cavmin --build $(BUILD)
 
@@ -29,21 +34,27 @@ $(CORNERS): $(VENV)/ready
 	$(CAVMIN) liberty --corner $@ $(CELLS)
 	$(CAVMIN) listed --corner $@
 
-# device tables at 25 C, their own check, the Pelgrom fit and the solver against ngspice
+# device tables at 25 C and the other temperatures, their own checks, the Pelgrom fit (at 25 C only) and the solver
+# against ngspice
 dc: $(VENV)/ready
-	$(CAVMIN) tables
-	$(CAVMIN) tablecheck
+	$(CAVMIN) tables --temp 25 $(OTHER_TEMPS)
+	$(CAVMIN) tablecheck --temp 25 $(OTHER_TEMPS)
 	$(CAVMIN) pelgrom
 	$(CAVMIN) agreement $(SOLVER_CELLS) $(REDUCED)
+	for temp in $(AGREEMENT_TEMPS); do \
+		$(CAVMIN) agreement --temp $$temp --sample-set temperature $(SOLVER_CELLS) || exit 1; \
+	done
 
 # transient delay and slew of the solver against ngspice on the ntv index, after lib and dc
 transient: $(VENV)/ready
 	$(CAVMIN) index --corner ntv $(UNCHARACTERISED)
 	$(CAVMIN) transient $(SOLVER_CELLS) $(REDUCED)
 
-# Vmin at 25 C and 3 sigma of 256 Sobol pairs, the solver against the ngspice bisection on the reference set
+# Vmin at 3 sigma of 256 Sobol pairs at 25 C, and of inv_2 at 100 C, the solver against the ngspice bisection on the
+# reference set
 vmin: $(VENV)/ready
 	$(CAVMIN) vmin $(SOLVER_CELLS) $(REDUCED)
+	$(CAVMIN) vmin --temp 100 inv_2 $(HOT_REDUCED)
 
 # per-sample Vmin of the plain Sobol set against the kit's own draws
 schemes: $(VENV)/ready
@@ -68,7 +79,10 @@ pytest: $(VENV)/ready
 # short tables for doc/results and the Liberty samples under lib/, from the last build
 report: $(VENV)/ready
 	$(CAVMIN) dcreport
+	for temp in 15 100; do $(CAVMIN) dcreport --temp $$temp --sample-set temperature || exit 1; done
+	$(CAVMIN) tablereport --temp 15 50 100
 	$(CAVMIN) vminreport
+	$(CAVMIN) vminreport --temp 100 --without-schemes
 	$(CAVMIN) transientreport
 	for corner in $(CORNERS); do \
 		$(CAVMIN) report --corner $$corner || exit 1; \

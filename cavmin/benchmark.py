@@ -18,9 +18,9 @@ from cavmin.failure import SOLVER_POINTS, NgspiceTest, SolverTest
 from cavmin.solver import dc, transient
 from cavmin.spice import transfer
 
-CELLS = ("inv_2", "nor3_1", "a2bb2oi_1", "buf_8")
+CELLS = kit.STUDY_CELLS
 # near each cell's Vmin at 25 C and 3 sigma, where the failure test spends its time
-DC_SUPPLIES = {"inv_2": 0.20, "nor3_1": 0.27, "a2bb2oi_1": 0.25, "buf_8": 0.17}
+DC_SUPPLIES = {"inv_2": 0.20, "nor3_1": 0.27, "a2bb2oi_1": 0.25, "mux2i_1": 0.26, "xnor2_1": 0.25, "buf_8": 0.17}
 PAIRS = 256
 LEVEL = 3.0
 SAMPLES = (1, 128)

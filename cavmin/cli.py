@@ -1,6 +1,7 @@
 import argparse
 import datetime
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pandas as pd
@@ -13,6 +14,7 @@ from cavmin.checks import transient as transient_check
 from cavmin.checks import vmin as vmin_check
 from cavmin.liberty import characterise, library
 from cavmin.solver import dc as solver
+from cavmin.spice import runner
 
 
 def report(corner, build, out, command):
@@ -53,26 +55,35 @@ def report(corner, build, out, command):
     return written
 
 
-def full_sample(frame, source):
-    """Raises where a check's rows come from the reduced sample of CI; the committed tables take the full one."""
+def full_sample(frame, source, expected="full"):
+    """Raises where a check's rows come from another sample set than expected, such as the reduced sample of CI; the
+    committed tables take the sets of make all."""
     if "sample_set" not in frame or frame["sample_set"].isna().any():
         raise CavminError(f"{source}: no sample_set of every row")
-    if reduced := sorted(set(frame.loc[frame["sample_set"] != "full", "cell"])):
-        raise CavminError(f"{source}: {', '.join(reduced)} ran on the reduced sample; the report takes the full sample of make all")
+    for found, group in frame[frame["sample_set"] != expected].groupby("sample_set", sort=True):
+        raise CavminError(f"{source}: {', '.join(sorted(set(group['cell'])))} ran on the {found} sample; the report takes the "
+                          f"{expected} sample of make all")
 
 
 def stamp(command):
     return f"# made by '{command}' at commit {source_commit()} on {datetime.date.today().isoformat()}\n"
 
 
-def check_tables(process, temp, build):
-    """The 200-point check of both device tables; raises naming every device that misses."""
+def check_one_table(device, process, temp, build):
+    frame, lines = table_check.check(device, process, temp, build)
+    return table_check.summary(device, frame, lines)
+
+
+def check_tables(process, temps, build):
+    """The 200-point check of both device tables at each temperature, each in a worker of its own; raises naming every
+    device and temperature that misses."""
+    jobs = [(device, process, float(temp), build) for temp in temps for device in kit.DEVICES]
+    with ProcessPoolExecutor(max_workers=max(1, min(runner.workers(), len(jobs)))) as pool:
+        found = list(pool.map(check_one_table, *zip(*jobs)))
     misses = []
-    for device in kit.DEVICES:
-        frame, lines = table_check.check(device, process, temp, build)
-        text, missed = table_check.summary(device, frame, lines)
-        print(text)
-        misses += [f"{device}: {miss}" for miss in missed]
+    for (device, _, temp, _), (text, missed) in zip(jobs, found):
+        print(f"{temp:g} C {text}")
+        misses += [f"{device} at {temp:g} C: {miss}" for miss in missed]
     if misses:
         raise CavminError("device tables miss their bounds: " + "; ".join(misses))
 
@@ -86,14 +97,16 @@ def reduced_cells(cells, reduced):
     return found
 
 
-def compared(check, name, cells, process, temp, build, reduced=()):
-    """The frames of one agreement check over the cells, written to build/check/NAME_PROCESS_T.csv, and that path."""
+def compared(check, name, cells, process, temp, build, reduced=(), sample_set="full"):
+    """The frames of one agreement check over the cells, written to build/check/NAME_PROCESS_T.csv, and that path.
+    The cells named in reduced take the reduced sample, the others sample_set."""
     reduced = reduced_cells(cells, reduced)
     avts = mismatch.avt(build)
     device_tables = solver.load_tables(process, temp, build)
     frames = []
     for cell in cells:
-        frame, seconds = check.agreement(cell, process, temp, build, avts, device_tables, kit.short_name(cell) in reduced)
+        chosen = "reduced" if kit.short_name(cell) in reduced else sample_set
+        frame, seconds = check.agreement(cell, process, temp, build, avts, device_tables, chosen)
         print(f"{kit.short_name(cell)}: solver {seconds['solver']:.1f} s, ngspice {seconds['ngspice']:.1f} s of CPU")
         frames.append(frame)
     frame = pd.concat(frames, ignore_index=True)
@@ -103,9 +116,9 @@ def compared(check, name, cells, process, temp, build, reduced=()):
     return frame, path
 
 
-def check_solver(cells, process, temp, build, reduced=()):
+def check_solver(cells, process, temp, build, reduced=(), sample_set="full"):
     """Solver against ngspice for each cell; writes build/check/solver_PROCESS_T.csv and raises on a miss."""
-    frame, path = compared(solver_check, "solver", cells, process, temp, build, reduced)
+    frame, path = compared(solver_check, "solver", cells, process, temp, build, reduced, sample_set)
     lines, misses = solver_check.summary(frame)
     print("\n".join(lines))
     if misses:
@@ -188,12 +201,13 @@ def compare_schemes(cells, process, temp, build):
     return path
 
 
-def vmin_report(process, temp, level, build, out, command):
-    """Short committed tables of the Vmin agreement, of the reference samples' per-sample Vmin and of the two schemes."""
+def vmin_report(process, temp, level, build, out, command, schemes=True):
+    """Short committed tables of the Vmin agreement, of the reference samples' per-sample Vmin and, with schemes, of
+    the two schemes."""
     build, out = Path(build), Path(out)
     summary_path = build / "vmin" / f"summary_{process}_{temp:g}_{level:g}.csv"
     schemes_path = build / "study" / f"schemes_{process}_{temp:g}.csv"
-    if missing := [str(path) for path in (summary_path, schemes_path) if not path.is_file()]:
+    if missing := [str(path) for path in (summary_path, schemes_path)[:2 if schemes else 1] if not path.is_file()]:
         raise CavminError(f"no {', '.join(missing)}; run the vmin and schemes stages first")
     summary = pd.read_csv(summary_path)
     if reduced := sorted(summary.loc[(summary["samples"] != vmin_check.COUNT) | (summary["reference_samples"] != vmin.REFERENCE), "cell"]):
@@ -208,45 +222,67 @@ def vmin_report(process, temp, level, build, out, command):
         frames.append(frame[frame["reference"]].drop(columns="reference"))
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, frame in ((f"vmin_agreement_{process}_{temp:g}", summary), (f"vmin_reference_{process}_{temp:g}", pd.concat(frames)),
-                        (f"sampling_schemes_{process}_{temp:g}", pd.read_csv(schemes_path))):
+    tables_out = [(f"vmin_agreement_{process}_{temp:g}", summary), (f"vmin_reference_{process}_{temp:g}", pd.concat(frames))]
+    if schemes:
+        tables_out.append((f"sampling_schemes_{process}_{temp:g}", pd.read_csv(schemes_path)))
+    for name, frame in tables_out:
         path = out / f"{name}.csv"
         path.write_text(stamp(command) + frame.to_csv(index=False, float_format="%.6g"))
         written.append(path)
     return written
 
 
-def dc_report(process, temp, build, out, command):
-    """Short committed tables of the device tables, the Pelgrom fit and the solver's agreement."""
+def table_report(process, temps, build, out, command):
+    """Short committed tables of the device tables' check at each temperature."""
     build, out = Path(build), Path(out)
-    sources = [build / "check" / f"tables_{process}_{temp:g}_{device}.csv" for device in kit.DEVICES]
-    sources += [build / "check" / f"gds_{process}_{temp:g}_{device}.csv" for device in kit.DEVICES]
-    sources += [build / "pelgrom" / "fit.csv", build / "pelgrom" / "avt.csv", build / "check" / f"solver_{process}_{temp:g}.csv"]
+    sources = [build / "check" / f"{kind}_{process}_{temp:g}_{device}.csv" for temp in temps for kind in ("tables", "gds")
+               for device in kit.DEVICES]
     if missing := [str(path) for path in sources if not path.is_file()]:
-        raise CavminError(f"no {', '.join(missing)}; run the tablecheck, pelgrom and agreement stages first")
-    rows = []
-    for device in kit.DEVICES:
-        frame = pd.read_csv(build / "check" / f"tables_{process}_{temp:g}_{device}.csv")
-        lines = pd.read_csv(build / "check" / f"gds_{process}_{temp:g}_{device}.csv")
-        low = frame["vds"] < table_check.LOW_DRAIN
-        rows.append([device, len(frame), int(low.sum()), frame["current_share"].max(), frame.loc[low, "current_share"].max(),
-                     frame["junction_share"].max(), frame["charge_share"].max(), len(lines), lines["least_gds"].min(),
-                     int(frame["pass"].sum())])
-    accuracy = pd.DataFrame(rows, columns=["device", "points", "points_below_50mv", "current_share", "current_share_below_50mv",
-                                           "junction_share", "charge_share", "vds_lines", "least_gds_s", "points_passed"])
+        raise CavminError(f"no {', '.join(missing)}; run the tablecheck stage first")
+    written = []
+    for temp in temps:
+        rows = []
+        for device in kit.DEVICES:
+            frame = pd.read_csv(build / "check" / f"tables_{process}_{temp:g}_{device}.csv")
+            lines = pd.read_csv(build / "check" / f"gds_{process}_{temp:g}_{device}.csv")
+            low = frame["vds"] < table_check.LOW_DRAIN
+            rows.append([device, temp, len(frame), int(low.sum()), frame["current_share"].max(), frame.loc[low, "current_share"].max(),
+                         frame["junction_share"].max(), frame["charge_share"].max(), len(lines), lines["least_gds"].min(),
+                         int(frame["pass"].sum())])
+        accuracy = pd.DataFrame(rows, columns=["device", "temp_c", "points", "points_below_50mv", "current_share",
+                                               "current_share_below_50mv", "junction_share", "charge_share", "vds_lines",
+                                               "least_gds_s", "points_passed"])
+        out.mkdir(parents=True, exist_ok=True)
+        path = out / f"table_accuracy_{process}_{temp:g}.csv"
+        path.write_text(stamp(command) + accuracy.to_csv(index=False, float_format="%.5g"))
+        written.append(path)
+    return written
+
+
+def dc_report(process, temp, build, out, command, sample_set="full"):
+    """Short committed tables of the solver's agreement on a sample set at one temperature, and with the full set, of
+    the Pelgrom fit, which is that of 25 C at every temperature."""
+    build, out = Path(build), Path(out)
+    sources = [build / "check" / f"solver_{process}_{temp:g}.csv"]
+    if sample_set == "full":
+        sources += [build / "pelgrom" / "fit.csv", build / "pelgrom" / "avt.csv"]
+    if missing := [str(path) for path in sources if not path.is_file()]:
+        raise CavminError(f"no {', '.join(missing)}; run the pelgrom and agreement stages first")
     agreement = pd.read_csv(build / "check" / f"solver_{process}_{temp:g}.csv")
-    full_sample(agreement, build / "check" / f"solver_{process}_{temp:g}.csv")
+    full_sample(agreement, build / "check" / f"solver_{process}_{temp:g}.csv", sample_set)
     agreement["abs_error_mv"] = agreement["error"].abs() * 1e3
     worst = agreement.loc[agreement.groupby(["cell", "arc", "figure", "vdd"])["abs_error_mv"].idxmax()]
     worst = worst.assign(vdd_v=worst["vdd"], solver_mv=worst["value_solver"] * 1e3, ngspice_mv=worst["value_ngspice"] * 1e3,
                          error_mv=worst["error"] * 1e3)[["cell", "arc", "figure", "vdd_v", "sample", "instance", "solver_mv",
                                                          "ngspice_mv", "error_mv", "pass"]]
-    fit = pd.read_csv(build / "pelgrom" / "fit.csv").merge(pd.read_csv(build / "pelgrom" / "avt.csv"), on="device")
-    fit["cell_size"] = [(width, length) == tables.size(device) for device, width, length in zip(fit["device"], fit["w_um"], fit["l_um"])]
+    frames = [(f"solver_agreement_{process}_{temp:g}", worst)]
+    if sample_set == "full":
+        fit = pd.read_csv(build / "pelgrom" / "fit.csv").merge(pd.read_csv(build / "pelgrom" / "avt.csv"), on="device")
+        fit["cell_size"] = [(width, length) == tables.size(device) for device, width, length in zip(fit["device"], fit["w_um"], fit["l_um"])]
+        frames.append(("pelgrom", fit))
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, frame in ((f"table_accuracy_{process}_{temp:g}", accuracy), (f"solver_agreement_{process}_{temp:g}", worst),
-                        ("pelgrom", fit)):
+    for name, frame in frames:
         path = out / f"{name}.csv"
         path.write_text(stamp(command) + frame.to_csv(index=False, float_format="%.5g"))
         written.append(path)
@@ -275,7 +311,8 @@ def main(argv=None):
                        ("tablecheck", "the device tables against direct ngspice operating points"),
                        ("pelgrom", "A_VT of both devices from the kit's mismatch Monte Carlo"),
                        ("agreement", "VM and SNM of the solver against ngspice"),
-                       ("dcreport", "short tables of the device tables, the Pelgrom fit and the solver for doc/results"),
+                       ("dcreport", "short tables of the Pelgrom fit and the solver's agreement for doc/results"),
+                       ("tablereport", "short tables of the device tables' check at each temperature for doc/results"),
                        ("vmin", "Vmin of the solver over a Sobol set against the ngspice bisection on its reference set"),
                        ("schemes", "per-sample Vmin of the Sobol scheme against the kit's own draws"),
                        ("vminreport", "short tables of the Vmin agreement and the two schemes for doc/results"),
@@ -283,7 +320,10 @@ def main(argv=None):
                        ("transient", "transient delay and slew of the solver against ngspice"),
                        ("transientreport", "short table of the transient agreement for doc/results")):
         stage = stages.add_parser(name, help=text)
-        if name != "pelgrom":
+        if name in ("tables", "tablecheck", "tablereport"):
+            stage.add_argument("--process", default="tt")
+            stage.add_argument("--temp", type=float, nargs="+", default=[25.0], help="one or more temperatures in C")
+        elif name != "pelgrom":
             stage.add_argument("--process", default="tt")
             stage.add_argument("--temp", type=float, default=25.0)
         if name in ("agreement", "vmin", "schemes", "transient"):
@@ -291,11 +331,17 @@ def main(argv=None):
         if name in ("agreement", "vmin", "transient"):
             stage.add_argument("--reduced", nargs="+", default=[], metavar="CELL",
                                help="cells that take the reduced sample of CI instead of the full one")
+        if name in ("agreement", "dcreport"):
+            stage.add_argument("--sample-set", default="full", choices=("full", "temperature"),
+                               help="the full grid of supplies, or the two supplies of the study's other temperatures")
         if name in ("vmin", "vminreport"):
             stage.add_argument("--level", type=float, default=vmin_check.LEVEL)
+        if name == "vminreport":
+            stage.add_argument("--without-schemes", action="store_true",
+                               help="at a temperature at which the schemes stage has not run")
         if name == "vmin":
             stage.add_argument("--count", type=int, default=vmin_check.COUNT)
-        if name in ("dcreport", "benchmark", "vminreport", "transientreport"):
+        if name in ("dcreport", "tablereport", "benchmark", "vminreport", "transientreport"):
             stage.add_argument("--out", default="doc/results")
         if name == "benchmark":
             stage.add_argument("--ngspice-evaluations", type=float, default=None,
@@ -321,7 +367,7 @@ def main(argv=None):
             for path in report(args.corner, args.build, args.out, command):
                 print(path)
         elif args.stage == "tables":
-            for path in tables.build_tables(args.process, [args.temp], args.build):
+            for path in tables.build_tables(args.process, args.temp, args.build):
                 print(path)
         elif args.stage == "tablecheck":
             check_tables(args.process, args.temp, args.build)
@@ -329,7 +375,7 @@ def main(argv=None):
             for path in mismatch.fit_stage(args.build):
                 print(path)
         elif args.stage == "agreement":
-            print(check_solver(args.cells, args.process, args.temp, args.build, args.reduced))
+            print(check_solver(args.cells, args.process, args.temp, args.build, args.reduced, args.sample_set))
         elif args.stage == "benchmark":
             for path in benchmark.stage(args.build, args.out, stamp(command), args.process, args.temp, args.ngspice_evaluations):
                 print(path)
@@ -342,10 +388,13 @@ def main(argv=None):
         elif args.stage == "schemes":
             print(compare_schemes(args.cells, args.process, args.temp, args.build))
         elif args.stage == "vminreport":
-            for path in vmin_report(args.process, args.temp, args.level, args.build, args.out, command):
+            for path in vmin_report(args.process, args.temp, args.level, args.build, args.out, command, not args.without_schemes):
                 print(path)
         elif args.stage == "dcreport":
-            for path in dc_report(args.process, args.temp, args.build, args.out, command):
+            for path in dc_report(args.process, args.temp, args.build, args.out, command, args.sample_set):
+                print(path)
+        elif args.stage == "tablereport":
+            for path in table_report(args.process, args.temp, args.build, args.out, command):
                 print(path)
     except CavminError as error:
         print(f"cavmin {args.stage}: {error}", file=sys.stderr)

@@ -82,7 +82,7 @@ def switching_point(x, y):
 # static noise margin
 
 def rotated(x1, y1, x2, y2, inverting):
-    """(u1, v1, u2, v2) of both curves of the loop, each with u rising."""
+    """(u1, v1, u2, v2) of both curves of the loop in the order of their inputs; where a curve folds, u runs back."""
     x1, y1 = samples(x1, y1, "curve 1")
     x2, y2 = samples(x2, y2, "curve 2")
 
@@ -93,24 +93,41 @@ def rotated(x1, y1, x2, y2, inverting):
     else:
         u1, v1 = (x1 + y1) / ROOT2, (y1 - x1) / ROOT2
         u2, v2 = (y2 + x2) / ROOT2, (x2 - y2) / ROOT2
-
-    sense = "inverting" if inverting else "non-inverting"
-    for name, u in (("curve 1", u1), ("curve 2", u2)):
-        if not (u[1:] > u[:-1]).all():
-            raise CavminError(f"{name} is no function v(u) after the {sense} rotation; check the arc sense")
     return u1, v1, u2, v2
 
 
+def branches(u, v, grid):
+    """(least, greatest) v of a curve at each grid u over every segment that spans it; where u rises they are equal."""
+    if np.all(np.diff(u) > 0):
+        value = np.interp(grid, u, v)
+        return value, value
+    start, end = u[:-1], u[1:]
+    spans = (grid[:, None] >= np.minimum(start, end)) & (grid[:, None] <= np.maximum(start, end))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        share = np.where(end != start, (grid[:, None] - start) / (end - start), 0.0)
+    values = v[:-1] + np.clip(share, 0.0, 1.0) * np.diff(v)
+    return np.where(spans, values, np.inf).min(axis=1), np.where(spans, values, -np.inf).max(axis=1)
+
+
 def difference(x1, y1, x2, y2, inverting):
-    """(u, Z) on the common u range, at the breakpoints of both curves and the ends of the range."""
+    """(u, Z) on the common u range, at the breakpoints of both curves and the ends of the range.
+
+    Where a curve folds back, several of its branches span one u, and Z there is the value nearest zero that its
+    branches give (zero where they give both signs): the branch nearest the other curve bounds either lobe."""
     u1, v1, u2, v2 = rotated(x1, y1, x2, y2, inverting)
-    low, high = max(u1[0], u2[0]), min(u1[-1], u2[-1])
+    low, high = max(u1.min(), u2.min()), min(u1.max(), u2.max())
     if not low < high:
-        raise CavminError(f"the two curves share no u range ({u1[0]:.6g} to {u1[-1]:.6g} against {u2[0]:.6g} to {u2[-1]:.6g})")
+        raise CavminError(f"the two curves share no u range ({u1.min():.6g} to {u1.max():.6g} against {u2.min():.6g} to "
+                          f"{u2.max():.6g})")
     inside = [u1[(u1 > low) & (u1 < high)], u2[(u2 > low) & (u2 < high)], [low, high]]
     u = np.unique(np.concatenate(inside))
-    z = np.interp(u, u2, v2) - np.interp(u, u1, v1)
-    return u, (z if inverting else -z)
+    (least1, greatest1), (least2, greatest2) = branches(u1, v1, u), branches(u2, v2, u)
+    # Z = v2 - v1 when inverting and v1 - v2 when not
+    if inverting:
+        lowest, highest = least2 - greatest1, greatest2 - least1
+    else:
+        lowest, highest = least1 - greatest2, greatest1 - least2
+    return u, np.where(highest < 0, highest, np.where(lowest > 0, lowest, 0.0))
 
 
 def crossing_place(u, z, a, b):

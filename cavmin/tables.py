@@ -450,10 +450,18 @@ class DeviceTable:
         below = np.clip(np.searchsorted(self.vbs, vbs, side="right") - 1, 0, len(self.vbs) - 2)
         height = self.vbs[below + 1] - self.vbs[below]
         share = (vbs - self.vbs[below]) / height
-        first, second = patches(vgs, vds, below + offset, derivatives), patches(vgs, vds, below + offset + 1, derivatives)
-        value = first[0] + share * (second[0] - first[0])
+        # on a plane the upper plane adds nothing but its value to the V_BS slope, so its slopes are left out
+        on_plane = not np.any(share)
+        first = patches(vgs, vds, below + offset, derivatives)
+        second = patches(vgs, vds, below + offset + 1, derivatives and not on_plane)
+        if on_plane:
+            value = first[0]
+        else:
+            value = first[0] + share * (second[0] - first[0])
         if not derivatives:
             return value, None
+        if on_plane:
+            return value, [first[1], first[2], (second[0] - first[0]) / height]
         slopes = [first[at] + share * (second[at] - first[at]) for at in (1, 2)] + [(second[0] - first[0]) / height]
         return value, slopes
 
@@ -554,6 +562,8 @@ def load(device, process, temp, build):
     table = DeviceTable(paths(device, process, temp, build)[0], process, build)
     asked = {"device": device, "process": process, "temp": float(temp)}
     found = {"device": table.info["device"], "process": table.info.get("process"), "temp": float(table.info["temp"])}
+    if found["temp"] != asked["temp"]:
+        raise CavminError(f"the {device} table loaded for {asked['temp']:g} C was built at {found['temp']:g} C")
     if found != asked:
         raise CavminError(f"the table filed as {asked} holds {found}")
     return table

@@ -2,7 +2,7 @@ import itertools
 
 import pytest
 
-from cavmin import CavminError
+from cavmin import CavminError, margins
 from cavmin.arcs import ArcState, arc_states, evaluate, parse, pins, slowest
 
 
@@ -128,3 +128,18 @@ def test_slowest_of_nothing():
 def test_the_rotation_sense_follows_the_timing_sense():
     assert ArcState("B1", "Y", "negative_unate", ()).inverting
     assert not ArcState("A1_N", "Y", "positive_unate", ()).inverting
+
+
+# a pin with both senses: S of mux2i_1. Each state's curve below has gain 1.05 and swings from 0.3 to 0.7 V, so its
+# symmetric loop has W = ±0.02 at √2·u = ±0.39 from the middle and an SNM of 0.02/2 in its own rotation sense. In the
+# other sense the same curves lose bistability and give -0.70 V, which a test on the value catches.
+LOW_GAIN = {True: ([0.0, 0.31, 0.69, 1.0], [0.7, 0.7, 0.3, 0.3]), False: ([0.0, 0.31, 0.69, 1.0], [0.3, 0.3, 0.7, 0.7])}
+
+
+def test_a_pin_with_both_senses_has_a_state_of_each_rotation():
+    states = [state for state in arc_states("!((A0 & !S) | (A1 & S))", "Y", ("A0", "A1", "S")) if state.pin == "S"]
+    assert sorted((state.side_text, state.inverting) for state in states) == [("A0=0 A1=1", True), ("A0=1 A1=0", False)]
+    for state in states:
+        curve = LOW_GAIN[state.inverting]
+        assert margins.snm(*curve, *curve, state.inverting) == pytest.approx(0.01, abs=1e-12)
+        assert margins.snm(*curve, *curve, not state.inverting) == pytest.approx(-0.70, abs=1e-12)

@@ -1,3 +1,4 @@
+import pandas as pd
 import pytest
 
 from cavmin import CavminError, cli, measure
@@ -77,3 +78,18 @@ def test_the_reduced_sample_names_cells_among_those_run():
     assert cli.reduced_cells(["inv_2"], []) == set()
     with pytest.raises(CavminError, match="a2bb2oi_1 take the reduced sample but are not among the cells run"):
         cli.reduced_cells(["inv_2", "buf_8"], ["buf_8", "a2bb2oi_1"])
+
+
+@pytest.mark.parametrize("marks, expected, message", [
+    (["temperature", "full"], "temperature", "nor3_1 ran on the full sample; the report takes the temperature sample"),
+    (["full", "temperature"], "full", "nor3_1 ran on the temperature sample; the report takes the full sample"),
+    (["temperature", None], "temperature", "no sample_set"),
+])
+def test_a_report_refuses_rows_of_another_sample_set(marks, expected, message):
+    frame = pd.DataFrame({"cell": ["inv_2", "nor3_1"], "sample_set": marks})
+    with pytest.raises(CavminError, match=message):
+        cli.full_sample(frame, "solver_tt_15.csv", expected)
+
+
+def test_a_report_takes_rows_of_its_own_sample_set():
+    cli.full_sample(pd.DataFrame({"cell": ["inv_2", "nor3_1"], "sample_set": ["temperature"] * 2}), "solver_tt_15.csv", "temperature")

@@ -259,7 +259,11 @@ def test_the_least_margin_is_taken_over_states_of_both_senses_in_either_order(or
     assert failure.least_margins(states, curves, 2) == pytest.approx([0.3, 0.4], abs=1e-8)
 
 
-def test_a_state_taken_in_the_wrong_sense_raises():
-    state = ArcState("A1_N", "Y", "negative_unate", ())
-    with pytest.raises(CavminError, match="no function v"):
-        failure.least_margins([state], {state: stepped([0.5, 0.5], False)}, 1)
+def test_a_state_taken_in_the_wrong_sense_gives_another_margin():
+    # two buffers of gain 1.05 that swing from 0.3 to 0.7 V hold 0.01 V; taken as inverting, the same curves lose
+    # bistability (-0.70 V), so the rotation sense of each state is pinned by a value. Ideal steps cannot show it,
+    # as either rotation of a loop of equal steps gives the same squares.
+    x, y = np.array([[0.0, 0.31, 0.69, 1.0]] * 2), np.array([[0.3, 0.3, 0.7, 0.7]] * 2)
+    following, wrong = ArcState("A1_N", "Y", "positive_unate", ()), ArcState("A1_N", "Y", "negative_unate", ())
+    assert failure.least_margins([following], {following: (x, y)}, 1) == pytest.approx([0.01], abs=1e-12)
+    assert failure.least_margins([wrong], {wrong: (x, y)}, 1) == pytest.approx([-0.70], abs=1e-12)

@@ -298,11 +298,56 @@ def test_rail_wiggle():
     assert loop.snm == pytest.approx(reference.snm, abs=EXACT)
 
 
+# folds: a curve whose slope passes 1 against its sense runs back in u
+
+# an ideal inverting step at 0.5 whose low tail carries a tent from (0.5, 0) to (0.55, 0.1) to (0.6, 0); its rising
+# side has slope 2, so u runs back along it. A square in the lower-right lobe has its lower-left corner (a, 1.2 - 2a)
+# on the falling side and sides min(1 - a, 2a - 0.7), largest at a = 1.7/3: 13/30. The far branch, the rising side,
+# would leave the whole square of 0.5.
+TENT = ([0.0, 0.5 - HALF_STEP, 0.5 + HALF_STEP, 0.55, 0.6, 1.0], [1.0, 1.0, 0.0, 0.1, 0.0, 0.0])
+# the same for buffers: a dip from (0.5, 1) to (0.55, 0.9) to (0.6, 1) in the high tail, whose falling side runs back,
+# cuts the upper-right lobe to 13/30; mirrored through (0.5, 0.5), a bump in the low tail cuts the lower-left lobe
+DIP = ([0.0, 0.5 - HALF_STEP, 0.5 + HALF_STEP, 0.55, 0.6, 1.0], [0.0, 0.0, 1.0, 0.9, 1.0, 1.0])
+BUMP = ([0.0, 0.4, 0.45, 0.5 - HALF_STEP, 0.5 + HALF_STEP, 1.0], [0.0, 0.0, 0.1, 0.0, 1.0, 1.0])
+FOLDED = 13 / 30
+
+
+@pytest.mark.parametrize("first, second, inverting, left, right", [
+    (TENT, step(0.5), True, 0.5, FOLDED),
+    (step(0.5), TENT, True, FOLDED, 0.5),
+    (DIP, step(0.5, False), False, 0.5, FOLDED),
+    (step(0.5, False), BUMP, False, FOLDED, 0.5),
+])
+def test_fold_takes_the_branch_nearest_the_other_curve(first, second, inverting, left, right):
+    loop = butterfly(*first, *second, inverting)
+    assert loop.s1 / ROOT2 == pytest.approx(left, abs=STEPPED)
+    assert loop.s2 / ROOT2 == pytest.approx(right, abs=STEPPED)
+    assert loop.snm == pytest.approx(FOLDED, abs=STEPPED)
+
+
+def test_fold_across_the_other_curve_gives_zero_there():
+    # a tent of height 0.15 from (0.5, 0) to (0.55, 0.15) to (0.6, 0) against a receiver that switches at 0.1, whose
+    # edge is the line y = 0.1 in the plane. At √2·u = U from 0.4 to 0.5 curve 1 has three branches, the drop at 0.5
+    # with √2·v = 1 - U, the rising side with 1.5 - 2U and the falling side with 0.9 - U/2, and curve 2 has U + 0.2,
+    # so the drop gives Z > 0 and the falling side Z < 0 for U below 7/15
+    sides = np.linspace(0.5 + HALF_STEP, 0.6, 21)
+    tent = ([0.0, 0.5 - HALF_STEP, *sides, 1.0], [1.0, 1.0, *(0.15 - 3 * np.abs(sides - 0.55)), 0.0])
+    loop = butterfly(*tent, *step(0.1), True)
+    both = (loop.u > 0.41 / ROOT2) & (loop.u < 0.46 / ROOT2)
+    assert both.sum() >= 2 and np.all(loop.z[both] == 0.0)
+    # above 7/15 and below 0.5 every branch gives Z > 0, and the least of them, the falling side's 1.5U - 0.7, stands
+    above = (loop.u > 0.47 / ROOT2) & (loop.u < 0.49 / ROOT2)
+    assert above.any()
+    assert loop.z[above] == pytest.approx((1.5 * loop.u[above] * ROOT2 - 0.7) / ROOT2, abs=1e-7)
+
+
 # garbled loops
 
-def test_wrong_sense_raises():
-    with pytest.raises(CavminError, match="function v"):
-        snm(*step(0.5, False), *step(0.5, False), True)
+def test_wrong_sense_gives_another_value():
+    # a rotation in the wrong sense folds each curve across its whole transition, and the margin it gives is no
+    # margin of the loop; a test on the value catches it (the loop of two knees has 0.4)
+    assert snm(*KNEE, *KNEE, True) == pytest.approx(0.4, abs=EXACT)
+    assert abs(snm(*KNEE, *KNEE, False) - 0.4) > 0.1
 
 
 def test_no_common_range_raises():

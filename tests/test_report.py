@@ -45,3 +45,35 @@ def test_report_without_the_checks_fails(tmp_path, small_char):
     with pytest.raises(CavminError, match="left_out_ntv"):
         cli.report("ntv", build, tmp_path / "out", "report")
     assert not (tmp_path / "out").exists()
+
+
+def table_checks(build, temps, shares):
+    """Check files of both devices at each temperature; shares gives each device's current shares of its points."""
+    (build / "check").mkdir(parents=True, exist_ok=True)
+    for temp in temps:
+        for device, current in shares.items():
+            frame = pd.DataFrame({"vds": [0.01, 0.30, 1.20], "current_share": current, "junction_share": [0.1, 0.3, 0.2],
+                                  "charge_share": [0.05, 0.01, 0.02], "pass": [True, True, True]})
+            frame.to_csv(build / "check" / f"tables_tt_{temp:g}_{device}.csv", index=False)
+            pd.DataFrame({"least_gds": [3e-19, 1e-20]}).to_csv(build / "check" / f"gds_tt_{temp:g}_{device}.csv", index=False)
+
+
+@pytest.mark.parametrize("current, whole, below", [([0.9, 0.2, 0.4], 0.9, 0.9), ([0.2, 0.9, 0.4], 0.9, 0.2)])
+def test_table_report_takes_the_largest_share_of_each_device_and_temperature(tmp_path, current, whole, below):
+    build = tmp_path / "build"
+    table_checks(build, (15.0, 100.0), {"sky130_fd_pr__nfet_01v8": current, "sky130_fd_pr__pfet_01v8_hvt": [0.1, 0.1, 0.1]})
+    written = cli.table_report("tt", [15.0, 100.0], build, tmp_path / "out", "python -m cavmin tablereport --temp 15 100")
+    assert [path.name for path in written] == ["table_accuracy_tt_15.csv", "table_accuracy_tt_100.csv"]
+    found = pd.read_csv(written[1], comment="#")
+    assert found["temp_c"].tolist() == [100.0, 100.0]
+    assert found["current_share"].tolist() == [whole, 0.1]
+    assert found["current_share_below_50mv"].tolist() == [below, 0.1]
+    assert found["points_below_50mv"].tolist() == [1, 1] and found["least_gds_s"].tolist() == [1e-20, 1e-20]
+
+
+def test_table_report_without_a_temperature_checked_raises(tmp_path):
+    build = tmp_path / "build"
+    table_checks(build, (15.0,), {"sky130_fd_pr__nfet_01v8": [0.1] * 3, "sky130_fd_pr__pfet_01v8_hvt": [0.1] * 3})
+    with pytest.raises(CavminError, match="tables_tt_50_sky130_fd_pr__nfet_01v8.csv"):
+        cli.table_report("tt", [15.0, 50.0], build, tmp_path / "out", "python -m cavmin tablereport")
+    assert not (tmp_path / "out").exists()

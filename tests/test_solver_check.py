@@ -223,7 +223,7 @@ def test_cases_hold_the_nominal_curve_and_both_instances_of_every_sample():
 
 
 def test_the_reduced_sample_takes_three_supplies_and_the_first_two_pairs():
-    found = solver_check.cases("buf_8", AVTS, reduced=True)
+    found = solver_check.cases("buf_8", AVTS, "reduced")
     pairs = solver_check.fixed_samples("buf_8", AVTS)
     assert len(found) == 3 * (1 + 2 * 2)
     assert [case[0] for case in found[::5]] == [0.20, 0.40, 0.70]
@@ -231,6 +231,21 @@ def test_the_reduced_sample_takes_three_supplies_and_the_first_two_pairs():
         assert shifts.shape == (22,)
         assert np.array_equal(shifts, pairs[sample - 1, instance - 1] if sample else np.zeros(22))
     assert {case[1] for case in found} == {0, 1, 2}
+
+
+def test_the_temperature_sample_takes_two_supplies_and_every_pair():
+    found = solver_check.cases("inv_2", AVTS, "temperature")
+    pairs = solver_check.fixed_samples("inv_2", AVTS)
+    assert len(found) == 2 * (1 + 2 * 8)
+    assert [case[0] for case in found[::17]] == [0.20, 0.70]
+    for vdd, sample, instance, shifts in found:
+        assert np.array_equal(shifts, pairs[sample - 1, instance - 1] if sample else np.zeros(4))
+    assert {case[1] for case in found} == set(range(9))
+
+
+def test_an_unknown_sample_set_raises():
+    with pytest.raises(CavminError, match="no sample set 'hottest'"):
+        solver_check.cases("inv_2", AVTS, "hottest")
 
 
 # figures

@@ -50,8 +50,9 @@ def junction_current(voltage):
     return 1e-14 * np.expm1(voltage / 0.03)
 
 
-def write_table(folder, arrays=None, side=None):
-    """A 3 x 5 x 5 table at 25 C and its side file in folder; arrays and side replace entries."""
+def write_table(folder, arrays=None, side=None, filed=25):
+    """A 3 x 5 x 5 table at 25 C and its side file in folder, filed under the temperature filed; arrays and side
+    replace entries."""
     body, gate, drain = np.meshgrid(BODY, GATE, DRAIN, indexing="ij")
     found = {"vgs": GATE, "vds": DRAIN, "vbs": BODY, "vj": JUNCTION, "current": channel(gate, drain, body),
              "zero_line": conductance(gate[:, :, 0], body[:, :, 0]) * THERMAL, "charges": charges(gate, drain, body),
@@ -60,7 +61,7 @@ def write_table(folder, arrays=None, side=None):
     info = {"device": DEVICE, "process": "tt", "temp": 25.0, "width": 0.65, "length": 0.15, "polarity": 1,
             "model_hash": "0123456789abcdef", "ngspice": "45", "gmin": kit.GMIN}
     info.update(side or {})
-    npz = Path(folder) / f"{DEVICE}_25.npz"
+    npz = Path(folder) / f"{DEVICE}_{filed:g}.npz"
     npz.parent.mkdir(parents=True, exist_ok=True)
     np.savez(npz, **{key: value for key, value in found.items() if value is not None})
     npz.with_suffix(".json").write_text(json.dumps(info))
@@ -351,8 +352,15 @@ def test_a_table_of_another_gmin_grid_or_ngspice_raises(tmp_path, change, key):
         tables.load(DEVICE, "tt", 25.0, tmp_path)
 
 
-def test_a_table_filed_under_another_temperature_raises(tmp_path):
-    write_table(tmp_path / "tables" / "tt", side=current_side(tmp_path) | {"temp": 50.0})
+@pytest.mark.parametrize("built, asked", [(50.0, 25.0), (25.0, 100.0)])
+def test_a_table_loaded_at_another_temperature_raises_naming_both(tmp_path, built, asked):
+    write_table(tmp_path / "tables" / "tt", side=current_side(tmp_path) | {"temp": built}, filed=asked)
+    with pytest.raises(CavminError, match=f"loaded for {asked:g} C was built at {built:g} C"):
+        tables.load(DEVICE, "tt", asked, tmp_path)
+
+
+def test_a_table_filed_under_another_process_raises(tmp_path):
+    write_table(tmp_path / "tables" / "tt", side=current_side(tmp_path) | {"process": "ss"})
     with pytest.raises(CavminError, match="holds"):
         tables.load(DEVICE, "tt", 25.0, tmp_path)
 

@@ -14,6 +14,11 @@ SAMPLES = 8
 # the reduced sample of CI for the cells built after inv_2 and nor3_1: three supplies and the first two fixed pairs
 REDUCED_SUPPLIES = (0.20, 0.40, 0.70)
 REDUCED_SAMPLES = 2
+# the sample of the study's other temperatures: two supplies and every fixed pair
+TEMPERATURE_SUPPLIES = (0.20, 0.70)
+# supplies and fixed pairs of each sample set
+SAMPLE_SETS = {"full": (SUPPLIES, SAMPLES), "reduced": (REDUCED_SUPPLIES, REDUCED_SAMPLES),
+               "temperature": (TEMPERATURE_SUPPLIES, SAMPLES)}
 LEVEL = 2.0
 SIGNS_SEED = 3
 POINTS = 401
@@ -41,13 +46,15 @@ def fixed_samples(cell, avts, count=SAMPLES, level=LEVEL, seed=SIGNS_SEED):
     return level * signs * sigma[None, None, :]
 
 
-def cases(cell, avts, reduced=False):
-    """(VDD, sample, instance, shifts) of every curve: the nominal curve once, then both instances of each sample."""
-    pairs = fixed_samples(cell, avts)
-    if reduced:
-        pairs = pairs[:REDUCED_SAMPLES]
+def cases(cell, avts, sample_set="full"):
+    """(VDD, sample, instance, shifts) of every curve of a sample set: at each of its supplies the nominal curve once,
+    then both instances of each of its fixed pairs."""
+    if sample_set not in SAMPLE_SETS:
+        raise CavminError(f"no sample set {sample_set!r}; the sets are {', '.join(SAMPLE_SETS)}")
+    supplies, count = SAMPLE_SETS[sample_set]
+    pairs = fixed_samples(cell, avts)[:count]
     found = []
-    for vdd in REDUCED_SUPPLIES if reduced else SUPPLIES:
+    for vdd in supplies:
         found.append((vdd, 0, 1, np.zeros(pairs.shape[2])))
         for sample, pair in enumerate(pairs, start=1):
             found += [(vdd, sample, instance + 1, pair[instance]) for instance in range(2)]
@@ -94,14 +101,14 @@ def worst(frame, figure, below=None):
     return rows.loc[rows["error"].abs().idxmax()]
 
 
-def agreement(cell, process, temp, build, avts, device_tables, reduced=False):
-    """Solver against ngspice over every arc state, supply and fixed sample of one cell, or over the reduced sample;
+def agreement(cell, process, temp, build, avts, device_tables, sample_set="full"):
+    """Solver against ngspice over every arc state and the supplies and fixed samples of a sample set of one cell;
     returns (frame, seconds).
 
     The ngspice loads of every arc state share one pool, so that no worker waits for the slowest load of a state."""
     cell = kit.short_name(cell)
     model = dc.Cell(cell, device_tables)
-    curves = cases(cell, avts, reduced)
+    curves = cases(cell, avts, sample_set)
     supplies = np.array([vdd for vdd, *_ in curves])
     shifts = np.array([values for *_, values in curves])
     keys = [(vdd, sample, instance) for vdd, sample, instance, _ in curves]
@@ -124,7 +131,7 @@ def agreement(cell, process, temp, build, avts, device_tables, reduced=False):
         frame = compare(mine[state], figures(state, keys, *readers[state]()))
         frame.insert(0, "arc", arc_name(state))
         frame.insert(0, "cell", cell)
-        frame["sample_set"] = "reduced" if reduced else "full"
+        frame["sample_set"] = sample_set
         frames.append(frame)
     return pd.concat(frames, ignore_index=True), seconds
 

@@ -203,9 +203,12 @@ def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, proces
     return found, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def agreement(cell, process, temp, build, avts, device_tables, reduced=False):
-    """Solver against ngspice delay and slew of one cell, over every point or over the reduced sample; returns (frame,
-    seconds of each engine)."""
+def agreement(cell, process, temp, build, avts, device_tables, sample_set="full"):
+    """Solver against ngspice delay and slew of one cell, over every point ("full") or over the reduced sample
+    ("reduced"); returns (frame, seconds of each engine)."""
+    if sample_set not in ("full", "reduced"):
+        raise CavminError(f"the transient agreement has a full and a reduced sample, not {sample_set!r}")
+    reduced = sample_set == "reduced"
     cell = kit.short_name(cell)
     model = transient.Cell(cell, device_tables)
     thresholds = measure.Thresholds.from_header(kit.read_header())
@@ -226,7 +229,7 @@ def agreement(cell, process, temp, build, avts, device_tables, reduced=False):
                          load, sample, mine[0], theirs[0], mine[1], theirs[1], delay_error, slew_error,
                          abs(delay_error) <= BOUND and abs(slew_error) <= BOUND])
     frame = pd.DataFrame(rows, columns=COLUMNS)
-    frame["sample_set"] = "reduced" if reduced else "full"
+    frame["sample_set"] = sample_set
     return frame, seconds
 
 
