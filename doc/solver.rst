@@ -151,6 +151,7 @@ The noise margin of an arc state comes from a loop of a driving instance y = f1(
 - u_m is a rise of Z through zero (negative on its left, positive on its right), found by that rise and never by counting crossings. With mismatch a stable crossing can lie outside the common range.
 - Each side is read outward from u_m up to the next crossing or the end of the common range. S1 is the largest −Z on the left and S2 the largest Z on the right. Where Z rises more than once, u_m is the rise with the largest min(S1, S2).
 - SNM = min(S1, S2)/√2, and SNM ≤ 0 is a failure.
+- A curve whose slope passes +1 (inverting) or −1 (non-inverting) somewhere runs back in u there, so it holds several v at one u. Z at such a u is the value nearest zero over the branches of both curves that span it, and zero where they give both signs. The branch nearest the other curve bounds the lobe, so the fold can only shrink a lobe, never widen it.
 - A loop with no rise has lost bistability. Where a lobe has shrunk until its crossings merged, Z keeps a dip there (a valley left of the remaining fall, or a peak right of it), and the lost lobe takes that surviving extremum, so the margin passes through zero without a jump. Where the dip lies beyond the end of the common range, Z is still moving towards zero at that end, and the end sample stands for it. Where Z has no such dip at all (gain below 1 everywhere), each side takes its most negative lobe-signed Z.
 
 For inv_2 under the nominal models the margin is −6.69 mV at 0.10 V and +17.79 mV at 0.15 V on both engines. tests/test_margins.py holds the hand cases: ideal and finite-gain piecewise-linear pairs in both rotation senses and with the lobes in both orders, a pair with gain below 1, a pair with one lobe gone, merged crossings just before and after the merge, a left stable crossing outside the common range, a µV wiggle at a rail, the dead band just inside and past 1 µV, and a three-crossing VM. The SNM of a cell is the least over its arc states (``margins.least``).

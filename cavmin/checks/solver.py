@@ -118,8 +118,8 @@ def agreement(cell, process, temp, build, avts, device_tables, sample_set="full"
         start = time.perf_counter()
         mine[state] = figures(state, keys, *model.transfer(state, supplies, shifts, POINTS))
         seconds["solver"] += time.perf_counter() - start
-        # a pin can have several arc states, so each state runs in a folder of its own
-        folder = Path(build) / "runs" / "agreement" / f"{cell}_{number}_{state.pin}"
+        # a pin can have several arc states, so each state runs in a folder of its own, and each temperature too
+        folder = Path(build) / "runs" / "agreement" / f"{process}_{temp:g}" / f"{cell}_{number}_{state.pin}"
         planned, readers[state] = transfer.planned(cell, state, [(vdd, dict(zip(model.names, values))) for vdd, values in
                                                                  zip(supplies, shifts)], folder, process, temp, POINTS)
         runs += planned
