@@ -174,7 +174,8 @@ def deck(subcircuit, models, process, temp, gmin=kit.GMIN):
         inputs += [f"vsel_{name} sel_{name} 0 0", f"vhold_{name} hold_{name} 0 0",
                    f"bin_{name} {transfer.node(pin)} 0 v = v(sel_{name})*v(place) + v(hold_{name})"]
     return runner.fill(runner.template("failure.sp"), cell=subcircuit.name, process=process,
-                       models=f'.include "{Path(models).resolve()}"', gmin=f"{gmin:g}", temp=repr(float(temp)),
+                       models=f'.include "{Path(models).resolve()}"', gmin=f"{gmin:g}", reltol=f"{transfer.RELTOL:g}",
+                       temp=repr(float(temp)),
                        netlist=transfer.netlist(subcircuit), first=repr(first / total), second=repr((first + middle) / total),
                        inputs="\n".join(inputs))
 
@@ -202,7 +203,8 @@ class NgspiceTest(FailureTest):
         self.sessions = []
         try:
             for number in range(loads):
-                self.sessions.append(runner.Session(self.folder / ("session" if number == 0 else f"session{number}"), text))
+                self.sessions.append(runner.Session(self.folder / ("session" if number == 0 else f"session{number}"), text,
+                                                    compatible=False))
         except Exception:
             self.close()
             raise

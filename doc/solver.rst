@@ -1,7 +1,7 @@
 Device tables and the solver
 ============================
 
-CAVMIN's own engine finds the transfer curves of a cell, and the delay and slew of its arcs, by nodal analysis of the kit's cell netlist on tables of its two transistors, which ngspice makes once per process section and temperature. The margin code that turns a transfer curve into a switching point VM and a pair of curves into a signed noise margin SNM is shared by this engine and by the ngspice path, so that the two differ only in how the curves are found. inv_2, nor3_1, a2bb2oi_1 and buf_8 are built at tt and 25 °C. mux2i_1, xnor2_1 and the other temperatures stand in signoff/pending.
+CAVMIN's own engine finds the transfer curves of a cell, and the delay and slew of its arcs, by nodal analysis of the kit's cell netlist on tables of its two transistors, which ngspice makes once per process section and temperature. The margin code that turns a transfer curve into a switching point VM and a pair of curves into a signed noise margin SNM is shared by this engine and by the ngspice path, so that the two differ only in how the curves are found. The six study cells (inv_2, nor3_1, a2bb2oi_1, mux2i_1, xnor2_1 and buf_8) are built at tt, with device tables at 15, 25, 50 and 100 °C. The DC and transient agreement run at 25 °C, and the DC agreement also at 15 and 100 °C on a smaller sample.
 
 Device tables
 -------------
@@ -48,7 +48,7 @@ Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``d
      - 2 mV
      - 2051
 
-The table holds the channel current (the BSIM4 instance's ``id``), the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. These are the channel's own charges, because a DC sweep leaves BSIM4's overlap and junction charges out (see below). A further gate sweep at V_DS = 10 µV on each V_BS plane fills the V_DS = 0 line (see below). The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. The hash covers the deck and every model file that it reaches through nested ``.include`` lines (118 files for tt). A table whose hash, gmin, grid or ngspice version differs from the current ones is made again, and a table filed under another device, process or temperature is refused. The sweeps take about 90 s of CPU a device.
+The table holds the channel current (the BSIM4 instance's ``id``), the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. These are the channel's own charges, because a DC sweep leaves BSIM4's overlap and junction charges out (see below). A further gate sweep at V_DS = 10 µV on each V_BS plane fills the V_DS = 0 line (see below). The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. The hash covers the deck and every model file that it reaches through nested ``.include`` lines (118 files for tt). A table whose hash, gmin, grid or ngspice version differs from the current ones is made again, and a table filed under another device, process or temperature is refused. A table loaded for one temperature that was built at another fails with both temperatures named. The sweeps take about 100 s of CPU a device and temperature, and ``python -m cavmin tables --temp 15 25 50 100`` runs every device and temperature in the worker pool.
 
 The junction table is there because BSIM4 gives a reverse junction current of about 10 fA at 25 °C although the kit netlists give no junction areas, and that is as large as the channel current of an off nfet_01v8 at low supply (9.7 fA channel current and 9.6 fA from drain to body at V_GS = 0, V_DS = 0.10 V, in a probe deck of this work). The junction current depends on the body-to-terminal voltage alone and includes ngspice's gmin across the junction. Gate currents are zero in these models.
 
@@ -111,7 +111,62 @@ Accuracy
      - 0.053
      - 1.4e-25
 
-tests/test_tables.py checks the interpolation off the grid in each axis and in the last interval on a table whose corner values all differ, a lookup just past each end of each axis, and one operating point of each device against the real tables. tests/test_table_check.py checks the bounds just inside and just past each limit.
+The tables of 15, 50 and 100 °C are checked in the same way, at the same biases, each against ngspice at its own temperature. ``python -m cavmin tablecheck --temp 15 25 50 100`` runs the eight checks in the worker pool. Every point of every table passes. The figures below come from that command in a clean clone at commit dc8b2ad (doc/results/table_accuracy_tt_T.csv), and those of 25 °C are the same as above. The pfet_01v8_hvt at 100 °C comes closest to its bound, at 0.948 of it, at V_GS = −0.35 V and V_DS = 1.46 V, where the channel is off and its current lies a few fA above the 1 fA at which the relative bound starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - T (°C)
+     - Current
+     - Current below 50 mV
+     - Junction
+     - Charge
+     - Least dI/dV_DS (S)
+   * - nfet_01v8
+     - 15
+     - 0.415
+     - 0.145
+     - 0.359
+     - 0.030
+     - 1.4e-23
+   * - nfet_01v8
+     - 50
+     - 0.239
+     - 0.179
+     - 0.340
+     - 0.028
+     - 1.7e-21
+   * - nfet_01v8
+     - 100
+     - 0.519
+     - 0.092
+     - 0.315
+     - 0.025
+     - 3.3e-19
+   * - pfet_01v8_hvt
+     - 15
+     - 0.368
+     - 0.102
+     - 0.312
+     - 0.058
+     - 1.9e-26
+   * - pfet_01v8_hvt
+     - 50
+     - 0.265
+     - 0.130
+     - 0.322
+     - 0.043
+     - 1.3e-23
+   * - pfet_01v8_hvt
+     - 100
+     - 0.948
+     - 0.073
+     - 0.335
+     - 0.029
+     - 1.6e-20
+
+tests/test_tables.py checks the interpolation off the grid in each axis and in the last interval on a table whose corner values all differ, a lookup just past each end of each axis, a table loaded for another temperature than its own in both orders, and one operating point of each device against the real tables. tests/test_table_check.py checks the bounds just inside and just past each limit.
 
 Solver
 ------
@@ -157,6 +212,8 @@ The noise margin of an arc state comes from a loop of a driving instance y = f1(
 For inv_2 under the nominal models the margin is −6.69 mV at 0.10 V and +17.79 mV at 0.15 V on both engines. tests/test_margins.py holds the hand cases: ideal and finite-gain piecewise-linear pairs in both rotation senses and with the lobes in both orders, a pair with gain below 1, a pair with one lobe gone, merged crossings just before and after the merge, a left stable crossing outside the common range, a µV wiggle at a rail, the dead band just inside and past 1 µV, and a three-crossing VM. The SNM of a cell is the least over its arc states (``margins.least``).
 
 a2bb2oi_1 and buf_8 bring the non-inverting arc. The A1_N and A2_N arcs of a2bb2oi_1 pass through its inner NOR stage and follow their pin, as buf_8's single arc does, while its B1 and B2 arcs invert. With nominal devices at 0.20 V, buf_8's curve crosses y = x at 0.19, 59.7 and 196.6 mV on both engines, and VM is the middle crossing. The plan's figures of 13, 76 and 149 mV are those of ngspice's default gmin of 1e-12 S (13.3, 76.6 and 149.2 mV in the design review's run), whose leak pulls the output off both rails, while a gmin of 1e-16 moves VM by 0.03 mV from the project's 1e-15. tests/test_two_stage_cells.py holds these crossings, and requires the margins of a2bb2oi_1's A1_N and B1 arcs to be positive at 0.20 V (solver +40.1 and +24.3 mV) and negative with no rise at 0.12 V (−88.7 and −13.4 mV) on both engines. The loop of A1_N shows how a lost margin can jump. Its output high stays well short of VDD at low supply (96 mV at 0.15 V), so the curves part far from y = x beyond the upper stable point. With nominal devices the margin reads +0.28 mV at 0.152 V and −2.27 mV at 0.151 V, where the remnant of the upper lobe still leaves a peak in Z, and −54.2 mV at 0.150 V, where the peak has flattened and the side takes its most negative Z out at the end of the range. The sign is unaffected, so the searches are too, but a value near such a jump can differ between the engines by tens of mV where one engine still finds the peak.
+
+mux2i_1 and xnor2_1 bring pins with both senses. S of mux2i_1 inverts with A0 = 0 and A1 = 1 and follows with A0 = 1 and A1 = 0, and each input of xnor2_1 inverts with the other input low and follows with it high. Each of these is an arc state of its own, with its own rotation, and the cell's margin is the least over all of them (six states for mux2i_1, four for xnor2_1). Their curves are the first to fold. As S of mux2i_1 rises, the inner inverter of S switches and its pull-up leaks into the output through the A1 transistor that is off, so the falling output rises again for a few mV with a slope above 1. Sample 24 of the 3σ set of 64 pairs at 0.25 V does so at 75 mV on both engines, and the margin code raised on it before folds were read. Over the 3σ set of 256 pairs from 0.10 to 1.80 V the solver finds folds in both S states of mux2i_1 at 0.20 to 0.30 V (the largest running back by 17 % of the curve's extent in u) and in the inverting states of xnor2_1 at 0.15 V (up to 47 %), and none in the other four cells. A fold of that size rules out a bound on folds as a check of the rotation sense, because a loop of gain 1.05 rotated in the wrong sense runs back by only 3 %. The sense is pinned by values instead: tests/test_arcs.py and tests/test_failure.py require 0.01 V from such a loop in its own sense and −0.70 V in the other, and tests/test_margins.py holds ideal curves with a tent, a dip and a bump in both senses and both orders, whose largest square of 13/30 V only the branch nearest the other curve gives, and a tent whose branches give Z of both signs. tests/test_non_unate_cells.py requires both engines to find the fold of sample 24 and to agree on its margin within 0.5 mV, and both xnor2_1 states of pin A to hold near Vmin on both engines with a value at least 20 mV away in the other rotation. On steep curves the two rotations measure nearly the same squares (102.5 against 109.0 mV for A with B = 1 at 0.30 V), and near Vmin they part (+10.5 against −12.9 mV at 0.15 V), so the sense shows in Vmin.
 
 tests/test_snm_mismatch.py takes sample 1 of the project's 3σ Sobol set of 256 inv_2 pairs, whose left stable crossing at 0.40 V lies outside the common range (margin +114.3 mV), and requires its margin against supply from 0.05 V to 0.80 V to change sign exactly once on both engines. It also takes sample 1 of the 5σ set, which loses its right lobe beyond the end of the common range below 0.20 V, and requires its margin to rise with supply from 0.16 V to 0.21 V in steps of less than 15 mV (−33.1, −27.5, −15.3, −4.1, +0.8 and +5.7 mV). Before the end-sample rule the same loop read −58.4 mV at 0.19 V and then +0.8 mV at 0.20 V. Over all 256 pairs of the 5σ set from 0.05 V to 0.50 V every margin changes sign once, and the largest change over 10 mV is 22 mV, on a steep but continuous rise (pair 152 from −34.7 mV at 0.21 V to −12.4 mV at 0.22 V, in 1 mV steps without a jump).
 

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from cavmin import CavminError, kit
+from cavmin import CavminError, kit, mismatch
 from cavmin.arcs import ArcState, arc_states
 from cavmin.spice import runner, transfer
 
@@ -85,8 +85,8 @@ def test_zero_shifts_match_the_kit_subcircuit(batch, cases):
     netlist = kit.write_netlist(kit.read_cell("inv_2"), folder / "netlists")
     step = VDD / 400
     deck = runner.fill((cases / "transfer_inv_2_kit.sp").read_text(), models=models.resolve(), netlist=netlist.resolve(),
-                       stop=repr(VDD + step / 2), step=repr(step))
-    runner.run_one(runner.Run(folder / "kit", deck, ("kit.raw",)))
+                       stop=repr(VDD + step / 2), step=repr(step), reltol=f"{transfer.RELTOL:g}")
+    runner.run_one(runner.Run(folder / "kit", deck, ("kit.raw",), compatible=False))
     kit_inputs, kit_outputs = transfer.read_raw(folder / "kit" / "kit.raw", ("v(v-sweep)", "v(y)"), 401)
     assert np.array_equal(kit_inputs, inputs[0])
     # seven significant digits, as ngspice prints by default
@@ -287,3 +287,27 @@ def test_a_failed_sweep_leaves_no_plot_to_write(tmp_path):
         runner.run_one(runner.Run(tmp_path / "part0", first + "dc vnone" + second, ("case0.raw", "case1.raw")))
     assert (tmp_path / "part0" / "case0.raw").is_file()
     assert not (tmp_path / "part0" / "case1.raw").exists()
+
+
+# the sweep's own settings against a converged reference
+
+def test_curves_without_compatibility_lie_on_the_converged_curve(tmp_path):
+    # ngspice's HSPICE compatibility at reltol 1e-5 is the reference: in a probe of this work it moved no point of these
+    # curves from reltol 1e-6 by more than 1 uV, while its default reltol left one point of a2bb2oi_1 0.13 mV off
+    cell = "a2bb2oi_1"
+    subcircuit = kit.read_cell(cell)
+    state = arc_states(kit.FUNCTIONS[cell]["Y"], "Y", subcircuit.inputs)[1]
+    pair = mismatch.sobol(subcircuit.devices, mismatch.avt("build"), 64, 3.0)[1]
+    cases = [(0.26, {device.name: float(shift) for device, shift in zip(subcircuit.devices, pair[instance])}) for instance in range(2)]
+    inputs, outputs = transfer.curves(cell, state, cases, tmp_path / "sweep", points=201)
+    models, _ = kit.model_deck("tt", tmp_path / "models")
+    deck = transfer.deck(subcircuit, state, transfer.checked_cases(subcircuit, cases), models, points=201)
+    assert f"reltol={transfer.RELTOL:g}" in deck
+    reference = runner.Run(tmp_path / "reference", deck.replace(f"reltol={transfer.RELTOL:g}", "reltol=1e-05"),
+                           ("case0.raw", "case1.raw"), compatible=True)
+    runner.run_one(reference)
+    for at in range(2):
+        found = transfer.read_raw(reference.folder / f"case{at}.raw", (transfer.SWEEP, "v(n_Y)"), 201)
+        assert np.array_equal(found[0], inputs[at])
+        assert np.abs(found[1] - outputs[at]).max() < 10e-6
+    assert "ngbehavior" not in (tmp_path / "sweep" / "part0" / ".spiceinit").read_text()

@@ -1,6 +1,6 @@
 * {cell}: transfer curves of every arc state for the Vmin search, {process} models
 {models}
-.option gmin={gmin}
+.option gmin={gmin} reltol={reltol}
 .temp {temp}
 {netlist}
 vsupply vdd 0 0

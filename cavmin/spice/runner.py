@@ -22,6 +22,7 @@ class Run:
     folder: Path
     deck: str
     needs: tuple = ()
+    compatible: bool = True
 
 
 class RunFailed(CavminError):
@@ -61,13 +62,13 @@ def ngspice():
     return found
 
 
-def prepare(folder, deck):
-    """A fresh run folder holding the deck and the .spiceinit of every run."""
+def prepare(folder, deck, compatible=True):
+    """A fresh run folder holding the deck and its .spiceinit, with ngspice's HSPICE compatibility where compatible."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + ("set ngbehavior=hsa\n" if compatible else "") + "set ng_nomodcheck\n")
     (folder / "deck.sp").write_text(deck)
     return folder
 
@@ -82,7 +83,7 @@ def error_line(log):
 
 def run_one(run):
     """Runs one deck in its own folder and returns the log text; raises naming the folder."""
-    folder = prepare(run.folder, run.deck)
+    folder = prepare(run.folder, run.deck, run.compatible)
     done = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
@@ -101,8 +102,8 @@ class Session:
 
     Each batch of commands ends with an echo of a fresh marker, and the lines before the marker are that batch's log."""
 
-    def __init__(self, folder, deck):
-        self.folder = prepare(folder, deck)
+    def __init__(self, folder, deck, compatible=True):
+        self.folder = prepare(folder, deck, compatible)
         self.log = (self.folder / "run.log").open("w")
         self.count = 0
         self.process = subprocess.Popen([ngspice(), "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,
@@ -165,14 +166,14 @@ def parts(count):
     return [list(range(first, count, loads)) for first in range(loads)]
 
 
-def planned(count, folder, deck, name):
+def planned(count, folder, deck, name, compatible=True):
     """The runs of count cases, one ngspice load per worker under folder/part<K>, and the file of each case in case
     order that the runs will write.
 
     deck(indices) gives the deck of a part's cases and name(at) the file that it writes for its at-th case."""
     runs, files = [], [None] * count
     for number, part in enumerate(parts(count)):
-        run = Run(Path(folder) / f"part{number}", deck(part), tuple(name(at) for at in range(len(part))))
+        run = Run(Path(folder) / f"part{number}", deck(part), tuple(name(at) for at in range(len(part))), compatible)
         runs.append(run)
         for at, index in enumerate(part):
             files[index] = run.folder / name(at)

@@ -11,6 +11,10 @@ PREFIX = "n_"
 SWEEP = "v(v-sweep)"
 # the input grid of a sweep may stray from k*vdd/(points - 1) by rounding only
 GRID = 1e-9
+# ngspice's HSPICE compatibility takes about 30 Newton iterations a point of a cell's dc sweep against about 4 without
+# it, and at its default reltol it left a point of a2bb2oi_1 0.13 mV from the converged curve. The kit's tt models read
+# the same without it, so transfer curves are swept without it at this reltol, within 10 uV of the converged curve.
+RELTOL = 1e-6
 
 
 def node(net):
@@ -108,7 +112,7 @@ def deck(subcircuit, state, cases, models, process="tt", temp=25.0, points=401, 
         lines += [f"write case{at}.raw v({node(state.output)})", "destroy all"]
     return runner.fill(runner.template("transfer.sp"), cell=subcircuit.name, pin=state.pin, output=state.output,
                        side=state.side_text, count=len(cases), process=process, models=f'.include "{Path(models).resolve()}"',
-                       gmin=f"{gmin:g}", temp=repr(float(temp)), netlist=netlist(subcircuit), input=node(state.pin),
+                       gmin=f"{gmin:g}", reltol=f"{RELTOL:g}", temp=repr(float(temp)), netlist=netlist(subcircuit), input=node(state.pin),
                        sides="\n".join(f"{source} {node(pin)} 0 0" for pin, source, _ in sides), cases="\n".join(lines))
 
 
@@ -133,7 +137,7 @@ def planned(cell, state, cases, folder, process="tt", temp=25.0, points=401, gmi
     models, _ = kit.model_deck(process, folder / "models")
     runs, files = runner.planned(len(cases), folder,
                                  lambda part: deck(subcircuit, state, [cases[at] for at in part], models, process, temp, points, gmin),
-                                 lambda at: f"case{at}.raw")
+                                 lambda at: f"case{at}.raw", compatible=False)
 
     def read():
         inputs, outputs = np.empty((len(cases), points)), np.empty((len(cases), points))

@@ -1,6 +1,6 @@
 * {cell} {pin} to {output} with {side}: dc transfer curves of {count} cases, {process} models
 {models}
-.option gmin={gmin}
+.option gmin={gmin} reltol={reltol}
 .temp {temp}
 {netlist}
 vsupply vdd 0 0

@@ -1,7 +1,7 @@
 * inv_2 from the kit subcircuit without gate sources: dc transfer curve at 0.70 V
 .include "{models}"
 .include "{netlist}"
-.option gmin=1e-15
+.option gmin=1e-15 reltol={reltol}
 .temp 25
 vsupply vdd 0 0.7
 vin a 0 0

@@ -18,14 +18,14 @@ The machine needs Python 3.11 or newer, GNU make, ngspice 45, OpenSTA (`sta`), Y
 | Command | Does |
 |---|---|
 | `make lib` | characterises the cells at both corners, runs the own off-grid check and writes the Liberty files under build/lib/ |
-| `make test` | removes the built models and tables, builds them afresh as `make lib`, `make dc`, `make transient` and `make vmin` do, with a2bb2oi_1 and buf_8 on the reduced sample of CI, and runs the unit tests with pytest, printing the wall time of each of these targets |
-| `make benchmark` | after `make lib`, `make dc` and `make transient`, measures the CPU time of the solver and of ngspice per DC point and per transient sample of inv_2, nor3_1, a2bb2oi_1 and buf_8, and projects the study's cost from the measured evaluation costs (not part of `make test`) |
+| `make test` | removes the built models and tables, builds them afresh as `make lib`, `make dc`, `make transient` and `make vmin` do, with a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 on the reduced sample of CI and inv_2 alone at 100 °C, and runs the unit tests with pytest, printing the wall time of each of these targets |
+| `make benchmark` | after `make lib`, `make dc` and `make transient`, measures the CPU time of the solver and of ngspice per DC point and per transient sample of the six study cells, and projects the study's cost from the measured evaluation costs (not part of `make test`) |
 
-`make dc` builds the device tables of both transistors at tt and 25 °C, checks them against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo and compares VM and SNM of CAVMIN's own DC solver with ngspice for inv_2, nor3_1, a2bb2oi_1 and buf_8. Each of these fails on a missed bound. `make transient` compares the delay and slew of the solver's transient with ngspice for the same cells at 0.70 V on the index of the ntv library, and at 0.40 and 1.80 V, and fails on an error of more than 5 %. a2bb2oi_1 and buf_8 are not in the library yet, so they take the index of the first pass of their ntv characterisation. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
+`make dc` builds the device tables of both transistors at tt and at 15, 25, 50 and 100 °C, checks each against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo at 25 °C and compares VM and SNM of CAVMIN's own DC solver with ngspice for the six study cells (inv_2, nor3_1, a2bb2oi_1, mux2i_1, xnor2_1 and buf_8) at 25 °C, and at 15 and 100 °C at 0.20 and 0.70 V. Each of these fails on a missed bound. `make transient` compares the delay and slew of the solver's transient with ngspice for the same cells at 0.70 V on the index of the ntv library, and at 0.40 and 1.80 V, and fails on an error of more than 5 %. a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 are not in the library yet, so they take the index of the first pass of their ntv characterisation. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
 
-`make vmin` finds Vmin of the same four cells at 25 °C and 3σ over 256 Sobol pairs with the solver, and fails where the solver's Vmin over the 64-sample reference set, or the per-sample Vmin of one of its samples, lies more than 10 mV from the ngspice bisection on the same samples. `make schemes` compares per-sample Vmin of plain Sobol draws with the kit's own Monte Carlo draws for inv_2 and nor3_1. Both are described in doc/vmin.rst.
+`make vmin` finds Vmin of the six cells at 25 °C, and of inv_2 at 100 °C, at 3σ over 256 Sobol pairs with the solver, and fails where the solver's Vmin over the 64-sample reference set, or the per-sample Vmin of one of its samples, lies more than 10 mV from the ngspice bisection on the same samples. `make schemes` compares per-sample Vmin of plain Sobol draws with the kit's own Monte Carlo draws for inv_2 and nor3_1. Both are described in doc/vmin.rst.
 
-`make test` runs a2bb2oi_1 and buf_8 on the reduced sample of CI (`SAMPLE=reduced`): DC at 0.20, 0.40 and 0.70 V with two fixed samples, the transient of one arc state of each pin and sense at the middle point at 0.70 V with two samples, and Vmin over 64 pairs with an 8-sample reference set. `make all` runs them on the full sample.
+`make test` runs a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 on the reduced sample of CI (`SAMPLE=reduced`): DC at 0.20, 0.40 and 0.70 V with two fixed samples, the transient of one arc state of each pin and sense at the middle point at 0.70 V with two samples, and Vmin over 64 pairs with an 8-sample reference set. It builds the tables at 25 and 100 °C only, skips the DC agreement at 15 and 100 °C, and runs inv_2 at 100 °C on the reduced Vmin sample. `make all` runs everything on the full sample.
 
 Other targets are `make all` (`lib`, `dc`, `transient`, `vmin` and `schemes`), `make report`, which writes the short tables of doc/results/ from the last `make all` and copies the Liberty files to lib/ from the last build, and `make clean`. The copies under lib/ are committed samples, and sign-off requires them to equal the files that CI builds, within 1 %. `CAVMIN_JOBS` sets the number of ngspice runs in parallel (default: the cores that `nproc` counts). Each run uses one thread.
 
@@ -54,7 +54,7 @@ The Python packages are numpy, scipy, scikit-learn, pandas, matplotlib, pytest a
 | cavmin/arcs.py | arc states and timing groups of a cell from its Liberty function |
 | cavmin/liberty/ | characterisation, table lookup, Liberty reader and writer |
 | cavmin/checks/ | the own off-grid check, the check of left-out cells against signoff/pending, the table check, and the solver's agreement with ngspice on VM, SNM, delay, slew and Vmin |
-| cavmin/cli.py | the command `python -m cavmin`, one subcommand per stage (char, offgrid, liberty, listed, report, tables, tablecheck, pelgrom, agreement, dcreport, transient, transientreport, vmin, schemes, vminreport, benchmark) |
+| cavmin/cli.py | the command `python -m cavmin`, one subcommand per stage (char, offgrid, liberty, index, listed, report, tables, tablecheck, tablereport, pelgrom, agreement, dcreport, transient, transientreport, vmin, schemes, vminreport, benchmark) |
 | cavmin/benchmark.py | the benchmark of both engines and the projection of the study's cost |
 | lib/ | the Liberty files of the last `make report`, committed as samples |
 | signoff/ | cavmin.toml and pending |
