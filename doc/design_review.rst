@@ -583,3 +583,53 @@ Bringing a2bb2oi_1 and buf_8 onto the solver changed the plan in three places: a
      - medium
      - Fixed: the benchmark runs ngspice without the limit, as before, and the comparison stage keeps it.
      - tests/test_transient_check.py (the step without a share of the slew); doc/results/benchmark.csv
+
+Review of the non-unate cells and the other temperatures
+--------------------------------------------------------
+
+Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now reads folded curves, and the ngspice settings of the transfer and Vmin decks. The device tables gained 15, 50 and 100 °C, the DC agreement a sample of two supplies for the other temperatures, and CI the tables and Vmin of inv_2 at 100 °C. Rows 9.1 to 9.8 were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 9.1
+     - The curves of mux2i_1's S fold: as S rises, the inner inverter of S switches and leaks into the output through the A1 transistor that is off, so the falling output rises again with a slope above 1, and the rotated curve runs back in u. The margin code raised on sample 24 of the 3σ set of 64 pairs at 0.25 V ("no function v(u)"), which stopped every Vmin search of the cell.
+     - high
+     - Fixed: where a curve folds, Z at a u is the value nearest zero over the branches that span it, and zero where they give both signs, so the branch nearest the other curve bounds the lobe.
+     - tests/test_margins.py (tent, dip and bump in both senses and orders, branches of both signs); tests/test_non_unate_cells.py (sample 24 on both engines)
+   * - 9.2
+     - A bound on the size of a fold, tried first as a guard against a wrong rotation sense at a tenth of the curve's extent in u, stopped mux2i_1 at 19 %. Over the 3σ set of 256 pairs the folds reach 17 % in mux2i_1 and 47 % in xnor2_1 at 0.15 V, while a loop of gain 1.05 rotated in the wrong sense runs back by only 3 %, so no bound separates the two.
+     - medium
+     - No bound. The sense of each arc state comes from its function, and tests pin it by value: a low-gain loop gives 0.01 V in its own sense and −0.70 V in the other.
+     - tests/test_arcs.py, tests/test_failure.py (the wrong sense by value)
+   * - 9.3
+     - On steep curves both rotations measure nearly the same squares, so a margin taken in the wrong sense can pass a test on its value at a high supply: xnor2_1 A with B = 1 gives 102.5 mV in its own sense and 109.0 mV in the other at 0.30 V, and ideal steps give the same value in both.
+     - medium
+     - None beyond row 9.2. Near Vmin the two senses part (+10.5 against −12.9 mV at 0.15 V, +28.1 against 0.0 mV for B = 0 at 0.20 V), so a wrong sense moves Vmin, and the tests take their values there.
+     - tests/test_non_unate_cells.py
+   * - 9.4
+     - Every ngspice run used the HSPICE compatibility of the kit's recommended .spiceinit, under which a point of a cell's dc sweep took 27 to 39 Newton iterations against about 4 without it. At its default reltol it also left a point of a2bb2oi_1 (B1 with A1_N = 0, A2_N = 0 and B2 = 1, sample 1 of the 3σ set of 64 at 0.26 V) 0.13 mV from the curve converged at reltol 1e-5. The Vmin reference and the DC agreement spent most of their time there, and the benchmark's ngspice was not in its best form.
+     - medium
+     - Fixed: the transfer and Vmin decks run without it at reltol 1e-4, within about 15 µV of the converged curve. The kit's tt models read the same without it (curves converged in both modes agree within 0.1 µV). A reltol of 1e-5 or 1e-6 drove points of xnor2_1 into ngspice's transient operating point. An evaluation of the Vmin search costs about four times less (nor3_1 211 against 56 ms, a2bb2oi_1 1375 against 364 ms in a probe of this work at reltol 1e-6, whose iterations differ from 1e-4 by a tenth), and the benchmark takes the same form, so its ratios against ngspice fall.
+     - tests/test_transfer.py (the converged curve); doc/results/benchmark.csv
+   * - 9.5
+     - The DC agreement ran every temperature's sweeps in the same folders, so a run at 15 °C beside one at 25 °C read the other's curves and stopped on a missing raw file.
+     - low
+     - Fixed: each temperature runs in a folder of its own.
+     - the DC agreement at 15 and 100 °C in ``make all``
+   * - 9.6
+     - The Pelgrom fit is made at 25 °C, and Vmin at 100 °C takes the same A_VT, so a change of the kit's mismatch with temperature would not show.
+     - low
+     - None: the plan fits A_VT at 25 °C alone, and doc/vmin.rst says that every temperature takes that fit.
+     - doc/vmin.rst
+   * - 9.7
+     - The pfet_01v8_hvt table at 100 °C comes to 0.948 of its current bound at V_GS = −0.35 V and V_DS = 1.46 V, where the channel is off and its current lies just above the 1 fA at which the relative bound starts.
+     - low
+     - None: every point passes, and the figure is named beside the table's accuracy.
+     - doc/solver.rst (Accuracy); doc/results/table_accuracy_tt_100.csv

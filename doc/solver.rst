@@ -220,7 +220,7 @@ tests/test_snm_mismatch.py takes sample 1 of the project's 3σ Sobol set of 256 
 The ngspice path
 ----------------
 
-cavmin/spice/transfer.py writes the cell's transistors flat, each gate behind its own source ``vshift_DEVICE`` that holds ΔV_T with the sign of the device kind, and sweeps the input with ``dc`` for every case of a batch in one load, changing the supply, the side inputs and the shift sources with ``alter``. Each sweep runs half a step past VDD, because rounding can drop the last point, and the point count is checked. Each curve is written as a binary raw file and the plot is destroyed once written, so a failed sweep cannot hand on the previous one. A batch is cut into one load per worker.
+cavmin/spice/transfer.py writes the cell's transistors flat, each gate behind its own source ``vshift_DEVICE`` that holds ΔV_T with the sign of the device kind, and sweeps the input with ``dc`` for every case of a batch in one load, changing the supply, the side inputs and the shift sources with ``alter``. Each sweep runs half a step past VDD, because rounding can drop the last point, and the point count is checked. Each curve is written as a binary raw file and the plot is destroyed once written, so a failed sweep cannot hand on the previous one. A batch is cut into one load per worker. These loads run without ngspice's HSPICE compatibility, which every other deck keeps from the kit's recommended .spiceinit, and at reltol 1e-4. Under it a point of a cell's sweep took 27 to 39 Newton iterations against about 4, and at its default reltol one point of a2bb2oi_1 (B1 with A1_N = 0, A2_N = 0 and B2 = 1, sample 1 of the 3σ set of 64 pairs at 0.26 V) lay 0.13 mV from the curve converged at reltol 1e-5. The kit's tt models read the same in both modes, as converged curves agree within 0.1 µV. A reltol of 1e-5 or 1e-6 without the compatibility drove points of xnor2_1's B arcs into ngspice's transient operating point, which the runner refuses. tests/test_transfer.py holds a 201-point sweep of that a2bb2oi_1 state within 50 µV, a hundredth of the 5 mV bound on SNM below 0.5 V, of the compatible sweep at reltol 1e-5 (13 µV at this commit).
 
 Agreement with ngspice
 ----------------------

@@ -1,7 +1,7 @@
 Mismatch sampling and Vmin
 ==========================
 
-The minimum functional supply Vmin of a cell is the lowest supply at which every mismatch sample of a loop of two instances of the cell still has a positive noise margin in every arc state. It is found by bisection over a set of threshold shifts, with a failure test that is either CAVMIN's own solver on the device tables or ngspice on the kit netlist. Both failure tests share the margin code of doc/solver.rst and the bisection code, so they differ only in how the transfer curves are found. inv_2, nor3_1, a2bb2oi_1 and buf_8 are built at tt and 25 °C, at 3σ with 256 Sobol pairs. The other cells, temperatures and levels belong to the study and stand in signoff/pending.
+The minimum functional supply Vmin of a cell is the lowest supply at which every mismatch sample of a loop of two instances of the cell still has a positive noise margin in every arc state. It is found by bisection over a set of threshold shifts, with a failure test that is either CAVMIN's own solver on the device tables or ngspice on the kit netlist. Both failure tests share the margin code of doc/solver.rst and the bisection code, so they differ only in how the transfer curves are found. The six study cells are built at tt and 25 °C, and inv_2 also at 100 °C, at 3σ with 256 Sobol pairs. The other temperatures and levels belong to the study and stand in signoff/pending.
 
 Pelgrom fit
 -----------
@@ -24,12 +24,12 @@ The threshold spread of a transistor is taken as σ(ΔV_T) = A_VT/√(W·L), wit
      - −1.8 % at 1.0/0.15
      - −6.4 % (0.65/0.15) to +17.7 % (5/1)
 
-The kit scales the nfet's mismatch by size terms in 1/L, 1/W and 1/(W·L), so the nfet does not follow Pelgrom's law across sizes. At the cells' own sizes the fit is within a few percent, and the residual there is named beside every Vmin result.
+The kit scales the nfet's mismatch by size terms in 1/L, 1/W and 1/(W·L), so the nfet does not follow Pelgrom's law across sizes. At the cells' own sizes the fit is within a few percent, and the residual there is named beside every Vmin result. The fit is made at 25 °C alone, and Vmin at every other temperature takes the same A_VT, so a change of the kit's mismatch with temperature is not modelled.
 
 Sobol scheme
 ------------
 
-A set of N pairs is drawn from scipy.stats.qmc.Sobol, scrambled with seed 1, with one dimension for each transistor of each instance of the loop pair (8 for inv_2, 12 for nor3_1, 20 for a2bb2oi_1 and 44 for buf_8). Each coordinate u becomes z = Φ⁻¹(u), and the shift of a transistor is σ·(k/q_N)·z with q_N = Φ⁻¹(1 − 1/(2N)). The worst of N Gaussian draws lies about q_N out along any direction, so the scale takes the set out to about kσ at a level of k sigma (2.886 for N = 256, 3.67 for N = 4096). A positive shift makes either device weaker: the solver takes V_GS − ΔV_T for the NMOS and V_SG − ΔV_T for the PMOS, and the ngspice netlist places a source of ΔV_T in series with each gate, pointing so that it subtracts from the gate drive of either kind. Parallel fingers (inv_2 has two of each kind, buf_8 three in its first stage and eight in its second) are separate transistors with their own draws. tests/test_two_stage_cells.py shifts single fingers of buf_8 by 150 mV on both engines, and they move VM by +7.1 mV (one of the three first-stage nfets), +72.9 mV (all three), −7.0 mV (one first-stage pfet) and −0.25 mV (one output nfet), with the engines within 0.1 µV of each other. Without a level the shifts are plain Gaussian draws, which the per-sample distributions and the comparison of schemes use.
+A set of N pairs is drawn from scipy.stats.qmc.Sobol, scrambled with seed 1, with one dimension for each transistor of each instance of the loop pair (8 for inv_2, 12 for nor3_1, 20 for a2bb2oi_1, mux2i_1 and xnor2_1, and 44 for buf_8). Each coordinate u becomes z = Φ⁻¹(u), and the shift of a transistor is σ·(k/q_N)·z with q_N = Φ⁻¹(1 − 1/(2N)). The worst of N Gaussian draws lies about q_N out along any direction, so the scale takes the set out to about kσ at a level of k sigma (2.886 for N = 256, 3.67 for N = 4096). A positive shift makes either device weaker: the solver takes V_GS − ΔV_T for the NMOS and V_SG − ΔV_T for the PMOS, and the ngspice netlist places a source of ΔV_T in series with each gate, pointing so that it subtracts from the gate drive of either kind. Parallel fingers (inv_2 has two of each kind, buf_8 three in its first stage and eight in its second) are separate transistors with their own draws. tests/test_two_stage_cells.py shifts single fingers of buf_8 by 150 mV on both engines, and they move VM by +7.1 mV (one of the three first-stage nfets), +72.9 mV (all three), −7.0 mV (one first-stage pfet) and −0.25 mV (one output nfet), with the engines within 0.1 µV of each other. Without a level the shifts are plain Gaussian draws, which the per-sample distributions and the comparison of schemes use.
 
 The reach of a set is reported along the direction in which Vmin grows fastest, the gradient of a least-squares plane of per-sample Vmin over z. A loop's Vmin does not change when its two instances are exchanged, and it grows with their difference in either direction, so a plane over the raw coordinates follows only the part where both instances lean the same way. Each pair is therefore folded first: where the right lobe of the limiting arc state is the smaller at the sample's own Vmin, the coordinates of the two instances are exchanged, so that the same lobe limits every sample. The reach of the sample of highest Vmin and that of the farthest sample are given in σ along the gradient of the plane over the folded pairs, together with the share of the variance of Vmin that it explains.
 
@@ -67,7 +67,7 @@ The SNM of a sample at a supply is the least over the cell's arc states of the s
      - 40 points, 8 below, 23 across and 8 above the transition window
      - one sample at a time in each load, worst first by the solver's SNM at that supply
 
-The ngspice test keeps its loads open for the whole search (cavmin/spice/failure.sp), each driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. In a probe of the design review, the window spanned 22 to 45 % of VDD at the Vmin of the six worst inv_2 samples, and the 40-point SNM at each sample's Vmin lay within 0.09 mV of a 401-point ngspice sweep, and a guide deliberately wrong by 50 to 200 mV on every nfet moved it by no more than 0.4 mV. The guide sets only the order and the points, and a supply passes only when every sample passes, so it cannot hide a failing sample.
+The ngspice test keeps its loads open for the whole search (cavmin/spice/failure.sp), each driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Like the transfer decks of doc/solver.rst, these loads run without ngspice's HSPICE compatibility and at reltol 1e-4, which takes about a seventh of the Newton iterations and lies within about 15 µV of the converged curve. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. In a probe of the design review, the window spanned 22 to 45 % of VDD at the Vmin of the six worst inv_2 samples, and the 40-point SNM at each sample's Vmin lay within 0.09 mV of a 401-point ngspice sweep, and a guide deliberately wrong by 50 to 200 mV on every nfet moved it by no more than 0.4 mV. The guide sets only the order and the points, and a supply passes only when every sample passes, so it cannot hide a failing sample.
 
 Agreement
 ---------
