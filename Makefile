@@ -80,7 +80,7 @@ pytest: $(VENV)/ready
 report: $(VENV)/ready
 	$(CAVMIN) dcreport
 	for temp in 15 100; do $(CAVMIN) dcreport --temp $$temp --sample-set temperature || exit 1; done
-	$(CAVMIN) tablereport --temp 15 50 100
+	$(CAVMIN) tablereport --temp 15 25 50 100
 	$(CAVMIN) vminreport
 	$(CAVMIN) vminreport --temp 100 --without-schemes
 	$(CAVMIN) transientreport

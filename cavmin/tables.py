@@ -34,7 +34,9 @@ def axis(*segments):
     return np.array(points)
 
 
-VGS = axis((-0.40, 2.10, 0.01))
+# the gate axis starts 0.2 V below the plan's -0.40 V, because the transient of xnor2_1 at 1.80 V takes an nfet of its
+# stack, whose source lags high while its gate ramps down, to -0.4004 V
+VGS = axis((-0.60, 2.10, 0.01))
 VDS = axis((0.0, 0.20, 0.002), (0.20, 1.90, 0.01))
 # 50 mV over the whole V_BS range, because 100 mV planes beyond −0.30 V put the PMOS current 1.25 % off between them;
 # the planes run on into forward bias, 25 mV apart as the current bends more there, because a transient pushes a node

@@ -67,7 +67,7 @@ The SNM of a sample at a supply is the least over the cell's arc states of the s
      - 40 points, 8 below, 23 across and 8 above the transition window
      - one sample at a time in each load, worst first by the solver's SNM at that supply
 
-The ngspice test keeps its loads open for the whole search (cavmin/spice/failure.sp), each driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Like the transfer decks of doc/solver.rst, these loads run without ngspice's HSPICE compatibility and at reltol 1e-4, which takes about a seventh of the Newton iterations and lies within about 15 µV of the converged curve. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. In a probe of the design review, the window spanned 22 to 45 % of VDD at the Vmin of the six worst inv_2 samples, and the 40-point SNM at each sample's Vmin lay within 0.09 mV of a 401-point ngspice sweep, and a guide deliberately wrong by 50 to 200 mV on every nfet moved it by no more than 0.4 mV. The guide sets only the order and the points, and a supply passes only when every sample passes, so it cannot hide a failing sample.
+The ngspice test keeps its loads open for the whole search (cavmin/spice/failure.sp), each driven through ngspice's pipe: each batch of commands changes the supply, the side inputs, the gate sources and the window by ``alter``, sweeps, and writes each curve as a binary raw file. An error line in a batch's log raises. Like the transfer decks of doc/solver.rst, these loads run without ngspice's HSPICE compatibility and at reltol 1e-4, which takes about a seventh of the Newton iterations and holds a node to about a ten-thousandth of the supply. Every input pin is a behavioural source that either follows the swept input or holds its side level, so every arc state shares the load. The sweep variable runs from 0 to 1 in 39 equal steps, and the input follows it in three straight segments whose inner ends are the transition window: the input range over which the solver's curve of the same instance moves from 5 % to 95 % of its swing, one solver step further out, kept 1 % of VDD from either rail. In a probe of the design review, the window spanned 22 to 45 % of VDD at the Vmin of the six worst inv_2 samples, and the 40-point SNM at each sample's Vmin lay within 0.09 mV of a 401-point ngspice sweep, and a guide deliberately wrong by 50 to 200 mV on every nfet moved it by no more than 0.4 mV. The guide sets only the order and the points, and a supply passes only when every sample passes, so it cannot hide a failing sample.
 
 Agreement
 ---------

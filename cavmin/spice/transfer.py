@@ -13,8 +13,8 @@ SWEEP = "v(v-sweep)"
 GRID = 1e-9
 # ngspice's HSPICE compatibility takes about 30 Newton iterations a point of a cell's dc sweep against about 4 without
 # it, and at its default reltol it left a point of a2bb2oi_1 0.13 mV from the converged curve. The kit's tt models read
-# the same without it, so transfer curves are swept without it at this reltol, within about 15 uV of the converged
-# curve. A reltol of 1e-5 or below drove points of xnor2_1 into ngspice's transient operating point.
+# the same without it, so transfer curves are swept without it at this reltol, which holds a node to about a ten
+# thousandth of the supply. A reltol of 1e-5 or below drove points of xnor2_1 into ngspice's transient operating point.
 RELTOL = 1e-4
 
 
