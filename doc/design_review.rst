@@ -616,8 +616,8 @@ Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now 
    * - 9.4
      - Every ngspice run used the HSPICE compatibility of the kit's recommended .spiceinit, under which a point of a cell's dc sweep took 27 to 39 Newton iterations against about 4 without it. At its default reltol it also left a point of a2bb2oi_1 (B1 with A1_N = 0, A2_N = 0 and B2 = 1, sample 1 of the 3σ set of 64 at 0.26 V) 0.13 mV from the curve converged at reltol 1e-5. The Vmin reference and the DC agreement spent most of their time there, and the benchmark's ngspice was not in its best form.
      - medium
-     - Fixed: the transfer and Vmin decks run without it at reltol 1e-4, which holds a node to about a ten-thousandth of the supply (13 µV from the converged curve in the test's case at 0.26 V). The kit's tt models read the same without it (curves converged in both modes agree within 0.1 µV). A reltol of 1e-5 or 1e-6 drove points of xnor2_1 into ngspice's transient operating point. An evaluation of the Vmin search costs about four times less (nor3_1 211 against 56 ms, a2bb2oi_1 1375 against 364 ms in a probe of this work at reltol 1e-6, whose iterations differ from 1e-4 by a tenth), and the benchmark takes the same form, so its ratios against ngspice fall.
-     - tests/test_transfer.py (the converged curve); doc/results/benchmark.csv
+     - Fixed: the transfer and Vmin decks run without it at reltol 1e-4, which holds a node to about a ten-thousandth of the supply (13 µV from the converged curve in the test's case at 0.26 V). The kit's tt models read the same without it (curves converged in both modes agree within 0.1 µV). A reltol of 1e-5 or 1e-6 drove points of xnor2_1 into ngspice's transient operating point. An evaluation of the Vmin search costs about four times less (nor3_1 211 against 56 ms, a2bb2oi_1 1375 against 364 ms in a probe of this work at reltol 1e-6, whose iterations differ from 1e-4 by a tenth), The transient comparison's ramps run without it too, as it gave the same waveforms to nine digits over inv_2's 128 benchmark ramps in a sixth more time. The benchmark takes the same form, so its ratios against ngspice fall.
+     - tests/test_transfer.py (the converged curve), tests/test_ramps.py (a ramp in both modes); doc/results/benchmark.csv
    * - 9.5
      - The DC agreement ran every temperature's sweeps in the same folders, so a run at 15 °C beside one at 25 °C read the other's curves and stopped on a missing raw file.
      - low

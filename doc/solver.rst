@@ -589,7 +589,7 @@ A node held at the iterate limit has not found its solution, so its step is cut.
 The ngspice path
 ~~~~~~~~~~~~~~~~
 
-cavmin/spice/ramps.py runs the same transients on the flat netlist of the DC path, each gate behind its shift source (cavmin/spice/ramps.sp). One ngspice load runs every case of an arc state, and the supply, the side inputs, the shift sources, the load and the input's PWL are changed by ``alter`` between transients. Every transient starts from its own operating point (no ``uic``). The ramp is cut into 20 equal PWL pieces as in the characterisation, with ``.option method=gear reltol=1e-4``. Each case runs to 1.5 times the solver's settling time from the ramp start, in steps of 1/400 of that time but no longer than 1/50 of the solver's output slew, and must end within 1 % of VDD of the solver's final value. The second limit is there for a fast output edge under a slow input. a2bb2oi_1 from A1_N at 1.80 V with a 40 ns input switches its output in 0.37 ns, and ngspice in steps of 1/400 of the run gave a slew of 0.386 ns, 5.0 % above the solver's 0.366 ns, against 0.367 ns in steps ten times finer. With the limit it gives 0.3666 ns.
+cavmin/spice/ramps.py runs the same transients on the flat netlist of the DC path, each gate behind its shift source (cavmin/spice/ramps.sp). One ngspice load runs every case of an arc state, and the supply, the side inputs, the shift sources, the load and the input's PWL are changed by ``alter`` between transients. Every transient starts from its own operating point (no ``uic``). The ramp is cut into 20 equal PWL pieces as in the characterisation, with ``.option method=gear reltol=1e-4``, and the loads run without ngspice's HSPICE compatibility, like the transfer curves. Over the 128 ramps of inv_2's benchmark it gave the same waveforms to nine digits in a sixth more CPU time, and tests/test_ramps.py holds a ramp of inv_2 to the compatible one within 1e-6. Each case runs to 1.5 times the solver's settling time from the ramp start, in steps of 1/400 of that time but no longer than 1/50 of the solver's output slew, and must end within 1 % of VDD of the solver's final value. The second limit is there for a fast output edge under a slow input. a2bb2oi_1 from A1_N at 1.80 V with a 40 ns input switches its output in 0.37 ns, and ngspice in steps of 1/400 of the run gave a slew of 0.386 ns, 5.0 % above the solver's 0.366 ns, against 0.367 ns in steps ten times finer. With the limit it gives 0.3666 ns.
 
 Agreement with ngspice
 ~~~~~~~~~~~~~~~~~~~~~~

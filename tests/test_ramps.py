@@ -171,3 +171,15 @@ def test_a_positive_nmos_shift_slows_the_falling_output(shifted):
     _, (base, weaker, stronger), _ = shifted
     assert weaker > 1.02 * base
     assert stronger < base / 1.02
+
+
+def test_ramps_run_without_compatibility_and_keep_its_waveforms(tmp_path):
+    # ngspice's HSPICE compatibility costs time on these decks and must not change a waveform
+    (plain,) = ramps.run("inv_2", state_of("inv_2"), [GOOD], tmp_path / "plain")
+    assert "ngbehavior" not in (tmp_path / "plain" / "part0" / ".spiceinit").read_text()
+    deck = (tmp_path / "plain" / "part0" / "deck.sp").read_text()
+    runner.run_one(runner.Run(tmp_path / "compatible", deck, ("case0.txt",), compatible=True))
+    assert "ngbehavior=hsa" in (tmp_path / "compatible" / ".spiceinit").read_text()
+    compatible = ramps.read(tmp_path / "compatible" / "case0.txt", GOOD)
+    for mine, theirs in zip(plain, compatible):
+        np.testing.assert_allclose(mine, theirs, rtol=1e-6, atol=1e-12)

@@ -127,6 +127,8 @@ def run(cell, state, ramps, folder, process="tt", temp=25.0, gmin=kit.GMIN):
     folder = Path(folder)
     models, _ = kit.model_deck(process, folder / "models")
 
+    # ngspice's HSPICE compatibility gave the same waveforms to nine digits over the 128 ramps of inv_2's benchmark in
+    # a sixth more CPU time, so the ramps run without it, as the transfer curves do
     files = runner.run_in_parts(len(ramps), folder, lambda part: deck(subcircuit, state, [ramps[at] for at in part], models, temp, gmin),
-                                lambda at: f"case{at}.txt")
+                                lambda at: f"case{at}.txt", compatible=False)
     return [read(path, ramp) for path, ramp in zip(files, ramps)]

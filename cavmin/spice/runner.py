@@ -180,9 +180,9 @@ def planned(count, folder, deck, name, compatible=True):
     return runs, files
 
 
-def run_in_parts(count, folder, deck, name):
+def run_in_parts(count, folder, deck, name, compatible=True):
     """The file of each of count cases, in case order, from one ngspice load per worker under folder/part<K>."""
-    runs, files = planned(count, folder, deck, name)
+    runs, files = planned(count, folder, deck, name, compatible)
     run_all(runs)
     return files
 
