@@ -9,10 +9,10 @@ UNCHARACTERISED := a2bb2oi_1 mux2i_1 xnor2_1 buf_8
 # make test runs the cells built after inv_2 and nor3_1 on the reduced sample of CI
 REDUCED := $(if $(filter reduced,$(SAMPLE)),--reduced $(UNCHARACTERISED))
 # the study's temperatures besides 25 C: make all tabulates all three and runs the DC agreement of every cell at 15 and
-# 100 C; make test tabulates 100 C alone, for the Vmin of inv_2 there on the reduced sample
+# 100 C; make test tabulates 100 C alone, for the Vmin of inv_2 there over 64 pairs, every one of them in the reference
 OTHER_TEMPS := $(if $(filter reduced,$(SAMPLE)),100,15 50 100)
 AGREEMENT_TEMPS := $(if $(filter reduced,$(SAMPLE)),,15 100)
-HOT_REDUCED := $(if $(filter reduced,$(SAMPLE)),--reduced inv_2)
+HOT_COUNT := $(if $(filter reduced,$(SAMPLE)),--count 64)
 CORNERS := ntv ss_n40C_1v28
 CAVMIN := $(PY) -m cavmin --build $(BUILD)
 
@@ -54,7 +54,7 @@ transient: $(VENV)/ready
 # reference set
 vmin: $(VENV)/ready
 	$(CAVMIN) vmin $(SOLVER_CELLS) $(REDUCED)
-	$(CAVMIN) vmin --temp 100 inv_2 $(HOT_REDUCED)
+	$(CAVMIN) vmin --temp 100 inv_2 $(HOT_COUNT)
 
 # per-sample Vmin of the plain Sobol set against the kit's own draws
 schemes: $(VENV)/ready

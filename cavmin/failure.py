@@ -18,6 +18,10 @@ SEGMENTS = (8, 23, 8)
 SWING = 0.05
 # the window keeps this share of VDD from either rail, so that every segment holds rising points
 RAIL = 0.01
+# a curve whose guide runs back against its swing by more than BUMP is swept at FINE times the points, because a bump
+# of a few mV falls between the points of the plain sweep and its loop reads several mV too large
+BUMP = 1e-4
+FINE = 4
 
 
 @dataclass(frozen=True)
@@ -144,10 +148,18 @@ def least_margins(states, curves, count):
 
 
 
+def bumped(y):
+    """True where a curve runs back against its swing, from either end to the other, by more than BUMP."""
+    y = np.asarray(y, float)
+    toward = (y - y[0]) * np.sign(y[-1] - y[0])
+    return bool(np.max(np.maximum.accumulate(toward) - toward) > BUMP)
+
+
 def window(x, y, vdd):
     """(low, high) input ends of the transition: the outermost inputs at which y has moved more than SWING of its swing
-    from either end, or the ends of its largest step where no sample lies between, taken one solver step further out
-    and kept RAIL·VDD from both rails."""
+    from either end, or the ends of its largest step where no sample lies between, widened over any fold (a stretch
+    where y runs back against its swing faster than the input), taken one solver step further out and kept RAIL·VDD
+    from both rails."""
     x, y = np.asarray(x, float), np.asarray(y, float)
     swing = y[-1] - y[0]
     if swing == 0:
@@ -159,6 +171,10 @@ def window(x, y, vdd):
     else:
         first = int(np.argmax(np.abs(np.diff(progress))))
         last = first + 1
+    # a fold left outside the dense points would be skipped and read as a larger lobe
+    folds = np.flatnonzero(np.diff(y) * np.sign(swing) < -np.diff(x))
+    if len(folds):
+        first, last = min(first, folds[0]), max(last, folds[-1] + 1)
     step = vdd / (len(x) - 1)
     low = min(max(x[first] - step, RAIL * vdd), (1 - 3 * RAIL) * vdd)
     high = max(min(x[last] + step, (1 - RAIL) * vdd), low + 2 * RAIL * vdd)
@@ -185,8 +201,8 @@ class NgspiceTest(FailureTest):
 
     Samples are taken one at a time, worst first by the guide's SNM at the supply, so that a failing supply usually
     stops at its first sample. With more than one load, run() evaluates as many samples at once as there are loads and
-    still names the first failing sample in that order. Each curve has sum(SEGMENTS) + 1 points, densest across the
-    window that the guide's curve of the same instance gives."""
+    still names the first failing sample in that order. Each curve has sum(SEGMENTS) + 1 points, FINE times as many
+    where the guide's curve of the same instance has a bump, densest across the window that the guide's curve gives."""
 
     chunk = 1
 
@@ -260,8 +276,8 @@ class NgspiceTest(FailureTest):
                  for found in guides]
         return np.argsort(least, kind="stable")
 
-    def sweep(self, state, vdd, shifts, ends, name):
-        """Commands of one curve of state at vdd, written to name.raw."""
+    def sweep(self, state, vdd, shifts, ends, name, fine=1):
+        """Commands of one curve of state at vdd in fine·sum(SEGMENTS) + 1 points, written to name.raw."""
         levels = dict(state.side)
         lines = [f"alter vsupply dc={vdd!r}", f"alter vlow dc={ends[0]!r}", f"alter vhigh dc={ends[1]!r}"]
         for pin in self.subcircuit.inputs:
@@ -269,7 +285,7 @@ class NgspiceTest(FailureTest):
             lines += [f"alter vsel_{pin.lower()} dc={1.0 if swept else 0.0!r}",
                       f"alter vhold_{pin.lower()} dc={0.0 if swept else float(vdd * levels[pin])!r}"]
         lines += [f"alter vshift_{device} dc={float(shift)!r}" for device, shift in zip(self.names, shifts)]
-        step = 1 / sum(SEGMENTS)
+        step = 1 / (fine * sum(SEGMENTS))
         lines += [f"dc vs 0 {1 + step / 2!r} {step!r}",
                   f"write {name}.raw v({transfer.node(state.pin)}) v({transfer.node(state.output)})", "destroy all"]
         return lines
@@ -295,22 +311,27 @@ class NgspiceTest(FailureTest):
 
     def measured(self, session, vdd, sample, guides):
         """The least SNM over the arc states of one sample at vdd, from one batch of sweeps in session."""
+        return margins.least(self.state_margins(session, vdd, sample, guides))[1]
+
+    def state_margins(self, session, vdd, sample, guides):
+        """{state: SNM} of one sample at vdd, from one batch of sweeps in session."""
         commands, names = [], []
         for number, state in enumerate(self.states):
             x, y = guides[state]
             for instance in range(2):
                 name = f"curve{number}_{instance}"
-                commands += self.sweep(state, vdd, self.pairs[sample, instance], window(x[instance], y[instance], vdd), name)
-                names.append((state, name))
+                fine = FINE if bumped(y[instance]) else 1
+                commands += self.sweep(state, vdd, self.pairs[sample, instance], window(x[instance], y[instance], vdd), name, fine)
+                names.append((state, name, fine))
         session.send(commands)
         found = {}
-        for state, name in names:
+        for state, name, fine in names:
             path = session.folder / f"{name}.raw"
             values = transfer.read_raw(path, ("v(v-sweep)", f"v({transfer.node(state.pin)})", f"v({transfer.node(state.output)})"),
-                                       sum(SEGMENTS) + 1)
+                                       fine * sum(SEGMENTS) + 1)
             path.unlink()
             found.setdefault(state, []).append(values[1:])
-        return margins.least({state: margins.snm(*found[state][0], *found[state][1], state.inverting) for state in self.states})[1]
+        return {state: margins.snm(*found[state][0], *found[state][1], state.inverting) for state in self.states}
 
 
 def pick(pair):

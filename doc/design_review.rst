@@ -629,7 +629,12 @@ Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now 
      - None: the plan fits A_VT at 25 °C alone, and doc/vmin.rst says that every temperature takes that fit.
      - doc/vmin.rst
    * - 9.7
-     - The pfet_01v8_hvt table at 100 °C comes to 0.948 of its current bound at V_GS = −0.35 V and V_DS = 1.46 V, where the channel is off and its current lies just above the 1 fA at which the relative bound starts.
+     - The pfet_01v8_hvt table at 100 °C came to 0.948 of its current bound at V_GS = −0.35 V and V_DS = 1.46 V (check at dc8b2ad), where the channel is off and its current lies just above the 1 fA at which the relative bound starts.
      - low
-     - None: every point passes, and the figure is named beside the table's accuracy.
+     - None: every point passed. The biases moved with the gate axis of row 9.8, and the largest share at 100 °C is now 0.331.
      - doc/solver.rst (Accuracy); doc/results/table_accuracy_tt_100.csv
+   * - 9.8
+     - The plan's gate axis from −0.40 V did not hold the transient of xnor2_1 at 1.80 V, in which the source of an nfet of its stack lags high while its gate ramps down: the lookup reached V_GS = −0.4004 V with a +2σ shift and stopped the full transient comparison. The DC searches never left the axis, and the reduced sample of CI at 0.70 V did not reach it.
+     - high
+     - Fixed: the gate axis starts at −0.60 V (271 points instead of 251), so every table was made again at every temperature.
+     - the transient comparison of xnor2_1 in ``make all``; tests/test_tables.py (the axes)

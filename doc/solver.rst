@@ -32,9 +32,9 @@ Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``d
      - Step
      - Points
    * - V_GS
-     - −0.40 V to 2.10 V
+     - −0.60 V to 2.10 V
      - 10 mV
-     - 251
+     - 271
    * - V_DS
      - 0 to 0.20 V, then to 1.90 V
      - 2 mV, then 10 mV
@@ -47,6 +47,8 @@ Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``d
      - −3.70 V to +0.40 V
      - 2 mV
      - 2051
+
+The gate axis starts 0.2 V below the plan's −0.40 V. In the transient of xnor2_1 at 1.80 V the source of an nfet in its stack lags high while the gate ramps down, and took the lookup to V_GS = −0.4004 V (with a +2σ shift, V_DS = 0.57 V and V_BS = −1.23 V), past the plan's axis.
 
 The table holds the channel current (the BSIM4 instance's ``id``), the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. These are the channel's own charges, because a DC sweep leaves BSIM4's overlap and junction charges out (see below). A further gate sweep at V_DS = 10 µV on each V_BS plane fills the V_DS = 0 line (see below). The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. The hash covers the deck and every model file that it reaches through nested ``.include`` lines (118 files for tt). A table whose hash, gmin, grid or ngspice version differs from the current ones is made again, and a table filed under another device, process or temperature is refused. A table loaded for one temperature that was built at another fails with both temperatures named. The sweeps take about 100 s of CPU a device and temperature, and ``python -m cavmin tables --temp 15 25 50 100`` runs every device and temperature in the worker pool.
 
@@ -87,31 +89,7 @@ Each is the charge that flowed into the terminal less the table's own channel ch
 Accuracy
 ~~~~~~~~
 
-``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases with V_BS at or below zero drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V, and at 40 more under forward body bias drawn with a second seed. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. Under forward body bias ngspice's junction current grows with the channel current (at V_BS = +0.31 V it lies 64 % above the table's with 123 µA in the channel, and equal to it with the channel off), which a table in V_BD alone cannot follow. There the junction current is held to 1 % of itself or to 1e-6 of the channel current, whichever is larger, which holds a node's current to within a millionth. The figures below are shares of the bound over all 240 points, from ``.ci/run`` at commit b65d014 (doc/results/table_accuracy_tt_25.csv). Over the 200 reverse points they are the same as at commit aa18f51, before the forward planes, except the nfet current, which reaches 0.197 at a forward point.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - Current
-     - Current below 50 mV
-     - Junction
-     - Charge
-     - Least dI/dV_DS (S)
-   * - nfet_01v8
-     - 0.197
-     - 0.120
-     - 0.354
-     - 0.030
-     - 6.1e-23
-   * - pfet_01v8_hvt
-     - 0.438
-     - 0.095
-     - 0.315
-     - 0.053
-     - 1.4e-25
-
-The tables of 15, 50 and 100 °C are checked in the same way, at the same biases, each against ngspice at its own temperature. ``python -m cavmin tablecheck --temp 15 25 50 100`` runs the eight checks in the worker pool. Every point of every table passes. The figures below come from that command in a clean clone at commit dc8b2ad (doc/results/table_accuracy_tt_T.csv), and those of 25 °C are the same as above. The pfet_01v8_hvt at 100 °C comes closest to its bound, at 0.948 of it, at V_GS = −0.35 V and V_DS = 1.46 V, where the channel is off and its current lies a few fA above the 1 fA at which the relative bound starts.
+``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases with V_BS at or below zero drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V, and at 40 more under forward body bias drawn with a second seed. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. Under forward body bias ngspice's junction current grows with the channel current (at V_BS = +0.31 V it lies 64 % above the table's with 123 µA in the channel, and equal to it with the channel off), which a table in V_BD alone cannot follow. There the junction current is held to 1 % of itself or to 1e-6 of the channel current, whichever is larger, which holds a node's current to within a millionth. The tables of 15, 50 and 100 °C are checked in the same way, at the same biases, each against ngspice at its own temperature, and ``python -m cavmin tablecheck --temp 15 25 50 100`` runs the eight checks in the worker pool. Every point of every table passes. The figures below are shares of the bound over all 240 points, from that command in a clean clone at commit b4e4ecc, which widened the gate axis (doc/results/table_accuracy_tt_T.csv). The biases are drawn over the axes, so they moved with the gate axis, and the largest shares with them. With the plan's axis from −0.40 V the same check at dc8b2ad had the pfet_01v8_hvt at 100 °C at 0.948 of its current bound, at V_GS = −0.35 V and V_DS = 1.46 V, where the channel is off and its current lies just above the 1 fA at which the relative bound starts.
 
 .. list-table::
    :header-rows: 1
@@ -125,46 +103,60 @@ The tables of 15, 50 and 100 °C are checked in the same way, at the same biases
      - Least dI/dV_DS (S)
    * - nfet_01v8
      - 15
-     - 0.415
-     - 0.145
-     - 0.359
-     - 0.030
-     - 1.4e-23
+     - 0.419
+     - 0.228
+     - 0.358
+     - 0.068
+     - 2.3e-26
+   * - nfet_01v8
+     - 25
+     - 0.381
+     - 0.165
+     - 0.352
+     - 0.065
+     - 1.3e-25
    * - nfet_01v8
      - 50
-     - 0.239
-     - 0.179
-     - 0.340
-     - 0.028
-     - 1.7e-21
+     - 0.517
+     - 0.127
+     - 0.339
+     - 0.060
+     - 5.7e-24
    * - nfet_01v8
      - 100
-     - 0.519
-     - 0.092
-     - 0.315
-     - 0.025
-     - 3.3e-19
+     - 0.331
+     - 0.137
+     - 0.314
+     - 0.050
+     - 2.4e-21
    * - pfet_01v8_hvt
      - 15
-     - 0.368
-     - 0.102
-     - 0.312
-     - 0.058
-     - 1.9e-26
+     - 0.475
+     - 0.159
+     - 0.311
+     - 0.184
+     - 1.7e-29
+   * - pfet_01v8_hvt
+     - 25
+     - 0.143
+     - 0.137
+     - 0.313
+     - 0.158
+     - 1.9e-28
    * - pfet_01v8_hvt
      - 50
-     - 0.265
-     - 0.130
-     - 0.322
-     - 0.043
-     - 1.3e-23
+     - 0.466
+     - 0.117
+     - 0.320
+     - 0.113
+     - 2.8e-26
    * - pfet_01v8_hvt
      - 100
-     - 0.948
-     - 0.073
-     - 0.335
-     - 0.029
-     - 1.6e-20
+     - 0.248
+     - 0.135
+     - 0.332
+     - 0.065
+     - 8.0e-23
 
 tests/test_tables.py checks the interpolation off the grid in each axis and in the last interval on a table whose corner values all differ, a lookup just past each end of each axis, a table loaded for another temperature than its own in both orders, and one operating point of each device against the real tables. tests/test_table_check.py checks the bounds just inside and just past each limit.
 

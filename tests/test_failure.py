@@ -227,6 +227,23 @@ def test_the_window_of_a_single_step_stays_open():
     assert failure.window(x, np.where(x < 0.495, 1.0, 0.0), 1.0) == pytest.approx((0.48, 0.51), abs=1e-12)
 
 
+@pytest.mark.parametrize("bump, high", [(0.02, 0.62), (0.009, 0.50)])
+def test_the_window_covers_a_fold_past_the_transition(bump, high):
+    # the falling curve rises again by bump over the step from 0.60 to 0.61: past the step itself it folds
+    x = np.linspace(0.0, 1.0, 101)
+    y = np.clip(1.0 - (x - 0.4) * 10, 0.0, 1.0)
+    y[61] = bump
+    assert failure.window(x, y, 1.0) == pytest.approx((0.40, high), abs=1e-9)
+
+
+def test_the_window_covers_a_fold_ahead_of_a_rising_transition():
+    # the rising curve falls by 0.03 over the step from 0.31 to 0.32, against its swing and faster than the input
+    x = np.linspace(0.0, 1.0, 101)
+    y = np.clip((x - 0.603) * 5, 0.0, 1.0)
+    y[31] = 0.03
+    assert failure.window(x, y, 1.0) == pytest.approx((0.30, 0.80), abs=1e-9)
+
+
 def test_exchanging_the_instances_flips_the_limiting_side(device_tables):
     shifts = pairs("inv_2", pick=slice(0, 6))
     swapped = shifts[:, ::-1, :]
@@ -267,3 +284,16 @@ def test_a_state_taken_in_the_wrong_sense_gives_another_margin():
     following, wrong = ArcState("A1_N", "Y", "positive_unate", ()), ArcState("A1_N", "Y", "negative_unate", ())
     assert failure.least_margins([following], {following: (x, y)}, 1) == pytest.approx([0.01], abs=1e-12)
     assert failure.least_margins([wrong], {wrong: (x, y)}, 1) == pytest.approx([-0.70], abs=1e-12)
+
+
+@pytest.mark.parametrize("rise, found", [(0.9e-4, False), (1.1e-4, True)])
+def test_a_bump_is_a_run_back_past_its_limit(rise, found):
+    y = np.array([0.2, 0.15, 0.05, 0.05 + rise, 0.02, 0.0])
+    assert failure.bumped(y) is found
+    assert failure.bumped(y[::-1]) is found
+    assert failure.bumped(0.2 - y) is found
+
+
+def test_a_monotone_curve_has_no_bump():
+    assert not failure.bumped(np.linspace(0.2, 0.0, 101))
+    assert not failure.bumped(np.linspace(0.0, 0.2, 101))

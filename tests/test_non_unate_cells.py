@@ -61,3 +61,20 @@ def test_xnor2_1_states_of_both_senses_near_vmin_on_both_engines(device_tables, 
         assert abs(margins.snm(x[0], y[0], x[0], y[0], not inverting) - right) > 0.020
         found.append(right)
     assert found[0] == pytest.approx(found[1], abs=0.5e-3)
+
+
+def test_the_vmin_search_reads_a_folded_loop_as_a_dense_sweep_does(device_tables, tmp_path):
+    # pair 168 of the 3 sigma set of 256 at 0.20 V has a bump of a few mV in one curve of mux2i_1's S state; at 40
+    # points a sweep read that loop 10.67 mV, and the search sweeps a curve whose guide has a bump at four times the points
+    from cavmin.failure import NgspiceTest, SolverTest
+
+    state = state_of("mux2i_1", "S", "A0=0 A1=1")
+    devices = kit.read_cell("mux2i_1").devices
+    pair = mismatch.sobol(devices, mismatch.avt("build"), 256, 3.0)[[168]]
+    with NgspiceTest("mux2i_1", SolverTest("mux2i_1", device_tables, pair), tmp_path / "search") as test:
+        guides = test.guided(np.array([0.20]), np.array([0]))[0]
+        searched = test.state_margins(test.session, 0.20, 0, guides)[state]
+    cases = [(0.20, {device.name: float(shift) for device, shift in zip(devices, pair[0, instance])}) for instance in range(2)]
+    x, y = transfer.curves("mux2i_1", state, cases, tmp_path / "dense", points=801)
+    assert np.diff(y[0]).max() > 0 or np.diff(y[1]).max() > 0
+    assert searched == pytest.approx(margins.snm(x[0], y[0], x[1], y[1], True), abs=0.5e-3)

@@ -233,11 +233,11 @@ def test_the_reduced_sample_takes_three_supplies_and_the_first_two_pairs():
     assert {case[1] for case in found} == {0, 1, 2}
 
 
-def test_the_temperature_sample_takes_two_supplies_and_every_pair():
+def test_the_temperature_sample_takes_three_supplies_and_every_pair():
     found = solver_check.cases("inv_2", AVTS, "temperature")
     pairs = solver_check.fixed_samples("inv_2", AVTS)
-    assert len(found) == 2 * (1 + 2 * 8)
-    assert [case[0] for case in found[::17]] == [0.20, 0.70]
+    assert len(found) == 3 * (1 + 2 * 8)
+    assert [case[0] for case in found[::17]] == [0.15, 0.20, 0.70]
     for vdd, sample, instance, shifts in found:
         assert np.array_equal(shifts, pairs[sample - 1, instance - 1] if sample else np.zeros(4))
     assert {case[1] for case in found} == set(range(9))

@@ -14,8 +14,9 @@ SAMPLES = 8
 # the reduced sample of CI for the cells built after inv_2 and nor3_1: three supplies and the first two fixed pairs
 REDUCED_SUPPLIES = (0.20, 0.40, 0.70)
 REDUCED_SAMPLES = 2
-# the sample of the study's other temperatures: two supplies and every fixed pair
-TEMPERATURE_SUPPLIES = (0.20, 0.70)
+# the sample of the study's other temperatures: three supplies and every fixed pair; 0.15 V lies near the 3 sigma Vmin of
+# inv_2 at 100 C (138 mV)
+TEMPERATURE_SUPPLIES = (0.15, 0.20, 0.70)
 # supplies and fixed pairs of each sample set
 SAMPLE_SETS = {"full": (SUPPLIES, SAMPLES), "reduced": (REDUCED_SUPPLIES, REDUCED_SAMPLES),
                "temperature": (TEMPERATURE_SUPPLIES, SAMPLES)}
