@@ -587,7 +587,7 @@ Bringing a2bb2oi_1 and buf_8 onto the solver changed the plan in three places: a
 Review of the non-unate cells and the other temperatures
 --------------------------------------------------------
 
-Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now reads folded curves, and the ngspice settings of the transfer and Vmin decks. The device tables gained 15, 50 and 100 °C, the DC agreement a sample of two supplies for the other temperatures, and CI the tables and Vmin of inv_2 at 100 °C. Rows 9.1 to 9.8 were found while building.
+Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now reads folded curves, and the ngspice settings of the transfer and Vmin decks. The device tables gained 15, 50 and 100 °C, the DC agreement a sample of two supplies for the other temperatures, and CI the tables and Vmin of inv_2 at 100 °C. Rows 9.1 to 9.8 were found while building. A reviewer given only the requirements, the plan, doc/solver.rst, doc/vmin.rst, doc/ci.rst and the README worked cases through the change at commits 412be7c to faa3989, with short solver and ngspice runs, and reported rows 9.9 to 9.16.
 
 .. list-table::
    :header-rows: 1
@@ -616,7 +616,7 @@ Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now 
    * - 9.4
      - Every ngspice run used the HSPICE compatibility of the kit's recommended .spiceinit, under which a point of a cell's dc sweep took 27 to 39 Newton iterations against about 4 without it. At its default reltol it also left a point of a2bb2oi_1 (B1 with A1_N = 0, A2_N = 0 and B2 = 1, sample 1 of the 3σ set of 64 at 0.26 V) 0.13 mV from the curve converged at reltol 1e-5. The Vmin reference and the DC agreement spent most of their time there, and the benchmark's ngspice was not in its best form.
      - medium
-     - Fixed: the transfer and Vmin decks run without it at reltol 1e-4, which holds a node to about a ten-thousandth of the supply (13 µV from the converged curve in the test's case at 0.26 V). The kit's tt models read the same without it (curves converged in both modes agree within 0.1 µV). A reltol of 1e-5 or 1e-6 drove points of xnor2_1 into ngspice's transient operating point. An evaluation of the Vmin search costs about four times less (nor3_1 211 against 56 ms, a2bb2oi_1 1375 against 364 ms in a probe of this work at reltol 1e-6, whose iterations differ from 1e-4 by a tenth), The transient comparison's ramps run without it too, as it gave the same waveforms to nine digits over inv_2's 128 benchmark ramps in a sixth more time. The benchmark takes the same form, so its ratios against ngspice fall.
+     - Fixed: the transfer and Vmin decks run without it at reltol 1e-4, which holds a node to about a ten-thousandth of the supply (13 µV from the converged curve in the test's case at 0.26 V). The kit's tt models read the same without it (curves converged in both modes agree within a few µV). A reltol of 1e-5 or 1e-6 drove points of xnor2_1 into ngspice's transient operating point. An evaluation of the Vmin search costs about four times less (nor3_1 211 against 56 ms, a2bb2oi_1 1375 against 364 ms in a probe of this work at reltol 1e-6, whose iterations differ from 1e-4 by a tenth), The transient comparison's ramps run without it too, as it gave the same waveforms to nine digits over inv_2's 128 benchmark ramps in a sixth more time. The benchmark takes the same form, so its ratios against ngspice fall.
      - tests/test_transfer.py (the converged curve), tests/test_ramps.py (a ramp in both modes); doc/results/benchmark.csv
    * - 9.5
      - The DC agreement ran every temperature's sweeps in the same folders, so a run at 15 °C beside one at 25 °C read the other's curves and stopped on a missing raw file.
@@ -634,7 +634,47 @@ Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now 
      - None: every point passed. The biases moved with the gate axis of row 9.8, and the largest share at 100 °C is now 0.331.
      - doc/solver.rst (Accuracy); doc/results/table_accuracy_tt_100.csv
    * - 9.8
-     - The plan's gate axis from −0.40 V did not hold the transient of xnor2_1 at 1.80 V, in which the source of an nfet of its stack lags high while its gate ramps down: the lookup reached V_GS = −0.4004 V with a +2σ shift and stopped the full transient comparison. The DC searches never left the axis, and the reduced sample of CI at 0.70 V did not reach it.
+     - The plan's gate axis from −0.40 V did not hold the transient of xnor2_1 at 1.80 V, in which the source of its output nfet (the node of its two grounded nfets) floats high while the gate falls: the lookup reached V_GS = −0.4004 V with a +2σ shift and stopped the full transient comparison, and −0.609 V on an axis from −0.60 V. The DC searches never left the axis, and the reduced sample of CI at 0.70 V did not reach it.
      - high
-     - Fixed: the gate axis starts at −0.60 V (271 points instead of 251), so every table was made again at every temperature.
+     - Fixed: the gate axis runs down to −1.90 V, below a grounded gate on a source at 1.80 V, in 50 mV steps below −0.40 V (281 points instead of 251), and every table was made again at every temperature.
      - the transient comparison of xnor2_1 in ``make all``; tests/test_tables.py (the axes)
+   * - 9.9
+     - The Vmin search's 40-point ngspice sweeps undersampled a curve with a bump of a few mV: mux2i_1's S state (A0 = 0, A1 = 1) with pair 168 of the 3σ set of 256 at 0.20 V read 10.67 mV against 6.75 mV from a dense sweep, and xnor2_1's B state (A = 0) with pair 95 at 0.15 V read −2.05 against −14.42 mV. The highest failing supply of xnor2_1's pair 211 moved from 0.180 to 0.178 V.
+     - medium
+     - Fixed: a curve whose guide runs back against its swing by more than 0.1 mV is swept at four times the points, and the dense window also covers a fold outside 5 % to 95 % of the swing. The loop of pair 168 now reads 6.70 mV.
+     - tests/test_non_unate_cells.py (pair 168 against an 801-point sweep); tests/test_failure.py (bumps just inside and past 0.1 mV, folds on either side of the window)
+   * - 9.10
+     - A dc sweep can go on along a track a little off after ngspice's gmin or source stepping, which prints no error line: buf_8 at 15 °C and 0.15 V (fixed sample 1, instance 2) lay 0.32 mV off at one point. The compatible sweep at reltol 1e-5 that tests/test_transfer.py takes as its reference lay 3.3 mV off a tight operating point at one point of nor3_1 (C with A = B = 0, 15 °C, 0.30 V, sample 8), where the shipped sweep lay within 0.02 mV.
+     - low
+     - None here: both are far inside the bounds, and the shipped settings were the closer in both cases. The runner does not flag stepping notes, and the test's reference stays a sweep.
+     - the DC agreement at 15 °C in ``make all``
+   * - 9.11
+     - The rule that takes the crossing steeper than 1 as VM also applies where an inverting curve's bump crosses y = x, and then takes the bump: mux2i_1's S state with pair 196 at 0.25 V crosses at 64.82, 72.31 and 91.90 mV, and VM reads 72.31 mV. Where one engine resolves the bump and the other does not, VM jumps by tens of mV.
+     - low
+     - None: such a jump fails the DC agreement loudly rather than passing, no fixed sample of the agreement crosses so, and the Vmin searches do not use VM. doc/solver.rst names the case.
+     - the DC agreement in ``make all``
+   * - 9.12
+     - The reach exchanges a pair's instances where the right lobe of its limiting state is the smaller, which folds an inverting loop. The lobes of a non-inverting loop stay where they are under the exchange (xnor2_1 A with B = 1 at 0.25 V: S1 and S2 of 93.94 and 226.77 mV either way), so the fold does not hold where such a state limits, in a2bb2oi_1, mux2i_1 and xnor2_1.
+     - low
+     - None here: the reach column belongs to the study, and plan:study carries a fit for each limiting state and lobe. doc/vmin.rst says where the fold holds.
+     - doc/vmin.rst (Sobol scheme); plan:study
+   * - 9.13
+     - CI's inv_2 at 100 °C ran ngspice on a reference of 8 of its 64 pairs, so a table error at 100 °C that reordered the samples showed only through the solver's two worst.
+     - low
+     - Fixed: all 64 pairs are the reference there, at about 15 s more CPU.
+     - ``make test`` (``vmin --temp 100 inv_2 --count 64``)
+   * - 9.14
+     - The DC agreement at the other temperatures stopped at 0.20 V, about 60 mV above inv_2's 3σ Vmin at 100 °C (138 mV), so the 5 mV target below 0.5 V was never checked near the failure region there.
+     - low
+     - Fixed: the temperature sample takes 0.15, 0.20 and 0.70 V.
+     - tests/test_solver_check.py (the temperature sample); the DC agreement at 15 and 100 °C in ``make all``
+   * - 9.15
+     - CI's time was not measured after the additions, and doc/ci.rst still asked for the Vmin and table stages to be made faster first.
+     - medium
+     - Fixed: CI was measured on 2 cores with all six cells and inv_2 at 100 °C, and the table of doc/ci.rst set from that run as the plan's CI section asks.
+     - doc/ci.rst; ``.ci/run`` step times
+   * - 9.16
+     - The Agreement sections of doc/solver.rst and doc/vmin.rst still named four cells, and "converged curves agree within 0.1 µV" held at 25 °C only (2.0 µV for inv_2 and 5.2 µV for xnor2_1 at 15 °C, at reltol 1e-8).
+     - low
+     - Fixed: both sections give the six cells, the other temperatures and the figures of their runs.
+     - doc/solver.rst, doc/vmin.rst

@@ -32,9 +32,9 @@ Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``d
      - Step
      - Points
    * - V_GS
-     - −0.60 V to 2.10 V
-     - 10 mV
-     - 271
+     - −1.90 V to −0.40 V, then to 2.10 V
+     - 50 mV, then 10 mV
+     - 281
    * - V_DS
      - 0 to 0.20 V, then to 1.90 V
      - 2 mV, then 10 mV
@@ -48,7 +48,7 @@ Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``d
      - 2 mV
      - 2051
 
-The gate axis starts 0.2 V below the plan's −0.40 V. In the transient of xnor2_1 at 1.80 V the source of an nfet in its stack lags high while the gate ramps down, and took the lookup to V_GS = −0.4004 V (with a +2σ shift, V_DS = 0.57 V and V_BS = −1.23 V), past the plan's axis.
+The gate axis runs on below the plan's −0.40 V to −1.90 V in steps of 50 mV, and each gate segment is a sweep of its own. In a transient an nfet whose source node floats high while its gate falls leaves the plan's axis: the output nfet of xnor2_1 (X9, between Y and the node of its two grounded nfets) reached V_GS = −0.4004 V at 1.80 V with a +2σ shift, and −0.609 V once the axis started at −0.60 V. The lowest V_GS that a gate at 0 V can see on a source at 1.80 V is −1.80 V less its shift. The DC searches never left the plan's axis.
 
 The table holds the channel current (the BSIM4 instance's ``id``), the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. These are the channel's own charges, because a DC sweep leaves BSIM4's overlap and junction charges out (see below). A further gate sweep at V_DS = 10 µV on each V_BS plane fills the V_DS = 0 line (see below). The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. The hash covers the deck and every model file that it reaches through nested ``.include`` lines (118 files for tt). A table whose hash, gmin, grid or ngspice version differs from the current ones is made again, and a table filed under another device, process or temperature is refused. A table loaded for one temperature that was built at another fails with both temperatures named. The sweeps take about 100 s of CPU a device and temperature, and ``python -m cavmin tables --temp 15 25 50 100`` runs every device and temperature in the worker pool.
 
@@ -190,7 +190,7 @@ The Newton iteration, the table lookups and the assembly of the nodal equations 
 Margins
 -------
 
-cavmin/margins.py serves both engines. VM is the crossing of y = f(x) with y = x. Where a non-inverting curve crosses three times, VM is the crossing whose slope exceeds 1, and any other count raises.
+cavmin/margins.py serves both engines. VM is the crossing of y = f(x) with y = x. Where a non-inverting curve crosses three times, VM is the crossing whose slope exceeds 1, and any other count raises. The same rule takes the bump where an inverting curve's bump crosses y = x (mux2i_1's S state with pair 196 of the 3σ set at 0.25 V crosses at 64.82, 72.31 and 91.90 mV, and VM reads 72.31 mV), so a VM there can differ between the engines by tens of mV, which would fail the agreement.
 
 The noise margin of an arc state comes from a loop of a driving instance y = f1(x) and a receiving instance x = f2(y), each with its own shifts. The plane is rotated by 45° for an inverting arc (u = (x − y)/√2, v = (x + y)/√2) and by −45° for a non-inverting one (u = (x + y)/√2, v = (y − x)/√2), and Z(u) is the difference of the two rotated curves on their common u range, evaluated at every sample point of either curve. Z = v2 − v1 for an inverting arc and v1 − v2 for a non-inverting one, so that in both the left lobe has Z < 0.
 
@@ -212,7 +212,7 @@ tests/test_snm_mismatch.py takes sample 1 of the project's 3σ Sobol set of 256 
 The ngspice path
 ----------------
 
-cavmin/spice/transfer.py writes the cell's transistors flat, each gate behind its own source ``vshift_DEVICE`` that holds ΔV_T with the sign of the device kind, and sweeps the input with ``dc`` for every case of a batch in one load, changing the supply, the side inputs and the shift sources with ``alter``. Each sweep runs half a step past VDD, because rounding can drop the last point, and the point count is checked. Each curve is written as a binary raw file and the plot is destroyed once written, so a failed sweep cannot hand on the previous one. A batch is cut into one load per worker. These loads run without ngspice's HSPICE compatibility, which every other deck keeps from the kit's recommended .spiceinit, and at reltol 1e-4. Under it a point of a cell's sweep took 27 to 39 Newton iterations against about 4, and at its default reltol one point of a2bb2oi_1 (B1 with A1_N = 0, A2_N = 0 and B2 = 1, sample 1 of the 3σ set of 64 pairs at 0.26 V) lay 0.13 mV from the curve converged at reltol 1e-5. The kit's tt models read the same in both modes, as converged curves agree within 0.1 µV. A reltol of 1e-5 or 1e-6 without the compatibility drove points of xnor2_1's B arcs into ngspice's transient operating point, which the runner refuses. tests/test_transfer.py holds a 201-point sweep of that a2bb2oi_1 state within 50 µV, a hundredth of the 5 mV bound on SNM below 0.5 V, of the compatible sweep at reltol 1e-5 (13 µV at this commit).
+cavmin/spice/transfer.py writes the cell's transistors flat, each gate behind its own source ``vshift_DEVICE`` that holds ΔV_T with the sign of the device kind, and sweeps the input with ``dc`` for every case of a batch in one load, changing the supply, the side inputs and the shift sources with ``alter``. Each sweep runs half a step past VDD, because rounding can drop the last point, and the point count is checked. Each curve is written as a binary raw file and the plot is destroyed once written, so a failed sweep cannot hand on the previous one. A batch is cut into one load per worker. These loads run without ngspice's HSPICE compatibility, which every other deck keeps from the kit's recommended .spiceinit, and at reltol 1e-4. Under it a point of a cell's sweep took 27 to 39 Newton iterations against about 4, and at its default reltol one point of a2bb2oi_1 (B1 with A1_N = 0, A2_N = 0 and B2 = 1, sample 1 of the 3σ set of 64 pairs at 0.26 V) lay 0.13 mV from the curve converged at reltol 1e-5. The kit's tt models read the same in both modes, as converged curves agree within a few µV (0.1 µV at 25 °C and up to 5.2 µV at 15 °C in the design review's runs at reltol 1e-8). A reltol of 1e-5 or 1e-6 without the compatibility drove points of xnor2_1's B arcs into ngspice's transient operating point, which the runner refuses. tests/test_transfer.py holds a 201-point sweep of that a2bb2oi_1 state within 50 µV, a hundredth of the 5 mV bound on SNM below 0.5 V, of the compatible sweep at reltol 1e-5 (13 µV at this commit).
 
 Agreement with ngspice
 ----------------------
