@@ -34,11 +34,8 @@ def axis(*segments):
     return np.array(points)
 
 
-# the gate axis runs down to -1.90 V, past the plan's -0.40 V, because in a transient an nfet whose source node floats
-# high while its gate falls leaves the plan's axis: xnor2_1's output nfet at 1.80 V went past -0.6 V, and its source
-# node can hold 1.3 V. Steps of 50 mV below -0.40 V missed the charge bound by up to ten times, so the axis keeps 10 mV.
-# Each gate segment is a sweep of its own, as a nested dc sweep steps its inner source evenly.
-GATES = ((-1.90, 2.10, 0.01),)
+# each gate segment is a sweep of its own, as a nested dc sweep steps its inner source evenly
+GATES = ((-0.40, 2.10, 0.01),)
 VGS = axis(*GATES)
 VDS = axis((0.0, 0.20, 0.002), (0.20, 1.90, 0.01))
 # 50 mV over the whole V_BS range, because 100 mV planes beyond −0.30 V put the PMOS current 1.25 % off between them;

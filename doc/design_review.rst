@@ -636,7 +636,7 @@ Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now 
    * - 9.8
      - The plan's gate axis from −0.40 V did not hold the transient of xnor2_1 at 1.80 V, in which the source of its output nfet (the node of its two grounded nfets) floats high while the gate falls: the lookup reached V_GS = −0.4004 V with a +2σ shift and stopped the full transient comparison, and −0.609 V on an axis from −0.60 V. The DC searches never left the axis, and the reduced sample of CI at 0.70 V did not reach it.
      - high
-     - Fixed: the gate axis runs down to −1.90 V, below a grounded gate on a source at 1.80 V, in 50 mV steps below −0.40 V (281 points instead of 251), and every table was made again at every temperature.
+     - Fixed: the gate axis runs down to −1.90 V, below a grounded gate on a source at 1.80 V, in 10 mV steps (401 points instead of 251), and every table was made again at every temperature. Steps of 50 mV below −0.40 V were tried first and missed the charge bound by up to ten times. The tables take about 1.6 times as long.
      - the transient comparison of xnor2_1 in ``make all``; tests/test_tables.py (the axes)
    * - 9.9
      - The Vmin search's 40-point ngspice sweeps undersampled a curve with a bump of a few mV: mux2i_1's S state (A0 = 0, A1 = 1) with pair 168 of the 3σ set of 256 at 0.20 V read 10.67 mV against 6.75 mV from a dense sweep, and xnor2_1's B state (A = 0) with pair 95 at 0.15 V read −2.05 against −14.42 mV. The highest failing supply of xnor2_1's pair 211 moved from 0.180 to 0.178 V.

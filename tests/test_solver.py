@@ -295,8 +295,8 @@ def test_no_convergence_of_a_transfer_curve_raises(inv_2, monkeypatch):
 
 @pytest.mark.parametrize("vdd, shift, bias", [
     (2.0, 0.0, "V_DS lies outside 0 to 1.9 V"),
-    (1.8, -0.4, "V_GS lies outside -1.9 to 2.1 V"),
-    (0.5, 2.0, "V_GS lies outside -1.9 to 2.1 V"),
+    (1.8, -0.4, "V_GS lies outside -0.4 to 2.1 V"),
+    (0.5, 0.5, "V_GS lies outside -0.4 to 2.1 V"),
 ])
 def test_a_solution_off_the_table_raises(vdd, shift, bias, inv_2):
     with pytest.raises(CavminError, match=bias) as error:

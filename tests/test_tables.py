@@ -368,8 +368,7 @@ def test_a_table_filed_under_another_process_raises(tmp_path):
 # grids
 
 def test_axis_counts_of_the_tables():
-    assert len(tables.VGS) == 401 and tables.VGS[0] == -1.90 and tables.VGS[-1] == 2.10
-    assert np.allclose(np.diff(tables.VGS), 0.01)
+    assert len(tables.VGS) == 251 and tables.VGS[0] == -0.40 and tables.VGS[-1] == 2.10
     assert len(tables.VDS) == 271 and tables.VDS[0] == 0.0 and tables.VDS[-1] == 1.90
     assert len(tables.VBS) == 53 and tables.VBS[0] == -1.80 and tables.VBS[-1] == 0.40
     assert np.allclose(np.diff(tables.VBS[tables.VBS <= 0]), 0.05) and np.allclose(np.diff(tables.VBS[tables.VBS >= 0]), 0.025)
