@@ -4,6 +4,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
 from cavmin import CavminError, benchmark, kit, mismatch, source_commit, study, tables, vmin
@@ -127,10 +128,10 @@ def check_solver(cells, process, temp, build, reduced=(), sample_set="full"):
     return path
 
 
-def check_transient(cells, process, temp, build, reduced=()):
+def check_transient(cells, process, temp, build, reduced=(), pending="signoff/pending"):
     """Transient delay and slew of the solver against ngspice; writes build/check/transient_PROCESS_T.csv, raises on a miss."""
     frame, path = compared(transient_check, "transient", cells, process, temp, build, reduced)
-    lines, misses = transient_check.summary(frame)
+    lines, misses = transient_check.summary(frame, pending)
     print("\n".join(lines))
     if misses:
         raise CavminError(f"{len(misses)} transient edges miss {transient_check.BOUND:g} % against ngspice: " + "; ".join(misses[:10]))
@@ -144,14 +145,20 @@ def transient_report(process, temp, build, out, command):
         raise CavminError(f"no {source}; run the transient stage first")
     frame = pd.read_csv(source)
     full_sample(frame, source)
+    if "left_out" not in frame:
+        raise CavminError(f"{source}: no left_out column")
+    frame["left_out"] = frame["left_out"].astype(object).fillna("").astype(str)
     rows = []
     for (cell, arc, edge, vdd), group in frame.groupby(["cell", "arc", "edge", "vdd"], sort=False):
+        if (group["left_out"] != "").any():
+            rows.append([cell, arc, edge, vdd, len(group)] + [np.nan] * 8 + [False, group["left_out"].iloc[0]])
+            continue
         delay, slew = transient_check.worst(group, "delay"), transient_check.worst(group, "slew")
         rows.append([cell, arc, edge, vdd, len(group), delay["delay_error_pct"], delay["slew"], delay["load"], delay["sample"],
-                     slew["slew_error_pct"], slew["slew"], slew["load"], slew["sample"], bool(group["pass"].all())])
+                     slew["slew_error_pct"], slew["slew"], slew["load"], slew["sample"], bool(group["pass"].all()), ""])
     table = pd.DataFrame(rows, columns=["cell", "arc", "input_edge", "vdd_v", "edges", "worst_delay_error_pct", "delay_at_slew_s",
                                         "delay_at_load_f", "delay_at_sample", "worst_slew_error_pct", "slew_at_slew_s",
-                                        "slew_at_load_f", "slew_at_sample", "pass"])
+                                        "slew_at_load_f", "slew_at_sample", "pass", "left_out"])
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"transient_agreement_{process}_{temp:g}.csv"

@@ -351,6 +351,10 @@ def hermite(s):
     return left, right
 
 
+class OffTable(CavminError):
+    """A bias that lies outside a table's grid."""
+
+
 @dataclass
 class Bounds:
     name: str
@@ -429,7 +433,7 @@ class DeviceTable:
                 at = int(np.flatnonzero(np.broadcast_to(outside, np.shape(value)))[0])
                 case = ", ".join(f"{other.name} {np.broadcast_to(item, outside.shape).flat[at]:.6g} V"
                                  for item, other in zip(values, bounds))
-                raise CavminError(f"{self.name} table: {bound.name} lies outside {bound.low:g} to {bound.high:g} V "
+                raise OffTable(f"{self.name} table: {bound.name} lies outside {bound.low:g} to {bound.high:g} V "
                                   f"at case {at} of {outside.size} ({case})")
         return [np.clip(value, bound.low, bound.high) for value, bound in zip(values, bounds)]
 

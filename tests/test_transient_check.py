@@ -7,7 +7,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from cavmin import CavminError, cli, kit, measure
+from cavmin import CavminError, cli, kit, measure, tables
 from cavmin.arcs import cell_states
 from cavmin.checks import solver as solver_check
 from cavmin.checks import transient as transient_check
@@ -423,3 +423,79 @@ def test_the_ngspice_step_without_a_slew_share_is_the_run_share(monkeypatch):
     transient_check.spice_batch("inv_2", SimpleNamespace(short="inv_2"), 0.7, (1e-9, 3e-9), [(state, "rise", 1e-15, 0)],
                                 np.zeros((1, 4)), [(1e-10, 4e-11, 4e-7, 0.0)], "unused", "tt", 25.0, None, 1.05, 1 / 200, None)
     assert [ramp.step for ramp in found] == pytest.approx([(4e-7 - 1e-9) / 200], rel=1e-12)
+
+
+# supplies left out where the solver leaves its tables
+
+OFF = "sky130_fd_pr__nfet_01v8 table: V_DS lies outside 0 to 1.9 V at case 62 of 360"
+
+
+def left_out(vdd=1.80):
+    frame = rows({"vdd": vdd, "cell": "xnor2_1", "arc": "B->Y A=0"}, {"vdd": vdd, "cell": "xnor2_1", "arc": "B->Y A=0", "edge": "fall"})
+    frame[["delay_solver", "slew_solver", "delay_error_pct", "slew_error_pct"]] = np.nan
+    frame["pass"], frame["left_out"] = False, OFF
+    return frame
+
+
+def pending_with(tmp_path, *keys):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n" + "".join(f"{key}    the transient leaves the tables\n" for key in keys)
+                    + "plan:study    not run yet\n")
+    return path
+
+
+def test_a_supply_left_out_and_named_in_pending_is_listed(tmp_path):
+    frame = pd.concat([rows({}), left_out()], ignore_index=True)
+    lines, misses = transient_check.summary(frame, pending_with(tmp_path, "plan:transient:xnor2_1:1.8"))
+    assert misses == []
+    assert any(line.startswith("xnor2_1 at 1.8 V: 2 edges left out") and OFF in line for line in lines)
+    assert any(line.startswith("inv_2 at 0.7 V: 1 edges") for line in lines)
+
+
+@pytest.mark.parametrize("keys", [(), ("plan:transient:xnor2_1:0.7",), ("plan:transient:inv_2:1.8",)])
+def test_a_supply_left_out_without_its_row_misses(tmp_path, keys):
+    lines, misses = transient_check.summary(left_out(), pending_with(tmp_path, *keys))
+    assert misses == [f"xnor2_1 at 1.8 V is left out ({OFF}) but signoff/pending has no plan:transient:xnor2_1:1.8"]
+
+
+def test_a_supply_that_ran_and_passed_must_leave_pending(tmp_path):
+    lines, misses = transient_check.summary(rows({"cell": "xnor2_1", "vdd": 1.80}), pending_with(tmp_path, "plan:transient:xnor2_1:1.8"))
+    assert misses == ["xnor2_1 at 1.8 V ran and passed, so its row plan:transient:xnor2_1:1.8 must leave signoff/pending"]
+
+
+@pytest.mark.parametrize("key", ["plan:transient:xnor2_1", "plan:transient:xnor2_1:high", "plan:transient:xnor2_1:1.8:x"])
+def test_a_garbled_row_of_pending_raises(tmp_path, key):
+    with pytest.raises(CavminError, match="names no cell and supply"):
+        transient_check.left_out_keys(pending_with(tmp_path, key))
+
+
+def test_a_missing_pending_file_raises(tmp_path):
+    with pytest.raises(CavminError, match="no "):
+        transient_check.left_out_keys(tmp_path / "pending")
+
+
+def test_a_batch_off_the_tables_is_left_out_and_other_errors_raise(monkeypatch):
+    def off(*_args):
+        raise tables.OffTable(OFF)
+
+    monkeypatch.setattr(transient_check, "solve_batch", off)
+    corners, reason, _ = transient_check.solved_batch(None, (1.8, 1e-9, []), None, None)
+    assert corners is None and reason == OFF
+
+    def broken(*_args):
+        raise CavminError("no operating point")
+
+    monkeypatch.setattr(transient_check, "solve_batch", broken)
+    with pytest.raises(CavminError, match="no operating point"):
+        transient_check.solved_batch(None, (1.8, 1e-9, []), None, None)
+
+
+def test_transient_report_names_a_supply_left_out(tmp_path):
+    source = tmp_path / "build" / "check" / "transient_tt_25.csv"
+    source.parent.mkdir(parents=True)
+    pd.concat([rows({}), left_out()], ignore_index=True).to_csv(source, index=False)
+    path = cli.transient_report("tt", 25.0, tmp_path / "build", tmp_path / "results", "cavmin transientreport")
+    table = pd.read_csv(path, comment="#").fillna({"left_out": ""})
+    assert table["left_out"].tolist() == ["", OFF, OFF]
+    assert table["pass"].tolist() == [True, False, False]
+    assert np.isnan(table["worst_delay_error_pct"].iloc[1])

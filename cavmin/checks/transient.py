@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from cavmin import CavminError, kit, measure
+from cavmin import CavminError, kit, measure, tables
 from cavmin.arcs import timing_groups
 from cavmin.checks import solver as solver_check
 from cavmin.liberty.characterise import EDGES
@@ -34,7 +34,10 @@ STEP_SHARE = 1 / 400
 # 0.386 ns in steps of a 400th of the run against 0.367 ns in steps ten times finer, where the solver has 0.366 ns
 SLEW_SHARE = 1 / 50
 COLUMNS = ["cell", "arc", "edge", "output_edge", "vdd", "slew", "load", "sample", "delay_solver", "delay_ngspice",
-           "slew_solver", "slew_ngspice", "delay_error_pct", "slew_error_pct", "pass"]
+           "slew_solver", "slew_ngspice", "delay_error_pct", "slew_error_pct", "pass", "left_out"]
+# a supply of a cell whose transient leaves the device tables is left out and must stand in signoff/pending under
+# this key, followed by the cell and the supply in volts
+LEFT_OUT_KEY = "plan:transient"
 
 
 def picked(values):
@@ -137,8 +140,14 @@ def solve_batch(model, vdd, slew, cases, shifts, thresholds, name):
 
 
 def solved_batch(model, batch, shifts, thresholds):
+    """(corners, found, CPU seconds) of one batch, or (None, the reason, CPU seconds) where its solution leaves the
+    device tables."""
     vdd, slew, cases = batch
-    return solve_batch(model, vdd, slew, cases, shifts, thresholds, f" at {vdd:g} V, slew {slew:.4g} s")[:3]
+    began = time.process_time()
+    try:
+        return solve_batch(model, vdd, slew, cases, shifts, thresholds, f" at {vdd:g} V, slew {slew:.4g} s")[:3]
+    except tables.OffTable as error:
+        return None, str(error), time.process_time() - began
 
 
 # what the forked workers inherit: the cell with its packed tables, and the batches to solve
@@ -220,6 +229,10 @@ def agreement(cell, process, temp, build, avts, device_tables, sample_set="full"
     grouped = batches(states, points(*index(cell, build), reduced), shifts)
     for (vdd, slew, cases), (corners, solved, spent) in zip(grouped, solve_batches(model, grouped, shifts, thresholds)):
         seconds["solver"] += spent
+        if corners is None:
+            rows += [[cell, solver_check.arc_name(state), edge, "rise" if output_rises(state, edge) else "fall", vdd, slew, load,
+                      sample] + [np.nan] * 6 + [False, solved] for state, edge, load, sample in cases]
+            continue
         folder = Path(build) / "runs" / "transient" / cell / f"{vdd:g}_{slew:.4g}"
         measured, spent = spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds)
         seconds["ngspice"] += spent
@@ -227,7 +240,7 @@ def agreement(cell, process, temp, build, avts, device_tables, sample_set="full"
             delay_error, slew_error = error(mine[0], theirs[0]), error(mine[1], theirs[1])
             rows.append([cell, solver_check.arc_name(state), edge, "rise" if output_rises(state, edge) else "fall", vdd, slew,
                          load, sample, mine[0], theirs[0], mine[1], theirs[1], delay_error, slew_error,
-                         abs(delay_error) <= BOUND and abs(slew_error) <= BOUND])
+                         abs(delay_error) <= BOUND and abs(slew_error) <= BOUND, ""])
     frame = pd.DataFrame(rows, columns=COLUMNS)
     frame["sample_set"] = sample_set
     return frame, seconds
@@ -241,9 +254,43 @@ def worst(frame, kind):
     return frame.loc[frame[column].abs().idxmax()]
 
 
-def summary(frame):
-    """Lines of the worst errors of each cell and supply, and one line a point that misses."""
+def left_out_keys(pending):
+    """{(cell, supply)} of the rows of a pending file under LEFT_OUT_KEY; a garbled row raises."""
+    path = Path(pending)
+    if not path.is_file():
+        raise CavminError(f"no {path}")
+    found = set()
+    for line in path.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() and not line.startswith("#") else ""
+        if not key.startswith(LEFT_OUT_KEY + ":"):
+            continue
+        parts = key.split(":")
+        try:
+            found.add((parts[2], float(parts[3])))
+        except (IndexError, ValueError):
+            raise CavminError(f"{path}: {key} names no cell and supply") from None
+        if len(parts) != 4:
+            raise CavminError(f"{path}: {key} names no cell and supply")
+    return found
+
+
+def summary(frame, pending=None):
+    """Lines of the worst errors of each cell and supply, one line a supply left out, and one line a point that misses.
+
+    A supply left out because its transient leaves the device tables misses unless pending names it; a supply that
+    pending names but that ran in full and passed misses too, so that its row is removed."""
     lines, misses = [], []
+    listed = left_out_keys(pending) if pending is not None else set()
+    left = frame["left_out"].astype(object).fillna("").astype(str) != ""
+    for (cell, vdd), rows in frame[left].groupby(["cell", "vdd"], sort=False):
+        reasons = sorted(set(rows["left_out"]))
+        lines.append(f"{cell} at {vdd:g} V: {len(rows)} edges left out, as the solver leaves its tables ({reasons[0]})")
+        if (cell, float(vdd)) not in listed:
+            misses.append(f"{cell} at {vdd:g} V is left out ({reasons[0]}) but signoff/pending has no {LEFT_OUT_KEY}:{cell}:{vdd:g}")
+    for (cell, vdd), rows in frame[~left].groupby(["cell", "vdd"], sort=False):
+        if (cell, float(vdd)) in listed and rows["pass"].all():
+            misses.append(f"{cell} at {vdd:g} V ran and passed, so its row {LEFT_OUT_KEY}:{cell}:{vdd:g} must leave signoff/pending")
+    frame = frame[~left]
     for (cell, vdd), rows in frame.groupby(["cell", "vdd"], sort=False):
         delay, slew = worst(rows, "delay"), worst(rows, "slew")
         lines.append(f"{cell} at {vdd:g} V: {len(rows)} edges, worst delay error {delay['delay_error_pct']:+.2f} % "
