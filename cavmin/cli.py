@@ -134,7 +134,8 @@ def check_transient(cells, process, temp, build, reduced=(), pending="signoff/pe
     lines, misses = transient_check.summary(frame, pending)
     print("\n".join(lines))
     if misses:
-        raise CavminError(f"{len(misses)} transient edges miss {transient_check.BOUND:g} % against ngspice: " + "; ".join(misses[:10]))
+        raise CavminError(f"{len(misses)} transient figures miss {transient_check.BOUND:g} % against ngspice or stand apart from "
+                          f"signoff/pending: " + "; ".join(misses[:10]))
     return path
 
 

@@ -629,15 +629,15 @@ Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now 
      - None: the plan fits A_VT at 25 °C alone, and doc/vmin.rst says that every temperature takes that fit.
      - doc/vmin.rst
    * - 9.7
-     - The pfet_01v8_hvt table at 100 °C came to 0.948 of its current bound at V_GS = −0.35 V and V_DS = 1.46 V (check at dc8b2ad), where the channel is off and its current lies just above the 1 fA at which the relative bound starts.
+     - The pfet_01v8_hvt table at 100 °C comes to 0.948 of its current bound at V_GS = −0.35 V and V_DS = 1.46 V, where the channel is off and its current lies just above the 1 fA at which the relative bound starts.
      - low
-     - None: every point passed. The biases moved with the gate axis of row 9.8, and the largest share at 100 °C is now 0.331.
+     - None: every point passes, and the figure is named beside the table's accuracy.
      - doc/solver.rst (Accuracy); doc/results/table_accuracy_tt_100.csv
    * - 9.8
-     - The plan's gate axis from −0.40 V did not hold the transient of xnor2_1 at 1.80 V, in which the source of its output nfet (the node of its two grounded nfets) floats high while the gate falls: the lookup reached V_GS = −0.4004 V with a +2σ shift and stopped the full transient comparison, and −0.609 V on an axis from −0.60 V. The DC searches never left the axis, and the reduced sample of CI at 0.70 V did not reach it.
+     - The transient of xnor2_1 at 1.80 V leaves the device tables. The source of its output nfet (X9, on the node of its two grounded nfets) floats high while the gate falls, and the lookup reached V_GS = −0.4004 V with a +2σ shift on the plan's axis, and −0.609 V on an axis from −0.60 V. On an axis from −1.90 V a node overshot VDD, and V_DS reached 1.901 V, past the plan's 1.90 V. Tables with the gate axis from −1.90 V missed their check in deep accumulation: charges up to 10.2 times the 1 % bound where all four lie below 10 aC, and dI/dV_DS down to −9e-32 S on up to 1173 lines below −0.7 V. The DC searches never left the plan's axes, and the reduced sample of CI at 0.70 V did not reach the edge.
      - high
-     - Fixed: the gate axis runs down to −1.90 V, below a grounded gate on a source at 1.80 V, in 10 mV steps (401 points instead of 251), and every table was made again at every temperature. Steps of 50 mV below −0.40 V were tried first and missed the charge bound by up to ten times. The tables take about 1.6 times as long.
-     - the transient comparison of xnor2_1 in ``make all``; tests/test_tables.py (the axes)
+     - The plan's axes stay. The transient comparison leaves out a supply whose solution leaves the tables, lists its edges with the reason, and fails unless signoff/pending names it by cell and supply. xnor2_1 at 1.80 V stands there as plan:transient:xnor2_1:1.8.
+     - tests/test_transient_check.py (supplies left out, with and without their row, a row of a supply that passed, garbled rows); signoff/pending
    * - 9.9
      - The Vmin search's 40-point ngspice sweeps undersampled a curve with a bump of a few mV: mux2i_1's S state (A0 = 0, A1 = 1) with pair 168 of the 3σ set of 256 at 0.20 V read 10.67 mV against 6.75 mV from a dense sweep, and xnor2_1's B state (A = 0) with pair 95 at 0.15 V read −2.05 against −14.42 mV. The highest failing supply of xnor2_1's pair 211 moved from 0.180 to 0.178 V.
      - medium

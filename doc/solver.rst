@@ -32,9 +32,9 @@ Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``d
      - Step
      - Points
    * - V_GS
-     - −1.90 V to 2.10 V
+     - −0.40 V to 2.10 V
      - 10 mV
-     - 401
+     - 251
    * - V_DS
      - 0 to 0.20 V, then to 1.90 V
      - 2 mV, then 10 mV
@@ -47,8 +47,6 @@ Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``d
      - −3.70 V to +0.40 V
      - 2 mV
      - 2051
-
-The gate axis runs on below the plan's −0.40 V to −1.90 V. In a transient an nfet whose source node floats high while its gate falls leaves the plan's axis: the output nfet of xnor2_1 (X9, between Y and the node of its two grounded nfets) reached V_GS = −0.4004 V at 1.80 V with a +2σ shift, and −0.609 V once the axis started at −0.60 V. That node can hold about 1.3 V, and a gate at 0 V on a source at 1.80 V sees −1.80 V less its shift. Steps of 50 mV below −0.40 V missed the charge bound by up to ten times in deep accumulation, so the whole axis keeps 10 mV, and the sweeps take about 1.6 times as long. The DC searches never left the plan's axis.
 
 The table holds the channel current (the BSIM4 instance's ``id``), the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. These are the channel's own charges, because a DC sweep leaves BSIM4's overlap and junction charges out (see below). A further gate sweep at V_DS = 10 µV on each V_BS plane fills the V_DS = 0 line (see below). The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. The hash covers the deck and every model file that it reaches through nested ``.include`` lines (118 files for tt). A table whose hash, gmin, grid or ngspice version differs from the current ones is made again, and a table filed under another device, process or temperature is refused. A table loaded for one temperature that was built at another fails with both temperatures named. The sweeps take about 100 s of CPU a device and temperature, and ``python -m cavmin tables --temp 15 25 50 100`` runs every device and temperature in the worker pool.
 
