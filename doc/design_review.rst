@@ -551,8 +551,8 @@ Bringing a2bb2oi_1 and buf_8 onto the solver changed the plan in three places: a
    * - 8.8
      - The jump of row 8.5 lies within a few µV of supply, and the engines can stand on either side of it: at 0.15025 V the solver reads −3.79 mV and ngspice −53.63 mV on curves whose output highs differ by 0.03 mV, while both read about −53.7 mV at 0.15020 V and −3.7 mV at 0.15030 V. A fixed sample whose jump fell on a supply of the comparison would miss by about 50 mV.
      - medium
-     - None here: a side without a lobe takes its most negative Z by the plan's rule, and reading it at its shoulder instead would change the margin of both engines. The case stands as a listed miss that does not fail CI.
-     - tests/test_two_stage_cells.py (listed miss, strict xfail)
+     - None to the rule: a side without a lobe takes its most negative Z by the plan's rule, and reading it at its shoulder instead would change the margin of both engines. The case stood as a listed miss until the ngspice settings of row 9.4, under which ngspice reads −3.79 mV at 0.15025 V as the solver does (−3.794 against −3.791 mV), so the test now passes. The jump itself remains, within 50 µV of supply on both engines, and a supply closer to it could still part them.
+     - tests/test_two_stage_cells.py
    * - 8.9
      - The finger test of buf_8 allowed 0.5 mV between the engines, while a shift dropped from one output nfet moves VM by only 0.25 mV, so that error would pass.
      - low

@@ -87,7 +87,7 @@ Each is the charge that flowed into the terminal less the table's own channel ch
 Accuracy
 ~~~~~~~~
 
-``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases with V_BS at or below zero drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V, and at 40 more under forward body bias drawn with a second seed. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. Under forward body bias ngspice's junction current grows with the channel current (at V_BS = +0.31 V it lies 64 % above the table's with 123 µA in the channel, and equal to it with the channel off), which a table in V_BD alone cannot follow. There the junction current is held to 1 % of itself or to 1e-6 of the channel current, whichever is larger, which holds a node's current to within a millionth. The tables of 15, 50 and 100 °C are checked in the same way, at the same biases, each against ngspice at its own temperature, and ``python -m cavmin tablecheck --temp 15 25 50 100`` runs the eight checks in the worker pool. Every point of every table passes. The figures below are shares of the bound over all 240 points, from that command in a clean clone at commit b4e4ecc, which widened the gate axis (doc/results/table_accuracy_tt_T.csv). The biases are drawn over the axes, so they moved with the gate axis, and the largest shares with them. With the plan's axis from −0.40 V the same check at dc8b2ad had the pfet_01v8_hvt at 100 °C at 0.948 of its current bound, at V_GS = −0.35 V and V_DS = 1.46 V, where the channel is off and its current lies just above the 1 fA at which the relative bound starts.
+``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases with V_BS at or below zero drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V, and at 40 more under forward body bias drawn with a second seed. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. Under forward body bias ngspice's junction current grows with the channel current (at V_BS = +0.31 V it lies 64 % above the table's with 123 µA in the channel, and equal to it with the channel off), which a table in V_BD alone cannot follow. There the junction current is held to 1 % of itself or to 1e-6 of the channel current, whichever is larger, which holds a node's current to within a millionth. The tables of 15, 50 and 100 °C are checked in the same way, at the same biases, each against ngspice at its own temperature, and ``python -m cavmin tablecheck --temp 15 25 50 100`` runs the eight checks in the worker pool. Every point of every table passes. The figures below are shares of the bound over all 240 points, from that command in a clean clone at commit 306820e (doc/results/table_accuracy_tt_T.csv). Those of 25 °C are the same as in ``.ci/run`` at b65d014. The pfet_01v8_hvt at 100 °C comes closest to its bound, at 0.948 of it, at V_GS = −0.35 V and V_DS = 1.46 V, where the channel is off and its current lies a few fA above the 1 fA at which the relative bound starts.
 
 .. list-table::
    :header-rows: 1
@@ -101,60 +101,60 @@ Accuracy
      - Least dI/dV_DS (S)
    * - nfet_01v8
      - 15
-     - 0.419
-     - 0.228
-     - 0.358
-     - 0.068
-     - 2.3e-26
+     - 0.415
+     - 0.145
+     - 0.359
+     - 0.030
+     - 1.4e-23
    * - nfet_01v8
      - 25
-     - 0.381
-     - 0.165
-     - 0.352
-     - 0.065
-     - 1.3e-25
+     - 0.197
+     - 0.120
+     - 0.354
+     - 0.030
+     - 6.1e-23
    * - nfet_01v8
      - 50
-     - 0.517
-     - 0.127
-     - 0.339
-     - 0.060
-     - 5.7e-24
+     - 0.239
+     - 0.179
+     - 0.340
+     - 0.028
+     - 1.7e-21
    * - nfet_01v8
      - 100
-     - 0.331
-     - 0.137
-     - 0.314
-     - 0.050
-     - 2.4e-21
+     - 0.519
+     - 0.092
+     - 0.315
+     - 0.025
+     - 3.3e-19
    * - pfet_01v8_hvt
      - 15
-     - 0.475
-     - 0.159
-     - 0.311
-     - 0.184
-     - 1.7e-29
+     - 0.368
+     - 0.102
+     - 0.312
+     - 0.058
+     - 1.9e-26
    * - pfet_01v8_hvt
      - 25
-     - 0.143
-     - 0.137
-     - 0.313
-     - 0.158
-     - 1.9e-28
+     - 0.438
+     - 0.095
+     - 0.315
+     - 0.053
+     - 1.4e-25
    * - pfet_01v8_hvt
      - 50
-     - 0.466
-     - 0.117
-     - 0.320
-     - 0.113
-     - 2.8e-26
+     - 0.265
+     - 0.130
+     - 0.322
+     - 0.043
+     - 1.3e-23
    * - pfet_01v8_hvt
      - 100
-     - 0.248
-     - 0.135
-     - 0.332
-     - 0.065
-     - 8.0e-23
+     - 0.948
+     - 0.073
+     - 0.335
+     - 0.029
+     - 1.6e-20
 
 tests/test_tables.py checks the interpolation off the grid in each axis and in the last interval on a table whose corner values all differ, a lookup just past each end of each axis, a table loaded for another temperature than its own in both orders, and one operating point of each device against the real tables. tests/test_table_check.py checks the bounds just inside and just past each limit.
 
@@ -215,9 +215,9 @@ cavmin/spice/transfer.py writes the cell's transistors flat, each gate behind it
 Agreement with ngspice
 ----------------------
 
-``python -m cavmin agreement inv_2 nor3_1 a2bb2oi_1 buf_8`` (in ``make dc``) compares VM and SNM of both engines for every arc state at 25 °C and VDD of 0.10, 0.15, 0.20, 0.30, 0.50, 0.70 and 1.80 V, nominal and with 8 fixed mismatch samples. A sample shifts every transistor of both instances of the loop by +2σ or −2σ, with signs drawn once from a fixed seed and σ = A_VT/√(W·L) from the Pelgrom fit (A_VT of 10.47 mV·µm for nfet_01v8 and 4.81 mV·µm for pfet_01v8_hvt, so σ of 33.5 and 12.4 mV at the cells' sizes, doc/results/pelgrom.csv). Both engines sweep 401 points and use the same margin code. The bound is 10 mV on VM and SNM, and 5 mV on SNM at supplies below 0.5 V, which the plan sets as the solver's design target so that a Vmin of 10 mV keeps its margin. Every miss is listed by cell, arc, supply and sample, and fails the stage. In CI (``make test``), a2bb2oi_1 and buf_8 take the reduced sample instead: 0.20, 0.40 and 0.70 V, nominal and with the first two fixed samples. Each arc state's sweeps run in a folder of their own, because a pin can have several arc states (three for each pin of a2bb2oi_1), and states that shared a folder read each other's curves.
+``python -m cavmin agreement inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` (in ``make dc``) compares VM and SNM of both engines for every arc state at 25 °C and VDD of 0.10, 0.15, 0.20, 0.30, 0.50, 0.70 and 1.80 V, nominal and with 8 fixed mismatch samples. A sample shifts every transistor of both instances of the loop by +2σ or −2σ, with signs drawn once from a fixed seed and σ = A_VT/√(W·L) from the Pelgrom fit (A_VT of 10.47 mV·µm for nfet_01v8 and 4.81 mV·µm for pfet_01v8_hvt, so σ of 33.5 and 12.4 mV at the cells' sizes, doc/results/pelgrom.csv). Both engines sweep 401 points and use the same margin code. The bound is 10 mV on VM and SNM, and 5 mV on SNM at supplies below 0.5 V, which the plan sets as the solver's design target so that a Vmin of 10 mV keeps its margin. Every miss is listed by cell, arc, supply and sample, and fails the stage. In CI (``make test``), a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 take the reduced sample instead: 0.20, 0.40 and 0.70 V, nominal and with the first two fixed samples. Each arc state's sweeps run in a folder of their own for each temperature, because a pin can have several arc states (three for each pin of a2bb2oi_1) and states that shared a folder read each other's curves.
 
-.. list-table::
+.. list-table:: Worst errors at 25 °C, the full sample
    :header-rows: 1
 
    * - Cell
@@ -229,29 +229,84 @@ Agreement with ngspice
    * - inv_2
      - 119
      - 63
-     - +0.0003
-     - +0.013
-     - +0.0002
+     - +0.0017
+     - +0.011
+     - −0.0013
    * - nor3_1
      - 357
      - 189
-     - +0.033
+     - +0.034
      - +0.070
      - +0.070
    * - a2bb2oi_1
      - 1428
      - 756
-     - +0.161
-     - +0.098
-     - +0.098
+     - +0.159
+     - +0.100
+     - +0.100
+   * - mux2i_1
+     - 714
+     - 378
+     - −0.103
+     - +0.081
+     - +0.081
+   * - xnor2_1
+     - 476
+     - 252
+     - +0.094
+     - −0.150
+     - −0.150
    * - buf_8
      - 119
      - 63
-     - −0.0007
-     - −0.0005
-     - −0.0005
+     - +0.0006
+     - −0.0028
+     - −0.0028
 
-The four rows are from ``python -m cavmin --build build agreement inv_2 nor3_1 a2bb2oi_1 buf_8`` at commit 96f41a2, the full sample of ``make all``, in a clean clone with six workers, and an earlier run of the same stage in this work gave every figure the same. The VM and SNM columns of inv_2 and nor3_1 are those of ``make dc`` at aa18f51 and ``.ci/run`` at b65d014. The last column is taken over supplies below 0.5 V, where the stage took it over margins below 0.5 V before 96f41a2, which moves inv_2's figure from −0.0002 to +0.0002 mV. doc/results/solver_agreement_tt_25.csv, made from that run, gives the worst error of each cell, arc, figure and supply. The worst errors of a2bb2oi_1 fall on its A2_N arc at 0.20 V with ±2σ samples (VM 80.3 mV with sample 8, against 48.8 mV with nominal devices). The reduced sample gave a2bb2oi_1 −0.133 mV on VM and +0.097 mV on SNM, and buf_8 below 0.001 mV on both, in ``.ci/run`` at 210836e. tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
+The rows are from ``python -m cavmin --build build agreement inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit 58647eb, the full sample of ``make all``, in a clean clone with two workers, and doc/results/solver_agreement_tt_25.csv gives the worst error of each cell, arc, figure and supply from that run. The worst errors of a2bb2oi_1 fall on its A2_N arc at 0.20 V with ±2σ samples, those of mux2i_1 on the non-inverting S arc at 0.20 V, and those of xnor2_1 on the inverting A arc at 0.15 V, whose curves fold there. Against the run of 96f41a2, when the sweeps ran under ngspice's HSPICE compatibility at its default reltol, the solver's values of inv_2, nor3_1, a2bb2oi_1 and buf_8 are the same to every digit and ngspice's moved by at most 0.014 mV (nor3_1's SNM at 1.80 V). tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
+
+``make dc`` also runs ``agreement --temp 15 --sample-set temperature`` and the same at 100 °C, on the tables of that temperature, for every arc state of the six cells at 0.15, 0.20 and 0.70 V, nominal and with the 8 fixed samples. The shifts are those of 25 °C, as the Pelgrom fit is made at 25 °C alone. Every figure meets its bound at both temperatures.
+
+.. list-table:: Worst errors at 15 and 100 °C (mV), the temperature sample
+   :header-rows: 1
+
+   * - Cell
+     - VM at 15 °C
+     - SNM at 15 °C
+     - VM at 100 °C
+     - SNM at 100 °C
+   * - inv_2
+     - +0.0015
+     - −0.0066
+     - +0.0009
+     - −0.0065
+   * - nor3_1
+     - +0.041
+     - −0.037
+     - +0.028
+     - +0.024
+   * - a2bb2oi_1
+     - +0.131
+     - +0.136
+     - +0.048
+     - +0.078
+   * - mux2i_1
+     - +0.119
+     - +0.065
+     - +0.079
+     - +0.076
+   * - xnor2_1
+     - −0.132
+     - +0.124
+     - −0.063
+     - +0.090
+   * - buf_8
+     - −0.0016
+     - −0.0022
+     - +0.0004
+     - −0.066
+
+These are from the same clone and commit (doc/results/solver_agreement_tt_15.csv and solver_agreement_tt_100.csv). Every SNM figure of the table but buf_8's at 100 °C lies below 0.5 V, where the bound is 5 mV. buf_8's −0.066 mV at 100 °C falls at 0.70 V. Below 0.5 V its worst there is −0.0002 mV.
 
 A tenth of the gmin (1e-16 instead of 1e-15) moves inv_2's nominal VM at 0.15 V by 0.048 mV and its SNM by 0.072 mV in ngspice (tests/test_gmin.py, bound 0.5 mV).
 
@@ -270,11 +325,11 @@ The solver's CPU time is that of its own process (``time.process_time``) after a
      - Unit
      - Target (ngspice CPU over solver CPU)
    * - DC
-     - inv_2 at 0.20 V, nor3_1 at 0.27 V, a2bb2oi_1 at 0.25 V and buf_8 at 0.17 V, near each cell's Vmin, both instances of the 256 pairs of the 3σ Sobol set, every arc state, 101 input points a curve from 0 to VDD as in the solver's failure test
+     - inv_2 at 0.20 V, nor3_1 at 0.27 V, a2bb2oi_1 at 0.25 V, mux2i_1 at 0.26 V, xnor2_1 at 0.25 V and buf_8 at 0.17 V, near each cell's Vmin, both instances of the 256 pairs of the 3σ Sobol set, every arc state, 101 input points a curve from 0 to VDD as in the solver's failure test
      - solved point
      - 10
    * - transient
-     - each cell at 0.70 V, the middle slew and load of its ntv index (the first-pass index for a2bb2oi_1 and buf_8), the first arc state, rising input, the first 1 and the first 128 instances of the same set
+     - each cell at 0.70 V, the middle slew and load of its ntv index (the first-pass index for a2bb2oi_1, mux2i_1, xnor2_1 and buf_8), the first arc state, rising input, the first 1 and the first 128 instances of the same set
      - sample
      - 3, for the batch of 128
 
@@ -295,115 +350,169 @@ The two engines must agree on the benchmark's own cases, so that a fast but wron
    * - inv_2
      - DC
      - 512 curves
-     - 4.2 µs a point
-     - 133 µs a point
-     - 31.6
+     - 5.18 µs a point
+     - 62.1 µs a point
+     - 12
      - 10, met
-     - 17
-     - VM 0.00014 mV, SNM 0.00021 mV
+     - 3.1
+     - VM 0.0011 mV, SNM 0.0029 mV
    * - inv_2
      - transient
      - 1 sample
-     - 34.9 ms
-     - 260 ms
-     - 7.46
+     - 59.1 ms
+     - 555 ms
+     - 9.4
      - none
-     - 41
+     - 13
      - delay −0.016 %, slew +0.11 %
    * - inv_2
      - transient
      - 128 samples
-     - 4.85 ms a sample
-     - 16.5 ms a sample
-     - 3.4
-     - 3, met
-     - 41
+     - 9.23 ms a sample
+     - 24 ms a sample
+     - 2.6
+     - 3, missed
+     - 13
      - delay +0.024 %, slew +0.14 %
    * - nor3_1
      - DC
      - 1536 curves
-     - 8.2 µs a point
-     - 667 µs a point
-     - 81.7
-     - 10, met
-     - 0.14
-     - VM 0.024 mV, SNM 0.032 mV
+     - 11.4 µs a point
+     - 92.1 µs a point
+     - 8.1
+     - 10, missed
+     - 0.31
+     - VM 0.025 mV, SNM 0.031 mV
    * - nor3_1
      - transient
      - 1 sample
-     - 36.4 ms
-     - 274 ms
-     - 7.52
+     - 63.2 ms
+     - 306 ms
+     - 4.83
      - none
-     - 1.5
+     - 1.9
      - delay −0.019 %, slew +0.09 %
    * - nor3_1
      - transient
      - 128 samples
-     - 8.93 ms a sample
-     - 21.8 ms a sample
-     - 2.44
+     - 13.3 ms a sample
+     - 28.9 ms a sample
+     - 2.17
      - 3, missed
-     - 1.5
+     - 1.9
      - delay +0.022 %, slew −0.12 %
    * - a2bb2oi_1
      - DC
      - 6144 curves
-     - 14 µs a point
-     - 1.14e+03 µs a point
-     - 82
-     - 10, met
-     - 0.15
+     - 18.8 µs a point
+     - 135 µs a point
+     - 7.17
+     - 10, missed
+     - 0.2
      - VM 0.06 mV, SNM 0.042 mV
    * - a2bb2oi_1
      - transient
      - 1 sample
-     - 72.5 ms
-     - 545 ms
-     - 7.52
+     - 114 ms
+     - 431 ms
+     - 3.76
      - none
-     - 1.6
+     - 2
      - delay −0.094 %, slew −0.034 %
    * - a2bb2oi_1
      - transient
      - 128 samples
-     - 28.3 ms a sample
-     - 33 ms a sample
-     - 1.17
+     - 34.5 ms a sample
+     - 36.5 ms a sample
+     - 1.06
      - 3, missed
-     - 1.6
+     - 2
      - delay −0.11 %, slew −0.037 %
+   * - mux2i_1
+     - DC
+     - 3072 curves
+     - 20.4 µs a point
+     - 126 µs a point
+     - 6.2
+     - 10, missed
+     - 0.18
+     - VM 0.019 mV, SNM 0.021 mV
+   * - mux2i_1
+     - transient
+     - 1 sample
+     - 67.2 ms
+     - 562 ms
+     - 8.37
+     - none
+     - 2.2
+     - delay −0.028 %, slew +0.054 %
+   * - mux2i_1
+     - transient
+     - 128 samples
+     - 24.6 ms a sample
+     - 41.3 ms a sample
+     - 1.68
+     - 3, missed
+     - 2.2
+     - delay −0.038 %, slew −0.13 %
+   * - xnor2_1
+     - DC
+     - 2048 curves
+     - 20.4 µs a point
+     - 152 µs a point
+     - 7.45
+     - 10, missed
+     - 0.18
+     - VM 0.019 mV, SNM 0.025 mV
+   * - xnor2_1
+     - transient
+     - 1 sample
+     - 63.8 ms
+     - 356 ms
+     - 5.58
+     - none
+     - 1.5
+     - delay +0.0099 %, slew −0.059 %
+   * - xnor2_1
+     - transient
+     - 128 samples
+     - 33.2 ms a sample
+     - 50.5 ms a sample
+     - 1.52
+     - 3, missed
+     - 1.5
+     - delay +0.025 %, slew −0.17 %
    * - buf_8
      - DC
      - 512 curves
-     - 35 µs a point
-     - 1.37e+03 µs a point
-     - 38.7
-     - 10, met
-     - 0.13
-     - VM 0.00014 mV, SNM 0.00016 mV
+     - 26.8 µs a point
+     - 221 µs a point
+     - 8.27
+     - 10, missed
+     - 0.12
+     - VM 0.00082 mV, SNM 0.00099 mV
    * - buf_8
      - transient
      - 1 sample
-     - 73.9 ms
-     - 368 ms
-     - 4.98
+     - 78.2 ms
+     - 504 ms
+     - 6.44
      - none
      - 1.5
      - delay −0.067 %, slew +0.011 %
    * - buf_8
      - transient
      - 128 samples
-     - 30.7 ms a sample
-     - 65.5 ms a sample
-     - 2.13
+     - 35.2 ms a sample
+     - 84.4 ms a sample
+     - 2.4
      - 3, missed
      - 1.5
      - delay −0.066 %, slew +0.018 %
 
-The figures are from ``make benchmark`` (``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 4,5 python -m cavmin --build /tmp/b15full benchmark``) in a clean clone of commit 96f41a2, on a build folder that held the device tables, Pelgrom fit and indices of this work's full-sample runs. Other runs of this work used the machine's other cores at the time. ngspice runs each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it and without the limit on the slew that the comparison stage adds. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. With the slew limit as well, a run of the benchmark at 210836e gave ngspice more than twice the time again for inv_2 and nor3_1 (40.7 and 48.4 ms a sample), which is not its best form. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the compilation of the clean clone and the charge patches of both tables, which the cells timed after it in the same process do not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
+The figures are from ``python -m cavmin --build build benchmark`` with the thread settings of ``make benchmark`` (``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 2,3``) in a clean clone of commit 58647eb, on a build folder that held the device tables, Pelgrom fit and indices of this work's full-sample runs, while the transient and Vmin stages and ``.ci/run`` used the machine's other cores. ngspice runs without its HSPICE compatibility, which took about seven times the Newton iterations of a DC point and a sixth more time on a transient (row 9.4 of the design review), and each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it and without the limit on the slew that the comparison stage adds. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the compilation of the clean clone and the charge patches of both tables, which the cells timed after it in the same process do not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
 
-The DC target is met for every cell with a wide margin. The transient target of three times ngspice at 128 samples is met for inv_2 (3.4) and missed for nor3_1 (2.4), buf_8 (2.1) and a2bb2oi_1 (1.2), and the misses stand in signoff/pending. The solver's transient steps are shared by the whole batch, and each step looks up eight charge planes and two current planes for each transistor at every Newton iteration, where ngspice evaluates each model once. a2bb2oi_1 carries ten transistors and five unknown nodes, and buf_8 twenty-two transistors, so their steps cost the solver most. Earlier runs of the stage in this work, with ngspice still running each transient to 1.5 times in steps of 1/400 and other work on the machine's other cores, gave ratios from 4.0 to 5.9 at 128 samples and from 29 to 84 on DC, so a single figure can move by a third with the load of the machine.
+With ngspice in that form, the DC target of ten times ngspice is met for inv_2 alone (12.0) and missed for the other cells (6.2 to 8.3), and the transient target of three times ngspice at 128 samples is missed for every cell (1.1 to 2.6). Both misses stand in signoff/pending. At 96f41a2, with ngspice under its HSPICE compatibility, the DC ratios were 31.6 to 82 and the transient ratios 1.2 to 3.4. The solver's transient steps are shared by the whole batch, and each step looks up eight charge planes and two current planes for each transistor at every Newton iteration, where ngspice evaluates each model once. a2bb2oi_1 carries ten transistors and five unknown nodes, and buf_8 twenty-two transistors, so their steps cost the solver most. Runs of the stage with other work on the machine's other cores have moved a single figure by up to a third.
 
 Projected cost of the study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -584,7 +693,7 @@ cavmin/spice/ramps.py runs the same transients on the flat netlist of the DC pat
 Agreement with ngspice
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m cavmin transient inv_2 nor3_1 a2bb2oi_1 buf_8`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the cell's index of the written ntv library (build/char/ntv), nine points, and at 0.40 V and 1.80 V the middle slew and load of the same index. a2bb2oi_1 and buf_8 are not in the library yet. They take the index of the first pass of their ntv characterisation (``python -m cavmin index --corner ntv a2bb2oi_1 buf_8``, build/index/ntv), the seven geometric slews before any refinement and the loads of the kit's index. Refinement only adds points between these, so the first and last point are those that the library will have, and the middle one can move. Each point runs nominal and with 8 samples at ±2σ, the first eight distinct instances of the fixed pairs of the DC agreement (two pairs can share an instance). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage. In CI, a2bb2oi_1 and buf_8 take the reduced sample: the first arc state of each pin and sense, both input edges, at the middle slew and load at 0.70 V, nominal and with the first two of the eight instances.
+``python -m cavmin transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the cell's index of the written ntv library (build/char/ntv), nine points, and at 0.40 V and 1.80 V the middle slew and load of the same index. a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 are not in the library yet. They take the index of the first pass of their ntv characterisation (``python -m cavmin index --corner ntv a2bb2oi_1 mux2i_1 xnor2_1 buf_8``, build/index/ntv), the seven geometric slews before any refinement and the loads of the kit's index. Refinement only adds points between these, so the first and last point are those that the library will have, and the middle one can move. Each point runs nominal and with 8 samples at ±2σ, the first eight distinct instances of the fixed pairs of the DC agreement (two pairs can share an instance). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage. In CI, a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 take the reduced sample: the first arc state of each pin and sense, both input edges, at the middle slew and load at 0.70 V, nominal and with the first two of the eight instances.
 
 .. list-table::
    :header-rows: 1
@@ -639,6 +748,36 @@ Agreement with ngspice
      - 216
      - −0.03
      - −0.03
+   * - mux2i_1
+     - 0.70
+     - 972
+     - +0.25
+     - +0.08
+   * - mux2i_1
+     - 0.40
+     - 108
+     - +0.72
+     - −0.07
+   * - mux2i_1
+     - 1.80
+     - 108
+     - −0.03
+     - −0.12
+   * - xnor2_1
+     - 0.70
+     - 648
+     - −0.11
+     - −0.04
+   * - xnor2_1
+     - 0.40
+     - 72
+     - −0.92
+     - −0.07
+   * - xnor2_1
+     - 1.80
+     - 72
+     - left out
+     - left out
    * - buf_8
      - 0.70
      - 162
@@ -655,7 +794,7 @@ Agreement with ngspice
      - −0.00
      - −0.02
 
-The figures are from ``python -m cavmin --build build transient inv_2 nor3_1 a2bb2oi_1 buf_8`` at commit 96f41a2, the full sample of ``make all``, in a clean clone with six workers, and an earlier run of the same stage in this work gave every figure the same. doc/results/transient_agreement_tt_25.csv, made from that run, gives the worst error of each cell, arc, input edge and supply with the point where it falls. The limit on ngspice's step moved only ngspice's figures, and only where it binds: the worst slew errors at 1.80 V went from −0.18 to −0.02 % for inv_2 and from −0.36 to −0.04 % for nor3_1, and from −4.99 to −0.03 % for a2bb2oi_1, whose twelve largest slew errors at that supply without it (−4.2 to −5.0 %) all fell on its A1_N and A2_N arcs. The worst delay errors at 0.70 V fall at the slowest input (1.38 µs for inv_2) and the 0.5 fF load, where the delay is a small part of the ramp, and for a2bb2oi_1 at the fastest input and the 0.5 fF load. The reduced sample gave a2bb2oi_1 −0.04 % on delay and −0.05 % on slew over 24 edges, and buf_8 −0.02 % and −0.02 % over 6, in ``.ci/run`` at 210836e.
+The figures are from ``python -m cavmin --build build transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit 58647eb, the full sample of ``make all``, in a clean clone with two workers (doc/results/transient_agreement_tt_25.csv). Those of inv_2, nor3_1, a2bb2oi_1 and buf_8 are the same as at 96f41a2, when ngspice's ramps ran under its HSPICE compatibility. xnor2_1 at 1.80 V is left out: its solution leaves the device tables at the output nfet, whose source node floats high while its gate falls (V_GS = −0.4004 V with a +2σ shift), as row 9.8 of the design review describes. A supply whose batch leaves the tables is left out whole, its edges are listed with the reason, and the stage fails unless signoff/pending names it as plan:transient:CELL:VDD, and also where pending names a supply that ran and passed. The reduced sample of CI gave mux2i_1 −0.04 % on delay and −0.03 % on slew, and xnor2_1 −0.02 % and −0.03 %, in this work's first run of it.
 
 tests/test_transient.py holds the hand case, a single nfet_01v8 held in saturation at V_GS = 0.7 V discharging 10 fF from 1.8 V, whose time to 1.0 V must match the integral of C(V)/I(V) over the tables within 1 % (3.3399 ns against 3.3398 ns). It also checks charge neutrality of both tables, a step refused at the cut limit and naming its case and time, a Newton failure that cuts the step and leaves the delay within 0.5 %, a ramp whose corners fall between the natural steps, a node held at the iterate limit, the smallest step, and missing or garbled charge tables. The swapped_device_tables fault below is caught as before.
 

@@ -72,9 +72,9 @@ The ngspice test keeps its loads open for the whole search (cavmin/spice/failure
 Agreement
 ---------
 
-``python -m cavmin vmin inv_2 nor3_1 a2bb2oi_1 buf_8`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches in the worker pool: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The solver's per-sample search is split among the workers, and each part also finds the side of each of its samples at the sample's own Vmin (used for the reach below) and keeps every margin that it finds. Both set bisections of the solver take those margins instead of solving the same curves again. The solver's and ngspice's bisections of the reference set run one after the other in one worker, and the ngspice guide takes the curves that the solver's bisection has solved. The ngspice bisection runs in one load for each worker, each load taking the next sample in the solver's order, and it still names the first failing sample in that order, as a single load would. The per-sample ngspice search starts from the bracket described under Bisection and is split among the workers, each part in a load of its own. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, and so must the per-sample Vmin of every reference sample, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them. In CI, a2bb2oi_1 and buf_8 take the reduced sample: 64 pairs and a reference set of 8 (the 2 of highest per-sample Vmin, then the 6 lowest-numbered others). A set of 64 pairs is scaled by 3/q_64 = 1.24 against 3/q_256 = 1.04, so its samples lie farther out, and its Vmin is not that of the 256 pairs.
+``python -m cavmin vmin inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` (run by ``make vmin`` and so by ``make test``) finds per-sample Vmin of all 256 pairs with the solver, takes the reference set of 64 (the 16 of highest per-sample Vmin, then the lowest-numbered others), and runs four searches in the worker pool: the solver's bisection over all 256 and over the reference set, and the ngspice bisection and per-sample Vmin over the reference set. The solver's per-sample search is split among the workers, and each part also finds the side of each of its samples at the sample's own Vmin (used for the reach below) and keeps every margin that it finds. Both set bisections of the solver take those margins instead of solving the same curves again. The solver's and ngspice's bisections of the reference set run one after the other in one worker, and the ngspice guide takes the curves that the solver's bisection has solved. The ngspice bisection runs in one load for each worker, each load taking the next sample in the solver's order, and it still names the first failing sample in that order, as a single load would. The per-sample ngspice search starts from the bracket described under Bisection and is split among the workers, each part in a load of its own. The solver's Vmin over the reference set must lie within 10 mV of ngspice's, and so must the per-sample Vmin of every reference sample, or the stage fails. Its results go to build/vmin/, and ``make report`` writes doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv with the run that made them. In CI, a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 take the reduced sample: 64 pairs and a reference set of 8 (the 2 of highest per-sample Vmin, then the 6 lowest-numbered others). ``make vmin`` also runs ``vmin --temp 100 inv_2`` on the tables of 100 °C with the shifts of the 25 °C fit, over 256 pairs in ``make all`` and over 64 pairs, all of them in the reference set, in CI. A curve whose guide runs back against its swing by more than 0.1 mV (a bump, as in the S arcs of mux2i_1 and the inverting arcs of xnor2_1 near Vmin) is swept by ngspice at four times the points, because a bump of a few mV fell between the 40 points and its loop read several mV too large. A set of 64 pairs is scaled by 3/q_64 = 1.24 against 3/q_256 = 1.04, so its samples lie farther out, and its Vmin is not that of the 256 pairs.
 
-.. list-table:: Vmin at tt, 25 °C and 3σ over 256 Sobol pairs (``make test`` in ``.ci/run`` at 8d13855, 2 cores)
+.. list-table:: Vmin at tt, 25 °C and 3σ over 256 Sobol pairs, the full sample of ``make all``
    :header-rows: 1
 
    * - Cell
@@ -92,7 +92,7 @@ Agreement
      - 0.0 mV
      - 152 on both engines
      - 6 of 64, each by one step of 0.88 mV
-     - 90 and 21
+     - 23 and 14
    * - nor3_1
      - 261.0 mV
      - 261.0 mV
@@ -100,7 +100,7 @@ Agreement
      - 0.0 mV
      - 93 on both engines
      - 2 of 64, each by one step of 0.88 mV
-     - 513 and 247
+     - 65 and 69
    * - a2bb2oi_1
      - 241.7 mV
      - 241.7 mV
@@ -108,7 +108,23 @@ Agreement
      - +0.9 mV
      - 9 on both engines
      - 3 of 64, each by one step of 0.88 mV
-     - 286 and 1041
+     - 363 and 862
+   * - mux2i_1
+     - 245.2 mV
+     - 245.2 mV
+     - 245.2 mV
+     - 0.0 mV
+     - 57 on both engines
+     - 1 of 64, each by one step of 0.88 mV
+     - 171 and 205
+   * - xnor2_1
+     - 237.3 mV
+     - 237.3 mV
+     - 237.3 mV
+     - 0.0 mV
+     - 14 on both engines
+     - 4 of 64, each by one step of 0.88 mV
+     - 99 and 108
    * - buf_8
      - 167.9 mV
      - 167.9 mV
@@ -116,36 +132,65 @@ Agreement
      - 0.0 mV
      - 250 on both engines
      - 4 of 64, each by one step of 0.88 mV
-     - 62 and 92
+     - 41 and 31
 
-The rows of a2bb2oi_1 and buf_8 are from ``python -m cavmin --build build vmin inv_2 nor3_1 a2bb2oi_1 buf_8`` at commit 96f41a2, the full sample of ``make all``, in a clean clone with six workers, which gave the Vmin, worst samples and per-sample Vmin of inv_2 and nor3_1 above, and an earlier run of the same stage in this work gave the same for all four. doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv are made from that run and hold its CPU times. a2bb2oi_1 costs ngspice most, as every evaluation sweeps its twelve arc states in both instances. The reduced sample gave the following in ``.ci/run`` at 210836e on 2 cores, and the same Vmin, worst samples and per-sample Vmin in this work's run of the same sources before the commit.
+The rows are from ``python -m cavmin --build build vmin inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit 58647eb, the full sample of ``make all``, in a clean clone with two workers, and doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv are made from that run. The Vmin, worst samples and per-sample Vmin of inv_2, nor3_1, a2bb2oi_1 and buf_8 are those of 96f41a2, when ngspice still ran under its HSPICE compatibility, and its CPU time fell by a factor of 1.2 to 2.7 (nor3_1 177 against 69 s). a2bb2oi_1 costs ngspice most, as every evaluation sweeps its twelve arc states in both instances. The reach of a2bb2oi_1, mux2i_1 and xnor2_1 comes from a plane over pairs that the fold of the Sobol scheme cannot align where a non-inverting state limits (R² of 0.43, 0.53 and 0.73).
 
-.. list-table:: Vmin at tt, 25 °C and 3σ over 64 Sobol pairs, the reduced sample of CI
+The same stage at 100 °C (``vmin --temp 100 inv_2``, same clone and commit, doc/results/vmin_agreement_tt_100.csv) gives inv_2 a Vmin of 134.5 mV on both engines over the 64-sample reference set and on the solver over all 256 (worst sample 152 on both), 51.8 mV below its Vmin at 25 °C, with 6 of 64 per-sample Vmin one step apart. The reduced sample gave the following in ``.ci/run`` at 58647eb on 2 cores.
+
+.. list-table:: Vmin at tt and 3σ over 64 Sobol pairs, the reduced sample of CI
    :header-rows: 1
 
    * - Cell
+     - T (°C)
      - Solver, all 64
-     - Solver, reference set of 8
-     - ngspice, reference set of 8
+     - Solver, reference set
+     - ngspice, reference set
      - Error
      - Per-sample Vmin that differ
      - CPU s, solver and ngspice
    * - a2bb2oi_1
+     - 25
      - 263.7 mV
      - 263.7 mV
      - 262.8 mV
      - +0.9 mV
      - 1 of 8, by one step of 0.88 mV
-     - 60 and 117
+     - 77 and 44
+   * - mux2i_1
+     - 25
+     - 264.6 mV
+     - 264.6 mV
+     - 264.6 mV
+     - 0.0 mV
+     - none of 8
+     - 45 and 22
+   * - xnor2_1
+     - 25
+     - 254.9 mV
+     - 254.9 mV
+     - 254.9 mV
+     - 0.0 mV
+     - none of 8
+     - 32 and 13
    * - buf_8
+     - 25
      - 161.7 mV
      - 161.7 mV
      - 161.7 mV
      - 0.0 mV
      - 1 of 8, by one step of 0.88 mV
-     - 13 and 12
+     - 14 and 5
+   * - inv_2
+     - 100
+     - 138.0 mV
+     - 138.0 mV
+     - 138.0 mV
+     - 0.0 mV
+     - 2 of 64, each by one step of 0.88 mV
+     - 15 and 14
 
-The solver's CPU time includes the guide curves of the ngspice searches and the folding of the pairs. ``make test`` took 952 s in that CI run against 509 s in the CI run at 0f4edcb, before the stage. Nearly all of the difference is this stage, most of it nor3_1, whose ngspice curves cost about 1.2 ms a point. The Pelgrom residuals at the cells' sizes beside these figures are −3.3 % for the nfet_01v8 and −1.8 % for the pfet_01v8_hvt.
+The reference set holds 8 samples for the four cells at 25 °C and all 64 for inv_2 at 100 °C. The solver's CPU time includes the guide curves of the ngspice searches and the folding of the pairs. The whole stage took 230 s on 2 cores in that run, against 225 s for four cells at 210836e, when ngspice still ran under its HSPICE compatibility.
 
 .. list-table:: Reach of the same sets, in σ along the gradient of the plane of per-sample Vmin over the folded pairs
    :header-rows: 1
@@ -166,12 +211,24 @@ The solver's CPU time includes the guide curves of the ngspice searches and the 
      - −0.01
      - 2.85
      - 0.43
+   * - mux2i_1
+     - 2.69
+     - 3.83
+     - 0.53
+   * - xnor2_1
+     - 2.43
+     - 3.09
+     - 0.73
    * - buf_8
      - 2.86
      - 3.28
      - 0.45
+   * - inv_2 at 100 °C
+     - 3.45
+     - 3.45
+     - 0.78
 
-In inv_2 and nor3_1 the sample of highest Vmin is also the farthest along the gradient, about 3σ out or a little beyond, as the level scale intends. Before the pairs were folded, the plane over the raw coordinates explained a third of the variance and put inv_2's sample of highest Vmin 0.90σ out (``make test`` at ce09b26). The plane fails a2bb2oi_1, whose samples are limited by different arc states. At each sample's own Vmin the inverting B1 and B2 arcs limit 148 and 62 of the 256, and the non-inverting A1_N and A2_N arcs 27 and 19 (a probe of this work on the same run). The transistors that decide Vmin differ between these, and so does the meaning of the lobe that folds a pair, so one plane explains less than half of the variance and puts the sample of highest Vmin at the centre. Its reach needs the pairs folded and fitted for each limiting arc state, which signoff/pending carries with the study. buf_8's 44 coordinates leave a plane over 256 samples little to fit with, and it explains 0.45 of the variance.
+In inv_2 and nor3_1 the sample of highest Vmin is also the farthest along the gradient, about 3σ out or a little beyond, as the level scale intends. Before the pairs were folded, the plane over the raw coordinates explained a third of the variance and put inv_2's sample of highest Vmin 0.90σ out (``make test`` at ce09b26). The plane fails a2bb2oi_1, whose samples are limited by different arc states. At each sample's own Vmin the inverting B1 and B2 arcs limit 148 and 62 of the 256, and the non-inverting A1_N and A2_N arcs 27 and 19 (a probe of this work on the same run). The transistors that decide Vmin differ between these, and so does the meaning of the lobe that folds a pair, so one plane explains less than half of the variance and puts the sample of highest Vmin at the centre. Its reach needs the pairs folded and fitted for each limiting arc state, which signoff/pending carries with the study. buf_8's 44 coordinates leave a plane over 256 samples little to fit with, and it explains 0.45 of the variance. mux2i_1 and xnor2_1 are limited by arc states of both senses too, and the exchange of a pair's instances does not move the lobes of a non-inverting loop, so their planes leave a third to a half of the variance unexplained.
 
 The stage was timed in this work's runs with ``CAVMIN_JOBS=2 taskset -c 2,3 python -m cavmin --build BUILD vmin inv_2 nor3_1``, on the same device tables, with the compiled solver's cache already built where there is one. Every Vmin, worst sample, per-sample Vmin and reach came out the same in all three runs.
 

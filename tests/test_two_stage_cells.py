@@ -79,12 +79,13 @@ def test_buf_8_shifts_each_finger_on_its_own_in_both_engines(device_tables, tmp_
     assert abs(moved["one output nfet"]) < moved["one first-stage nfet"]
 
 
-# a listed miss: where the remnant of a lost lobe has just flattened in one engine and not yet in the other, the two
-# margins part by 50 mV on curves that agree within 0.03 mV; the sign is the same, so no search moves
-@pytest.mark.xfail(strict=True, reason="a lost non-inverting margin jumps where its remnant peak flattens (design review, row 8.5)")
+# where the remnant of a lost lobe has just flattened in one engine and not yet in the other, the two margins part by
+# 50 mV on curves that agree closely; the sign is the same, so no search moves. This was a listed miss while ngspice ran
+# under its HSPICE compatibility at its default reltol (design review, rows 8.8 and 9.4)
 def test_a2bb2oi_1_lost_margin_agrees_at_its_jump(device_tables, tmp_path):
     state = first_state("a2bb2oi_1", "A1_N")
-    # with 401 points the solver reads -3.79 mV and ngspice -53.63 mV at 0.15025 V, and both about -53.7 mV at 0.15020 V
+    # with 401 points both engines read -3.79 mV at 0.15025 V and about -53.7 mV at 0.15020 V; under the compatibility
+    # ngspice read -53.63 mV at 0.15025 V
     ((x, y), (spice_x, spice_y)) = both_engines("a2bb2oi_1", state, [(0.15025, {})], device_tables, tmp_path, 401)
     solver = margins.snm(x[0], y[0], x[0], y[0], False)
     ngspice = margins.snm(spice_x[0], spice_y[0], spice_x[0], spice_y[0], False)
