@@ -12,18 +12,18 @@ CI must end within 60 minutes on a machine of 2 cores. The budget below adds up 
    :header-rows: 1
 
    * - Step
+     - Measured at f396d94
      - Measured at 210836e
-     - Measured at 40cee9f
      - Plan's figures at 2c6aee9
      - Budget
    * - installs
+     - 1.0
      - 0.9
-     - 0.8
      - 0.5
      - 1
    * - NLDM and off-grid check
+     - 4.5, two cells
      - 3.4, two cells
-     - 3.8, two cells
      - 2.5, two cells
      - 12
    * - LVF and σ/μ check
@@ -32,23 +32,23 @@ CI must end within 60 minutes on a machine of 2 cores. The budget below adds up 
      -
      - 6
    * - device tables, table checks, Pelgrom fit
+     - 7.0, at 25 and 100 °C (tables 2.6 and 2.4, checks 1.2, fit 0.8)
      - 3.6, at 25 °C only
-     - 4.7, at 25 °C only
      - 2.8, at 25 °C only
-     - 5
+     - 7.5, was 5
    * - DC agreement
-     - 1.8, four cells, a2bb2oi_1 and buf_8 reduced
+     - 0.85, six cells, the four newer ones reduced
+     - 1.8, four cells
      - 1.3, two cells
-     - 1.3, two cells
-     - 3
+     - 1.5, was 3
    * - transient agreement
-     - 1.8, four cells, a2bb2oi_1 and buf_8 reduced, with their first-pass index (0.4)
-     - 1.4, two cells
+     - 2.7, six cells, the four newer ones reduced, with their first-pass index (0.6)
+     - 1.8, four cells
      - 3.5, two cells
      - 4
    * - Vmin and study table check
-     - 3.8, four cells, a2bb2oi_1 and buf_8 reduced, no study table check (not built)
-     - 2.0, two cells, no study table check (not built)
+     - 4.0, six cells at 25 °C, the four newer ones reduced, and inv_2 at 100 °C; no study table check (not built)
+     - 3.8, four cells
      - 5.8, two cells
      - 5
    * - screen
@@ -67,21 +67,21 @@ CI must end within 60 minutes on a machine of 2 cores. The budget below adds up 
      -
      - 3
    * - pytest
+     - 2.5 (1132 tests)
      - 2.1 (1077 tests)
-     - 2.7 (1052 tests)
      - 1.6
      - 3
    * - signoff run with every fault
-     - 2.7 (5 faults)
      - 3.2 (5 faults)
+     - 2.7 (5 faults)
      - 1.4 (5 faults)
-     - 5
+     - 4, was 5
    * - total
-     - 19.9
+     - 25.8
      - 19.9
      - 20
      - 50
 
-The column of 210836e is one run of ``.ci/run`` in a clean clone of that commit, on cores 0 and 1 (``taskset -c 0,1``, so two workers) with an empty HOME, while this work's benchmark and other runs used the machine's other cores. It ended in SIGNOFF PASS with every planted fault caught. The column of 40cee9f is a run of the same kind with the machine's other cores nearly idle. In both, the rows of the device tables and of the DC agreement split ``make dc`` at the time its Pelgrom fit was written. The transient row of 210836e includes the first-pass index of a2bb2oi_1 and buf_8 (22 s). A clean clone compiles the solver's kernels once, about 20 s in the DC agreement and 30 s in the transient agreement, and ``signoff`` compiles them again in the copies in which it runs the faults of the solver.
+The column of f396d94 is one run of ``.ci/run`` in a clean clone of that commit, on cores 0 and 1 (``taskset -c 0,1``, so two workers) with an empty HOME, while the benchmark ran on two of the machine's other cores. It ended in SIGNOFF PASS with every planted fault caught. It is the first run that holds all six study cells, so the budget lines were set from it as the plan's CI section asks, with the total of 50 minutes and the reserve of 10 kept. The rows of the device tables and of the DC agreement split ``make dc`` at the time its Pelgrom fit was written, and the parts of the table row come from the times at which its files were written. The column of 210836e is a run of the same kind with a2bb2oi_1 and buf_8 as the newer cells. A clean clone compiles the solver's kernels once, about 20 s in the DC agreement and 30 s in the transient agreement, and ``signoff`` compiles them again in the copies in which it runs the faults of the solver.
 
-At 210836e every measured line lies inside its budget with a2bb2oi_1 and buf_8 added on the reduced sample, so no stage had to be made faster or smaller first. The Vmin stage comes closest, at 3.8 of 5 minutes. The reduced sample of a2bb2oi_1 took 60 s of solver and 117 s of ngspice CPU in that run (the stage's own timing), about 1.5 minutes of its wall time, most of it in the ngspice bisection of its 8 reference samples over twelve arc states. Scaled by arc states, mux2i_1 and xnor2_1 (6 and 4) would add about 1.2 minutes and bring the stage to its line, so it must be made faster or its sample smaller before they are added. The device tables stand at 3.6 of 5 minutes for one temperature, and the tables at 100 °C that the plan adds to CI will need that stage made faster first.
+The tables row grew past its line of 5 minutes when the tables at 100 °C joined it, as each device and temperature is one ngspice load of about 100 s of CPU, and two cores build four. It was given 7.5 minutes, taken from the DC agreement, which fell from 1.8 to 0.85 minutes once ngspice's transfer curves ran without its HSPICE compatibility (row 9.4 of the design review), and from the sign-off line, which has measured 1.4 to 3.2 minutes. The Vmin stage took 4.0 minutes for six cells and inv_2 at 100 °C, against 3.8 minutes for four cells at 210836e, because the same change cut the ngspice reference of nor3_1 from 149 to 62 s of CPU and that of a2bb2oi_1 from 117 to 42 s. Every measured line lies inside its budget, and a stage that grows past its line must be made faster, or its CI sample smaller, before anything more is added.

@@ -350,169 +350,169 @@ The two engines must agree on the benchmark's own cases, so that a fast but wron
    * - inv_2
      - DC
      - 512 curves
-     - 5.18 µs a point
-     - 62.1 µs a point
-     - 12
+     - 4.4 µs a point
+     - 67.9 µs a point
+     - 15.4
      - 10, met
-     - 3.1
+     - 23
      - VM 0.0011 mV, SNM 0.0029 mV
    * - inv_2
      - transient
      - 1 sample
-     - 59.1 ms
-     - 555 ms
-     - 9.4
+     - 34 ms
+     - 437 ms
+     - 12.9
      - none
-     - 13
+     - 54
      - delay −0.016 %, slew +0.11 %
    * - inv_2
      - transient
      - 128 samples
-     - 9.23 ms a sample
-     - 24 ms a sample
-     - 2.6
-     - 3, missed
-     - 13
+     - 7.32 ms a sample
+     - 23.1 ms a sample
+     - 3.16
+     - 3, met
+     - 54
      - delay +0.024 %, slew +0.14 %
    * - nor3_1
      - DC
      - 1536 curves
-     - 11.4 µs a point
-     - 92.1 µs a point
-     - 8.1
+     - 9.16 µs a point
+     - 90.8 µs a point
+     - 9.91
      - 10, missed
-     - 0.31
+     - 0.14
      - VM 0.025 mV, SNM 0.031 mV
    * - nor3_1
      - transient
      - 1 sample
-     - 63.2 ms
-     - 306 ms
-     - 4.83
+     - 79 ms
+     - 531 ms
+     - 6.73
      - none
      - 1.9
      - delay −0.019 %, slew +0.09 %
    * - nor3_1
      - transient
      - 128 samples
-     - 13.3 ms a sample
-     - 28.9 ms a sample
-     - 2.17
+     - 12.6 ms a sample
+     - 31.2 ms a sample
+     - 2.48
      - 3, missed
      - 1.9
      - delay +0.022 %, slew −0.12 %
    * - a2bb2oi_1
      - DC
      - 6144 curves
-     - 18.8 µs a point
-     - 135 µs a point
-     - 7.17
+     - 20.8 µs a point
+     - 139 µs a point
+     - 6.66
      - 10, missed
-     - 0.2
+     - 0.21
      - VM 0.06 mV, SNM 0.042 mV
    * - a2bb2oi_1
      - transient
      - 1 sample
-     - 114 ms
-     - 431 ms
-     - 3.76
+     - 87.4 ms
+     - 558 ms
+     - 6.38
      - none
-     - 2
+     - 1.9
      - delay −0.094 %, slew −0.034 %
    * - a2bb2oi_1
      - transient
      - 128 samples
-     - 34.5 ms a sample
-     - 36.5 ms a sample
-     - 1.06
+     - 28.3 ms a sample
+     - 38.9 ms a sample
+     - 1.38
      - 3, missed
-     - 2
+     - 1.9
      - delay −0.11 %, slew −0.037 %
    * - mux2i_1
      - DC
      - 3072 curves
-     - 20.4 µs a point
-     - 126 µs a point
-     - 6.2
+     - 20.9 µs a point
+     - 146 µs a point
+     - 7
      - 10, missed
-     - 0.18
+     - 0.17
      - VM 0.019 mV, SNM 0.021 mV
    * - mux2i_1
      - transient
      - 1 sample
-     - 67.2 ms
-     - 562 ms
-     - 8.37
+     - 82.5 ms
+     - 569 ms
+     - 6.9
      - none
-     - 2.2
+     - 2.1
      - delay −0.028 %, slew +0.054 %
    * - mux2i_1
      - transient
      - 128 samples
-     - 24.6 ms a sample
-     - 41.3 ms a sample
-     - 1.68
+     - 26.4 ms a sample
+     - 44.7 ms a sample
+     - 1.7
      - 3, missed
-     - 2.2
+     - 2.1
      - delay −0.038 %, slew −0.13 %
    * - xnor2_1
      - DC
      - 2048 curves
-     - 20.4 µs a point
+     - 24.1 µs a point
      - 152 µs a point
-     - 7.45
+     - 6.32
      - 10, missed
-     - 0.18
+     - 0.19
      - VM 0.019 mV, SNM 0.025 mV
    * - xnor2_1
      - transient
      - 1 sample
-     - 63.8 ms
-     - 356 ms
-     - 5.58
+     - 120 ms
+     - 447 ms
+     - 3.71
      - none
-     - 1.5
+     - 2.3
      - delay +0.0099 %, slew −0.059 %
    * - xnor2_1
      - transient
      - 128 samples
-     - 33.2 ms a sample
-     - 50.5 ms a sample
-     - 1.52
+     - 33.5 ms a sample
+     - 48.1 ms a sample
+     - 1.43
      - 3, missed
-     - 1.5
+     - 2.3
      - delay +0.025 %, slew −0.17 %
    * - buf_8
      - DC
      - 512 curves
-     - 26.8 µs a point
-     - 221 µs a point
-     - 8.27
+     - 31.9 µs a point
+     - 258 µs a point
+     - 8.08
      - 10, missed
-     - 0.12
+     - 0.14
      - VM 0.00082 mV, SNM 0.00099 mV
    * - buf_8
      - transient
      - 1 sample
-     - 78.2 ms
-     - 504 ms
-     - 6.44
+     - 149 ms
+     - 665 ms
+     - 4.47
      - none
-     - 1.5
+     - 2
      - delay −0.067 %, slew +0.011 %
    * - buf_8
      - transient
      - 128 samples
-     - 35.2 ms a sample
-     - 84.4 ms a sample
-     - 2.4
+     - 35.8 ms a sample
+     - 99 ms a sample
+     - 2.76
      - 3, missed
-     - 1.5
+     - 2
      - delay −0.066 %, slew +0.018 %
 
-The figures are from ``python -m cavmin --build build benchmark`` with the thread settings of ``make benchmark`` (``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 2,3``) in a clean clone of commit 58647eb, on a build folder that held the device tables, Pelgrom fit and indices of this work's full-sample runs, while the transient and Vmin stages and ``.ci/run`` used the machine's other cores. ngspice runs without its HSPICE compatibility, which took about seven times the Newton iterations of a DC point and a sixth more time on a transient (row 9.4 of the design review), and each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it and without the limit on the slew that the comparison stage adds. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the compilation of the clean clone and the charge patches of both tables, which the cells timed after it in the same process do not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
+The figures are from ``python -m cavmin --build build benchmark`` with the thread settings of ``make benchmark`` (``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 4,5``) in a clean clone of commit f396d94, on a build folder that held the device tables, Pelgrom fit and indices of this work's full-sample runs, while ``.ci/run`` used two of the machine's other cores. A run of the same stage at 58647eb with every other core busy gave ratios up to a third lower (inv_2 12.0 on DC and 2.6 on the transient). ngspice runs without its HSPICE compatibility, which took about seven times the Newton iterations of a DC point and a sixth more time on a transient (row 9.4 of the design review), and each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it and without the limit on the slew that the comparison stage adds. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the compilation of the clean clone and the charge patches of both tables, which the cells timed after it in the same process do not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
 
-With ngspice in that form, the DC target of ten times ngspice is met for inv_2 alone (12.0) and missed for the other cells (6.2 to 8.3), and the transient target of three times ngspice at 128 samples is missed for every cell (1.1 to 2.6). Both misses stand in signoff/pending. At 96f41a2, with ngspice under its HSPICE compatibility, the DC ratios were 31.6 to 82 and the transient ratios 1.2 to 3.4. The solver's transient steps are shared by the whole batch, and each step looks up eight charge planes and two current planes for each transistor at every Newton iteration, where ngspice evaluates each model once. a2bb2oi_1 carries ten transistors and five unknown nodes, and buf_8 twenty-two transistors, so their steps cost the solver most. Runs of the stage with other work on the machine's other cores have moved a single figure by up to a third.
+With ngspice in that form, the DC target of ten times ngspice is met for inv_2 alone (15.4) and missed for the other cells (6.3 to 9.9), and the transient target of three times ngspice at 128 samples is met for inv_2 (3.2) and missed for the others (1.4 to 2.8). The misses stand in signoff/pending. At 96f41a2, with ngspice under its HSPICE compatibility, the DC ratios were 31.6 to 82 and the transient ratios 1.2 to 3.4. The solver's transient steps are shared by the whole batch, and each step looks up eight charge planes and two current planes for each transistor at every Newton iteration, where ngspice evaluates each model once. a2bb2oi_1 carries ten transistors and five unknown nodes, and buf_8 twenty-two transistors, so their steps cost the solver most. Runs of the stage with other work on the machine's other cores have moved a single figure by up to a third.
 
 Projected cost of the study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -531,38 +531,38 @@ The same stage projects the CPU time of the study from evaluation costs measured
    * - inv_2
      - 4
      - 1
-     - 1.07
-     - 20.0
+     - 1.6
+     - 19.2
      - measured
    * - nor3_1
      - 6
      - 3
-     - 5.64
-     - 196
+     - 8.52
+     - 81.3
      - measured
    * - a2bb2oi_1
      - 10
      - 12
-     - 40.5
-     - 1407
+     - 56.1
+     - 470
      - measured
    * - mux2i_1
      - 10
      - 6
-     - 20.3
-     - 704
-     - scaled
+     - 31
+     - 226
+     - measured
    * - xnor2_1
      - 10
      - 4
-     - 13.5
-     - 469
-     - scaled
+     - 16.2
+     - 147
+     - measured
    * - buf_8
      - 22
      - 1
-     - 5.34
-     - 139
+     - 7.35
+     - 53.2
      - measured
 
 The study runs each cell at twelve settings (15, 25, 50 and 100 °C at 3σ, 4σ and 5σ) with N = 4096 Sobol pairs. A set bisection evaluates every sample at the top of the range and at each passing halving, and one chunk of 16 at each failing one. With 7.5 of its 11 halvings passing on average it costs about 8.5N. The searches of ``make vmin`` at 25 °C and 3σ passed 6 (inv_2) and 8 (nor3_1) of their halvings, so this count is on the high side. One sample's own bisection costs 12 evaluations, the top and 11 halvings.
@@ -599,31 +599,31 @@ The table builds at the other temperatures and the deck of the kit's draws are n
    * - Item
      - CPU hours
    * - unscreened set bisection
-     - 10.0
+     - 14
    * - screened set bisection (upper bound)
-     - 10.0
+     - 14
    * - screen training
-     - 0.0061
+     - 0.00859
    * - per-sample prefix
-     - 3.54
+     - 4.95
    * - final lo and hi
-     - 2.36
+     - 3.3
    * - worst sample bisection
-     - 0.0035
+     - 0.00483
    * - ngspice reference
-     - 6.8
+     - 2.37
    * - ngspice reference guide
-     - 0.44
+     - 0.619
    * - sampling schemes
-     - 0.15
+     - 0.206
    * - total
-     - 33.4
+     - 39.5
    * - on 8 cores
-     - 4.2 hours against the limit of 4 hours, missed
+     - 4.9 hours against the limit of 4 hours, missed
 
-The figures are from the same run as the speed table above. The two set bisections are the largest items, 60 % of the total, and a2bb2oi_1 alone takes 47 % of it (15.7 CPU hours), by its twelve arc states. The measured costs of a2bb2oi_1 and buf_8 replace their scaled estimates, which were 54.1 and 9.92 ms of solver and 1476 and 271 ms of ngspice an evaluation in the run at a065aea, so the scaling from nor3_1 was high for both. mux2i_1 and xnor2_1 take 39 % of the total by their scaled costs, which now scale from a2bb2oi_1. Without the screened bisections, which are counted at their upper bound, the total is 23.3 CPU hours, 2.9 hours on 8 cores, inside the limit, so the limit turns on how many samples the screen sends to the solver. The miss stands in signoff/pending until the screen is built and the study is timed. doc/results/study_projection.csv gives each item for each cell.
+The figures are from the same run as the speed table above, with every cell measured. The two set bisections are the largest items, 71 % of the total, and a2bb2oi_1 alone takes 46 % of it (18.4 CPU hours), by its twelve arc states, and mux2i_1 25 % (10.1). The ngspice reference fell from 6.8 to 2.4 CPU hours against the run at 96f41a2, as ngspice runs without its HSPICE compatibility, while the solver's measured costs rose by up to a third with the load of the machine. Without the screened bisections, which are counted at their upper bound, the total is 25.5 CPU hours, 3.2 hours on 8 cores, inside the limit, so the limit turns on how many samples the screen sends to the solver. The miss stands in signoff/pending until the screen is built and the study is timed. doc/results/study_projection.csv gives each item for each cell.
 
-Three assumptions of the projection can move it. The scaled cost can understate xnor2_1, whose five unknowns cost more than its transistors and arc states say: the design review of the solver's speed measured 15.2 to 18.1 ms an evaluation against 13.7 to 15.5 ms scaled in the same runs, about 1.3 CPU hours over the study, with costs then scaled from nor3_1. The bracketed ngspice search needs a solver per-sample Vmin for every reference sample, which the study has for its 1024-sample prefix alone, so the reference samples outside the prefix need a solver search of their own (12 evaluations each, a small item). A set bisection takes one chunk at each failing step only if every sample is ranked worst first, which the study must do by the margins at the last passing supply.
+Two assumptions of the projection can move it. The bracketed ngspice search needs a solver per-sample Vmin for every reference sample, which the study has for its 1024-sample prefix alone, so the reference samples outside the prefix need a solver search of their own (12 evaluations each, a small item). A set bisection takes one chunk at each failing step only if every sample is ranked worst first, which the study must do by the margins at the last passing supply.
 
 Stage times
 ~~~~~~~~~~~
@@ -651,6 +651,8 @@ The three stages that run the solver against ngspice were timed side by side on 
      - 4.7
 
 Every figure of the three stages is the same at both commits to the digits written: the solver's VM, SNM, delays, slews and per-sample Vmin to all nine, the Vmin of both cells (186.3 and 261.0 mV) and every column of the Vmin summary, and ngspice's transient figures to 9e-9 of their value, as each ngspice run stops at a time taken from the solver's settling time. The transient and Vmin stages are more than twice as fast. The DC agreement stage is not. Its ngspice sweeps of 401 points take 25 to 50 Newton iterations a point at 0.10 to 0.20 V (19,662 iterations for one sweep of nor3_1 at 0.20 V), and they took about 69 s of the stage's 98 s at 2c6aee9 and about 56 s of its 65 s at d877e8e (the stage's own timing of its runs), so a faster solver alone cannot halve the stage. The ngspice loads are dealt their cases in turn, so that each load gets its share of the slow low supplies, and the loads of every arc state of a cell share one pool. The miss stands in signoff/pending.
+
+At 58647eb, with ngspice's transfer curves run without its HSPICE compatibility, the same DC agreement stage took 17.9 s on cores 2 and 3 (``CAVMIN_JOBS=2``, the solver's kernels already compiled), against 97.5 s at 2c6aee9, so it now runs more than twice as fast. That run was not made side by side with 2c6aee9, and other runs of this work used the machine's other cores.
 
 Transient
 ---------

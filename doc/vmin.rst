@@ -136,7 +136,7 @@ Agreement
 
 The rows are from ``python -m cavmin --build build vmin inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit 58647eb, the full sample of ``make all``, in a clean clone with two workers, and doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv are made from that run. The Vmin, worst samples and per-sample Vmin of inv_2, nor3_1, a2bb2oi_1 and buf_8 are those of 96f41a2, when ngspice still ran under its HSPICE compatibility, and its CPU time fell by a factor of 1.2 to 2.7 (nor3_1 177 against 69 s). a2bb2oi_1 costs ngspice most, as every evaluation sweeps its twelve arc states in both instances. The reach of a2bb2oi_1, mux2i_1 and xnor2_1 comes from a plane over pairs that the fold of the Sobol scheme cannot align where a non-inverting state limits (R² of 0.43, 0.53 and 0.73).
 
-The same stage at 100 °C (``vmin --temp 100 inv_2``, same clone and commit, doc/results/vmin_agreement_tt_100.csv) gives inv_2 a Vmin of 134.5 mV on both engines over the 64-sample reference set and on the solver over all 256 (worst sample 152 on both), 51.8 mV below its Vmin at 25 °C, with 6 of 64 per-sample Vmin one step apart. The reduced sample gave the following in ``.ci/run`` at 58647eb on 2 cores.
+The same stage at 100 °C (``vmin --temp 100 inv_2``, same clone and commit, doc/results/vmin_agreement_tt_100.csv) gives inv_2 a Vmin of 134.5 mV on both engines over the 64-sample reference set and on the solver over all 256 (worst sample 152 on both), 51.8 mV below its Vmin at 25 °C, with 6 of 64 per-sample Vmin one step apart. The reduced sample gave the following in ``.ci/run`` at f396d94 on 2 cores, and the same Vmin and per-sample Vmin at 58647eb.
 
 .. list-table:: Vmin at tt and 3σ over 64 Sobol pairs, the reduced sample of CI
    :header-rows: 1
@@ -156,7 +156,7 @@ The same stage at 100 °C (``vmin --temp 100 inv_2``, same clone and commit, doc
      - 262.8 mV
      - +0.9 mV
      - 1 of 8, by one step of 0.88 mV
-     - 77 and 44
+     - 76 and 42
    * - mux2i_1
      - 25
      - 264.6 mV
@@ -164,7 +164,7 @@ The same stage at 100 °C (``vmin --temp 100 inv_2``, same clone and commit, doc
      - 264.6 mV
      - 0.0 mV
      - none of 8
-     - 45 and 22
+     - 45 and 19
    * - xnor2_1
      - 25
      - 254.9 mV
@@ -172,7 +172,7 @@ The same stage at 100 °C (``vmin --temp 100 inv_2``, same clone and commit, doc
      - 254.9 mV
      - 0.0 mV
      - none of 8
-     - 32 and 13
+     - 33 and 13
    * - buf_8
      - 25
      - 161.7 mV
@@ -180,7 +180,7 @@ The same stage at 100 °C (``vmin --temp 100 inv_2``, same clone and commit, doc
      - 161.7 mV
      - 0.0 mV
      - 1 of 8, by one step of 0.88 mV
-     - 14 and 5
+     - 16 and 7
    * - inv_2
      - 100
      - 138.0 mV
@@ -188,9 +188,9 @@ The same stage at 100 °C (``vmin --temp 100 inv_2``, same clone and commit, doc
      - 138.0 mV
      - 0.0 mV
      - 2 of 64, each by one step of 0.88 mV
-     - 15 and 14
+     - 14 and 13
 
-The reference set holds 8 samples for the four cells at 25 °C and all 64 for inv_2 at 100 °C. The solver's CPU time includes the guide curves of the ngspice searches and the folding of the pairs. The whole stage took 230 s on 2 cores in that run, against 225 s for four cells at 210836e, when ngspice still ran under its HSPICE compatibility.
+The reference set holds 8 samples for the four cells at 25 °C and all 64 for inv_2 at 100 °C. The solver's CPU time includes the guide curves of the ngspice searches and the folding of the pairs. The whole stage took 238 s on 2 cores in that run, against 225 s for four cells at 210836e, when ngspice still ran under its HSPICE compatibility.
 
 .. list-table:: Reach of the same sets, in σ along the gradient of the plane of per-sample Vmin over the folded pairs
    :header-rows: 1
