@@ -34,9 +34,7 @@ def axis(*segments):
     return np.array(points)
 
 
-# each gate segment is a sweep of its own, as a nested dc sweep steps its inner source evenly
-GATES = ((-0.40, 2.10, 0.01),)
-VGS = axis(*GATES)
+VGS = axis((-0.40, 2.10, 0.01))
 VDS = axis((0.0, 0.20, 0.002), (0.20, 1.90, 0.01))
 # 50 mV over the whole V_BS range, because 100 mV planes beyond −0.30 V put the PMOS current 1.25 % off between them;
 # the planes run on into forward bias, 25 mV apart as the current bends more there, because a transient pushes a node
@@ -84,14 +82,11 @@ def deck(device, process, temp, models):
     for at, vbs in enumerate(VBS):
         lines.append(f"alter vb dc = {sign * vbs:.6g}")
         for part, (first, last, step) in enumerate(SEGMENTS):
-            for gate, (low, high, pace) in enumerate(GATES):
-                lines.append(f"dc vg {sign * low:.6g} {sign * high:.6g} {sign * pace:.6g} "
-                             f"vd {sign * first:.6g} {sign * last:.6g} {sign * step:.6g}")
-                lines.append(f"write sweep_{at}_{part}_{gate}.raw")
-        lines.append(f"alter vd dc = {sign * NEAR_ZERO:.6g}")
-        for gate, (low, high, pace) in enumerate(GATES):
-            lines += [f"dc vg {sign * low:.6g} {sign * high:.6g} {sign * pace:.6g}", f"write near_{at}_{gate}.raw"]
-        lines.append("alter vd dc = 0")
+            lines.append(f"dc vg {sign * VGS[0]:.6g} {sign * VGS[-1]:.6g} {sign * 0.01:.6g} "
+                         f"vd {sign * first:.6g} {sign * last:.6g} {sign * step:.6g}")
+            lines.append(f"write sweep_{at}_{part}.raw")
+        lines += [f"alter vd dc = {sign * NEAR_ZERO:.6g}", f"dc vg {sign * VGS[0]:.6g} {sign * VGS[-1]:.6g} {sign * 0.01:.6g}",
+                  f"write near_{at}.raw", "alter vd dc = 0"]
     lines += ["alter vb dc = 0", "alter vg dc = 0",
               f"dc vd {-sign * JUNCTION[-1]:.6g} {-sign * JUNCTION[0]:.6g} {sign * 0.002:.6g}", "write junction.raw"]
     return runner.fill(runner.template("table.sp"), device=device, width=width, length=length, temp=f"{temp:g}",
@@ -125,31 +120,22 @@ def tabulate(device, process, temp, build):
     arrays = {quantity: np.empty(shape) for quantity in SAVED}
     near = np.empty(shape[:2])
     for at in range(len(VBS)):
-        begin = 0
-        for gate, segment in enumerate(GATES):
-            gates = axis(segment)
-            where = slice(begin, begin + len(gates))
-            columns = named(folder / f"near_{at}_{gate}.raw", wanted)
-            if len(columns[wanted[0]]) != len(gates) or np.abs(columns[wanted[0]] - sign * gates).max() > 1e-9:
-                raise runner.RunFailed(f"{folder}: the sweep at V_DS {NEAR_ZERO:g} V of plane {at} does not step the gate over the "
-                                       f"grid of gate segment {gate}")
-            near[at, where] = columns[f"{name}[id]"] / -np.expm1(-NEAR_ZERO / thermal_voltage(temp))
-            start = 0
-            for part, (first, last, step) in enumerate(SEGMENTS):
-                drains = axis((first, last, step))
-                columns = named(folder / f"sweep_{at}_{part}_{gate}.raw", wanted)
-                if len(columns[wanted[0]]) != len(gates) * len(drains):
-                    raise runner.RunFailed(f"{folder}: sweep {at} {part} {gate} has {len(columns[wanted[0]])} points, not "
-                                           f"{len(gates) * len(drains)}")
-                if np.abs(columns[wanted[0]] - sign * np.tile(gates, len(drains))).max() > 1e-9:
-                    raise runner.RunFailed(f"{folder}: sweep {at} {part} {gate} does not step the gate over the table's grid")
-                for quantity in SAVED:
-                    block = columns[f"{name}[{quantity}]"].reshape(len(drains), len(gates)).T
-                    arrays[quantity][at, where, start:start + len(drains)] = block
-                start += len(drains)
-            begin += len(gates)
-        if begin != len(VGS):
-            raise runner.RunFailed(f"{folder}: the gate segments hold {begin} points, not the {len(VGS)} of the grid")
+        columns = named(folder / f"near_{at}.raw", wanted)
+        if len(columns[wanted[0]]) != len(VGS) or np.abs(columns[wanted[0]] - sign * VGS).max() > 1e-9:
+            raise runner.RunFailed(f"{folder}: the sweep at V_DS {NEAR_ZERO:g} V of plane {at} does not step the gate over the grid")
+        near[at] = columns[f"{name}[id]"] / -np.expm1(-NEAR_ZERO / thermal_voltage(temp))
+        start = 0
+        for part, (first, last, step) in enumerate(SEGMENTS):
+            drains = axis((first, last, step))
+            columns = named(folder / f"sweep_{at}_{part}.raw", wanted)
+            if len(columns[wanted[0]]) != len(VGS) * len(drains):
+                raise runner.RunFailed(f"{folder}: sweep {at} {part} has {len(columns[wanted[0]])} points, not {len(VGS) * len(drains)}")
+            if np.abs(columns[wanted[0]] - sign * np.tile(VGS, len(drains))).max() > 1e-9:
+                raise runner.RunFailed(f"{folder}: sweep {at} {part} does not step the gate over the table's grid")
+            for quantity in SAVED:
+                block = columns[f"{name}[{quantity}]"].reshape(len(drains), len(VGS)).T
+                arrays[quantity][at, :, start:start + len(drains)] = block
+            start += len(drains)
     junction = named(folder / "junction.raw", wanted)
     if np.abs(junction[wanted[0]] - (-sign * JUNCTION[::-1])).max() > 1e-9:
         raise runner.RunFailed(f"{folder}: the junction sweep does not step over the table's grid")
@@ -472,10 +458,7 @@ class DeviceTable:
         on_plane = not np.any(share)
         first = patches(vgs, vds, below + offset, derivatives)
         second = patches(vgs, vds, below + offset + 1, derivatives and not on_plane)
-        if on_plane:
-            value = first[0]
-        else:
-            value = first[0] + share * (second[0] - first[0])
+        value = first[0] if on_plane else first[0] + share * (second[0] - first[0])
         if not derivatives:
             return value, None
         if on_plane:
