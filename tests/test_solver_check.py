@@ -222,25 +222,20 @@ def test_cases_hold_the_nominal_curve_and_both_instances_of_every_sample():
     assert solver_check.SUPPLIES == (0.10, 0.15, 0.20, 0.30, 0.50, 0.70, 1.80)
 
 
-def test_the_reduced_sample_takes_three_supplies_and_the_first_two_pairs():
-    found = solver_check.cases("buf_8", AVTS, "reduced")
-    pairs = solver_check.fixed_samples("buf_8", AVTS)
-    assert len(found) == 3 * (1 + 2 * 2)
-    assert [case[0] for case in found[::5]] == [0.20, 0.40, 0.70]
+@pytest.mark.parametrize("cell, sample_set, supplies, pairs_taken, transistors", [
+    ("buf_8", "reduced", [0.20, 0.40, 0.70], 2, 22),
+    ("inv_2", "temperature", [0.15, 0.20, 0.70], 8, 4),
+])
+def test_a_sample_set_takes_its_supplies_and_its_first_pairs(cell, sample_set, supplies, pairs_taken, transistors):
+    found = solver_check.cases(cell, AVTS, sample_set)
+    pairs = solver_check.fixed_samples(cell, AVTS)
+    per_supply = 1 + 2 * pairs_taken
+    assert len(found) == len(supplies) * per_supply
+    assert [case[0] for case in found[::per_supply]] == supplies
     for vdd, sample, instance, shifts in found:
-        assert shifts.shape == (22,)
-        assert np.array_equal(shifts, pairs[sample - 1, instance - 1] if sample else np.zeros(22))
-    assert {case[1] for case in found} == {0, 1, 2}
-
-
-def test_the_temperature_sample_takes_three_supplies_and_every_pair():
-    found = solver_check.cases("inv_2", AVTS, "temperature")
-    pairs = solver_check.fixed_samples("inv_2", AVTS)
-    assert len(found) == 3 * (1 + 2 * 8)
-    assert [case[0] for case in found[::17]] == [0.15, 0.20, 0.70]
-    for vdd, sample, instance, shifts in found:
-        assert np.array_equal(shifts, pairs[sample - 1, instance - 1] if sample else np.zeros(4))
-    assert {case[1] for case in found} == set(range(9))
+        assert shifts.shape == (transistors,)
+        assert np.array_equal(shifts, pairs[sample - 1, instance - 1] if sample else np.zeros(transistors))
+    assert {case[1] for case in found} == set(range(pairs_taken + 1))
 
 
 def test_an_unknown_sample_set_raises():
