@@ -409,24 +409,28 @@ def notes(costs, loads, ngspice_per_sample):
     return lines
 
 
-def stage(build, out, stamp, process="tt", temp=25.0, ngspice_per_sample=None):
+def stage(build, out, stamp, process="tt", temp=25.0, ngspice_per_sample=None, cells=CELLS, pair_count=PAIRS,
+          sample_counts=SAMPLES, ngspice_samples=NGSPICE_SAMPLES):
     """Both benchmarks and the study's projection in one run; writes benchmark.csv and study_projection.csv under out,
-    each after the stamp line of the run."""
+    each after the stamp line of the run.
+
+    cells, pair_count, sample_counts and ngspice_samples can be cut down for a short run. The projection still covers
+    every study cell, scaling the cost of those not measured."""
     checked_evaluations(ngspice_per_sample)
     build = Path(build)
     folder = build / "runs" / "benchmark"
     device_tables = dc.load_tables(process, temp, build)
     avts = mismatch.avt(build)
     rows, solver_costs, spice_costs, load_costs = [], {}, {}, {}
-    for cell in CELLS:
+    for cell in cells:
         devices = kit.read_cell(cell).devices
-        pairs = mismatch.sobol(devices, avts, PAIRS, LEVEL)
+        pairs = mismatch.sobol(devices, avts, pair_count, LEVEL)
         vdd = DC_SUPPLIES[cell]
         rows.append(dc_speed(cell, vdd, pairs, device_tables, folder / cell / "dc", process, temp))
         rows += transient_speed(cell, pairs.reshape(-1, len(devices)), device_tables, build, folder / cell / "transient", process, temp,
-                                SAMPLES)
+                                sample_counts)
         solver_costs[cell] = solver_evaluation(cell, vdd, pairs, device_tables)
-        spice_costs[cell], load_costs[cell] = ngspice_evaluation(cell, vdd, pairs[:NGSPICE_SAMPLES], device_tables,
+        spice_costs[cell], load_costs[cell] = ngspice_evaluation(cell, vdd, pairs[:ngspice_samples], device_tables,
                                                                  folder / cell / "failure", process, temp)
     table = speed_table(rows)
 

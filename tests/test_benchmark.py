@@ -1,3 +1,4 @@
+import io
 import math
 import os
 from pathlib import Path
@@ -8,6 +9,7 @@ import pytest
 
 from cavmin import CavminError, benchmark, kit, mismatch
 from cavmin.arcs import ArcState
+from cavmin.checks import transient as transient_check
 from cavmin.solver import dc
 
 # a tiny study: 32 samples, two settings at one temperature, one of the 11 halvings passing, two cores
@@ -265,3 +267,50 @@ def test_dc_speed_of_two_pairs_gives_a_full_row_that_agrees(tmp_path):
     assert row["cases"] == 4 and row["points"] == benchmark.SOLVER_POINTS
     assert row["solver_us"] > 0 and row["ngspice_us"] > 0 and row["solver_warmup_s"] > 0
     assert bool(frame["agrees"].iloc[0]) and abs(row["worst_vm_mv"]) < 0.1 and abs(row["worst_snm_mv"]) < 0.1
+
+
+def written(path, stamp):
+    text = path.read_text()
+    assert text.startswith(stamp)
+    return pd.read_csv(io.StringIO("".join(line for line in text.splitlines(keepends=True) if not line.startswith("#"))))
+
+
+def test_stage_on_one_cell_writes_both_tables(tmp_path):
+    # the runs go to a build folder of the test's own, which reads the inputs of BUILD through links
+    build = tmp_path / "build"
+    build.mkdir()
+    for name in ("tables", "pelgrom", "char", "index"):
+        if (BUILD / name).is_dir():
+            (build / name).symlink_to(BUILD / name)
+    try:
+        dc.load_tables("tt", 25.0, build)
+        mismatch.avt(build)
+        transient_check.index("inv_2", build)
+    except CavminError as error:
+        pytest.fail(f"the benchmark stage needs the tt device tables at 25 C, the Pelgrom fit and the ntv index of inv_2 "
+                    f"in {BUILD} ({error})", pytrace=False)
+
+    stamp = "# benchmark of one cell\n"
+    out = tmp_path / "out"
+    first, second = benchmark.stage(build, out, stamp, cells=("inv_2",), pair_count=2, sample_counts=(1,), ngspice_samples=2)
+    assert (first, second) == (out / "benchmark.csv", out / "study_projection.csv")
+    assert (build / "runs" / "benchmark" / "inv_2" / "failure").is_dir()
+
+    speeds = written(first, stamp)
+    assert list(speeds.columns) == benchmark.SPEED_COLUMNS
+    assert speeds["cell"].tolist() == ["inv_2", "inv_2"] and speeds["kind"].tolist() == ["dc", "transient"]
+    # the verdict against the target is a measured figure, so only its form is tested
+    assert speeds["cases"].tolist() == [4, 1] and speeds["status"].iloc[0] in ("met", "missed")
+    assert speeds["status"].iloc[1] == "no target"
+    assert (speeds["solver_us"] > 0).all() and (speeds["ngspice_us"] > 0).all() and speeds["agrees"].all()
+
+    projected = written(second, stamp)
+    assert list(projected.columns) == benchmark.PROJECTION_COLUMNS
+    assert len(projected) == len(benchmark.ITEMS) * (len(kit.STUDY_CELLS) + 1) + 1
+    cells = projected[projected["cell"] != "all"]
+    assert set(cells["cell"]) == set(kit.STUDY_CELLS)
+    assert (cells[cells["cell"] == "inv_2"]["cost"] == "measured").all()
+    assert cells[cells["cell"] != "inv_2"]["cost"].str.startswith("scaled").all()
+    assert (projected["cpu_hours"] > 0).all()
+    total = projected.iloc[-1]
+    assert total["item"] == "total" and total["cpu_hours"] == pytest.approx(cells["cpu_hours"].sum(), rel=1e-3)

@@ -56,6 +56,21 @@ def test_bilinear_refuses_a_bad_table(index_1, index_2, values):
         bilinear(index_1, index_2, values, 0.2, 1.5)
 
 
+# u = 0.2, v = 0.5 inside the one cell, and u = 1.5, v = -0.25 past it
+@pytest.mark.parametrize("x, y, expected", [(0.3, 2.5, 4.2), (0.95, 0.25, 0.875)], ids=["inside", "past"])
+def test_bilinear_on_the_smallest_table(x, y, expected):
+    assert bilinear([0.2, 0.7], [1.0, 4.0], [[2.0, 5.0], [3.0, 11.0]], x, y) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("index_1, index_2, values", [
+    ([0.2], [1.0, 4.0], [[2.0, 5.0]]),
+    ([0.2, 0.7], [1.0], [[2.0], [3.0]]),
+], ids=["one_by_two", "two_by_one"])
+def test_bilinear_refuses_an_axis_of_one_point(index_1, index_2, values):
+    with pytest.raises(CavminError, match="two points or more"):
+        bilinear(index_1, index_2, values, 0.3, 2.5)
+
+
 # bound of 5 % or 2 ps
 
 @pytest.mark.parametrize("table, passes", [

@@ -67,6 +67,19 @@ def test_threshold_that_is_no_number(cases, tmp_path):
         kit.read_header(path)
 
 
+@pytest.mark.parametrize("value", ["0", "0.0", "-1e-06"])
+def test_slew_derate_that_is_not_positive(cases, tmp_path, value):
+    path = variant(cases, tmp_path, "slew_derate_from_library : 1.0000000000", f"slew_derate_from_library : {value}")
+    with pytest.raises(CavminError, match="slew_derate_from_library must be positive"):
+        kit.read_header(path)
+
+
+@pytest.mark.parametrize("value", ["1e-06", "0.5"])
+def test_slew_derate_just_above_zero_is_read(cases, tmp_path, value):
+    path = variant(cases, tmp_path, "slew_derate_from_library : 1.0000000000", f"slew_derate_from_library : {value}")
+    assert kit.read_header(path)["slew_derate_from_library"] == float(value)
+
+
 # cell names
 
 def test_full_name():

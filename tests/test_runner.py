@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -61,6 +62,40 @@ def test_run_one_without_a_needed_file(tmp_path):
     folder = tmp_path / "needs"
     with pytest.raises(runner.RunFailed, match="out.txt"):
         runner.run_one(runner.Run(folder, DIVIDER.format(broken=""), ("out.txt",)))
+
+
+# the error line of a log
+
+OPERATING_POINT = "Circuit: * resistor divider\n\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+
+
+@pytest.mark.parametrize("log, expected", [
+    ("Error: unknown subckt: x1 in out nokit_inv\n" + OPERATING_POINT,
+     "Error: unknown subckt: x1 in out nokit_inv"),
+    (OPERATING_POINT + "Error on line 4 :\n  m1 out in 0 0 nokit_nfet w=1 l=1\n",
+     "Error on line 4 :"),
+    (OPERATING_POINT + "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: trouble with node out\n",
+     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: trouble with node out"),
+    (OPERATING_POINT + "Error: unknown subckt: x1 in out nokit_inv",
+     "Error: unknown subckt: x1 in out nokit_inv"),
+], ids=["first_line", "middle_line", "last_line", "last_line_without_a_newline"])
+def test_error_line_is_reported_whole(log, expected):
+    assert runner.error_line(log) == expected
+
+
+def test_log_without_an_error_gives_no_line():
+    assert runner.error_line(OPERATING_POINT + "v(out) = 3.000000e-01\n") is None
+
+
+def test_error_on_the_first_line_names_the_folder_and_the_line(tmp_path, monkeypatch):
+    log = "Error: unknown subckt: x1 in out nokit_inv\n" + OPERATING_POINT
+    monkeypatch.setattr(runner, "ngspice", lambda: "ngspice")
+    monkeypatch.setattr(runner.subprocess, "run", lambda command, **_: subprocess.CompletedProcess(command, 0, log, ""))
+    folder = tmp_path / "broken"
+    with pytest.raises(runner.RunFailed) as raised:
+        runner.run_one(runner.Run(folder, DIVIDER.format(broken="")))
+    assert str(raised.value) == f"ngspice reported an error in {folder}: Error: unknown subckt: x1 in out nokit_inv"
+    assert (folder / "run.log").read_text() == log
 
 
 def test_printed():

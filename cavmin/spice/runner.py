@@ -78,7 +78,8 @@ def error_line(log):
     match = ERROR.search(log)
     if match is None:
         return None
-    return log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())].strip()
+    end = log.find("\n", match.end())
+    return log[log.rfind("\n", 0, match.start()) + 1:end if end >= 0 else len(log)].strip()
 
 
 def run_one(run):
