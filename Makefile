@@ -8,6 +8,8 @@ SOLVER_CELLS := inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8
 UNCHARACTERISED := a2bb2oi_1 mux2i_1 xnor2_1 buf_8
 # make test runs the cells built after inv_2 and nor3_1 on the reduced sample of CI
 REDUCED := $(if $(filter reduced,$(SAMPLE)),--reduced $(UNCHARACTERISED))
+# the transient comparison's supplies in CI; make all adds 1.10 V
+TRANSIENT_SUPPLIES := $(if $(filter reduced,$(SAMPLE)),--supplies 0.70 0.40 1.80)
 # the study's temperatures besides 25 C: make all tabulates all three and runs the DC agreement of every cell at 15 and
 # 100 C; make test tabulates 100 C alone, for the Vmin of inv_2 there over 64 pairs, every one of them in the reference
 OTHER_TEMPS := $(if $(filter reduced,$(SAMPLE)),100,15 50 100)
@@ -48,7 +50,7 @@ dc: $(VENV)/ready
 # transient delay and slew of the solver against ngspice on the ntv index, after lib and dc
 transient: $(VENV)/ready
 	$(CAVMIN) index --corner ntv $(UNCHARACTERISED)
-	$(CAVMIN) transient $(SOLVER_CELLS) $(REDUCED)
+	$(CAVMIN) transient $(SOLVER_CELLS) $(REDUCED) $(TRANSIENT_SUPPLIES)
 
 # Vmin at 3 sigma of 256 Sobol pairs at 25 C, and of inv_2 at 100 C, the solver against the ngspice bisection on the
 # reference set

@@ -98,16 +98,16 @@ def reduced_cells(cells, reduced):
     return found
 
 
-def compared(check, name, cells, process, temp, build, reduced=(), sample_set="full"):
+def compared(check, name, cells, process, temp, build, reduced=(), sample_set="full", **options):
     """The frames of one agreement check over the cells, written to build/check/NAME_PROCESS_T.csv, and that path.
-    The cells named in reduced take the reduced sample, the others sample_set."""
+    The cells named in reduced take the reduced sample, the others sample_set; options go to the check's agreement."""
     reduced = reduced_cells(cells, reduced)
     avts = mismatch.avt(build)
     device_tables = solver.load_tables(process, temp, build)
     frames = []
     for cell in cells:
         chosen = "reduced" if kit.short_name(cell) in reduced else sample_set
-        frame, seconds = check.agreement(cell, process, temp, build, avts, device_tables, chosen)
+        frame, seconds = check.agreement(cell, process, temp, build, avts, device_tables, chosen, **options)
         print(f"{kit.short_name(cell)}: solver {seconds['solver']:.1f} s, ngspice {seconds['ngspice']:.1f} s of CPU")
         frames.append(frame)
     frame = pd.concat(frames, ignore_index=True)
@@ -128,9 +128,9 @@ def check_solver(cells, process, temp, build, reduced=(), sample_set="full"):
     return path
 
 
-def check_transient(cells, process, temp, build, reduced=(), pending="signoff/pending"):
+def check_transient(cells, process, temp, build, reduced=(), pending="signoff/pending", supplies=transient_check.SUPPLIES):
     """Transient delay and slew of the solver against ngspice; writes build/check/transient_PROCESS_T.csv, raises on a miss."""
-    frame, path = compared(transient_check, "transient", cells, process, temp, build, reduced)
+    frame, path = compared(transient_check, "transient", cells, process, temp, build, reduced, supplies=tuple(supplies))
     lines, misses = transient_check.summary(frame, pending)
     print("\n".join(lines))
     if misses:
@@ -140,7 +140,8 @@ def check_transient(cells, process, temp, build, reduced=(), pending="signoff/pe
 
 
 def transient_report(process, temp, build, out, command):
-    """The worst delay and slew error of each cell, arc, input edge and supply, for doc/results."""
+    """The worst delay and slew error of each cell, arc, input edge and supply, and each cell's reach of the
+    transistors' biases on both engines, for doc/results."""
     source = Path(build) / "check" / f"transient_{process}_{temp:g}.csv"
     if not source.is_file():
         raise CavminError(f"no {source}; run the transient stage first")
@@ -164,7 +165,9 @@ def transient_report(process, temp, build, out, command):
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"transient_agreement_{process}_{temp:g}.csv"
     path.write_text(stamp(command) + table.to_csv(index=False, float_format="%.5g"))
-    return path
+    reached = out / f"transient_reach_{process}_{temp:g}.csv"
+    reached.write_text(stamp(command) + transient_check.reach(frame).to_csv(index=False, float_format="%.5g"))
+    return path, reached
 
 
 def check_vmin(cells, process, temp, build, level, count, reduced=()):
@@ -349,6 +352,10 @@ def main(argv=None):
                                help="at a temperature at which the schemes stage has not run")
         if name == "vmin":
             stage.add_argument("--count", type=int, default=vmin_check.COUNT)
+        if name == "transient":
+            stage.add_argument("--supplies", type=float, nargs="+", default=list(transient_check.SUPPLIES), metavar="VDD",
+                               help=f"supplies of the full sample; {transient_check.GRID_SUPPLY:g} V takes the nine points of "
+                                    f"the index, the others its middle point")
         if name in ("dcreport", "tablereport", "benchmark", "vminreport", "transientreport"):
             stage.add_argument("--out", default="doc/results")
         if name == "benchmark":
@@ -388,9 +395,10 @@ def main(argv=None):
             for path in benchmark.stage(args.build, args.out, stamp(command), args.process, args.temp, args.ngspice_evaluations):
                 print(path)
         elif args.stage == "transient":
-            print(check_transient(args.cells, args.process, args.temp, args.build, args.reduced))
+            print(check_transient(args.cells, args.process, args.temp, args.build, args.reduced, supplies=args.supplies))
         elif args.stage == "transientreport":
-            print(transient_report(args.process, args.temp, args.build, args.out, command))
+            for path in transient_report(args.process, args.temp, args.build, args.out, command):
+                print(path)
         elif args.stage == "vmin":
             print(check_vmin(args.cells, args.process, args.temp, args.build, args.level, args.count, args.reduced))
         elif args.stage == "schemes":

@@ -16,6 +16,10 @@ from cavmin.spice import runner
 BOLTZMANN = 8.617333262e-5
 FEMTOAMP = 1e-15
 CHARGES = ("qg", "qd", "qs", "qb")
+# the channel charges sum to zero, so the body's is taken as minus the other three and only these are looked up
+LOOKED_UP = 3
+# share of the largest charge by which a table's four charges may miss a sum of zero
+CONSERVED = 1e-9
 SAVED = ("id", "ibd") + CHARGES
 EXTRINSIC = ("overlap_v", "overlap_q", "junction_v", "junction_q")
 # V_DS of the sweep that fills the V_DS = 0 line; BSIM4's own gds there is 22 % above I/V_DS in strong inversion
@@ -34,20 +38,22 @@ def axis(*segments):
     return np.array(points)
 
 
-VGS = axis((-0.40, 2.10, 0.01))
-VDS = axis((0.0, 0.20, 0.002), (0.20, 1.90, 0.01))
+VGS = axis((-1.00, 2.10, 0.01))
+VDS = axis((0.0, 0.20, 0.002), (0.20, 2.00, 0.01))
 # 50 mV over the whole V_BS range, because 100 mV planes beyond −0.30 V put the PMOS current 1.25 % off between them;
 # the planes run on into forward bias, 25 mV apart as the current bends more there, because a transient pushes a node
 # past its rail (inv_2 at 0.70 V by 0.25 V)
-VBS = axis((-1.80, 0.0, 0.05), (0.0, 0.40, 0.025))
+VBS = axis((-1.90, 0.0, 0.05), (0.0, 0.40, 0.025))
 # body to drain voltage of the junction table, reverse bias negative, over every V_BS − V_DS of the grid
-JUNCTION = axis((-3.70, 0.40, 0.002))
-SEGMENTS = ((0.0, 0.20, 0.002), (0.21, 1.90, 0.01))
+JUNCTION = axis((-3.90, 0.40, 0.002))
+SEGMENTS = ((0.0, 0.20, 0.002), (0.21, 2.00, 0.01))
 # BSIM4 leaves its overlap and junction charges out of a dc sweep's terminal charges, so they are found apart from
 # slow transient ramps of one terminal with the rest grounded: the gate, the drain, and the body into forward bias
-RAMPS = {"gate": 2.10, "drain": 1.90, "body": 0.40}
+RAMPS = {"gate": 2.10, "drain": 2.00, "body": 0.40}
 RAMP_TIME = 1e-8
 RAMP_STEP = 0.001
+# radius of the slopes, in units of the interval's rise, to which a falling interval of the current is brought
+MONOTONE = 2.97
 # gate to body overlap beyond this share of the gate to drain overlap is refused, as the charges leave it out
 GATE_BODY = 1e-3
 
@@ -112,7 +118,7 @@ def tabulate(device, process, temp, build):
     build = Path(build)
     models, model_hash = kit.model_deck(process, build / "models")
     folder = build / "runs" / "tables" / f"{process}_{device}_{temp:g}"
-    log = runner.run_one(runner.Run(folder, deck(device, process, temp, models.resolve()), ("junction.raw",)))
+    log = runner.run_one(runner.Run(folder, deck(device, process, temp, models.resolve()), ("junction.raw",), compatible=False))
     sign = kit.polarity(device)
     name = instance(device)
     wanted = ["v(v-sweep)"] + [f"{name}[{quantity}]" for quantity in SAVED]
@@ -298,7 +304,7 @@ class Patches:
     Within a grid cell the interpolating spline is one bicubic polynomial, which its value, slopes and cross slope
     at the cell's corners fix exactly, so these are taken from the spline once and the patches are summed directly."""
 
-    def __init__(self, x, y, planes):
+    def __init__(self, x, y, planes, rising=False):
         self.x, self.y = x, y
         self.width, self.height = np.diff(x), np.diff(y)
         corners = []
@@ -306,6 +312,7 @@ class Patches:
             spline = RectBivariateSpline(x, y, plane, kx=3, ky=3, s=0)
             corners.append(np.stack([plane, spline(x, y, dx=1), spline(x, y, dy=1), spline(x, y, dx=1, dy=1)], axis=-1))
         self.corners = np.stack(corners)
+        self.limited = limit_slopes(self.corners, self.height) if rising else 0
 
     def __call__(self, x, y, plane, derivatives=True):
         """Value and, with derivatives, d/dx and d/dy at points (x, y) of the given planes."""
@@ -329,6 +336,40 @@ class Patches:
         return value, by_x, by_y
 
 
+def limit_slopes(corners, height, passes=50):
+    """Lowers the y slopes of the corners (planes, x, y, 4) so that every y interval whose values rise has a patch that
+    rises along the x grid lines, as Fritsch and Carlson's monotone cubic does; returns the intervals changed.
+
+    In the deep off state the kit's currents jitter by up to half of their 1e-30 A steps, and the spline through them
+    falls between points. The slopes of such an interval are taken to zero where negative and into a circle a hundredth
+    inside the radius of 3 within which a cubic is monotone, so that rounding cannot leave it falling."""
+    values, slopes = corners[..., 0], corners[..., 2]
+    rise = np.diff(values, axis=-1)
+    changed = np.zeros(rise.shape, bool)
+    for _ in range(passes):
+        first, last = slopes[..., :-1] * height, slopes[..., 1:] * height
+        # the least slope of each interval's cubic in its own unit: a t^2 + b t + c over 0 ≤ t ≤ 1
+        a, b = 3 * (first + last) - 6 * rise, 6 * rise - 4 * first - 2 * last
+        with np.errstate(divide="ignore", invalid="ignore"):
+            vertex = -b / (2 * a)
+        inside = (a > 0) & (vertex > 0) & (vertex < 1)
+        vertex = np.where(inside, vertex, 0.0)
+        least = np.minimum(np.minimum(first, last), np.where(inside, a * vertex ** 2 + b * vertex + first, np.inf))
+        falling = (rise > 0) & (least < 0)
+        if not falling.any():
+            return int(changed.sum())
+        changed |= falling
+        with np.errstate(divide="ignore", invalid="ignore"):
+            alpha, beta = np.maximum(first / rise, 0), np.maximum(last / rise, 0)
+            scale = np.minimum(1.0, MONOTONE / np.sqrt(alpha ** 2 + beta ** 2))
+        # a knot shared by two falling intervals takes the smaller of their slopes
+        wanted = np.full(slopes.shape, np.inf)
+        wanted[..., :-1] = np.where(falling, alpha * scale * rise / height, np.inf)
+        wanted[..., 1:] = np.minimum(wanted[..., 1:], np.where(falling, beta * scale * rise / height, np.inf))
+        slopes[...] = np.where(np.isfinite(wanted), wanted, slopes)
+    raise CavminError(f"the y slopes of {int(falling.sum())} intervals still fall after {passes} passes")
+
+
 def hermite(s):
     """Cubic Hermite basis at both ends of a unit interval: (h, g, dh/ds, dg/ds) for the left and the right end."""
     square, cube = s * s, s * s * s
@@ -337,8 +378,29 @@ def hermite(s):
     return left, right
 
 
+def lagrange(grid, first, value):
+    """Weights of the cubic through grid[first:first + 4] at value, and their slopes; each (4, ...)."""
+    nodes = [grid[first + at] for at in range(4)]
+    weights, slopes = [], []
+    for at in range(4):
+        others = [other for other in range(4) if other != at]
+        weight = np.ones(np.shape(value))
+        slope = np.zeros(np.shape(value))
+        for other in others:
+            scale = nodes[at] - nodes[other]
+            slope = slope * (value - nodes[other]) / scale + weight / scale
+            weight = weight * (value - nodes[other]) / scale
+        weights.append(weight)
+        slopes.append(slope)
+    return weights, slopes
+
+
 class OffTable(CavminError):
-    """A bias that lies outside a table's grid."""
+    """A bias that lies outside a table's grid; case is the batch case where the solver names one."""
+
+    def __init__(self, text, case=None):
+        super().__init__(text)
+        self.case = case
 
 
 @dataclass
@@ -374,8 +436,10 @@ class DeviceTable:
         for values in (self.current_table, self.zero_line, self.charge_table, self.junction_table):
             if not np.all(np.isfinite(values)):
                 raise CavminError(f"{npz}: the table holds a value that is not finite")
-        # cubic axes need four points, the linear V_BS axis two
-        for name, grid, least in (("V_GS", self.vgs, 4), ("V_DS", self.vds, 4), ("V_BS", self.vbs, 2), ("V_BD", self.vj, 4)):
+        if np.abs(self.charge_table.sum(axis=0)).max() > CONSERVED * np.abs(self.charge_table).max():
+            raise CavminError(f"{npz}: the four charges do not sum to zero")
+        # cubic axes need four points, V_BS too, as the charges are cubic in it
+        for name, grid, least in (("V_GS", self.vgs, 4), ("V_DS", self.vds, 4), ("V_BS", self.vbs, 4), ("V_BD", self.vj, 4)):
             if grid.ndim != 1 or len(grid) < least or not np.all(np.diff(grid) > 0):
                 raise CavminError(f"{npz}: the {name} axis must rise through at least {least} points")
         if self.extrinsic:
@@ -434,18 +498,18 @@ class DeviceTable:
         conductance[:, :, 0] = self.zero_line
         return np.arcsinh(conductance / FEMTOAMP)
 
-    def _splines(self, grids):
-        return Patches(self.vgs, self.vds, grids)
+    def _splines(self, grids, rising=False):
+        return Patches(self.vgs, self.vds, grids, rising)
 
     def patches(self, quantity):
         """The bicubic patches of the transformed current ("current") or of the four charges' planes ("charges")."""
         if quantity == "current":
             if self._current_splines is None:
-                self._current_splines = self._splines(self._transformed())
+                self._current_splines = self._splines(self._transformed(), rising=True)
             return self._current_splines
         if quantity == "charges":
             if self._charge_splines is None:
-                self._charge_splines = self._splines(self.charge_table.reshape(-1, len(self.vgs), len(self.vds)))
+                self._charge_splines = self._splines(self.charge_table[:LOOKED_UP].reshape(-1, len(self.vgs), len(self.vds)))
             return self._charge_splines
         raise CavminError(f"{self.name} table: no patches of {quantity!r}")
 
@@ -486,6 +550,21 @@ class DeviceTable:
         body = scale * slopes[2] * spread
         return tuple(item.reshape(shape) for item in (current, gate, drain, body))
 
+    def _cubic(self, patches, vgs, vds, vbs, derivatives, offset=0):
+        """Cubic in V_GS and V_DS on each V_BS plane, and cubic through the four planes nearest V_BS."""
+        first = np.clip(np.searchsorted(self.vbs, vbs, side="right") - 2, 0, len(self.vbs) - 4)
+        weights, by_body = lagrange(self.vbs, first, vbs)
+        value = np.zeros(vgs.shape)
+        slopes = [np.zeros(vgs.shape) for _ in range(3)] if derivatives else None
+        for at in range(4):
+            found = patches(vgs, vds, first + at + offset, derivatives)
+            value += weights[at] * found[0]
+            if derivatives:
+                slopes[0] += weights[at] * found[1]
+                slopes[1] += weights[at] * found[2]
+                slopes[2] += by_body[at] * found[0]
+        return value, slopes
+
     def charges(self, vgs, vds, vbs, derivatives=False, strict=True):
         """Qg, Qd, Qs and Qb (signs of the NMOS, mirrored for the PMOS) for V_DS ≥ 0, shape (4, ...).
 
@@ -493,15 +572,17 @@ class DeviceTable:
         vgs, vds, vbs = (np.asarray(value, float) for value in np.broadcast_arrays(vgs, vds, vbs))
         vgs, vds, vbs = self._check((vgs, vds, vbs), self.bounds, strict)
         shape = vgs.shape
-        # the four charges are one stack of planes, so all of them are looked up in one pass
+        # the charges are one stack of planes, so all of them are looked up in one pass
         count = vgs.size
-        offset = np.repeat(np.arange(len(CHARGES)) * len(self.vbs), count)
-        value, slopes = self._blend(self.patches("charges"), np.tile(vgs.ravel(), len(CHARGES)), np.tile(vds.ravel(), len(CHARGES)),
-                                    np.tile(vbs.ravel(), len(CHARGES)), derivatives, offset)
-        values = value.reshape((len(CHARGES),) + shape)
+        offset = np.repeat(np.arange(LOOKED_UP) * len(self.vbs), count)
+        value, slopes = self._cubic(self.patches("charges"), np.tile(vgs.ravel(), LOOKED_UP), np.tile(vds.ravel(), LOOKED_UP),
+                                    np.tile(vbs.ravel(), LOOKED_UP), derivatives, offset)
+        values = value.reshape((LOOKED_UP,) + shape)
+        values = np.concatenate([values, -values.sum(axis=0, keepdims=True)])
         if not derivatives:
             return values
-        return values, np.stack([slope.reshape((len(CHARGES),) + shape) for slope in slopes], axis=1)
+        slopes = np.stack([slope.reshape((LOOKED_UP,) + shape) for slope in slopes], axis=1)
+        return values, np.concatenate([slopes, -slopes.sum(axis=0, keepdims=True)])
 
     def _capacitor(self, axis_key, value_key, voltage, strict=True):
         """Charge from 0 V and capacitance of one extrinsic capacitor; past its axis a strict lookup raises, and a loose

@@ -634,10 +634,10 @@ Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now 
      - None: every point passes, and the figure is named beside the table's accuracy.
      - doc/solver.rst (Accuracy); doc/results/table_accuracy_tt_100.csv
    * - 9.8
-     - The transient of xnor2_1 at 1.80 V leaves the device tables. The source of its output nfet (X9, on the node of its two grounded nfets) floats high while the gate falls, and the lookup reached V_GS = −0.4004 V with a +2σ shift on the plan's axis, and −0.609 V on an axis from −0.60 V. On an axis from −1.90 V a node overshot VDD, and V_DS reached 1.901 V, past the plan's 1.90 V. Tables with the gate axis from −1.90 V missed their check in deep accumulation: charges up to 10.2 times the 1 % bound where all four lie below 10 aC, and dI/dV_DS down to −9e-32 S on up to 1173 lines below −0.7 V. The DC searches never left the plan's axes, and the reduced sample of CI at 0.70 V did not reach the edge.
+     - The transient of xnor2_1 at 1.80 V leaves the device tables. The record first named the output nfet X9, a +2σ sample and a node above VDD, and all three were wrong. The transistor that leaves is X5 (gate B, between a_47_47# and a_129_47#), as the solver's own error (member 2 of the nfet group) said. The nominal cell leaves too, and the drain-side excess comes from a_129_47# pulled 0.15 to 0.16 V below ground. On the wider tables the transient comparison at 1.80 V finds X5 at V_GS = −0.903 V with nominal devices when B falls with A = 0 (−0.915 V over the fixed samples), and at V_DS = 1.946 V (1.961 V) when A falls with B = 0, on both engines. At 0.85 V it passes −0.40 V already (−0.429 V), and at 0.70 V no transistor of the cell goes below −0.389 V. The lookup reached −0.4004 V on the plan's axis from −0.40 V, and tables with the gate axis from −1.90 V missed their check in deep accumulation (charges up to 10.2 times the 1 % bound where all four lie below 10 aC, dI/dV_DS down to −9e-32 S below −0.7 V).
      - high
-     - The plan's axes stay. The transient comparison leaves out a supply whose solution leaves the tables, lists its edges with the reason, and fails unless signoff/pending names it by cell and supply. xnor2_1 at 1.80 V stands there as plan:transient:xnor2_1:1.8.
-     - tests/test_transient_check.py (supplies left out, with and without their row, a row of a supply that passed, garbled rows); signoff/pending
+     - Fixed by rows 10.1 to 10.4: the gate axis from −1.00 V, the drain axis to 2.00 V and the reverse body axis to −1.90 V, with the table check holding its bounds over them. xnor2_1 at 1.80 V is back in the comparison and plan:transient:xnor2_1:1.8 has left signoff/pending. A supply whose batch leaves the tables is still left out, listed with the solver's error, and fails the stage unless pending names it.
+     - the transient comparison of xnor2_1 at 1.10 and 1.80 V in ``make all``; tests/test_transient_check.py (supplies left out, with and without their row, a row of a supply that passed, garbled rows)
    * - 9.9
      - The Vmin search's 40-point ngspice sweeps undersampled a curve with a bump of a few mV: mux2i_1's S state (A0 = 0, A1 = 1) with pair 168 of the 3σ set of 256 at 0.20 V read 10.67 mV against 6.75 mV from a dense sweep, and xnor2_1's B state (A = 0) with pair 95 at 0.15 V read −2.05 against −14.42 mV. The highest failing supply of xnor2_1's pair 211 moved from 0.180 to 0.178 V.
      - medium
@@ -678,3 +678,48 @@ Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now 
      - low
      - Fixed: both sections give the six cells, the other temperatures and the figures of their runs.
      - doc/solver.rst, doc/vmin.rst
+
+Review of the wider device tables
+---------------------------------
+
+The device tables were widened so that every transient of the six cells from 0.40 to 1.80 V stays on them (row 9.8), and the transient comparison gained a supply of 1.10 V in ``make all`` and a record of the biases that each case reaches on both engines. Rows 10.1 to 10.6 were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10.1
+     - On the first widened tables (gate from −1.00 V, drain to 2.00 V, body from −1.80 V) the transient comparison left mux2i_1's X9 at V_BS = −1.7936 V at 1.80 V, 6 mV inside the reverse end of the body axis, where a source node a few mV above VDD would leave the tables. The junction charge's axis (V_DB to 2.00 V) had no reach at all on record.
+     - medium
+     - The reverse body axis runs to −1.90 V (two more planes) and the junction current's axis to −3.90 V. The comparison records each case's least and greatest V_GS, greatest V_DS, least and greatest V_BS and greatest V_DB on both engines, and fails where either engine passes an edge.
+     - tests/test_transient_check.py (each edge just inside and just past on either engine, the extreme of two cases in both orders, a missing or garbled column); tests/test_solver.py (the reach of inv_2 over three points by hand); doc/results/transient_reach_tt_25.csv
+   * - 10.2
+     - Widening the gate axis to −1.00 V puts the flat band on the tables, where Qg and Qb pass through zero together and Qd and Qs are several hundred times smaller. Blending the charges linearly in V_BS then missed the 1 % bound on the largest charge at three of the 1920 check points, by up to 6.0 times (Qg 0.14 aC off at −2.4 aC, nfet_01v8 at 100 °C, V_GS = −0.937 V, V_BS = −0.018 V), while the charge was exact along V_GS there.
+     - high
+     - The charges are cubic in V_BS through the four nearest planes, in the numpy lookup and the kernel alike, and Qb is minus the sum of the others, which the swept charges meet within 2.2e-16 of the largest. The worst charge share over the eight tables fell to 0.036. The bound and its reference stay as they were.
+     - the table check at 15, 25, 50 and 100 °C; tests/test_tables.py (charges cubic in every bias off the grid in each axis and in the last interval); tests/test_kernel.py; tests/test_transient.py (charges that miss a sum of zero, just inside and past 1e-9)
+   * - 10.3
+     - In the deep off state the pfet_01v8_hvt's currents (about 1e-30 A) step unevenly along V_DS in every ngspice setting tried, and the spline through them gave dI/dV_DS down to −6.6e-31 S on up to 319 grid lines of a table.
+     - medium
+     - The V_DS slopes of the transformed current are limited where the values rise and the cubic falls (Fritsch and Carlson's circle, at a radius of 2.97). No current of 1 fA or more moved by more than 4.6e-5 of itself.
+     - the table check's conductance lines; tests/test_tables.py (a line rising in uneven steps, smooth and falling lines left alone)
+   * - 10.4
+     - The wider gate and drain axes hold 1.28 times the points of each V_BS plane, which would have pushed the tables line of CI past its 7.5 minutes on 2 cores.
+     - medium
+     - The table sweeps run without ngspice's HSPICE compatibility, in 55 % of the CPU time on six planes of the nfet_01v8, with currents within 3.5e-5 and charges within 2.5e-6 of the compatible sweep.
+     - ``.ci/run`` step times and doc/ci.rst
+   * - 10.5
+     - The cubic charges cost the transient solver about a fifth more CPU time a sample (xnor2_1 at 0.70 V over 128 instances, 0.0327 s against 0.0263 s), against a speed target it already missed.
+     - low
+     - None: accuracy comes first, and Qb from the sum keeps the cost to three lookups. The benchmark's row stands in signoff/pending as plan:speed:transient.
+     - ``make benchmark``; plan:speed:transient
+   * - 10.6
+     - The solver's off-table error gave a flat "case k of n" over the cases and transistors of a batch, which pointed at the wrong transistor (row 9.8).
+     - medium
+     - The error names the cell, the case, the transistor and its model, the axis and the edge passed, the terminal nets and voltages, the shift and the biases in the table's frame, and the transient comparison puts the arc state, input edge, load and sample in front.
+     - tests/test_solver.py (the gate axis just inside and just past either edge); tests/test_transient.py (the drain axis and the forward body axis); tests/test_transient_check.py (a case named by its index)

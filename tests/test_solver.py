@@ -1,9 +1,10 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cavmin import CavminError, kit, margins
+from cavmin import CavminError, kit, margins, tables
 from cavmin.arcs import ArcState
 from cavmin.checks import solver as solver_check
 from cavmin.solver import dc
@@ -294,19 +295,19 @@ def test_no_convergence_of_a_transfer_curve_raises(inv_2, monkeypatch):
 
 
 @pytest.mark.parametrize("vdd, shift, bias", [
-    (2.0, 0.0, "V_DS lies outside 0 to 1.9 V"),
-    (1.8, -0.4, "V_GS lies outside -0.4 to 2.1 V"),
-    (0.5, 0.5, "V_GS lies outside -0.4 to 2.1 V"),
+    (2.1, 0.0, "X0 (sky130_fd_pr__nfet_01v8) passes the upper edge of its table's V_DS axis"),
+    (1.8, -0.4, "X1 (sky130_fd_pr__pfet_01v8_hvt) passes the upper edge of its table's V_GS axis"),
+    (0.5, 1.05, "X0 (sky130_fd_pr__nfet_01v8) passes the lower edge of its table's V_GS axis"),
 ])
 def test_a_solution_off_the_table_raises(vdd, shift, bias, inv_2):
-    with pytest.raises(CavminError, match=bias) as error:
+    with pytest.raises(tables.OffTable, match="^inv_2: " + re.escape(bias)) as error:
         inv_2.transfer(inv_state(), [vdd], np.full((1, 4), shift), 21)
     assert not isinstance(error.value, dc.NoConvergence)
 
 
 def test_a_supply_at_the_top_of_the_table_solves(inv_2):
-    inputs, outputs = inv_2.transfer(inv_state(), [1.9], zero_shifts(inv_2, 1), 21)
-    assert outputs[0, 0] == pytest.approx(1.9, abs=1e-6)
+    inputs, outputs = inv_2.transfer(inv_state(), [2.0], zero_shifts(inv_2, 1), 21)
+    assert outputs[0, 0] == pytest.approx(2.0, abs=1e-6)
     assert outputs[0, -1] == pytest.approx(0.0, abs=1e-6)
 
 
@@ -418,3 +419,39 @@ def test_curves_of_one_batch_equal_curves_solved_alone(inv_2):
     whole = inv_2.transfer(inv_state(), supplies, shifts, 41)[1]
     for at, vdd in enumerate(supplies):
         assert np.array_equal(inv_2.transfer(inv_state(), [vdd], shifts[at:at + 1], 41)[1][0], whole[at])
+
+
+# the edges of the tables' gate axis
+
+@pytest.mark.parametrize("end, input_level, past", [(0, 0.0, -1), (-1, 1.0, 1)], ids=["lower", "upper"])
+def test_a_gate_just_past_an_edge_of_its_table_is_named(device_tables, end, input_level, past):
+    # X0's own shift takes its V_GS to the edge of the gate axis, with A at a rail of a 1.80 V supply
+    cell = dc.Cell("inv_2", device_tables)
+    edge = device_tables["sky130_fd_pr__nfet_01v8"].vgs[end]
+    vdd = np.array([1.8])
+    inputs = np.array([[input_level * 1.8]])
+    guess = np.full((1, 1), 0.9)
+
+    def shifted(offset):
+        shifts = np.zeros((1, 4))
+        shifts[0, 0] = input_level * 1.8 - edge - offset
+        return shifts
+
+    inside = cell.solve(vdd, inputs, guess, shifted(-past * 1e-6))
+    assert np.all(np.isfinite(inside))
+    text = (f"inv_2: X0 (sky130_fd_pr__nfet_01v8) passes the {['lower', 'upper'][end]} edge of its table's V_GS axis, "
+            f"{edge + past * 2e-9:+.4f} V against {edge:+.2f} V")
+    with pytest.raises(tables.OffTable, match="^" + re.escape(text)) as raised:
+        cell.solve(vdd, inputs, guess, shifted(past * 2e-9))
+    assert raised.value.case == 0
+
+
+def test_reach_of_inv_2_over_three_points_by_hand(device_tables):
+    # A rises while Y falls past ground, with X0 weakened by 30 mV; X0 conducts from Y until Y is below ground
+    cell = dc.Cell("inv_2", device_tables)
+    inputs = np.array([[0.0], [0.35], [0.7]])
+    unknown = np.array([[0.7], [0.35], [-0.02]])
+    found = cell.reach(0.7, inputs, unknown, [0.03, 0.0, 0.0, 0.0])
+    assert list(dc.REACH) == ["least_vgs", "greatest_vgs", "greatest_vds", "least_vbs", "greatest_vbs", "greatest_vdb"]
+    assert found[cell.names.index("X0")] == pytest.approx([-0.03, 0.69, 0.7, 0.0, 0.02, 0.7], abs=1e-12)
+    assert found[cell.names.index("X1")] == pytest.approx([0.0, 0.7, 0.72, 0.0, 0.0, 0.72], abs=1e-12)

@@ -12,15 +12,16 @@ FEMTOAMP = 1e-15
 THERMAL = tables.thermal_voltage(25.0)
 GATE = np.array([0.0, 0.2, 0.4, 0.7])
 DRAIN = np.array([0.0, 0.01, 0.05, 0.2, 0.5])
-BODY = np.array([-0.5, -0.2, 0.0])
+BODY = np.array([-0.5, -0.2, 0.0, 0.15])
 JUNCTION = np.linspace(-1.0, 0.3, 14)
 
 
 def write_table(folder, slope=3.0):
-    """A 3 x 4 x 5 table at 25 C whose asinh(G/1 fA) is 5 + 10 V_GS + slope V_DS + V_BS."""
+    """A 4 x 4 x 5 table at 25 C whose asinh(G/1 fA) is 5 + 10 V_GS + slope V_DS + V_BS."""
     body, gate, drain = np.meshgrid(BODY, GATE, DRAIN, indexing="ij")
     level = 5 + 10 * gate + slope * drain + body
-    charges = 1e-15 * np.stack([0.5 + gate + 0.1 * body, -0.1 * gate - 0.2 * drain, -0.2 * gate + 0.1 * drain, -0.5 - 0.7 * gate])
+    charges = 1e-15 * np.stack([0.5 + gate + 0.1 * body, -0.1 * gate - 0.2 * drain, -0.2 * gate + 0.1 * drain,
+                               -0.5 - 0.7 * gate - 0.1 * body + 0.1 * drain])
     npz = folder / "sky130_fd_pr__nfet_01v8_25.npz"
     np.savez(npz, vgs=GATE, vds=DRAIN, vbs=BODY, vj=JUNCTION, current=FEMTOAMP * np.sinh(level) * -np.expm1(-drain / THERMAL),
              zero_line=FEMTOAMP * np.sinh(level[:, :, 0]), charges=charges,
@@ -226,7 +227,7 @@ def test_conductance_lines_of_a_falling_table(tmp_path):
     assert len(lines) == len(BODY) * len(GATE)
     assert np.all(lines["least_gds"] < 0)
     assert table_check.summary("sky130_fd_pr__nfet_01v8", frame([NEXT]), lines)[1] == [
-        "12 V_DS lines have a negative output conductance"]
+        "16 V_DS lines have a negative output conductance"]
 
 
 # forward body bias
@@ -265,7 +266,7 @@ def test_current_error_of_a_least_that_is_not_finite_raises():
 
 
 def test_compare_bounds_the_junction_by_the_channel_only_under_forward_bias(tmp_path, monkeypatch):
-    monkeypatch.setitem(globals(), "BODY", np.array([-0.5, -0.2, 0.1]))
+    monkeypatch.setitem(globals(), "BODY", np.array([-0.5, -0.2, 0.1, 0.2]))
     table = write_table(tmp_path)
     biases = (np.array([0.69, 0.69]), np.array([0.31, 0.31]), np.array([-0.002, 0.002]))
     current = table.current(*biases, derivatives=False)

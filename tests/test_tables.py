@@ -17,7 +17,7 @@ DEVICE = "sky130_fd_pr__nfet_01v8"
 
 GATE = np.array([0.0, 0.1, 0.25, 0.45, 0.7])
 DRAIN = np.array([0.0, 0.02, 0.05, 0.12, 0.3])
-BODY = np.array([-0.6, -0.25, 0.0])
+BODY = np.array([-0.6, -0.25, 0.0, 0.2])
 JUNCTION = np.array([-1.0, -0.6, -0.3, -0.1, 0.0, 0.1, 0.25, 0.4])
 
 
@@ -36,14 +36,14 @@ def conductance(vgs, vbs):
 
 
 def charges(vgs, vds, vbs):
-    """Four charges, each monotone in every bias."""
+    """Qg, Qd and Qs, each monotone in every bias, and Qb, minus their sum."""
     femto = 1e-15
-    return np.stack([
+    three = np.stack([
         femto * (np.exp(2 * vgs) - 0.5 * np.sqrt(vds + 0.1) + 0.3 * vbs),
         -femto * (0.4 * np.tanh(3 * vgs) + 0.8 * vds**2 + 0.1 * np.exp(vbs)),
         -femto * (0.3 * np.log1p(4 * vgs) + 0.2 * np.exp(-vds) - 0.2 * vbs),
-        -femto * (np.exp(1.5 * vgs) + 0.6 * vds + 0.5 * np.exp(vbs)),
     ])
+    return np.concatenate([three, -three.sum(axis=0, keepdims=True)])
 
 
 def junction_current(voltage):
@@ -51,7 +51,7 @@ def junction_current(voltage):
 
 
 def write_table(folder, arrays=None, side=None, filed=25):
-    """A 3 x 5 x 5 table at 25 C and its side file in folder, filed under the temperature filed; arrays and side
+    """A 4 x 5 x 5 table at 25 C and its side file in folder, filed under the temperature filed; arrays and side
     replace entries."""
     body, gate, drain = np.meshgrid(BODY, GATE, DRAIN, indexing="ij")
     found = {"vgs": GATE, "vds": DRAIN, "vbs": BODY, "vj": JUNCTION, "current": channel(gate, drain, body),
@@ -73,6 +73,41 @@ def table(tmp_path):
     return tables.DeviceTable(write_table(tmp_path))
 
 
+# monotone slopes of the current along V_DS
+
+def jittering_planes():
+    """Two planes of four V_GS lines each over eight V_DS points: two lines rising in uneven steps, one rising smoothly
+    and one falling."""
+    drain = np.linspace(0.0, 0.7, 8)
+    steps = np.array([1.0, 1.0, 3.0, 1.0, 1.0, 3.0, 1.0]) * 1e-3
+    jitter = 0.2 + np.concatenate([[0.0], np.cumsum(steps)])
+    lines = [jitter, np.exp(2 * drain), 1.0 - 0.5 * drain ** 2, 2 * jitter]
+    return np.array([0.1, 0.4, 0.9, 1.3]), drain, [np.array(lines), np.array(lines) * 1.5]
+
+
+def least_slopes(patches, gates, drain):
+    """The least d/dV_DS along each V_GS grid line of each plane, sampled densely."""
+    dense = np.linspace(drain[0], drain[-1], 701)
+    return np.array([[patches(np.full(dense.shape, gate), dense, np.full(dense.shape, plane))[2].min() for gate in gates]
+                     for plane in range(2)])
+
+
+def test_a_line_rising_in_uneven_steps_has_its_slopes_limited():
+    gates, drain, planes = jittering_planes()
+    plain, limited = tables.Patches(gates, drain, planes), tables.Patches(gates, drain, planes, rising=True)
+    assert least_slopes(plain, gates, drain)[:, [0, 3]].max() < 0
+    assert limited.limited > 0
+    least = least_slopes(limited, gates, drain)
+    assert np.all(least[:, [0, 3]] >= 0) and np.all(least[:, 1] > 0) and np.all(least[:, 2] < 0)
+    assert np.array_equal(limited.corners[..., 0], plain.corners[..., 0])
+
+
+def test_smooth_and_falling_lines_keep_the_spline_slopes():
+    gates, drain, planes = jittering_planes()
+    plain, limited = tables.Patches(gates, drain, planes), tables.Patches(gates, drain, planes, rising=True)
+    assert np.array_equal(limited.corners[:, 1:3], plain.corners[:, 1:3])
+
+
 def test_synthetic_levels_all_differ():
     body, gate, drain = np.meshgrid(BODY, GATE, DRAIN, indexing="ij")
     values = level(gate, drain, body)
@@ -89,8 +124,8 @@ OFF_GRID = {
     "first": (0.04, 0.007, -0.5),
     "last gate": (0.61, 0.05, -0.25),
     "last drain": (0.25, 0.21, -0.25),
-    "last body": (0.25, 0.05, -0.07),
-    "last all": (0.66, 0.27, -0.03),
+    "last body": (0.25, 0.05, 0.13),
+    "last all": (0.66, 0.27, 0.17),
 }
 
 
@@ -244,6 +279,44 @@ def test_charges_at_the_grid_points(table):
     assert found == pytest.approx(table.charge_table, rel=1e-12)
 
 
+def cubic_charges(vgs, vds, vbs):
+    """Qg, Qd and Qs, each cubic in every bias, which the patches and the cubic through the V_BS planes hold exactly,
+    and Qb, minus their sum."""
+    femto = 1e-15
+    three = np.stack([
+        femto * (0.5 + vgs - 0.3 * vgs**3 + 0.2 * vds**2 - 0.1 * vds**3 + 0.4 * vbs - 0.3 * vbs**3 + 0.2 * vgs * vds * vbs),
+        -femto * (0.1 + 0.4 * vgs**2 + 0.8 * vds - 0.5 * vds**3 + 0.13 * vbs - 0.2 * vgs * vbs**3),
+        -femto * (0.2 + 0.3 * vgs + 0.2 * vgs**3 * vds - 0.21 * vbs + 0.6 * vbs**2 * vds + 0.07 * vds),
+    ])
+    return np.concatenate([three, -three.sum(axis=0, keepdims=True)])
+
+
+@pytest.fixture
+def cubic_table(tmp_path):
+    body, gate, drain = np.meshgrid(BODY, GATE, DRAIN, indexing="ij")
+    return tables.DeviceTable(write_table(tmp_path, {"charges": cubic_charges(gate, drain, body)}))
+
+
+def test_synthetic_cubic_charges_all_differ():
+    body, gate, drain = np.meshgrid(BODY, GATE, DRAIN, indexing="ij")
+    for values in cubic_charges(gate, drain, body):
+        assert np.unique(values).size == values.size
+
+
+@pytest.mark.parametrize("bias", OFF_GRID.values(), ids=OFF_GRID.keys())
+def test_charges_off_the_grid_are_cubic_in_every_bias(cubic_table, bias):
+    assert cubic_table.charges(*bias) == pytest.approx(cubic_charges(*bias), rel=1e-9, abs=1e-27)
+    values, slopes = cubic_table.charges(*bias, derivatives=True)
+    assert values == pytest.approx(cubic_charges(*bias), rel=1e-9, abs=1e-27)
+    step = 1e-6
+    for at in range(3):
+        above, below = np.array(bias), np.array(bias)
+        above[at] += step
+        below[at] -= step
+        difference = (cubic_charges(*above) - cubic_charges(*below)) / (2 * step)
+        assert slopes[:, at] == pytest.approx(difference, rel=1e-6, abs=1e-24)
+
+
 def test_charges_off_the_grid_lie_between_their_neighbours(table):
     rng = np.random.default_rng(5)
     gate, drain, body = (rng.uniform(grid[0], grid[-1], 400) for grid in (GATE, DRAIN, BODY))
@@ -368,11 +441,14 @@ def test_a_table_filed_under_another_process_raises(tmp_path):
 # grids
 
 def test_axis_counts_of_the_tables():
-    assert len(tables.VGS) == 251 and tables.VGS[0] == -0.40 and tables.VGS[-1] == 2.10
-    assert len(tables.VDS) == 271 and tables.VDS[0] == 0.0 and tables.VDS[-1] == 1.90
-    assert len(tables.VBS) == 53 and tables.VBS[0] == -1.80 and tables.VBS[-1] == 0.40
+    assert len(tables.VGS) == 311 and tables.VGS[0] == -1.00 and tables.VGS[-1] == 2.10
+    assert np.allclose(np.diff(tables.VGS), 0.01)
+    assert len(tables.VDS) == 281 and tables.VDS[0] == 0.0 and tables.VDS[-1] == 2.00
+    assert len(tables.VBS) == 55 and tables.VBS[0] == -1.90 and tables.VBS[-1] == 0.40
     assert np.allclose(np.diff(tables.VBS[tables.VBS <= 0]), 0.05) and np.allclose(np.diff(tables.VBS[tables.VBS >= 0]), 0.025)
-    assert len(tables.JUNCTION) == 2051 and tables.JUNCTION[0] == -3.70 and tables.JUNCTION[-1] == 0.40
+    assert len(tables.JUNCTION) == 2151 and tables.JUNCTION[0] == -3.90 and tables.JUNCTION[-1] == 0.40
+    assert tables.JUNCTION[0] == pytest.approx(tables.VBS[0] - tables.VDS[-1])
+    assert tables.RAMPS == {"gate": 2.10, "drain": 2.00, "body": 0.40}
     for grid in (tables.VGS, tables.VDS, tables.VBS, tables.JUNCTION):
         assert np.all(np.diff(grid) > 0)
 

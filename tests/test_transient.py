@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -204,6 +205,17 @@ def test_a_nan_charge_raises(tmp_path):
         tables.DeviceTable(write_table(tmp_path, {"charges": values}))
 
 
+@pytest.mark.parametrize("share, refused", [(0.5e-9, False), (2e-9, True)], ids=["inside", "past"])
+def test_charges_that_miss_a_sum_of_zero_are_refused(tmp_path, share, refused):
+    values = tables.DeviceTable(write_table(tmp_path)).charge_table.copy()
+    values[3, 1, 3, 4] += share * np.abs(values).max()
+    if refused:
+        with pytest.raises(CavminError, match="do not sum to zero"):
+            tables.DeviceTable(write_table(tmp_path, {"charges": values}))
+    else:
+        tables.DeviceTable(write_table(tmp_path, {"charges": values}))
+
+
 @pytest.mark.parametrize("key", list(EXTRINSIC))
 def test_a_table_with_part_of_the_extrinsic_arrays_raises(tmp_path, key):
     with pytest.raises(CavminError, match="holds only"):
@@ -372,8 +384,21 @@ def test_a_state_just_past_the_drain_axis_raises_as_the_numpy_lookup(inv_2, devi
     end = device_tables[NFET].vds[-1]
     vdd, inputs, shifts, loads = np.array([end]), np.zeros((1, 1)), np.zeros((1, 4)), np.array([1e-15])
     inv_2.state(vdd, inputs, np.array([[end + 0.5 * tables.EDGE]]), shifts, loads)
-    with pytest.raises(CavminError, match=f"^{NFET} table: V_DS lies outside"):
+    text = (f"inv_2: X0 ({NFET}) passes the upper edge of its table's V_DS axis, +2.0000 V against +2.00 V, at VDD 2 V "
+            f"(case 0); drain Y +2.0000 V, gate A +0.0000 V, source VGND +0.0000 V and body VNB +0.0000 V, shift +0.00 mV; "
+            f"in the table's frame V_GS +0.0000 V, V_DS +2.0000 V and V_BS +0.0000 V")
+    with pytest.raises(tables.OffTable, match="^" + re.escape(text)):
         inv_2.state(vdd, inputs, np.array([[end + 2 * tables.EDGE]]), shifts, loads)
+
+
+def test_a_state_just_past_the_forward_body_axis_names_the_transistor(inv_2, device_tables):
+    # Y below ground biases the body of X0, whose drain it is, forward of its lower channel end
+    end = device_tables[NFET].vbs[-1]
+    vdd, inputs, shifts, loads = np.array([0.7]), np.zeros((1, 1)), np.zeros((1, 4)), np.array([1e-15])
+    inv_2.state(vdd, inputs, np.array([[-end + 0.5 * tables.EDGE]]), shifts, loads)
+    with pytest.raises(tables.OffTable, match=rf"^inv_2: X0 \({NFET}\) passes the upper edge of its table's V_BS axis") as raised:
+        inv_2.state(vdd, inputs, np.array([[-end - 2 * tables.EDGE]]), shifts, loads)
+    assert raised.value.case == 0
 
 
 def test_a_nan_state_raises(inv_2):

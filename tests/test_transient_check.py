@@ -20,20 +20,25 @@ SLEWS = [1.5e-10, 1.2e-9, 9.6e-9]
 LOADS = [5e-16, 4e-15, 3.2e-14]
 NEAR = 1e-9
 BUILD = Path(__file__).resolve().parent.parent / "build"
+# a reach of inv_2 inside every edge of the tables, the same on both engines
+REACH = {"least_vgs": -0.05, "greatest_vgs": 0.72, "greatest_vds": 0.71, "least_vbs": -0.02, "greatest_vbs": 0.03,
+         "greatest_vdb": 0.71}
 
 
 def rows(*changes):
     """A frame as the agreement check builds it, one row a change to a passing inv_2 edge."""
     found = []
     for change in changes:
+        reach = {f"{engine}_{quantity}": value for engine in transient_check.ENGINES for quantity, value in REACH.items()}
+        reach |= {f"{column}_device": "X0" for column in reach}
         row = {"cell": "inv_2", "arc": "A->Y none", "edge": "rise", "output_edge": "fall", "vdd": 0.70, "slew": SLEWS[1],
-               "load": LOADS[1], "sample": 0, "delay_error_pct": 1.0, "slew_error_pct": 1.0, "sample_set": "full"} | change
+               "load": LOADS[1], "sample": 0, "delay_error_pct": 1.0, "slew_error_pct": 1.0, "sample_set": "full"} | reach | change
         row["delay_ngspice"], row["slew_ngspice"] = 2e-10, 3e-10
         row["delay_solver"] = row["delay_ngspice"] * (1 + row["delay_error_pct"] / 100)
         row["slew_solver"] = row["slew_ngspice"] * (1 + row["slew_error_pct"] / 100)
         row["pass"] = abs(row["delay_error_pct"]) <= 5.0 and abs(row["slew_error_pct"]) <= 5.0
         found.append(row)
-    return pd.DataFrame(found, columns=transient_check.COLUMNS + ["sample_set"])
+    return pd.DataFrame(found, columns=transient_check.COLUMNS + transient_check.REACH_COLUMNS + ["sample_set"])
 
 
 def written_char(build, found):
@@ -140,7 +145,7 @@ def test_points_are_nine_at_the_grid_supply_and_one_at_each_other():
     loads = [1e-15, 2e-15, 4e-15, 8e-15]
     found = transient_check.points(slews, loads)
     grid = [(0.70, slew, load) for slew in (1e-10, 4e-10, 1.6e-9) for load in (1e-15, 4e-15, 8e-15)]
-    assert found == grid + [(0.40, 4e-10, 4e-15), (1.80, 4e-10, 4e-15)]
+    assert found == grid + [(0.40, 4e-10, 4e-15), (1.10, 4e-10, 4e-15), (1.80, 4e-10, 4e-15)]
 
 
 @pytest.mark.parametrize("cell", ["inv_2", "nor3_1"])
@@ -242,7 +247,7 @@ def test_summary_lists_exactly_the_edges_past_the_bound():
                  {"cell": "nor3_1", "arc": "C->Y A=0 B=0", "edge": "rise", "vdd": 0.40, "slew": SLEWS[2], "load": LOADS[1],
                   "sample": 7, "delay_error_pct": 0.2, "slew_error_pct": -5.01})
     lines, misses = transient_check.summary(frame)
-    assert len(lines) == 3
+    assert len(agreement_lines(lines)) == 3
     assert misses == [
         "nor3_1 B->Y A=0 C=0 input fall at 0.7 V, slew 1.2e-09 s, load 3.2e-14 F, sample 3: delay +5.01 %, slew +0.50 %",
         "nor3_1 C->Y A=0 B=0 input rise at 0.4 V, slew 9.6e-09 s, load 4e-15 F, sample 7: delay +0.20 %, slew -5.01 %"]
@@ -253,8 +258,62 @@ def test_summary_within_the_bound_gives_one_line_per_cell_and_supply():
                for cell in ("inv_2", "nor3_1") for vdd in (0.70, 0.40) for sample, sign in ((0, 1), (1, -1), (2, 1))]
     lines, misses = transient_check.summary(rows(*changes))
     assert misses == []
+    lines = agreement_lines(lines)
     assert [line.split(":")[0] for line in lines] == ["inv_2 at 0.7 V", "inv_2 at 0.4 V", "nor3_1 at 0.7 V", "nor3_1 at 0.4 V"]
     assert all("3 edges, worst delay error +3.00 %" in line and "worst slew error -2.00 %" in line for line in lines)
+
+
+def agreement_lines(lines):
+    return [line for line in lines if " on " not in line.split(":")[0]]
+
+
+# reach of the transistors' biases
+
+@pytest.mark.parametrize("quantity, edge, sign", [("least_vgs", tables.VGS[0], -1), ("greatest_vgs", tables.VGS[-1], 1),
+                                                  ("greatest_vds", tables.VDS[-1], 1), ("least_vbs", tables.VBS[0], -1),
+                                                  ("greatest_vbs", tables.VBS[-1], 1), ("greatest_vdb", tables.RAMPS["drain"], 1)])
+@pytest.mark.parametrize("engine", transient_check.ENGINES)
+def test_a_reach_just_past_an_edge_of_the_tables_misses(engine, quantity, edge, sign):
+    inside = rows({f"{engine}_{quantity}": edge + sign * 0.5 * tables.EDGE, f"{engine}_{quantity}_device": "X2"})
+    assert transient_check.summary(inside)[1] == []
+    past = rows({f"{engine}_{quantity}": edge + sign * 2 * tables.EDGE, f"{engine}_{quantity}_device": "X2"})
+    misses = transient_check.summary(past)[1]
+    assert len(misses) == 1 and misses[0].startswith(f"inv_2 on {engine}: X2 reaches {quantity} {edge + sign * 2 * tables.EDGE:+.4f} V")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["least first", "least last"])
+def test_reach_takes_the_extreme_of_the_cases_in_either_order(order):
+    changes = [{"sample": 0, "ngspice_least_vgs": -0.31, "ngspice_least_vgs_device": "X0", "solver_greatest_vds": 0.74,
+                "solver_greatest_vds_device": "X0"},
+               {"sample": 1, "vdd": 1.8, "ngspice_least_vgs": -0.90, "ngspice_least_vgs_device": "X2",
+                "solver_greatest_vds": 1.96, "solver_greatest_vds_device": "X3"}]
+    found = transient_check.reach(rows(*(changes[at] for at in order))).set_index(["engine", "bias"])
+    assert found.loc[("ngspice", "least_vgs"), ["value_v", "transistor", "vdd_v", "sample"]].tolist() == [-0.90, "X2", 1.8, 1]
+    assert found.loc[("solver", "greatest_vds"), ["value_v", "transistor"]].tolist() == [1.96, "X3"]
+    assert found.loc[("solver", "greatest_vds"), "room_v"] == pytest.approx(tables.VDS[-1] - 1.96)
+    assert found.loc[("ngspice", "least_vgs"), "room_v"] == pytest.approx(-0.90 - tables.VGS[0])
+
+
+def test_reach_without_its_columns_or_with_a_garbled_value_raises():
+    frame = rows({})
+    with pytest.raises(CavminError, match="no solver_least_vgs column"):
+        transient_check.reach(frame.drop(columns=["solver_least_vgs"]))
+    frame["ngspice_greatest_vbs"] = "high"
+    with pytest.raises(CavminError, match="ngspice_greatest_vbs is missing or not a number"):
+        transient_check.reach(frame)
+
+
+def test_reach_leaves_out_the_supplies_left_out():
+    found = transient_check.reach(pd.concat([rows({}), left_out()], ignore_index=True))
+    assert set(found["cell"]) == {"inv_2"} and len(found) == len(transient_check.ENGINES) * len(dc.REACH)
+
+
+def test_an_off_table_error_is_named_by_its_case():
+    state = solver_check.states("xnor2_1")[0]
+    cases = [(state, "rise", 1e-15, 0), (state, "fall", 2e-15, 3)]
+    reason = transient_check.off_table_reason(tables.OffTable("xnor2_1: X5 passes", 1), cases)
+    assert reason == f"{solver_check.arc_name(state)}, input fall, load 2e-15 F, sample 3: xnor2_1: X5 passes"
+    assert transient_check.off_table_reason(tables.OffTable("xnor2_1: X5 passes"), cases) == "xnor2_1: X5 passes"
 
 
 # output edge
@@ -287,7 +346,7 @@ def test_transient_report_writes_the_worst_of_each_group(tmp_path, monkeypatch):
     source.parent.mkdir(parents=True)
     frame.to_csv(source, index=False, float_format="%.9g")
 
-    path = cli.transient_report("tt", 25.0, tmp_path / "build", tmp_path / "results", "cavmin transientreport")
+    path, _ = cli.transient_report("tt", 25.0, tmp_path / "build", tmp_path / "results", "cavmin transientreport")
     assert path == tmp_path / "results" / "transient_agreement_tt_25.csv"
     first = path.read_text().splitlines()[0]
     assert first.startswith("# made by 'cavmin transientreport' at commit abc1234")
@@ -356,7 +415,8 @@ def test_batches_over_two_workers_come_back_in_order_as_solved_in_one(inv_2, mon
     assert [len(found) for _, found, _ in spread] == [1, 2]
     for (corners, found, seconds), (corners_alone, found_alone, _) in zip(spread, alone):
         assert np.array_equal(corners, corners_alone)
-        assert found == found_alone
+        assert [case[:4] for case in found] == [case[:4] for case in found_alone]
+        assert all(np.array_equal(case[4], other[4]) for case, other in zip(found, found_alone))
         assert seconds > 0
     assert spread[1][1][0][0] != spread[1][1][1][0]
     assert transient_check.shared == {}
@@ -384,7 +444,7 @@ def captured_ramps(monkeypatch, solved):
     """The ramps that spice_batch hands to ngspice for two cases of inv_2 whose solver figures are solved."""
     found = []
 
-    def run(cell, state, runs, folder, process, temp):
+    def run(cell, state, runs, folder, process, temp, nets=()):
         found.extend(runs)
         return [(np.array([0.0, 1.0]), np.array([0.0, 0.7]), np.array([0.7, solve[3]])) for solve in solved]
 
@@ -416,7 +476,7 @@ def test_a_case_without_a_solver_slew_raises(monkeypatch, slew):
 
 def test_the_ngspice_step_without_a_slew_share_is_the_run_share(monkeypatch):
     found = []
-    monkeypatch.setattr(transient_check.ramps, "run", lambda cell, state, runs, *rest: found.extend(runs) or
+    monkeypatch.setattr(transient_check.ramps, "run", lambda cell, state, runs, *rest, **options: found.extend(runs) or
                         [(np.array([0.0, 1.0]), np.array([0.0, 0.7]), np.array([0.7, 0.0]))] * len(runs))
     monkeypatch.setattr(transient_check.measure, "edge", lambda *args: (1e-10, 1e-10))
     state = solver_check.states("inv_2")[0]
@@ -427,13 +487,16 @@ def test_the_ngspice_step_without_a_slew_share_is_the_run_share(monkeypatch):
 
 # supplies left out where the solver leaves its tables
 
-OFF = "sky130_fd_pr__nfet_01v8 table: V_DS lies outside 0 to 1.9 V at case 62 of 360"
+OFF = ("B->Y A=0, input fall, load 5.9e-15 F, sample 0: xnor2_1: X5 (sky130_fd_pr__nfet_01v8) passes the lower edge of its "
+       "table's V_GS axis, -0.9031 V against -0.40 V, at VDD 1.8 V (case 3)")
 
 
 def left_out(vdd=1.80):
     frame = rows({"vdd": vdd, "cell": "xnor2_1", "arc": "B->Y A=0"}, {"vdd": vdd, "cell": "xnor2_1", "arc": "B->Y A=0", "edge": "fall"})
     frame[["delay_solver", "slew_solver", "delay_error_pct", "slew_error_pct"]] = np.nan
     frame["pass"], frame["left_out"] = False, OFF
+    frame[[column for column in transient_check.REACH_COLUMNS if not column.endswith("_device")]] = np.nan
+    frame[[column for column in transient_check.REACH_COLUMNS if column.endswith("_device")]] = ""
     return frame
 
 
@@ -494,7 +557,7 @@ def test_transient_report_names_a_supply_left_out(tmp_path):
     source = tmp_path / "build" / "check" / "transient_tt_25.csv"
     source.parent.mkdir(parents=True)
     pd.concat([rows({}), left_out()], ignore_index=True).to_csv(source, index=False)
-    path = cli.transient_report("tt", 25.0, tmp_path / "build", tmp_path / "results", "cavmin transientreport")
+    path, _ = cli.transient_report("tt", 25.0, tmp_path / "build", tmp_path / "results", "cavmin transientreport")
     table = pd.read_csv(path, comment="#").fillna({"left_out": ""})
     assert table["left_out"].tolist() == ["", OFF, OFF]
     assert table["pass"].tolist() == [True, False, False]

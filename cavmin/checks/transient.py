@@ -12,13 +12,13 @@ from cavmin import CavminError, kit, measure, tables
 from cavmin.arcs import timing_groups
 from cavmin.checks import solver as solver_check
 from cavmin.liberty.characterise import EDGES
-from cavmin.solver import transient
+from cavmin.solver import dc, transient
 from cavmin.spice import ramps, runner
 
 # the index of the written ntv library is taken at its first, middle and last slew and load at 0.70 V, and at its
 # middle slew and load at the other supplies
 GRID_SUPPLY = 0.70
-SUPPLIES = (0.70, 0.40, 1.80)
+SUPPLIES = (0.70, 0.40, 1.10, 1.80)
 CORNER = "ntv"
 # the reduced sample of CI: one arc state of each pin and sense, the middle point at 0.70 V, the nominal cell and two
 # instances
@@ -35,6 +35,12 @@ STEP_SHARE = 1 / 400
 SLEW_SHARE = 1 / 50
 COLUMNS = ["cell", "arc", "edge", "output_edge", "vdd", "slew", "load", "sample", "delay_solver", "delay_ngspice",
            "slew_solver", "slew_ngspice", "delay_error_pct", "slew_error_pct", "pass", "left_out"]
+ENGINES = ("solver", "ngspice")
+# each case's extreme bias of each kind over the cell's transistors, with the transistor, on both engines
+REACH_COLUMNS = [f"{engine}_{quantity}{suffix}" for engine in ENGINES for quantity in dc.REACH for suffix in ("", "_device")]
+# the edge of the tables that each extreme approaches
+REACH_EDGES = {"least_vgs": tables.VGS[0], "greatest_vgs": tables.VGS[-1], "greatest_vds": tables.VDS[-1],
+               "least_vbs": tables.VBS[0], "greatest_vbs": tables.VBS[-1], "greatest_vdb": tables.RAMPS["drain"]}
 # a supply of a cell whose transient leaves the device tables is left out and must stand in signoff/pending under
 # this key, followed by the cell and the supply in volts
 LEFT_OUT_KEY = "plan:transient"
@@ -62,12 +68,12 @@ def index(cell, build, corner=CORNER):
     return slews, loads
 
 
-def points(slews, loads, reduced=False):
+def points(slews, loads, reduced=False, supplies=SUPPLIES):
     """(vdd, slew, load) of every comparison point."""
     if reduced:
         return [(GRID_SUPPLY, picked(slews)[1], picked(loads)[1])]
     found = []
-    for vdd in SUPPLIES:
+    for vdd in supplies:
         if vdd == GRID_SUPPLY:
             found += [(vdd, slew, load) for slew in picked(slews) for load in picked(loads)]
         else:
@@ -112,7 +118,8 @@ def batches(states, points_found, shifts):
 
 
 def solve_batch(model, vdd, slew, cases, shifts, thresholds, name):
-    """Solver delay, slew and settling time of every case of one batch, and its CPU seconds."""
+    """Solver delay, slew, settling time, settled output and reach of the transistors' biases (dc.Cell.reach) of every
+    case of one batch, and its CPU seconds."""
     count = len(cases)
     start = QUIET * measure.ramp_points(0, True, slew, 0, 1, thresholds)[1][0]
     corners, levels = None, np.empty((count, len(model.inputs), 2))
@@ -135,8 +142,26 @@ def solve_batch(model, vdd, slew, cases, shifts, thresholds, name):
         pin = model.inputs.index(state.pin)
         delay, slew_out = measure.edge(waves.time, waves.inputs[at, pin], waves.nodes[at, 0], edge == "rise",
                                        output_rises(state, edge), 0.0, vdd, thresholds)
-        found.append((delay, slew_out, settled[at], final[at]))
+        found.append((delay, slew_out, settled[at], final[at], model.reach(vdd, waves.inputs[at].T, waves.nodes[at].T, offsets[at])))
     return corners, found, seconds, waves
+
+
+def reach_row(model, found):
+    """The extreme of each kind of bias over a case's transistors, each followed by the transistor's name."""
+    row = []
+    for column, quantity in enumerate(dc.REACH):
+        values = found[:, column]
+        at = int(np.argmin(values) if quantity.startswith("least") else np.argmax(values))
+        row += [float(values[at]), model.names[at]]
+    return row
+
+
+def off_table_reason(error, cases):
+    """The solver's off-table error with the arc state, input edge, load and sample of its case put first."""
+    if error.case is None or not 0 <= error.case < len(cases):
+        return str(error)
+    state, edge, load, sample = cases[error.case]
+    return f"{solver_check.arc_name(state)}, input {edge}, load {load:.4g} F, sample {sample}: {error}"
 
 
 def solved_batch(model, batch, shifts, thresholds):
@@ -147,7 +172,7 @@ def solved_batch(model, batch, shifts, thresholds):
     try:
         return solve_batch(model, vdd, slew, cases, shifts, thresholds, f" at {vdd:g} V, slew {slew:.4g} s")[:3]
     except tables.OffTable as error:
-        return None, str(error), time.process_time() - began
+        return None, off_table_reason(error, cases), time.process_time() - began
 
 
 # what the forked workers inherit: the cell with its packed tables, and the batches to solve
@@ -179,10 +204,11 @@ def solve_batches(model, batches_found, shifts, thresholds):
 
 
 def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds, stop=STOP,
-                step_share=STEP_SHARE, slew_share=SLEW_SHARE):
+                step_share=STEP_SHARE, slew_share=SLEW_SHARE, reach=False):
     """ngspice delay and slew of every case of one batch, one load for each arc state, and its CPU seconds; each case
     runs to stop times the solver's settling time from the ramp start, in steps of step_share of it and, unless
-    slew_share is None, of no more than slew_share of the solver's output slew."""
+    slew_share is None, of no more than slew_share of the solver's output slew. With reach, ngspice also writes every
+    net of the cell, and each case's reach of the transistors' biases follows its delay and slew."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = [None] * len(cases)
     for number, state in enumerate(dict.fromkeys(case[0] for case in cases)):
@@ -199,8 +225,9 @@ def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, proces
             step = window * step_share if slew_share is None else min(window * step_share, solved[at][1] * slew_share)
             runs.append(ramps.Ramp(vdd, tuple(float(value) for value in shifts[sample]), load, edge, float(corners[0]),
                                    float(corners[1]), float(corners[0] + stop * window), float(step)))
-        waves = ramps.run(cell, state, runs, Path(folder) / f"{number}_{state.pin}", process, temp)
-        for at, ramp, (stamp, volts_in, volts_out) in zip(mine, runs, waves):
+        nets = model.unknown if reach else ()
+        waves = ramps.run(cell, state, runs, Path(folder) / f"{number}_{state.pin}", process, temp, nets=nets)
+        for at, ramp, (stamp, volts_in, volts_out, *others) in zip(mine, runs, waves):
             final = solved[at][3]
             if abs(volts_out[-1] - final) > transient.SETTLED * vdd:
                 raise CavminError(f"{model.short} {solver_check.arc_name(state)} {ramp.edge} at {vdd:g} V, load {ramp.load:.4g} F: "
@@ -208,13 +235,18 @@ def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, proces
                                   f"{final:.4g} V")
             found[at] = measure.edge(stamp, volts_in, volts_out, ramp.edge == "rise", output_rises(state, ramp.edge), 0.0, vdd,
                                      thresholds)
+            if reach:
+                levels = dict(state.side)
+                inputs = np.array([volts_in if pin == state.pin else np.full(len(stamp), vdd * levels[pin]) for pin in model.inputs])
+                found[at] = (*found[at], model.reach(vdd, inputs.T, others[0].T, ramp.shifts))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return found, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def agreement(cell, process, temp, build, avts, device_tables, sample_set="full"):
+def agreement(cell, process, temp, build, avts, device_tables, sample_set="full", supplies=SUPPLIES):
     """Solver against ngspice delay and slew of one cell, over every point ("full") or over the reduced sample
-    ("reduced"); returns (frame, seconds of each engine)."""
+    ("reduced"), with each case's reach of the transistors' biases on both engines; returns (frame, seconds of each
+    engine)."""
     if sample_set not in ("full", "reduced"):
         raise CavminError(f"the transient agreement has a full and a reduced sample, not {sample_set!r}")
     reduced = sample_set == "reduced"
@@ -226,22 +258,25 @@ def agreement(cell, process, temp, build, avts, device_tables, sample_set="full"
     if reduced:
         states = reduced_states(states)
     rows, seconds = [], {"solver": 0.0, "ngspice": 0.0}
-    grouped = batches(states, points(*index(cell, build), reduced), shifts)
+    grouped = batches(states, points(*index(cell, build), reduced, supplies), shifts)
     for (vdd, slew, cases), (corners, solved, spent) in zip(grouped, solve_batches(model, grouped, shifts, thresholds)):
         seconds["solver"] += spent
         if corners is None:
             rows += [[cell, solver_check.arc_name(state), edge, "rise" if output_rises(state, edge) else "fall", vdd, slew, load,
-                      sample] + [np.nan] * 6 + [False, solved] for state, edge, load, sample in cases]
+                      sample] + [np.nan] * 6 + [False, solved] + [np.nan, ""] * (len(REACH_COLUMNS) // 2)
+                     for state, edge, load, sample in cases]
             continue
         folder = Path(build) / "runs" / "transient" / cell / f"{vdd:g}_{slew:.4g}"
-        measured, spent = spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds)
+        measured, spent = spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, process, temp, thresholds,
+                                      reach=True)
         seconds["ngspice"] += spent
         for (state, edge, load, sample), mine, theirs in zip(cases, solved, measured):
             delay_error, slew_error = error(mine[0], theirs[0]), error(mine[1], theirs[1])
             rows.append([cell, solver_check.arc_name(state), edge, "rise" if output_rises(state, edge) else "fall", vdd, slew,
                          load, sample, mine[0], theirs[0], mine[1], theirs[1], delay_error, slew_error,
-                         abs(delay_error) <= BOUND and abs(slew_error) <= BOUND, ""])
-    frame = pd.DataFrame(rows, columns=COLUMNS)
+                         abs(delay_error) <= BOUND and abs(slew_error) <= BOUND, ""]
+                        + reach_row(model, mine[4]) + reach_row(model, theirs[2]))
+    frame = pd.DataFrame(rows, columns=COLUMNS + REACH_COLUMNS)
     frame["sample_set"] = sample_set
     return frame, seconds
 
@@ -274,6 +309,33 @@ def left_out_keys(pending):
     return found
 
 
+def left_out(frame):
+    return frame["left_out"].astype(object).fillna("").astype(str) != ""
+
+
+def reach(frame):
+    """The extreme of each kind of bias of each cell over the cases that ran, on each engine, with its transistor, case
+    and the room left to the tables' edge (negative past it); one row a cell, engine and kind."""
+    missing = [column for column in REACH_COLUMNS if column not in frame]
+    if missing:
+        raise CavminError(f"no {missing[0]} column to read the reach from")
+    rows = []
+    for cell, group in frame[~left_out(frame)].groupby("cell", sort=False):
+        for engine in ENGINES:
+            for quantity in dc.REACH:
+                column = f"{engine}_{quantity}"
+                values = pd.to_numeric(group[column], errors="coerce")
+                if values.isna().any():
+                    raise CavminError(f"{cell}: {column} is missing or not a number in a case that ran")
+                least = quantity.startswith("least")
+                row = group.loc[values.idxmin() if least else values.idxmax()]
+                value, edge = float(row[column]), float(REACH_EDGES[quantity])
+                rows.append([cell, engine, quantity, value, row[f"{column}_device"], row["vdd"], row["arc"], row["edge"], row["slew"],
+                             row["load"], row["sample"], edge, value - edge if least else edge - value])
+    return pd.DataFrame(rows, columns=["cell", "engine", "bias", "value_v", "transistor", "vdd_v", "arc", "input_edge", "slew_s",
+                                       "load_f", "sample", "table_edge_v", "room_v"])
+
+
 def summary(frame, pending=None):
     """Lines of the worst errors of each cell and supply, one line a supply left out, and one line a point that misses.
 
@@ -281,7 +343,7 @@ def summary(frame, pending=None):
     pending names but that ran in full and passed misses too, so that its row is removed."""
     lines, misses = [], []
     listed = left_out_keys(pending) if pending is not None else set()
-    left = frame["left_out"].astype(object).fillna("").astype(str) != ""
+    left = left_out(frame)
     for (cell, vdd), rows in frame[left].groupby(["cell", "vdd"], sort=False):
         reasons = sorted(set(rows["left_out"]))
         lines.append(f"{cell} at {vdd:g} V: {len(rows)} edges left out, as the solver leaves its tables ({reasons[0]})")
@@ -297,6 +359,16 @@ def summary(frame, pending=None):
                      f"({delay['arc']} {delay['edge']}, slew {delay['slew']:.4g} s, load {delay['load']:.4g} F, sample "
                      f"{delay['sample']}), worst slew error {slew['slew_error_pct']:+.2f} % ({slew['arc']} {slew['edge']}, "
                      f"slew {slew['slew']:.4g} s, load {slew['load']:.4g} F, sample {slew['sample']})")
+    reached = reach(frame)
+    for (cell, engine), rows in reached.groupby(["cell", "engine"], sort=False):
+        tightest = rows.loc[rows["room_v"].idxmin()]
+        lines.append(f"{cell} on {engine}: " + ", ".join(f"{row['bias']} {row['value_v']:+.4f} V ({row['transistor']} at "
+                                                         f"{row['vdd_v']:g} V)" for _, row in rows.iterrows())
+                     + f"; least room to the tables' edges {tightest['room_v'] * 1e3:.0f} mV ({tightest['bias']})")
+    for _, row in reached[reached["room_v"] < -tables.EDGE].iterrows():
+        misses.append(f"{row['cell']} on {row['engine']}: {row['transistor']} reaches {row['bias']} {row['value_v']:+.4f} V past "
+                      f"the tables' edge of {row['table_edge_v']:+.2f} V ({row['arc']} input {row['input_edge']} at "
+                      f"{row['vdd_v']:g} V, sample {row['sample']})")
     for _, row in frame[~frame["pass"]].iterrows():
         misses.append(f"{row['cell']} {row['arc']} input {row['edge']} at {row['vdd']:g} V, slew {row['slew']:.4g} s, load "
                       f"{row['load']:.4g} F, sample {row['sample']}: delay {row['delay_error_pct']:+.2f} %, slew "

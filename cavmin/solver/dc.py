@@ -16,6 +16,8 @@ TOLERANCE = 1e-9
 RESTART = 10
 # gmin stepping from a conductance that swamps every channel down to none at all
 GMIN_STEPS = tuple(10.0 ** -exponent for exponent in range(3, 19)) + (0.0,)
+# the extremes of a transistor's biases over a run, each against the edge of the tables that it approaches
+REACH = ("least_vgs", "greatest_vgs", "greatest_vds", "least_vbs", "greatest_vbs", "greatest_vdb")
 
 
 class NoConvergence(CavminError):
@@ -161,12 +163,62 @@ class Cell:
         if not np.all(np.isfinite(unknown)):
             case = int(np.flatnonzero(~np.isfinite(unknown).all(axis=1))[0])
             raise NoConvergence(f"{self.short}: a solution that is not a number (case {case}: VDD {vdd[case]:.6g} V)")
+        if found := self.off_tables(vdd, inputs, unknown, shifts):
+            raise found
+
+    def off_tables(self, vdd, inputs, unknown, shifts):
+        """An OffTable for the first case whose solution puts a transistor past an edge of its table, naming the
+        transistor, its terminals and the edge, or None where every case lies on the tables.
+
+        The axes are those of the strict lookups: V_GS, V_DS and V_BS of the channel, the junction currents against
+        body to drain and body to source, and the junction charges against drain and source to body."""
         voltage = self.voltages(vdd, inputs, unknown)
+        found = []
         for group in self.groups:
-            _, *bias = self.biases(group, voltage, shifts)
-            group.table._check(bias, group.table.bounds)
+            table = group.table
+            _, vgs, vds, vbs = self.biases(group, voltage, shifts)
             body, drain, source = (group.polarity * voltage[:, nodes] for nodes in (group.body, group.drain, group.source))
-            group.table._check([np.stack([body - drain, body - source])], [tables.Bounds("V_BD", group.table.vj[0], group.table.vj[-1])])
+            onto_vds, onto_vbs = np.clip(vds, table.vds[0], table.vds[-1]), np.clip(vbs, table.vbs[0], table.vbs[-1])
+            junction = table.extrinsic.get("junction_v") if table.extrinsic else None
+            axes = [("V_GS", vgs, table.vgs), ("V_DS", vds, table.vds), ("V_BS", vbs, table.vbs),
+                    ("V_BD of the junction current", body - drain, table.vj),
+                    ("V_BS of the junction current", body - source, table.vj)]
+            if self.with_charges and junction is not None:
+                axes += [("V_DB of the junction charge", onto_vds - onto_vbs, junction),
+                         ("V_SB of the junction charge", -onto_vbs, junction)]
+            for order, (name, value, grid) in enumerate(axes):
+                outside = (value < grid[0] - tables.EDGE) | (value > grid[-1] + tables.EDGE)
+                for case, member in zip(*np.nonzero(outside)):
+                    found.append((case, group.columns[member], order, member, name, value[case, member],
+                                  grid[0] if value[case, member] < grid[0] else grid[-1], group))
+        if not found:
+            return None
+        case, column, _, member, name, value, edge, group = min(found, key=lambda item: item[:3])
+        vgs, vds, vbs = (item[case, member] for item in self.biases(group, voltage, shifts)[1:])
+        device = self.subcircuit.devices[column]
+        drain, gate, source, body = (f"{terminal} {getattr(device, terminal)} {voltage[case, getattr(group, terminal)[member]]:+.4f} V"
+                                     for terminal in ("drain", "gate", "source", "body"))
+        side = "lower" if value < edge else "upper"
+        return tables.OffTable(
+            f"{self.short}: {device.name} ({device.model}) passes the {side} edge of its table's {name} axis, "
+            f"{value:+.4f} V against {edge:+.2f} V, at VDD {vdd[case]:.4g} V (case {case}); {drain}, {gate}, {source} and "
+            f"{body}, shift {shifts[case, column] * 1e3:+.2f} mV; in the table's frame V_GS {vgs:+.4f} V, V_DS {vds:+.4f} V "
+            f"and V_BS {vbs:+.4f} V", int(case))
+
+    def reach(self, vdd, inputs, unknown, shifts):
+        """Least and greatest V_GS, greatest V_DS, least and greatest V_BS, and the greatest V_DB of its upper channel end
+        of each transistor over the points of one case, in the tables' frame; inputs (points, inputs), unknown (points,
+        unknowns), result (transistors, REACH)."""
+        unknown = np.asarray(unknown, float)
+        points = len(unknown)
+        voltage = self.voltages(np.full(points, float(vdd)), np.asarray(inputs, float), unknown)
+        shifts = np.broadcast_to(np.asarray(shifts, float), (points, len(self.names)))
+        found = np.empty((len(self.names), len(REACH)))
+        for group in self.groups:
+            _, vgs, vds, vbs = self.biases(group, voltage, shifts)
+            found[group.columns] = np.stack([vgs.min(axis=0), vgs.max(axis=0), vds.max(axis=0), vbs.min(axis=0),
+                                             vbs.max(axis=0), (vds - vbs).max(axis=0)], axis=1)
+        return found
 
     def transfer(self, state, vdd, shifts, points=401):
         """Output of one arc state against its input swept from 0 to VDD in equal steps; arrays (cases, points).

@@ -52,7 +52,7 @@ class Packed(NamedTuple):
     vbs: Axis
     # bicubic corners (value, d/dV_GS, d/dV_DS, cross slope) of each plane: (kinds, planes, V_GS, V_DS, 4)
     current: np.ndarray
-    # the four charges' planes one after another: (kinds, 4·planes, V_GS, V_DS, 4)
+    # the planes of Qg, Qd and Qs one after another, Qb being minus their sum: (kinds, 3·planes, V_GS, V_DS, 4)
     charges: np.ndarray
     # spline breakpoints and coefficients (kinds, 4, intervals) of asinh(J/1 fA) against V_BD
     vj: Axis
@@ -154,6 +154,35 @@ def mixed(corners, kind, offset, where):
 
 
 @inline
+def lagrange(points, first, value, at):
+    """Weight of node first + at of the cubic through points[first:first + 4] at value, and its slope."""
+    weight, slope = 1.0, 0.0
+    node = points[first + at]
+    for other in range(4):
+        if other != at:
+            scale = node - points[first + other]
+            slope = slope * (value - points[first + other]) / scale + weight / scale
+            weight = weight * (value - points[first + other]) / scale
+    return weight, slope
+
+
+@inline
+def cubic_mixed(corners, kind, offset, where, vbs_axis, vbs):
+    """As mixed, but cubic through the four V_BS planes nearest the bias, as DeviceTable._cubic takes them."""
+    column, row, below, _, _, along_gate, along_drain = where
+    first = min(max(below - 1, 0), len(vbs_axis.points) - 4)
+    value, by_gate, by_drain, by_body = 0.0, 0.0, 0.0, 0.0
+    for at in range(4):
+        weight, slope = lagrange(vbs_axis.points, first, vbs, at)
+        found = plane_at(corners, kind, offset + first + at, column, row, along_gate, along_drain)
+        value += weight * found[0]
+        by_gate += weight * found[1]
+        by_drain += weight * found[2]
+        by_body += slope * found[0]
+    return value, by_gate, by_drain, by_body
+
+
+@inline
 def blended(corners, kind, offset, vgs_axis, vds_axis, vbs_axis, vgs, vds, vbs):
     return mixed(corners, kind, offset, basis(vgs_axis, vds_axis, vbs_axis, vgs, vds, vbs))
 
@@ -244,18 +273,24 @@ def channel_charges(packed, kind, vgs, vds, vbs, values, slopes):
     """Channel charges Qg, Qd, Qs, Qb of the table into values (4,) and their slopes against V_GS, V_DS, V_BS into
     slopes (4, 3), the biases taken onto the grid; NaN where the cell was packed without its charges."""
     planes = len(packed.vbs.points)
-    if packed.charges.shape[1] != 4 * planes:
+    if packed.charges.shape[1] != 3 * planes:
         values[:] = np.nan
         slopes[:, :] = np.nan
         return
     vgs, vds, vbs = clipped(vgs, packed.vgs), clipped(vds, packed.vds), clipped(vbs, packed.vbs)
     where = basis(packed.vgs, packed.vds, packed.vbs, vgs, vds, vbs)
-    for quantity in range(4):
-        value, by_gate, by_drain, by_body = mixed(packed.charges, kind, quantity * planes, where)
+    values[3] = 0.0
+    slopes[3, :] = 0.0
+    for quantity in range(3):
+        value, by_gate, by_drain, by_body = cubic_mixed(packed.charges, kind, quantity * planes, where, packed.vbs, vbs)
         values[quantity] = value
         slopes[quantity, 0] = by_gate
         slopes[quantity, 1] = by_drain
         slopes[quantity, 2] = by_body
+        values[3] -= value
+        slopes[3, 0] -= by_gate
+        slopes[3, 1] -= by_drain
+        slopes[3, 2] -= by_body
 
 
 @inline

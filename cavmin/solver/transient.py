@@ -148,13 +148,21 @@ class Cell(dc.Cell):
         found = self._stepped(vdd, inputs, unknown, shifts, loads, empty, empty, 0.0, 1.0, 0)
         return found.charge, found.capacitance
 
-    def _strict(self, vdd, inputs, unknown, shifts, loads, outside):
-        """Raises as the strict numpy lookups do for the cases that lie off the tables."""
+    def _strict(self, vdd, inputs, unknown, shifts, loads, outside, moment=None):
+        """Raises, naming the case, the transistor and the edge, where the kernel found a case off the tables."""
         if outside.any():
-            self.charges(vdd, inputs, unknown, shifts, loads)
-            self.equations(vdd, inputs, unknown, shifts)
-            case = int(np.flatnonzero(outside)[0])
-            raise CavminError(f"{self.short}: case {case} lies off the tables at node voltages {unknown[case].round(6).tolist()}")
+            if not np.all(np.isfinite(unknown)):
+                case = int(np.flatnonzero(~np.isfinite(unknown).all(axis=1))[0])
+                raise tables.OffTable(f"{self.short}: case {case} lies off the tables at node voltages "
+                                      f"{unknown[case].round(6).tolist()}", case)
+            found = self.off_tables(vdd, inputs, unknown, shifts)
+            if found is None:
+                case = int(np.flatnonzero(outside)[0])
+                raise CavminError(f"{self.short}: the kernel puts case {case} off the tables, where the strict lookups find "
+                                  f"it on them, at node voltages {unknown[case].round(6).tolist()}")
+            if moment is not None:
+                found.args = (f"{found.args[0]}, at {moment:.6g} s",)
+            raise found
 
     def state(self, vdd, inputs, unknown, shifts, loads):
         """Node charges, their Jacobians and the currents of every case at the given unknowns; raises where a bias
@@ -248,7 +256,7 @@ class Cell(dc.Cell):
                 elif not converged.all():
                     reason = f"newton did not converge in {ITERATIONS} iterations (case {int(np.flatnonzero(~converged)[0])})"
                 else:
-                    self._strict(vdd, there, solved, shifts, loads, result.outside)
+                    self._strict(vdd, there, solved, shifts, loads, result.outside, ahead)
                     found, capacitance, flowing = result.charge, result.capacitance, result.current
                     ratio = 0.0
                     estimated = theta == 0.5 and len(history) >= 3

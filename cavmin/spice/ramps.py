@@ -77,10 +77,12 @@ def corners(ramp):
     return points + [(float(time), float(volt)) for time, volt in zip(times, volts)]
 
 
-def deck(subcircuit, state, ramps, models, temp=25.0, gmin=kit.GMIN):
-    """One ngspice load running a transient for each ramp, each from its own operating point, writing case<N>.txt."""
+def deck(subcircuit, state, ramps, models, temp=25.0, gmin=kit.GMIN, nets=()):
+    """One ngspice load running a transient for each ramp, each from its own operating point, writing case<N>.txt with
+    the input, the output and the cell nets named in nets."""
     sides = [(pin, f"vside_{pin.lower()}", level) for pin, level in state.side]
     input_node, output_node = transfer.node(state.pin), transfer.node(state.output)
+    written = [transfer.node(net) for net in nets]
     lines = []
     for at, ramp in enumerate(ramps):
         lines.append(f"alter vsupply dc={formatted(ramp.vdd)}")
@@ -91,7 +93,7 @@ def deck(subcircuit, state, ramps, models, temp=25.0, gmin=kit.GMIN):
         pwl = " ".join(f"{formatted(time)} {formatted(volt)}" for time, volt in corners(ramp))
         lines += [f"alter @vin[pwl] = [ {pwl} ]",
                   f"tran {formatted(ramp.step)} {formatted(ramp.stop)} 0 {formatted(ramp.step)}",
-                  f"wrdata case{at}.txt v({input_node}) v({output_node})",
+                  f"wrdata case{at}.txt " + " ".join(f"v({name})" for name in [input_node, output_node] + written),
                   "destroy all"]
     return runner.fill(runner.template("ramps.sp"), cell=subcircuit.name, pin=state.pin, output=state.output,
                        side=state.side_text, count=len(ramps), models=f'.include "{Path(models).resolve()}"',
@@ -100,10 +102,12 @@ def deck(subcircuit, state, ramps, models, temp=25.0, gmin=kit.GMIN):
                        sides="\n".join(f"{source} {transfer.node(side)} 0 0" for side, source, _ in sides))
 
 
-def read(path, ramp):
-    """(time, input, output) of one ramp's wrdata file; a missing, garbled or short file raises."""
-    time, volts_in, volts_out = runner.waveform(path, 2)
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts_in)) and np.all(np.isfinite(volts_out))):
+def read(path, ramp, nets=0):
+    """(time, input, output) of one ramp's wrdata file, and with nets the voltages of that many further nets, shape
+    (nets, points), as a fourth item; a missing, garbled or short file raises."""
+    time, volts_in, volts_out, *others = runner.waveform(path, 2 + nets)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts_in)) and np.all(np.isfinite(volts_out))
+            and all(np.all(np.isfinite(values)) for values in others)):
         raise runner.RunFailed(f"{path}: a value that is not finite")
     # wrdata prints nine digits, so two close time points can print alike
     if time[0] != 0 or np.any(np.diff(time) < 0):
@@ -114,11 +118,12 @@ def read(path, ramp):
     if abs(volts_in[0] - first) > RAIL * ramp.vdd or abs(volts_in[-1] - last) > RAIL * ramp.vdd:
         raise runner.RunFailed(f"{path}: the input runs from {volts_in[0]:.6g} V to {volts_in[-1]:.6g} V, "
                                f"not {first:g} V to {last:g} V")
-    return time, volts_in, volts_out
+    return (time, volts_in, volts_out, np.array(others)) if nets else (time, volts_in, volts_out)
 
 
-def run(cell, state, ramps, folder, process="tt", temp=25.0, gmin=kit.GMIN):
-    """(time, input, output) of every ramp on the flat netlist of cell, in the order given.
+def run(cell, state, ramps, folder, process="tt", temp=25.0, gmin=kit.GMIN, nets=()):
+    """(time, input, output) of every ramp on the flat netlist of cell, in the order given, and with nets the voltages
+    of those cell nets as a fourth item.
 
     The ramps are cut into one part per worker, each a single ngspice load."""
     subcircuit = kit.read_cell(cell)
@@ -129,6 +134,7 @@ def run(cell, state, ramps, folder, process="tt", temp=25.0, gmin=kit.GMIN):
 
     # ngspice's HSPICE compatibility gave the same waveforms to nine digits over the 128 ramps of inv_2's benchmark in
     # a sixth more CPU time, so the ramps run without it, as the transfer curves do
-    files = runner.run_in_parts(len(ramps), folder, lambda part: deck(subcircuit, state, [ramps[at] for at in part], models, temp, gmin),
+    files = runner.run_in_parts(len(ramps), folder,
+                                lambda part: deck(subcircuit, state, [ramps[at] for at in part], models, temp, gmin, nets),
                                 lambda at: f"case{at}.txt", compatible=False)
-    return [read(path, ramp) for path, ramp in zip(files, ramps)]
+    return [read(path, ramp, len(nets)) for path, ramp in zip(files, ramps)]
