@@ -48,36 +48,28 @@ def test_garbled_load_unit(cases, tmp_path):
         kit.read_header(path)
 
 
-@pytest.mark.parametrize("value", ["100", "0", "100.000001"])
-def test_threshold_past_its_limit(cases, tmp_path, value):
-    path = variant(cases, tmp_path, "output_threshold_pct_fall : 50.000000000", f"output_threshold_pct_fall : {value}")
-    with pytest.raises(CavminError, match="output_threshold_pct_fall"):
+# a header line, its key, values just past its limits and values just inside them
+LIMITED = [("output_threshold_pct_fall : 50.000000000", "output_threshold_pct_fall", ["100", "0", "100.000001"], ["99.9", "0.1"]),
+           ("slew_derate_from_library : 1.0000000000", "slew_derate_from_library", ["0", "0.0", "-1e-06"], ["1e-06", "0.5"])]
+
+
+@pytest.mark.parametrize("line, key, value", [(line, key, value) for line, key, past, _ in LIMITED for value in past])
+def test_header_value_past_its_limit(cases, tmp_path, line, key, value):
+    path = variant(cases, tmp_path, line, f"{key} : {value}")
+    with pytest.raises(CavminError, match=key):
         kit.read_header(path)
 
 
-@pytest.mark.parametrize("value", ["99.9", "0.1"])
-def test_threshold_inside_its_limit(cases, tmp_path, value):
-    path = variant(cases, tmp_path, "output_threshold_pct_fall : 50.000000000", f"output_threshold_pct_fall : {value}")
-    assert kit.read_header(path)["output_threshold_pct_fall"] == float(value)
+@pytest.mark.parametrize("line, key, value", [(line, key, value) for line, key, _, inside in LIMITED for value in inside])
+def test_header_value_inside_its_limit(cases, tmp_path, line, key, value):
+    path = variant(cases, tmp_path, line, f"{key} : {value}")
+    assert kit.read_header(path)[key] == float(value)
 
 
 def test_threshold_that_is_no_number(cases, tmp_path):
     path = variant(cases, tmp_path, "input_threshold_pct_rise : 50.000000000", "input_threshold_pct_rise : half")
     with pytest.raises(CavminError, match="input_threshold_pct_rise"):
         kit.read_header(path)
-
-
-@pytest.mark.parametrize("value", ["0", "0.0", "-1e-06"])
-def test_slew_derate_that_is_not_positive(cases, tmp_path, value):
-    path = variant(cases, tmp_path, "slew_derate_from_library : 1.0000000000", f"slew_derate_from_library : {value}")
-    with pytest.raises(CavminError, match="slew_derate_from_library must be positive"):
-        kit.read_header(path)
-
-
-@pytest.mark.parametrize("value", ["1e-06", "0.5"])
-def test_slew_derate_just_above_zero_is_read(cases, tmp_path, value):
-    path = variant(cases, tmp_path, "slew_derate_from_library : 1.0000000000", f"slew_derate_from_library : {value}")
-    assert kit.read_header(path)["slew_derate_from_library"] == float(value)
 
 
 # cell names
