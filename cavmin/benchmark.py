@@ -417,6 +417,8 @@ def stage(build, out, stamp, process="tt", temp=25.0, ngspice_per_sample=None, c
     cells, pair_count, sample_counts and ngspice_samples can be cut down for a short run. The projection still covers
     every study cell, scaling the cost of those not measured."""
     checked_evaluations(ngspice_per_sample)
+    if stray := [cell for cell in cells if kit.short_name(cell) not in kit.STUDY_CELLS]:
+        raise CavminError(f"{', '.join(stray)} is no study cell; the benchmark takes {', '.join(kit.STUDY_CELLS)}")
     build = Path(build)
     folder = build / "runs" / "benchmark"
     device_tables = dc.load_tables(process, temp, build)

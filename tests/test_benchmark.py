@@ -314,3 +314,9 @@ def test_stage_on_one_cell_writes_both_tables(tmp_path):
     assert (projected["cpu_hours"] > 0).all()
     total = projected.iloc[-1]
     assert total["item"] == "total" and total["cpu_hours"] == pytest.approx(cells["cpu_hours"].sum(), rel=1e-3)
+
+
+def test_stage_refuses_a_cell_that_is_not_studied_before_it_runs(tmp_path):
+    with pytest.raises(CavminError, match="nand2_1 is no study cell"):
+        benchmark.stage(tmp_path / "build", tmp_path / "out", "# stamp\n", cells=("inv_2", "nand2_1"))
+    assert not (tmp_path / "build").exists() and not (tmp_path / "out").exists()
