@@ -52,6 +52,52 @@ The table holds the channel current (the BSIM4 instance's ``id``), the four term
 
 The junction table is there because BSIM4 gives a reverse junction current of about 10 fA at 25 °C although the kit netlists give no junction areas, and that is as large as the channel current of an off nfet_01v8 at low supply (9.7 fA channel current and 9.6 fA from drain to body at V_GS = 0, V_DS = 0.10 V, in a probe deck of this work). The junction current depends on the body-to-terminal voltage alone and includes ngspice's gmin across the junction. Gate currents are zero in these models.
 
+Ranges
+~~~~~~
+
+The ranges are set by the transients of the six cells, which take their transistors further than any DC point does. The transient comparison records, for every case on both engines, each transistor's least and greatest V_GS with its shift, greatest V_DS, least and greatest V_BS and greatest V_DB in the tables' frame, and it fails where either engine passes an edge. Over the sample of ``make all`` (0.40, 0.70, 1.10 and 1.80 V) the extremes of the cells are these, from ``python -m cavmin --build build transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit d60d604 with four workers (doc/results/transient_reach_tt_25.csv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias
+     - Edge
+     - Reach
+     - Transistor and case
+     - Room
+   * - least V_GS
+     - −1.00 V
+     - −0.915 V
+     - xnor2_1 X5, B falling with A = 0, 1.80 V, sample 3
+     - 85 mV
+   * - greatest V_GS
+     - +2.10 V
+     - +1.871 V
+     - mux2i_1 X9, S rising with A0 = 1 and A1 = 0, 1.80 V, sample 7
+     - 229 mV
+   * - greatest V_DS
+     - +2.00 V
+     - +1.961 V
+     - xnor2_1 X5, A falling with B = 0, 1.80 V
+     - 39 mV
+   * - least V_BS
+     - −1.90 V
+     - −1.794 V
+     - mux2i_1 X9, S falling with A0 = 1 and A1 = 0, 1.80 V, sample 7
+     - 106 mV
+   * - greatest V_BS
+     - +0.40 V
+     - +0.272 V
+     - inv_2 X1, A rising, 0.70 V, fastest input, sample 7
+     - 128 mV
+   * - greatest V_DB
+     - +2.00 V
+     - +1.807 V
+     - a2bb2oi_1 X2, A1_N falling with A2_N = 0, B1 = 0 and B2 = 1, 1.80 V, sample 5
+     - 193 mV
+
+Both engines find each of these within 0.1 mV of each other. The stacked nfet X5 of xnor2_1 (gate B, between a_47_47# and a_129_47#) sets the gate and drain edges (row 9.8 of the design review). With nominal devices at 1.80 V, B falls to ground with A = 0 while a_129_47# stays at 0.904 V or above, and when A falls with B = 0, a_129_47# is pulled to −0.146 V under a_47_47# at 1.80 V, on both engines. A further run at 0.55, 0.85, 1.00, 1.25, 1.45 and 1.65 V (the same stage with ``--supplies``, the middle slew and load, at commit d60d604) kept every extreme inside those of the sample above, with X5's least V_GS growing with the supply from −0.29 V at 0.55 V to −0.83 V at 1.65 V, and all of its 2916 edges within the 5 % bound (worst delay error −2.23 %, mux2i_1 A0 rising with A1 = 0 and S = 0 at 1.45 V, and worst slew error +0.30 %). The spare is at least 39 mV on every edge, the room that the drain axis leaves above X5. The gate axis leaves 85 mV, which is more than 2σ of X5's own shift (33.5 mV a sigma). The reverse end of the body axis at −1.80 V left 6 mV beyond mux2i_1's X9, so it runs to −1.90 V. The extreme of a floating stack node can differ between the engines by some hundreds of mV (nor3_1's a_109_297# with A rising at 0.70 V), because the solver runs a batch until its slowest case settles and ngspice each case to 1.5 times its own settling time, and such a node drifts on through a channel in subthreshold. Compared at equal times, the two waveforms of that node lie within 0.5 mV of each other.
+
 Interpolation
 ~~~~~~~~~~~~~
 
@@ -699,7 +745,7 @@ cavmin/spice/ramps.py runs the same transients on the flat netlist of the DC pat
 Agreement with ngspice
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m cavmin transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the cell's index of the written ntv library (build/char/ntv), nine points, and at 0.40 V and 1.80 V the middle slew and load of the same index. a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 are not in the library yet. They take the index of the first pass of their ntv characterisation (``python -m cavmin index --corner ntv a2bb2oi_1 mux2i_1 xnor2_1 buf_8``, build/index/ntv), the seven geometric slews before any refinement and the loads of the kit's index. Refinement only adds points between these, so the first and last point are those that the library will have, and the middle one can move. Each point runs nominal and with 8 samples at ±2σ, the first eight distinct instances of the fixed pairs of the DC agreement (two pairs can share an instance). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage. In CI, a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 take the reduced sample: the first arc state of each pin and sense, both input edges, at the middle slew and load at 0.70 V, nominal and with the first two of the eight instances.
+``python -m cavmin transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the cell's index of the written ntv library (build/char/ntv), nine points, and at 0.40, 1.10 and 1.80 V the middle slew and load of the same index. CI leaves out 1.10 V. a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 are not in the library yet. They take the index of the first pass of their ntv characterisation (``python -m cavmin index --corner ntv a2bb2oi_1 mux2i_1 xnor2_1 buf_8``, build/index/ntv), the seven geometric slews before any refinement and the loads of the kit's index. Refinement only adds points between these, so the first and last point are those that the library will have, and the middle one can move. Each point runs nominal and with 8 samples at ±2σ, the first eight distinct instances of the fixed pairs of the DC agreement (two pairs can share an instance). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage. In CI, a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 take the reduced sample: the first arc state of each pin and sense, both input edges, at the middle slew and load at 0.70 V, nominal and with the first two of the eight instances.
 
 .. list-table::
    :header-rows: 1
@@ -720,6 +766,11 @@ Agreement with ngspice
      - −0.01
      - +0.00
    * - inv_2
+     - 1.10
+     - 18
+     - −0.08
+     - +0.18
+   * - inv_2
      - 1.80
      - 18
      - −0.00
@@ -735,6 +786,11 @@ Agreement with ngspice
      - −0.06
      - −0.06
    * - nor3_1
+     - 1.10
+     - 54
+     - −0.10
+     - +0.18
+   * - nor3_1
      - 1.80
      - 54
      - −0.01
@@ -742,13 +798,18 @@ Agreement with ngspice
    * - a2bb2oi_1
      - 0.70
      - 1944
-     - +0.30
-     - −0.08
+     - +0.29
+     - +0.08
    * - a2bb2oi_1
      - 0.40
      - 216
      - −0.10
      - −0.07
+   * - a2bb2oi_1
+     - 1.10
+     - 216
+     - −0.01
+     - −0.03
    * - a2bb2oi_1
      - 1.80
      - 216
@@ -765,6 +826,11 @@ Agreement with ngspice
      - +0.72
      - −0.07
    * - mux2i_1
+     - 1.10
+     - 108
+     - −0.01
+     - +0.08
+   * - mux2i_1
      - 1.80
      - 108
      - −0.03
@@ -780,10 +846,15 @@ Agreement with ngspice
      - −0.92
      - −0.07
    * - xnor2_1
+     - 1.10
+     - 72
+     - −0.01
+     - −0.02
+   * - xnor2_1
      - 1.80
      - 72
-     - left out
-     - left out
+     - −0.03
+     - −0.03
    * - buf_8
      - 0.70
      - 162
@@ -795,12 +866,17 @@ Agreement with ngspice
      - +0.10
      - +0.02
    * - buf_8
+     - 1.10
+     - 18
+     - −0.04
+     - +0.02
+   * - buf_8
      - 1.80
      - 18
      - −0.00
      - −0.02
 
-The figures are from ``python -m cavmin --build build transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit 58647eb, the full sample of ``make all``, in a clean clone with two workers (doc/results/transient_agreement_tt_25.csv). Those of inv_2, nor3_1, a2bb2oi_1 and buf_8 are the same as at 96f41a2, when ngspice's ramps ran under its HSPICE compatibility. xnor2_1 at 1.80 V is left out: its solution leaves the device tables at the output nfet, whose source node floats high while its gate falls (V_GS = −0.4004 V with a +2σ shift), as row 9.8 of the design review describes. A supply whose batch leaves the tables is left out whole, its edges are listed with the reason, and the stage fails unless signoff/pending names it as plan:transient:CELL:VDD, and also where pending names a supply that ran and passed. The reduced sample of CI gave mux2i_1 −0.04 % on delay and −0.03 % on slew, and xnor2_1 −0.02 % and −0.03 %, in this work's first run of it.
+The figures are from ``python -m cavmin --build build transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit d60d604, the full sample of ``make all``, with four workers (doc/results/transient_agreement_tt_25.csv). Against the run of 58647eb on the narrower tables, with the charges linear in V_BS, the worst error of every cell, arc, input edge and supply moved by at most 0.006 % on delay and 0.16 % on slew. The largest move is that of a2bb2oi_1's A1_N falling with A2_N = 0, B1 = 0 and B2 = 1 at 0.70 V, whose worst slew error went from −0.08 % to +0.08 % as another edge became its worst. xnor2_1 at 1.10 and 1.80 V runs on the wider tables. A supply whose batch still leaves the tables is left out whole, its edges are listed with the solver's error, and the stage fails unless signoff/pending names it as plan:transient:CELL:VDD, and also where pending names a supply that ran and passed. The stage also fails where either engine takes a transistor past an edge of the tables (see Ranges). The reduced sample of CI gave mux2i_1 −0.04 % on delay and −0.03 % on slew, and xnor2_1 −0.02 % and −0.03 %, in an earlier run of it.
 
 tests/test_transient.py holds the hand case, a single nfet_01v8 held in saturation at V_GS = 0.7 V discharging 10 fF from 1.8 V, whose time to 1.0 V must match the integral of C(V)/I(V) over the tables within 1 % (3.3399 ns against 3.3398 ns). It also checks charge neutrality of both tables, a step refused at the cut limit and naming its case and time, a Newton failure that cuts the step and leaves the delay within 0.5 %, a ramp whose corners fall between the natural steps, a node held at the iterate limit, the smallest step, and missing or garbled charge tables. The swapped_device_tables fault below is caught as before.
 
