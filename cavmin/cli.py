@@ -128,9 +128,11 @@ def check_solver(cells, process, temp, build, reduced=(), sample_set="full"):
     return path
 
 
-def check_transient(cells, process, temp, build, reduced=(), pending="signoff/pending", supplies=transient_check.SUPPLIES):
+def check_transient(cells, process, temp, build, reduced=(), pending="signoff/pending", supplies=transient_check.SUPPLIES,
+                    grid_supplies=transient_check.GRID_SUPPLIES):
     """Transient delay and slew of the solver against ngspice; writes build/check/transient_PROCESS_T.csv, raises on a miss."""
-    frame, path = compared(transient_check, "transient", cells, process, temp, build, reduced, supplies=tuple(supplies))
+    frame, path = compared(transient_check, "transient", cells, process, temp, build, reduced, supplies=tuple(supplies),
+                           grid_supplies=tuple(grid_supplies))
     lines, misses = transient_check.summary(frame, pending)
     print("\n".join(lines))
     if misses:
@@ -354,8 +356,9 @@ def main(argv=None):
             stage.add_argument("--count", type=int, default=vmin_check.COUNT)
         if name == "transient":
             stage.add_argument("--supplies", type=float, nargs="+", default=list(transient_check.SUPPLIES), metavar="VDD",
-                               help=f"supplies of the full sample; {transient_check.GRID_SUPPLY:g} V takes the nine points of "
-                                    f"the index, the others its middle point")
+                               help="supplies of the full sample")
+            stage.add_argument("--grid-supplies", type=float, nargs="+", default=list(transient_check.GRID_SUPPLIES), metavar="VDD",
+                               help="supplies that take the nine points of the index; the others take its middle point")
         if name in ("dcreport", "tablereport", "benchmark", "vminreport", "transientreport"):
             stage.add_argument("--out", default="doc/results")
         if name == "benchmark":
@@ -395,7 +398,8 @@ def main(argv=None):
             for path in benchmark.stage(args.build, args.out, stamp(command), args.process, args.temp, args.ngspice_evaluations):
                 print(path)
         elif args.stage == "transient":
-            print(check_transient(args.cells, args.process, args.temp, args.build, args.reduced, supplies=args.supplies))
+            print(check_transient(args.cells, args.process, args.temp, args.build, args.reduced, supplies=args.supplies,
+                                  grid_supplies=args.grid_supplies))
         elif args.stage == "transientreport":
             for path in transient_report(args.process, args.temp, args.build, args.out, command):
                 print(path)

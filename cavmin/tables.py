@@ -39,17 +39,17 @@ def axis(*segments):
 
 
 VGS = axis((-1.00, 2.10, 0.01))
-VDS = axis((0.0, 0.20, 0.002), (0.20, 2.00, 0.01))
+VDS = axis((0.0, 0.20, 0.002), (0.20, 2.20, 0.01))
 # 50 mV over the whole V_BS range, because 100 mV planes beyond −0.30 V put the PMOS current 1.25 % off between them;
 # the planes run on into forward bias, 25 mV apart as the current bends more there, because a transient pushes a node
 # past its rail (inv_2 at 0.70 V by 0.25 V)
 VBS = axis((-1.90, 0.0, 0.05), (0.0, 0.40, 0.025))
 # body to drain voltage of the junction table, reverse bias negative, over every V_BS − V_DS of the grid
-JUNCTION = axis((-3.90, 0.40, 0.002))
-SEGMENTS = ((0.0, 0.20, 0.002), (0.21, 2.00, 0.01))
+JUNCTION = axis((-4.10, 0.40, 0.002))
+SEGMENTS = ((0.0, 0.20, 0.002), (0.21, 2.20, 0.01))
 # BSIM4 leaves its overlap and junction charges out of a dc sweep's terminal charges, so they are found apart from
 # slow transient ramps of one terminal with the rest grounded: the gate, the drain, and the body into forward bias
-RAMPS = {"gate": 2.10, "drain": 2.00, "body": 0.40}
+RAMPS = {"gate": 2.10, "drain": 2.20, "body": 0.40}
 RAMP_TIME = 1e-8
 RAMP_STEP = 0.001
 # radius of the slopes, in units of the interval's rise, to which a falling interval of the current is brought

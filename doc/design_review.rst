@@ -682,7 +682,7 @@ Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now 
 Review of the wider device tables
 ---------------------------------
 
-The device tables were widened so that every transient of the six cells from 0.40 to 1.80 V stays on them (row 9.8), and the transient comparison gained a supply of 1.10 V in ``make all`` and a record of the biases that each case reaches on both engines. Rows 10.1 to 10.6 were found while building.
+The device tables were widened so that every transient of the six cells from 0.40 to 1.80 V stays on them (row 9.8), and the transient comparison gained a supply of 1.10 V and the nine points of the index at 1.80 V in ``make all``, and a record of the biases that each case reaches on both engines. Rows 10.1 to 10.6 were found while building. A reviewer given only the requirements, the plan and the changed sections of doc/solver.rst worked cases through the change at commit d60d604, with short solver and ngspice runs, and reported rows 10.7 to 10.11.
 
 .. list-table::
    :header-rows: 1
@@ -723,3 +723,28 @@ The device tables were widened so that every transient of the six cells from 0.4
      - medium
      - The error names the cell, the case, the transistor and its model, the axis and the edge passed, the terminal nets and voltages, the shift and the biases in the table's frame, and the transient comparison puts the arc state, input edge, load and sample in front.
      - tests/test_solver.py (the gate axis just inside and just past either edge); tests/test_transient.py (the drain axis and the forward body axis); tests/test_transient_check.py (a case named by its index)
+   * - 10.7
+     - The ranges came from the middle slew and load of the index at 1.80 V alone. With the index's fastest slew at 1.80 V, xnor2_1's X5 reached V_DS = 2.003 V on the solver and 2.004 V on ngspice with nominal devices (2.019 V with the fixed samples), past the drain edge of 2.00 V, and at the second slew it kept 3 mV. X5 and mux2i_1's X9 reached V_BS = −1.804 and −1.828 V. A refined index can move the middle point towards the fast end.
+     - medium
+     - The comparison of ``make all`` runs the nine points of the index at 1.80 V as at 0.70 V, and the drain axis runs to 2.20 V, because mux2i_1's X7 reaches 2.078 V with the fastest slew and the largest load (an ngspice probe of this work).
+     - the transient comparison and its reach in ``make all``; tests/test_transient_check.py (xnor2_1's two X5 cases at 1.80 V with the fastest input, on both engines)
+   * - 10.8
+     - The output-conductance check and the slope limit cover the V_GS grid lines only. Between them the deep off pfet_01v8_hvt gives dI/dV_DS down to −1.7e-31 S (V_GS = −0.995 V, V_DS = 0.1795 V, V_BS = −0.80 V at 25 °C), on 538 lines between grid lines at 25 °C, 863 at 15 °C and 16 at 50 °C, through the cross slopes, which the limit leaves alone.
+     - medium
+     - None yet: a monotone bicubic patch needs its cross slopes limited as well, and no figure moves at currents of 1e-30 A. The check stays on the grid lines, as doc/solver.rst states, and the case is a listed miss.
+     - tests/test_tables.py (strict xfail at that bias)
+   * - 10.9
+     - The slope limit moves dI/dV_DS by up to 1.2 % where the current is 1 fA or more (the pfet_01v8_hvt at 100 °C, V_GS = 0.207 V, V_DS = 0.031 V, V_BS = +0.40 V), which no check compares with ngspice, and the reference text gave only the change of the current.
+     - low
+     - Stated in doc/solver.rst. The DC agreement and Vmin are unchanged within 0.001 mV.
+     - the DC agreement and Vmin in ``make all``
+   * - 10.10
+     - CI never ran the thinnest edge, as its reduced sample runs xnor2_1 at 0.70 V only.
+     - low
+     - Fixed: a unit test runs xnor2_1's two X5 cases at 1.80 V with the fastest input of its index, on both engines, and requires both to stay on the tables and agree within 5 %.
+     - tests/test_transient_check.py
+   * - 10.11
+     - doc/solver.rst still gave the extrinsic ramps and axes of the narrower tables.
+     - low
+     - Fixed.
+     - doc/solver.rst

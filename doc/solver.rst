@@ -36,17 +36,17 @@ Each device is tabulated in one ngspice load (cavmin/spice/table.sp): nested ``d
      - 10 mV
      - 311
    * - V_DS
-     - 0 to 0.20 V, then to 2.00 V
+     - 0 to 0.20 V, then to 2.10 V
      - 2 mV, then 10 mV
-     - 281
+     - 291
    * - V_BS
      - −1.90 V to +0.40 V
      - 50 mV to 0, then 25 mV
      - 55
    * - V_BD (junction)
-     - −3.80 V to +0.40 V
+     - −4.00 V to +0.40 V
      - 2 mV
-     - 2101
+     - 2201
 
 The table holds the channel current (the BSIM4 instance's ``id``), the four terminal charges Qg, Qd, Qs and Qb, and the drain junction current ``ibd`` against the body-to-drain voltage. A ``dc`` sweep is used rather than ``op`` because BSIM4 computes its charges in a DC sweep. These are the channel's own charges, because a DC sweep leaves BSIM4's overlap and junction charges out (see below). A further gate sweep at V_DS = 10 µV on each V_BS plane fills the V_DS = 0 line (see below). The files are build/tables/PROCESS/DEVICE_T.npz with a JSON side file holding the device, size, temperature, polarity, grid, model deck hash, gmin and ngspice version. The hash covers the deck and every model file that it reaches through nested ``.include`` lines (118 files for tt). A table whose hash, gmin, grid or ngspice version differs from the current ones is made again, and a table filed under another device, process or temperature is refused. A table loaded for one temperature that was built at another fails with both temperatures named. The sweeps take about 100 s of CPU a device and temperature, and ``python -m cavmin tables --temp 15 25 50 100`` runs every device and temperature in the worker pool.
 
@@ -105,7 +105,7 @@ The channel current near V_DS = 0 rises like 1 − exp(−V_DS/U_T), which a cub
 
 The charges are cubic in V_BS as well, through the four planes nearest the bias (Lagrange weights, the end intervals taking the four end planes). Qb is taken as −(Qg + Qd + Qs), because the swept channel charges sum to zero within 2.2e-16 of the largest at every grid point, and a table whose charges miss a sum of zero by more than 1e-9 of its largest charge is refused. In accumulation the gate and body charges pass through zero together where the gate reaches the flat band (the nfet_01v8 near V_GS = −0.96 V with V_DS = 1.53 V), and the other two charges are several hundred times smaller there. The 1 % bound on the largest charge then holds the table to a few hundredths of an attoCoulomb. Linear blending put Qg 0.14 aC off at −2.4 aC (the nfet_01v8 at 100 °C, V_GS = −0.937 V, V_BS = −0.018 V), 6.0 times the bound, while the V_GS direction was exact at those biases, as the charge there is linear in V_GS. The cubic brings the worst charge over all eight tables from 5.96 to 0.036 of the bound, and off accumulation from 0.086 to below 0.001 (the table check's 240 points, recomputed on the same tables). It costs the transient solver about a fifth more CPU time a sample (xnor2_1 at 0.70 V over 128 instances, 0.0327 s against 0.0263 s with linear blending of all four charges).
 
-Along V_DS the transformed current must not fall where the data rise, or the output conductance turns negative. In the deep off state the kit's own currents step unevenly: the pfet_01v8_hvt at V_GS = −0.8 V and V_BS = −1.8 V carries about 1e-30 A near V_DS = 2 V, and its 10 mV steps alternate between 0.7 % and 1.4 % of the current with and without the HSPICE compatibility and at reltol 1e-6 with abstol 1e-24 A (probe runs of this work). The spline through such steps falls between grid points, by as much as −6.6e-31 S. The V_DS slopes of an interval whose values rise and whose cubic falls somewhere are therefore taken to zero where negative and scaled into a circle of radius 2.97 in units of the interval's rise, inside the radius of 3 within which a cubic Hermite segment is monotone (Fritsch and Carlson's condition). A knot shared by two such intervals takes the smaller slope. This changes 0 to 1 interval of each nfet_01v8 table and 1765 to 3857 intervals of each pfet_01v8_hvt table, most of them below 1 fA, and it moves no current of 1 fA or more by more than 4.6e-5 of itself and none below by more than 2e-20 A (evaluated at three points of every changed interval).
+Along V_DS the transformed current must not fall where the data rise, or the output conductance turns negative. In the deep off state the kit's own currents step unevenly: the pfet_01v8_hvt at V_GS = −0.8 V and V_BS = −1.8 V carries about 1e-30 A near V_DS = 2 V, and its 10 mV steps alternate between 0.7 % and 1.4 % of the current with and without the HSPICE compatibility and at reltol 1e-6 with abstol 1e-24 A (probe runs of this work). The spline through such steps falls between grid points, by as much as −6.6e-31 S. The V_DS slopes of an interval whose values rise and whose cubic falls somewhere are therefore taken to zero where negative and scaled into a circle of radius 2.97 in units of the interval's rise, inside the radius of 3 within which a cubic Hermite segment is monotone (Fritsch and Carlson's condition). A knot shared by two such intervals takes the smaller slope. This changes 0 to 1 interval of each nfet_01v8 table and 1765 to 3857 intervals of each pfet_01v8_hvt table, most of them below 1 fA, and it moves no current of 1 fA or more by more than 4.6e-5 of itself and none below by more than 2e-20 A (evaluated at three points of every changed interval). It moves dI/dV_DS by up to 1.2 % where the current is 1 fA or more (row 10.9 of the design review). The limit holds the conductance on the V_GS grid lines, where the table check looks. Between them the cross slopes, which it leaves alone, still give the deep off pfet_01v8_hvt a conductance down to −1.7e-31 S, which tests/test_tables.py keeps as a listed miss (row 10.8).
 
 A lookup outside the grid raises and names the bias. Newton iterates are the exception: they are clamped onto the grid, and the converged solution is looked up again strictly, so a solution off the table raises. The solver's error names the cell, the case, the transistor and its model, the axis and the edge passed, the value against the edge, the supply, each terminal's net and voltage, the transistor's shift, and its V_GS, V_DS and V_BS in the table's frame, and the transient adds the time. The transient comparison puts the arc state, the input edge, the load and the sample of the case in front.
 
@@ -124,15 +124,15 @@ BSIM4 adds its overlap and junction charges only in an analysis that integrates 
      - Taken from
      - Axis
    * - gate overlap, against V_GD
-     - gate 0 to 2.10 V, then drain 0 to 2.00 V
+     - gate 0 to 2.10 V, then drain 0 to 2.10 V
      - drain charge, then gate charge
-     - −2.00 V to +2.10 V
+     - −2.10 V to +2.10 V
    * - drain junction, against V_DB
-     - drain 0 to 2.00 V, then body 0 to 0.40 V
+     - drain 0 to 2.10 V, then body 0 to 0.40 V
      - body charge, then drain charge
-     - −0.40 V to +2.00 V
+     - −0.40 V to +2.10 V
 
-Each is the charge that flowed into the terminal less the table's own channel charge at the same bias and less the charge that the table's junction current carried over the ramp. The same overlap stands on the gate-to-source side and the same junction on the source side, as the netlists give both ends of a transistor the same geometry. A gate-to-body overlap charge of more than 1e-3 of the gate-to-drain one is refused, as none is modelled (the kit's models give none). Past the −2.00 V end of its axis the overlap charge goes on along the end slope, which runs of the design review (row 6.9) found within 0.04 % of C_gg at V_GD of −1.97 and −2.30 V. A strict lookup past the junction axis raises, because the same extension was 4 to 8 % of C_gg off at V_DB = 3.7 V. Neither end is reached by these cells, whose bodies sit at the rails. The junction capacitance of the kit's models steps at zero bias (from 0.132 to 0.154 fF for the nfet_01v8 and from 0.156 to 0.247 fF for the pfet_01v8_hvt), and the charge, which is continuous, is what the table holds. The total charges sum to zero at every bias within 1e-3 of the largest (tests/test_transient.py), and their slopes agree with ngspice ``ac`` capacitances at three off-grid biases for each device, one of them under forward body bias, within 0.011 % of C_gg against a bound of 2 % (tests/test_extrinsic.py).
+Each is the charge that flowed into the terminal less the table's own channel charge at the same bias and less the charge that the table's junction current carried over the ramp. The same overlap stands on the gate-to-source side and the same junction on the source side, as the netlists give both ends of a transistor the same geometry. A gate-to-body overlap charge of more than 1e-3 of the gate-to-drain one is refused, as none is modelled (the kit's models give none). Past the −2.10 V end of its axis the overlap charge goes on along the end slope, which runs of the design review (row 6.9) found within 0.04 % of C_gg at V_GD of −1.97 and −2.30 V. A strict lookup past the junction axis raises, because the same extension was 4 to 8 % of C_gg off at V_DB = 3.7 V. Neither end is reached by these cells, whose bodies sit at the rails. The junction capacitance of the kit's models steps at zero bias (from 0.132 to 0.154 fF for the nfet_01v8 and from 0.156 to 0.247 fF for the pfet_01v8_hvt), and the charge, which is continuous, is what the table holds. The total charges sum to zero at every bias within 1e-3 of the largest (tests/test_transient.py), and their slopes agree with ngspice ``ac`` capacitances at three off-grid biases for each device, one of them under forward body bias, within 0.011 % of C_gg against a bound of 2 % (tests/test_extrinsic.py).
 
 Accuracy
 ~~~~~~~~

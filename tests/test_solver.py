@@ -295,7 +295,7 @@ def test_no_convergence_of_a_transfer_curve_raises(inv_2, monkeypatch):
 
 
 @pytest.mark.parametrize("vdd, shift, bias", [
-    (2.1, 0.0, "X0 (sky130_fd_pr__nfet_01v8) passes the upper edge of its table's V_DS axis"),
+    (2.3, 0.0, "X0 (sky130_fd_pr__nfet_01v8) passes the upper edge of its table's V_DS axis"),
     (1.8, -0.4, "X1 (sky130_fd_pr__pfet_01v8_hvt) passes the upper edge of its table's V_GS axis"),
     (0.5, 1.05, "X0 (sky130_fd_pr__nfet_01v8) passes the lower edge of its table's V_GS axis"),
 ])
@@ -306,8 +306,8 @@ def test_a_solution_off_the_table_raises(vdd, shift, bias, inv_2):
 
 
 def test_a_supply_at_the_top_of_the_table_solves(inv_2):
-    inputs, outputs = inv_2.transfer(inv_state(), [2.0], zero_shifts(inv_2, 1), 21)
-    assert outputs[0, 0] == pytest.approx(2.0, abs=1e-6)
+    inputs, outputs = inv_2.transfer(inv_state(), [2.1], zero_shifts(inv_2, 1), 21)
+    assert outputs[0, 0] == pytest.approx(2.1, abs=1e-6)
     assert outputs[0, -1] == pytest.approx(0.0, abs=1e-6)
 
 

@@ -443,12 +443,12 @@ def test_a_table_filed_under_another_process_raises(tmp_path):
 def test_axis_counts_of_the_tables():
     assert len(tables.VGS) == 311 and tables.VGS[0] == -1.00 and tables.VGS[-1] == 2.10
     assert np.allclose(np.diff(tables.VGS), 0.01)
-    assert len(tables.VDS) == 281 and tables.VDS[0] == 0.0 and tables.VDS[-1] == 2.00
+    assert len(tables.VDS) == 301 and tables.VDS[0] == 0.0 and tables.VDS[-1] == 2.20
     assert len(tables.VBS) == 55 and tables.VBS[0] == -1.90 and tables.VBS[-1] == 0.40
     assert np.allclose(np.diff(tables.VBS[tables.VBS <= 0]), 0.05) and np.allclose(np.diff(tables.VBS[tables.VBS >= 0]), 0.025)
-    assert len(tables.JUNCTION) == 2151 and tables.JUNCTION[0] == -3.90 and tables.JUNCTION[-1] == 0.40
+    assert len(tables.JUNCTION) == 2251 and tables.JUNCTION[0] == -4.10 and tables.JUNCTION[-1] == 0.40
     assert tables.JUNCTION[0] == pytest.approx(tables.VBS[0] - tables.VDS[-1])
-    assert tables.RAMPS == {"gate": 2.10, "drain": 2.00, "body": 0.40}
+    assert tables.RAMPS == {"gate": 2.10, "drain": 2.20, "body": 0.40}
     for grid in (tables.VGS, tables.VDS, tables.VBS, tables.JUNCTION):
         assert np.all(np.diff(grid) > 0)
 
@@ -536,3 +536,13 @@ def test_real_table_agrees_with_an_operating_point(real_tables, tmp_path, device
     assert table_check.current_error(table.junction(biases[2] - biases[1])[0], direct["ibd"]) <= 1
     shares = table_check.charge_error(table.charges(*biases), np.array([direct[quantity] for quantity in tables.CHARGES]))
     assert np.all(shares <= 1)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: between its V_GS grid lines the deep off pfet_01v8_hvt's output conductance "
+                                       "dips below zero, by -1.7e-31 S here, through the cross slopes that the V_DS limit leaves "
+                                       "alone (row 10.8 of the design review)")
+def test_output_conductance_between_gate_grid_lines_of_the_real_pfet_table(real_tables):
+    table = real_tables["sky130_fd_pr__pfet_01v8_hvt"]
+    drain = np.linspace(0.0, table.vds[-1], 4001)
+    by_drain = table.current(np.full(drain.shape, -0.995), drain, np.full(drain.shape, -0.80))[2]
+    assert by_drain.min() >= 0

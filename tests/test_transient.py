@@ -380,13 +380,14 @@ def test_compiled_step_matches_a_numpy_newton(request, name):
 
 
 def test_a_state_just_past_the_drain_axis_raises_as_the_numpy_lookup(inv_2, device_tables):
-    # with A low and VDD at the end of the V_DS axis, Y at that end biases the nfet to it and the pfet to none
+    # with VDD at the end of the V_DS axis, Y at that end biases the nfet to it and the pfet to none, and A at 0.2 V keeps
+    # the pfet's gate inside its own axis
     end = device_tables[NFET].vds[-1]
-    vdd, inputs, shifts, loads = np.array([end]), np.zeros((1, 1)), np.zeros((1, 4)), np.array([1e-15])
+    vdd, inputs, shifts, loads = np.array([end]), np.full((1, 1), 0.2), np.zeros((1, 4)), np.array([1e-15])
     inv_2.state(vdd, inputs, np.array([[end + 0.5 * tables.EDGE]]), shifts, loads)
-    text = (f"inv_2: X0 ({NFET}) passes the upper edge of its table's V_DS axis, +2.0000 V against +2.00 V, at VDD 2 V "
-            f"(case 0); drain Y +2.0000 V, gate A +0.0000 V, source VGND +0.0000 V and body VNB +0.0000 V, shift +0.00 mV; "
-            f"in the table's frame V_GS +0.0000 V, V_DS +2.0000 V and V_BS +0.0000 V")
+    text = (f"inv_2: X0 ({NFET}) passes the upper edge of its table's V_DS axis, {end:+.4f} V against {end:+.2f} V, at VDD "
+            f"{end:.4g} V (case 0); drain Y {end:+.4f} V, gate A +0.2000 V, source VGND +0.0000 V and body VNB +0.0000 V, shift "
+            f"+0.00 mV; in the table's frame V_GS +0.2000 V, V_DS {end:+.4f} V and V_BS +0.0000 V")
     with pytest.raises(tables.OffTable, match="^" + re.escape(text)):
         inv_2.state(vdd, inputs, np.array([[end + 2 * tables.EDGE]]), shifts, loads)
 

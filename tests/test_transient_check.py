@@ -140,12 +140,15 @@ def test_the_reduced_sample_takes_the_middle_point_at_the_grid_supply():
     assert transient_check.points(slews, loads, reduced=True) == [(0.70, 4e-10, 4e-15)]
 
 
-def test_points_are_nine_at_the_grid_supply_and_one_at_each_other():
+def test_points_are_nine_at_each_grid_supply_and_one_at_each_other():
     slews = [1e-10, 2e-10, 4e-10, 8e-10, 1.6e-9]
     loads = [1e-15, 2e-15, 4e-15, 8e-15]
     found = transient_check.points(slews, loads)
     grid = [(0.70, slew, load) for slew in (1e-10, 4e-10, 1.6e-9) for load in (1e-15, 4e-15, 8e-15)]
-    assert found == grid + [(0.40, 4e-10, 4e-15), (1.10, 4e-10, 4e-15), (1.80, 4e-10, 4e-15)]
+    top = [(1.80, slew, load) for slew in (1e-10, 4e-10, 1.6e-9) for load in (1e-15, 4e-15, 8e-15)]
+    assert found == grid + [(0.40, 4e-10, 4e-15), (1.10, 4e-10, 4e-15)] + top
+    assert transient_check.points(slews, loads, grid_supplies=(0.70,)) == grid + [(0.40, 4e-10, 4e-15), (1.10, 4e-10, 4e-15),
+                                                                                 (1.80, 4e-10, 4e-15)]
 
 
 @pytest.mark.parametrize("cell", ["inv_2", "nor3_1"])
@@ -562,3 +565,32 @@ def test_transient_report_names_a_supply_left_out(tmp_path):
     assert table["left_out"].tolist() == ["", OFF, OFF]
     assert table["pass"].tolist() == [True, False, False]
     assert np.isnan(table["worst_delay_error_pct"].iloc[1])
+
+
+# the thinnest edge of the tables
+
+def test_xnor2_1_at_the_top_supply_with_its_fastest_input_stays_on_the_tables(tmp_path):
+    # X5 comes nearest the drain edge when A falls with B = 0 and nearest the gate edge when B falls with A = 0
+    try:
+        device_tables = dc.load_tables("tt", 25.0, BUILD)
+        slews, loads = transient_check.index("xnor2_1", BUILD)
+    except CavminError as error:
+        pytest.fail(f"this test needs the tt device tables at 25 C and the ntv index of xnor2_1 in build ({error})", pytrace=False)
+    model = transient.Cell("xnor2_1", device_tables)
+    thresholds = measure.Thresholds.from_header(kit.read_header())
+    states = {solver_check.arc_name(state): state for state in solver_check.states("xnor2_1")}
+    cases = [(states["A->Y B=0"], "fall", loads[0], 0), (states["B->Y A=0"], "fall", loads[0], 0)]
+    shifts = np.zeros((1, len(model.names)))
+    corners, solved, _, _ = transient_check.solve_batch(model, 1.8, slews[0], cases, shifts, thresholds, " at the top")
+    measured, _ = transient_check.spice_batch("xnor2_1", model, 1.8, corners, cases, shifts, solved, tmp_path, "tt", 25.0,
+                                              thresholds, reach=True)
+    for mine, theirs in zip(solved, measured):
+        assert abs(transient_check.error(mine[0], theirs[0])) <= transient_check.BOUND
+        assert abs(transient_check.error(mine[1], theirs[1])) <= transient_check.BOUND
+
+    x5 = model.names.index("X5")
+    drain, gate = dc.REACH.index("greatest_vds"), dc.REACH.index("least_vgs")
+    for reach in (solved[0][4], measured[0][2]):
+        assert 1.95 < reach[x5, drain] < tables.VDS[-1]
+    for reach in (solved[1][4], measured[1][2]):
+        assert tables.VGS[0] < reach[x5, gate] < -0.85

@@ -15,10 +15,11 @@ from cavmin.liberty.characterise import EDGES
 from cavmin.solver import dc, transient
 from cavmin.spice import ramps, runner
 
-# the index of the written ntv library is taken at its first, middle and last slew and load at 0.70 V, and at its
-# middle slew and load at the other supplies
+# the index of the written ntv library is taken at its first, middle and last slew and load at 0.70 V, where the
+# library is, and at 1.80 V, where the transistors reach furthest, and at its middle slew and load at the other supplies
 GRID_SUPPLY = 0.70
 SUPPLIES = (0.70, 0.40, 1.10, 1.80)
+GRID_SUPPLIES = (0.70, 1.80)
 CORNER = "ntv"
 # the reduced sample of CI: one arc state of each pin and sense, the middle point at 0.70 V, the nominal cell and two
 # instances
@@ -68,13 +69,13 @@ def index(cell, build, corner=CORNER):
     return slews, loads
 
 
-def points(slews, loads, reduced=False, supplies=SUPPLIES):
-    """(vdd, slew, load) of every comparison point."""
+def points(slews, loads, reduced=False, supplies=SUPPLIES, grid_supplies=GRID_SUPPLIES):
+    """(vdd, slew, load) of every comparison point: nine at each of grid_supplies, one at each other supply."""
     if reduced:
         return [(GRID_SUPPLY, picked(slews)[1], picked(loads)[1])]
     found = []
     for vdd in supplies:
-        if vdd == GRID_SUPPLY:
+        if vdd in grid_supplies:
             found += [(vdd, slew, load) for slew in picked(slews) for load in picked(loads)]
         else:
             found.append((vdd, picked(slews)[1], picked(loads)[1]))
@@ -243,7 +244,7 @@ def spice_batch(cell, model, vdd, corners, cases, shifts, solved, folder, proces
     return found, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def agreement(cell, process, temp, build, avts, device_tables, sample_set="full", supplies=SUPPLIES):
+def agreement(cell, process, temp, build, avts, device_tables, sample_set="full", supplies=SUPPLIES, grid_supplies=GRID_SUPPLIES):
     """Solver against ngspice delay and slew of one cell, over every point ("full") or over the reduced sample
     ("reduced"), with each case's reach of the transistors' biases on both engines; returns (frame, seconds of each
     engine)."""
@@ -258,7 +259,7 @@ def agreement(cell, process, temp, build, avts, device_tables, sample_set="full"
     if reduced:
         states = reduced_states(states)
     rows, seconds = [], {"solver": 0.0, "ngspice": 0.0}
-    grouped = batches(states, points(*index(cell, build), reduced, supplies), shifts)
+    grouped = batches(states, points(*index(cell, build), reduced, supplies, grid_supplies), shifts)
     for (vdd, slew, cases), (corners, solved, spent) in zip(grouped, solve_batches(model, grouped, shifts, thresholds)):
         seconds["solver"] += spent
         if corners is None:
