@@ -340,8 +340,8 @@ def limit_slopes(corners, height, passes=50):
     """Lowers the y slopes of the corners (planes, x, y, 4) so that every y interval whose values rise has a patch that
     rises along the x grid lines, as Fritsch and Carlson's monotone cubic does; returns the intervals changed.
 
-    In the deep off state the kit's currents jitter by up to half of their 1e-30 A steps, and the spline through them
-    falls between points. The slopes of such an interval are taken to zero where negative and into a circle a hundredth
+    In the deep off state the kit's currents of about 1e-30 A step unevenly along V_DS, by about 0.7 % and 1.4 % of
+    themselves in turn, and the spline through them falls between points. The slopes of such an interval are taken to zero where negative and into a circle a hundredth
     inside the radius of 3 within which a cubic is monotone, so that rounding cannot leave it falling."""
     values, slopes = corners[..., 0], corners[..., 2]
     rise = np.diff(values, axis=-1)
@@ -502,7 +502,7 @@ class DeviceTable:
         return Patches(self.vgs, self.vds, grids, rising)
 
     def patches(self, quantity):
-        """The bicubic patches of the transformed current ("current") or of the four charges' planes ("charges")."""
+        """The bicubic patches of the transformed current ("current") or of the planes of Qg, Qd and Qs ("charges")."""
         if quantity == "current":
             if self._current_splines is None:
                 self._current_splines = self._splines(self._transformed(), rising=True)

@@ -745,7 +745,7 @@ cavmin/spice/ramps.py runs the same transients on the flat netlist of the DC pat
 Agreement with ngspice
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m cavmin transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V it takes the first, middle and last slew and load of the cell's index of the written ntv library (build/char/ntv), nine points, and at 0.40, 1.10 and 1.80 V the middle slew and load of the same index. CI leaves out 1.10 V. a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 are not in the library yet. They take the index of the first pass of their ntv characterisation (``python -m cavmin index --corner ntv a2bb2oi_1 mux2i_1 xnor2_1 buf_8``, build/index/ntv), the seven geometric slews before any refinement and the loads of the kit's index. Refinement only adds points between these, so the first and last point are those that the library will have, and the middle one can move. Each point runs nominal and with 8 samples at ±2σ, the first eight distinct instances of the fixed pairs of the DC agreement (two pairs can share an instance). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage. In CI, a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 take the reduced sample: the first arc state of each pin and sense, both input edges, at the middle slew and load at 0.70 V, nominal and with the first two of the eight instances.
+``python -m cavmin transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` (``make transient``, in ``make test``) compares delay and slew of both engines for every arc state and both input edges at 25 °C. At 0.70 V and at 1.80 V it takes the first, middle and last slew and load of the cell's index of the written ntv library (build/char/ntv), nine points, and at 0.40 and 1.10 V the middle slew and load of the same index. The nine points at 1.80 V are there for the reach of the transistors (see Ranges), which is furthest with the fastest inputs at the top supply. CI takes the nine points at 0.70 V alone and leaves out 1.10 V. a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 are not in the library yet. They take the index of the first pass of their ntv characterisation (``python -m cavmin index --corner ntv a2bb2oi_1 mux2i_1 xnor2_1 buf_8``, build/index/ntv), the seven geometric slews before any refinement and the loads of the kit's index. Refinement only adds points between these, so the first and last point are those that the library will have, and the middle one can move. Each point runs nominal and with 8 samples at ±2σ, the first eight distinct instances of the fixed pairs of the DC agreement (two pairs can share an instance). The error is the solver's value less ngspice's over ngspice's, and the bound is 5 % on delay and on slew. Every miss is listed by cell, arc, input edge, supply, slew, load and sample, and fails the stage. In CI, a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 take the reduced sample: the first arc state of each pin and sense, both input edges, at the middle slew and load at 0.70 V, nominal and with the first two of the eight instances.
 
 .. list-table::
    :header-rows: 1
