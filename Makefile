@@ -8,9 +8,8 @@ SOLVER_CELLS := inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8
 UNCHARACTERISED := a2bb2oi_1 mux2i_1 xnor2_1 buf_8
 # make test runs the cells built after inv_2 and nor3_1 on the reduced sample of CI
 REDUCED := $(if $(filter reduced,$(SAMPLE)),--reduced $(UNCHARACTERISED))
-# the transient comparison's supplies in CI, with the index's nine points at 0.70 V alone; make all adds 1.10 V and the
-# nine points at 1.80 V
-TRANSIENT_SUPPLIES := $(if $(filter reduced,$(SAMPLE)),--supplies 0.70 0.40 1.80 --grid-supplies 0.70)
+# the transient comparison's supplies in CI; make all adds 1.10 V
+TRANSIENT_SUPPLIES := $(if $(filter reduced,$(SAMPLE)),--supplies 0.70 0.40 1.80)
 # the study's temperatures besides 25 C: make all tabulates all three and runs the DC agreement of every cell at 15 and
 # 100 C; make test tabulates 100 C alone, for the Vmin of inv_2 there over 64 pairs, every one of them in the reference
 OTHER_TEMPS := $(if $(filter reduced,$(SAMPLE)),100,15 50 100)

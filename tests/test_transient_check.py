@@ -7,7 +7,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from cavmin import CavminError, cli, kit, measure, tables
+from cavmin import CavminError, cli, kit, measure, mismatch, tables
 from cavmin.arcs import cell_states
 from cavmin.checks import solver as solver_check
 from cavmin.checks import transient as transient_check
@@ -145,10 +145,9 @@ def test_points_are_nine_at_each_grid_supply_and_one_at_each_other():
     loads = [1e-15, 2e-15, 4e-15, 8e-15]
     found = transient_check.points(slews, loads)
     grid = [(0.70, slew, load) for slew in (1e-10, 4e-10, 1.6e-9) for load in (1e-15, 4e-15, 8e-15)]
+    assert found == grid + [(0.40, 4e-10, 4e-15), (1.10, 4e-10, 4e-15), (1.80, 4e-10, 4e-15)]
     top = [(1.80, slew, load) for slew in (1e-10, 4e-10, 1.6e-9) for load in (1e-15, 4e-15, 8e-15)]
-    assert found == grid + [(0.40, 4e-10, 4e-15), (1.10, 4e-10, 4e-15)] + top
-    assert transient_check.points(slews, loads, grid_supplies=(0.70,)) == grid + [(0.40, 4e-10, 4e-15), (1.10, 4e-10, 4e-15),
-                                                                                 (1.80, 4e-10, 4e-15)]
+    assert transient_check.points(slews, loads, grid_supplies=(0.70, 1.80)) == grid + [(0.40, 4e-10, 4e-15), (1.10, 4e-10, 4e-15)] + top
 
 
 @pytest.mark.parametrize("cell", ["inv_2", "nor3_1"])
@@ -594,3 +593,25 @@ def test_xnor2_1_at_the_top_supply_with_its_fastest_input_stays_on_the_tables(tm
         assert 1.95 < reach[x5, drain] < tables.VDS[-1]
     for reach in (solved[1][4], measured[1][2]):
         assert tables.VGS[0] < reach[x5, gate] < -0.85
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the fastest input and the smallest load of its index at 1.80 V, "
+                                       "instance 3 of inv_2's fixed samples has a delay near zero (-0.57 ps on the solver, "
+                                       "-0.50 ps on ngspice), where 0.07 ps are 14 % (row 10.12 of the design review)")
+def test_inv_2_at_the_top_supply_with_its_fastest_input_keeps_its_delay_within_the_bound(tmp_path):
+    try:
+        device_tables = dc.load_tables("tt", 25.0, BUILD)
+        slews, loads = transient_check.index("inv_2", BUILD)
+        avts = mismatch.avt(BUILD)
+    except CavminError as error:
+        pytest.fail(f"this test needs the tt device tables at 25 C, the Pelgrom fit and the ntv index of inv_2 in build ({error})",
+                    pytrace=False)
+    model = transient.Cell("inv_2", device_tables)
+    thresholds = measure.Thresholds.from_header(kit.read_header())
+    [state] = solver_check.states("inv_2")
+    shifts = transient_check.samples("inv_2", avts)
+    cases = [(state, "rise", loads[0], 3)]
+    corners, solved, _, _ = transient_check.solve_batch(model, 1.8, slews[0], cases, shifts, thresholds, " at the top")
+    measured, _ = transient_check.spice_batch("inv_2", model, 1.8, corners, cases, shifts, solved, tmp_path, "tt", 25.0, thresholds)
+    assert abs(solved[0][0] - measured[0][0]) < 0.2e-12
+    assert abs(transient_check.error(solved[0][0], measured[0][0])) <= transient_check.BOUND

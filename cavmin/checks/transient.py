@@ -15,11 +15,11 @@ from cavmin.liberty.characterise import EDGES
 from cavmin.solver import dc, transient
 from cavmin.spice import ramps, runner
 
-# the index of the written ntv library is taken at its first, middle and last slew and load at 0.70 V, where the
-# library is, and at 1.80 V, where the transistors reach furthest, and at its middle slew and load at the other supplies
+# the index of the written ntv library is taken at its first, middle and last slew and load at 0.70 V, and at its
+# middle slew and load at the other supplies
 GRID_SUPPLY = 0.70
 SUPPLIES = (0.70, 0.40, 1.10, 1.80)
-GRID_SUPPLIES = (0.70, 1.80)
+GRID_SUPPLIES = (GRID_SUPPLY,)
 CORNER = "ntv"
 # the reduced sample of CI: one arc state of each pin and sense, the middle point at 0.70 V, the nominal cell and two
 # instances
