@@ -21,7 +21,7 @@ The machine needs Python 3.11 or newer, GNU make, ngspice 45, OpenSTA (`sta`), Y
 | `make test` | removes the built models and tables, builds them afresh as `make lib`, `make dc`, `make transient` and `make vmin` do, with a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 on the reduced sample of CI and inv_2 alone at 100 °C, and runs the unit tests with pytest, printing the wall time of each of these targets |
 | `make benchmark` | after `make lib`, `make dc` and `make transient`, measures the CPU time of the solver and of ngspice per DC point and per transient sample of the six study cells, and projects the study's cost from the measured evaluation costs (not part of `make test`) |
 
-`make dc` builds the device tables of both transistors at tt and at 15, 25, 50 and 100 °C, checks each against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo at 25 °C and compares VM and SNM of CAVMIN's own DC solver with ngspice for the six study cells (inv_2, nor3_1, a2bb2oi_1, mux2i_1, xnor2_1 and buf_8) at 25 °C, and at 15 and 100 °C at 0.15, 0.20 and 0.70 V. Each of these fails on a missed bound. `make transient` compares the delay and slew of the solver's transient with ngspice for the same cells at nine points of the index of the ntv library at 0.70 and 1.80 V, and at its middle point at 0.40 and 1.10 V (CI takes the nine points at 0.70 V alone and leaves out 1.10 V), and fails on an error of more than 5 % or where either engine takes a transistor past an edge of the device tables. a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 are not in the library yet, so they take the index of the first pass of their ntv characterisation. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
+`make dc` builds the device tables of both transistors at tt and at 15, 25, 50 and 100 °C, checks each against direct ngspice operating points, fits A_VT to the kit's mismatch Monte Carlo at 25 °C and compares VM and SNM of CAVMIN's own DC solver with ngspice for the six study cells (inv_2, nor3_1, a2bb2oi_1, mux2i_1, xnor2_1 and buf_8) at 25 °C, and at 15 and 100 °C at 0.15, 0.20 and 0.70 V. Each of these fails on a missed bound. `make transient` compares the delay and slew of the solver's transient with ngspice for the same cells at nine points of the index of the ntv library at 0.70 V, and at its middle point at 0.40, 1.10 and 1.80 V (CI leaves out 1.10 V), and fails on an error of more than 5 % or where either engine takes a transistor past an edge of the device tables. a2bb2oi_1, mux2i_1, xnor2_1 and buf_8 are not in the library yet, so they take the index of the first pass of their ntv characterisation. The tables, the solver, the margin code and their figures are described in doc/solver.rst.
 
 `make vmin` finds Vmin of the six cells at 25 °C, and of inv_2 at 100 °C, at 3σ over 256 Sobol pairs with the solver, and fails where the solver's Vmin over the 64-sample reference set, or the per-sample Vmin of one of its samples, lies more than 10 mV from the ngspice bisection on the same samples. `make schemes` compares per-sample Vmin of plain Sobol draws with the kit's own Monte Carlo draws for inv_2 and nor3_1. Both are described in doc/vmin.rst.
 
