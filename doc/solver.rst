@@ -139,7 +139,7 @@ Each is the charge that flowed into the terminal less the table's own channel ch
 Accuracy
 ~~~~~~~~
 
-``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases with V_BS at or below zero drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V, and at 40 more under forward body bias drawn with a second seed. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. Under forward body bias ngspice's junction current grows with the channel current (at V_BS = +0.31 V it lies 64 % above the table's with 123 µA in the channel, and equal to it with the channel off), which a table in V_BD alone cannot follow. There the junction current is held to 1 % of itself or to 1e-6 of the channel current, whichever is larger, which holds a node's current to within a millionth. The tables of 15, 50 and 100 °C are checked in the same way, at the same biases, each against ngspice at its own temperature, and ``python -m cavmin tablecheck --temp 15 25 50 100`` runs the eight checks in the worker pool. Every point of every table passes, and the least dI/dV_DS on every line is positive. The figures below are shares of the bound over all 240 points, from ``python -m cavmin --build build tablecheck --temp 25 100 15 50`` on tables built by ``tables --temp 25 100 15 50``, both with the sources of commit d60d604 (doc/results/table_accuracy_tt_T.csv). The pfet_01v8_hvt at 15 °C comes closest to its bound, at 0.637 of its current bound at V_GS = 0.031 V and V_DS = 1.73 V, where the channel is off. The worst charge share is 0.048, at V_GS = −0.437 V under a forward body bias of 0.21 V (the nfet_01v8 at 100 °C).
+``python -m cavmin tablecheck`` compares each table with direct ngspice operating points (cavmin/spice/operating.sp) at 200 off-grid biases with V_BS at or below zero drawn with a fixed seed, 50 of them below V_DS = 50 mV and 10 of those in the first V_DS interval with V_GS above 0.8 V, and at 40 more under forward body bias drawn with a second seed. It requires the channel current within 1 % where it is at least 1 fA and within 0.01 fA below, the junction current by the same rule, each charge within 1 % of the largest of the four at that bias, and dI/dV_DS of the interpolant at least zero at three points inside every interval of every V_DS line of the grid. Under forward body bias ngspice's junction current grows with the channel current (at V_BS = +0.31 V it lies 64 % above the table's with 123 µA in the channel, and equal to it with the channel off), which a table in V_BD alone cannot follow. There the junction current is held to 1 % of itself or to 1e-6 of the channel current, whichever is larger, which holds a node's current to within a millionth. The tables of 15, 50 and 100 °C are checked in the same way, at the same biases, each against ngspice at its own temperature, and ``python -m cavmin tablecheck --temp 15 25 50 100`` runs the eight checks in the worker pool. Every point of every table passes, and the least dI/dV_DS on every line is positive. The figures below are shares of the bound over all 240 points, from ``python -m cavmin --build build tablecheck --temp 25 100 15 50`` on tables built by ``tables --temp 25 100 15 50``, both with the sources of commit 745b29d (doc/results/table_accuracy_tt_T.csv). The nfet_01v8 at 15 °C comes closest to its bound, at 0.551 of its current bound at V_GS = −0.252 V, V_DS = 0.988 V and V_BS = +0.356 V, where the channel is off. The worst charge share is 0.048, at V_GS = −0.437 V under a forward body bias of 0.21 V (the nfet_01v8 at 100 °C).
 
 .. list-table::
    :header-rows: 1
@@ -153,62 +153,62 @@ Accuracy
      - Least dI/dV_DS (S)
    * - nfet_01v8
      - 15
-     - 0.615
+     - 0.551
      - 0.129
-     - 0.355
+     - 0.357
      - 0.003
      - 1.9e-32
    * - nfet_01v8
      - 25
-     - 0.322
+     - 0.335
      - 0.132
-     - 0.349
+     - 0.351
      - 0.003
      - 3.1e-31
    * - nfet_01v8
      - 50
-     - 0.299
+     - 0.276
      - 0.089
-     - 0.336
+     - 0.338
      - 0.006
      - 4.6e-29
    * - nfet_01v8
      - 100
-     - 0.326
+     - 0.332
      - 0.152
-     - 0.311
+     - 0.314
      - 0.048
      - 9.8e-26
    * - pfet_01v8_hvt
      - 15
-     - 0.637
+     - 0.538
      - 0.043
-     - 0.310
+     - 0.316
      - 0.009
-     - 3.2e-66
+     - 1.1e-69
    * - pfet_01v8_hvt
      - 25
-     - 0.214
+     - 0.201
      - 0.040
-     - 0.312
+     - 0.318
      - 0.013
-     - 4.2e-65
+     - 1.4e-68
    * - pfet_01v8_hvt
      - 50
-     - 0.479
+     - 0.437
      - 0.149
-     - 0.319
+     - 0.325
      - 0.016
-     - 1.1e-60
+     - 1.2e-63
    * - pfet_01v8_hvt
      - 100
-     - 0.292
+     - 0.314
      - 0.154
-     - 0.331
+     - 0.338
      - 0.008
      - 1.3e-27
 
-tests/test_tables.py checks the interpolation off the grid in each axis and in the last interval on a table whose corner values all differ, a lookup just past each end of each axis, a table loaded for another temperature than its own in both orders, and one operating point of each device against the real tables. tests/test_table_check.py checks the bounds just inside and just past each limit.
+tests/test_tables.py checks the interpolation of the current and of charges cubic in every bias off the grid in each axis and in the last interval on a table whose corner values all differ, a lookup just past each end of each axis, the slope limit on a line rising in uneven steps and on smooth and falling lines, the axes of the module, a table loaded for another temperature than its own in both orders, and one operating point of each device against the real tables. tests/test_solver.py and tests/test_transient.py check a solution just inside and just past the gate edges, the drain edge and the forward body edge of the real tables, and the error that names the transistor. tests/test_table_check.py checks the bounds just inside and just past each limit.
 
 Solver
 ------
