@@ -878,7 +878,7 @@ Agreement with ngspice
      - −0.00
      - −0.02
 
-The figures are from ``python -m cavmin --build build transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit d60d604, the full sample of ``make all``, with four workers (doc/results/transient_agreement_tt_25.csv). Against the run of 58647eb on the narrower tables, with the charges linear in V_BS, the worst error of every cell, arc, input edge and supply moved by at most 0.006 % on delay and 0.16 % on slew. The largest move is that of a2bb2oi_1's A1_N falling with A2_N = 0, B1 = 0 and B2 = 1 at 0.70 V, whose worst slew error went from −0.08 % to +0.08 % as another edge became its worst. xnor2_1 at 1.10 and 1.80 V runs on the wider tables. A supply whose batch still leaves the tables is left out whole, its edges are listed with the solver's error, and the stage fails unless signoff/pending names it as plan:transient:CELL:VDD, and also where pending names a supply that ran and passed. The stage also fails where either engine takes a transistor past an edge of the tables (see Ranges). The reduced sample of CI, in ``.ci/run`` at d60d604, gave worst errors of −0.04 % on delay and −0.05 % on slew for a2bb2oi_1, −0.04 % and −0.03 % for mux2i_1, −0.02 % and −0.03 % for xnor2_1, and −0.03 % and −0.02 % for buf_8.
+The figures are from ``python -m cavmin --build build transient inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit f8bfa7d, the full sample of ``make all``, with six workers (doc/results/transient_agreement_tt_25.csv and transient_reach_tt_25.csv). The same command at d60d604, with the drain axis to 2.00 V, gave every worst error within 0.0003 % of these. Against the run of 58647eb on the narrower tables, with the charges linear in V_BS, the worst error of every cell, arc, input edge and supply moved by at most 0.006 % on delay and 0.16 % on slew. The largest move is that of a2bb2oi_1's A1_N falling with A2_N = 0, B1 = 0 and B2 = 1 at 0.70 V, whose worst slew error went from −0.08 % to +0.08 % as another edge became its worst. xnor2_1 at 1.10 and 1.80 V runs on the wider tables. A supply whose batch still leaves the tables is left out whole, its edges are listed with the solver's error, and the stage fails unless signoff/pending names it as plan:transient:CELL:VDD, and also where pending names a supply that ran and passed. The stage also fails where either engine takes a transistor past an edge of the tables (see Ranges). The reduced sample of CI, in ``.ci/run`` at d60d604, gave worst errors of −0.04 % on delay and −0.05 % on slew for a2bb2oi_1, −0.04 % and −0.03 % for mux2i_1, −0.02 % and −0.03 % for xnor2_1, and −0.03 % and −0.02 % for buf_8.
 
 tests/test_transient.py holds the hand case, a single nfet_01v8 held in saturation at V_GS = 0.7 V discharging 10 fF from 1.8 V, whose time to 1.0 V must match the integral of C(V)/I(V) over the tables within 1 % (3.3399 ns against 3.3398 ns). It also checks charge neutrality of both tables, a step refused at the cut limit and naming its case and time, a Newton failure that cuts the step and leaves the delay within 0.5 %, a ramp whose corners fall between the natural steps, a node held at the iterate limit, the smallest step, and missing or garbled charge tables. The swapped_device_tables fault below is caught as before.
 
