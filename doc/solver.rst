@@ -315,7 +315,7 @@ Agreement with ngspice
      - −0.0028
      - −0.0028
 
-The rows are from ``python -m cavmin --build build agreement inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit 58647eb, the full sample of ``make all``, in a clean clone with two workers, and doc/results/solver_agreement_tt_25.csv gives the worst error of each cell, arc, figure and supply from that run. The worst errors of a2bb2oi_1 fall on its A2_N arc at 0.20 V with ±2σ samples, those of mux2i_1 on the non-inverting S arc at 0.20 V, and those of xnor2_1 on the inverting A arc at 0.15 V, whose curves fold there. Against the run of 96f41a2, when the sweeps ran under ngspice's HSPICE compatibility at its default reltol, the solver's values of inv_2, nor3_1, a2bb2oi_1 and buf_8 are the same to every digit and ngspice's moved by at most 0.014 mV (nor3_1's SNM at 1.80 V). tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
+The rows are from ``python -m cavmin --build build agreement inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit 58647eb, the full sample of ``make all``, in a clean clone with two workers. The same command at commit 745b29d, on the wider tables with two workers, moved no worst error of a cell, arc, figure and supply by more than 0.0008 mV, and doc/results/solver_agreement_tt_25.csv gives them from that run, as the files of 15 and 100 °C give those of the temperature sample of the same commit, which moved by at most 0.0004 mV. The worst errors of a2bb2oi_1 fall on its A2_N arc at 0.20 V with ±2σ samples, those of mux2i_1 on the non-inverting S arc at 0.20 V, and those of xnor2_1 on the inverting A arc at 0.15 V, whose curves fold there. Against the run of 96f41a2, when the sweeps ran under ngspice's HSPICE compatibility at its default reltol, the solver's values of inv_2, nor3_1, a2bb2oi_1 and buf_8 are the same to every digit and ngspice's moved by at most 0.014 mV (nor3_1's SNM at 1.80 V). tests/test_solver_vm.py repeats the VM of inv_2 at 0.20 and 0.70 V against ngspice in a few seconds for the planted fault below.
 
 ``make dc`` also runs ``agreement --temp 15 --sample-set temperature`` and the same at 100 °C, on the tables of that temperature, for every arc state of the six cells at 0.15, 0.20 and 0.70 V, nominal and with the 8 fixed samples. The shifts are those of 25 °C, as the Pelgrom fit is made at 25 °C alone. Every figure meets its bound at both temperatures.
 

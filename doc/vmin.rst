@@ -134,7 +134,7 @@ Agreement
      - 4 of 64, each by one step of 0.88 mV
      - 41 and 31
 
-The rows are from ``python -m cavmin --build build vmin inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit 58647eb, the full sample of ``make all``, in a clean clone with two workers. The same command at commit d60d604, on the wider device tables with three workers, gave the same Vmin, worst samples, per-sample Vmin and reach to every digit of the reports, and doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv are made from that run, as are the files of 100 °C below. The Vmin, worst samples and per-sample Vmin of inv_2, nor3_1, a2bb2oi_1 and buf_8 are those of 96f41a2, when ngspice still ran under its HSPICE compatibility, and its CPU time fell by a factor of 1.2 to 2.7 (nor3_1 177 against 69 s). a2bb2oi_1 costs ngspice most, as every evaluation sweeps its twelve arc states in both instances. The reach of a2bb2oi_1, mux2i_1 and xnor2_1 comes from a plane over pairs that the fold of the Sobol scheme cannot align where a non-inverting state limits (R² of 0.43, 0.53 and 0.73).
+The rows are from ``python -m cavmin --build build vmin inv_2 nor3_1 a2bb2oi_1 mux2i_1 xnor2_1 buf_8`` at commit 58647eb, the full sample of ``make all``, in a clean clone with two workers. The same command at commits d60d604 and 745b29d, on the wider device tables with three and two workers, gave the same Vmin, worst samples, per-sample Vmin and reach to every digit of the reports, and doc/results/vmin_agreement_tt_25.csv and doc/results/vmin_reference_tt_25.csv are made from the run of 745b29d, as are the files of 100 °C below. The Vmin, worst samples and per-sample Vmin of inv_2, nor3_1, a2bb2oi_1 and buf_8 are those of 96f41a2, when ngspice still ran under its HSPICE compatibility, and its CPU time fell by a factor of 1.2 to 2.7 (nor3_1 177 against 69 s). a2bb2oi_1 costs ngspice most, as every evaluation sweeps its twelve arc states in both instances. The reach of a2bb2oi_1, mux2i_1 and xnor2_1 comes from a plane over pairs that the fold of the Sobol scheme cannot align where a non-inverting state limits (R² of 0.43, 0.53 and 0.73).
 
 The same stage at 100 °C (``vmin --temp 100 inv_2``, same clone and commit, doc/results/vmin_agreement_tt_100.csv) gives inv_2 a Vmin of 134.5 mV on both engines over the 64-sample reference set and on the solver over all 256 (worst sample 152 on both), 51.8 mV below its Vmin at 25 °C, with 6 of 64 per-sample Vmin one step apart. The reduced sample gave the following in ``.ci/run`` at f396d94 on 2 cores, and the same Vmin and per-sample Vmin at 58647eb.
 
