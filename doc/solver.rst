@@ -402,169 +402,169 @@ The two engines must agree on the benchmark's own cases, so that a fast but wron
    * - inv_2
      - DC
      - 512 curves
-     - 4.4 µs a point
-     - 67.9 µs a point
-     - 15.4
+     - 4.39 µs a point
+     - 45.2 µs a point
+     - 10.3
      - 10, met
-     - 23
+     - 6
      - VM 0.0011 mV, SNM 0.0029 mV
    * - inv_2
      - transient
      - 1 sample
-     - 34 ms
-     - 437 ms
-     - 12.9
+     - 33.6 ms
+     - 370 ms
+     - 11
      - none
-     - 54
+     - 9.9
      - delay −0.016 %, slew +0.11 %
    * - inv_2
      - transient
      - 128 samples
-     - 7.32 ms a sample
-     - 23.1 ms a sample
-     - 3.16
-     - 3, met
-     - 54
+     - 8.3 ms a sample
+     - 17 ms a sample
+     - 2.05
+     - 3, missed
+     - 9.9
      - delay +0.024 %, slew +0.14 %
    * - nor3_1
      - DC
      - 1536 curves
-     - 9.16 µs a point
-     - 90.8 µs a point
-     - 9.91
+     - 9.09 µs a point
+     - 65.8 µs a point
+     - 7.25
      - 10, missed
-     - 0.14
+     - 0.19
      - VM 0.025 mV, SNM 0.031 mV
    * - nor3_1
      - transient
      - 1 sample
-     - 79 ms
-     - 531 ms
-     - 6.73
+     - 43.3 ms
+     - 410 ms
+     - 9.48
      - none
      - 1.9
-     - delay −0.019 %, slew +0.09 %
+     - delay −0.019 %, slew +0.089 %
    * - nor3_1
      - transient
      - 128 samples
-     - 12.6 ms a sample
-     - 31.2 ms a sample
-     - 2.48
+     - 11.4 ms a sample
+     - 21.5 ms a sample
+     - 1.89
      - 3, missed
      - 1.9
-     - delay +0.022 %, slew −0.12 %
+     - delay +0.023 %, slew −0.12 %
    * - a2bb2oi_1
      - DC
      - 6144 curves
-     - 20.8 µs a point
-     - 139 µs a point
-     - 6.66
+     - 16.8 µs a point
+     - 105 µs a point
+     - 6.27
      - 10, missed
      - 0.21
      - VM 0.06 mV, SNM 0.042 mV
    * - a2bb2oi_1
      - transient
      - 1 sample
-     - 87.4 ms
-     - 558 ms
-     - 6.38
+     - 76.5 ms
+     - 397 ms
+     - 5.19
      - none
-     - 1.9
+     - 2
      - delay −0.094 %, slew −0.034 %
    * - a2bb2oi_1
      - transient
      - 128 samples
-     - 28.3 ms a sample
-     - 38.9 ms a sample
-     - 1.38
+     - 37.9 ms a sample
+     - 27 ms a sample
+     - 0.711
      - 3, missed
-     - 1.9
+     - 2
      - delay −0.11 %, slew −0.037 %
    * - mux2i_1
      - DC
      - 3072 curves
-     - 20.9 µs a point
-     - 146 µs a point
-     - 7
+     - 16.5 µs a point
+     - 103 µs a point
+     - 6.25
      - 10, missed
-     - 0.17
+     - 0.19
      - VM 0.019 mV, SNM 0.021 mV
    * - mux2i_1
      - transient
      - 1 sample
-     - 82.5 ms
-     - 569 ms
-     - 6.9
+     - 42.6 ms
+     - 725 ms
+     - 17
      - none
-     - 2.1
+     - 1.6
      - delay −0.028 %, slew +0.054 %
    * - mux2i_1
      - transient
      - 128 samples
-     - 26.4 ms a sample
-     - 44.7 ms a sample
-     - 1.7
+     - 29.2 ms a sample
+     - 36.2 ms a sample
+     - 1.24
      - 3, missed
-     - 2.1
+     - 1.6
      - delay −0.038 %, slew −0.13 %
    * - xnor2_1
      - DC
      - 2048 curves
-     - 24.1 µs a point
-     - 152 µs a point
-     - 6.32
+     - 19.4 µs a point
+     - 111 µs a point
+     - 5.73
      - 10, missed
-     - 0.19
+     - 0.2
      - VM 0.019 mV, SNM 0.025 mV
    * - xnor2_1
      - transient
      - 1 sample
-     - 120 ms
-     - 447 ms
-     - 3.71
+     - 67.8 ms
+     - 492 ms
+     - 7.25
      - none
-     - 2.3
-     - delay +0.0099 %, slew −0.059 %
+     - 2
+     - delay +0.0099 %, slew −0.06 %
    * - xnor2_1
      - transient
      - 128 samples
-     - 33.5 ms a sample
-     - 48.1 ms a sample
-     - 1.43
+     - 43.6 ms a sample
+     - 46 ms a sample
+     - 1.05
      - 3, missed
-     - 2.3
+     - 2
      - delay +0.025 %, slew −0.17 %
    * - buf_8
      - DC
      - 512 curves
-     - 31.9 µs a point
-     - 258 µs a point
-     - 8.08
+     - 49.4 µs a point
+     - 248 µs a point
+     - 5.02
      - 10, missed
-     - 0.14
+     - 0.2
      - VM 0.00082 mV, SNM 0.00099 mV
    * - buf_8
      - transient
      - 1 sample
-     - 149 ms
-     - 665 ms
-     - 4.47
+     - 93.8 ms
+     - 437 ms
+     - 4.66
      - none
-     - 2
+     - 1.9
      - delay −0.067 %, slew +0.011 %
    * - buf_8
      - transient
      - 128 samples
-     - 35.8 ms a sample
-     - 99 ms a sample
-     - 2.76
+     - 56.1 ms a sample
+     - 90.4 ms a sample
+     - 1.61
      - 3, missed
-     - 2
+     - 1.9
      - delay −0.066 %, slew +0.018 %
 
-The figures are from ``python -m cavmin --build build benchmark`` with the thread settings of ``make benchmark`` (``CAVMIN_JOBS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1 NUMBA_NUM_THREADS=1 taskset -c 4,5``) in a clean clone of commit f396d94, on a build folder that held the device tables, Pelgrom fit and indices of this work's full-sample runs, while ``.ci/run`` used two of the machine's other cores. A run of the same stage at 58647eb with every other core busy gave ratios up to a third lower (inv_2 12.0 on DC and 2.6 on the transient). ngspice runs without its HSPICE compatibility, which took about seven times the Newton iterations of a DC point and a sixth more time on a transient (row 9.4 of the design review), and each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it and without the limit on the slew that the comparison stage adds. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the compilation of the clean clone and the charge patches of both tables, which the cells timed after it in the same process do not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
+The figures are from ``CAVMIN_JOBS=2 taskset -c 4,5 make benchmark``, which runs ``python -m cavmin --build build benchmark`` with the thread variables at 1 and ngspice on one worker, in the work tree at commit 3030755, on the build folder of this work's full-sample runs, with the wider device tables and no other work on the machine. A run of the same stage at aae3b3a, while ``.ci/run`` ran on two of the machine's other cores, gave ratios of 0.8 to 1.4 times these on the DC and 128-sample rows (inv_2's DC 8.3, buf_8's 7.0) and a projection of 5.3 hours (42.6 CPU hours), as every absolute cost rose with the load, and was not kept. The run of f396d94 on the narrower tables, also beside ``.ci/run``, gave the DC and transient ratios that the last paragraph compares. ngspice runs without its HSPICE compatibility, which took about seven times the Newton iterations of a DC point and a sixth more time on a transient (row 9.4 of the design review), and each transient to 1.05 times the solver's settling time from the ramp start, in steps of 1/200 of it and without the limit on the slew that the comparison stage adds. The comparison stage runs to 1.5 times in steps of 1/400, and the shorter run moved ngspice's delay and slew by at most 0.02 % and 0.12 % (inv_2 and nor3_1, 128 samples, a probe of the design review of this work), while the comparison's settings cost ngspice about twice the time. The warm-up of each cell builds its lookups and compiles the kernel where it has not been compiled, so inv_2's holds the compilation of the clean clone and the charge patches of both tables, which the cells timed after it in the same process do not build again. ngspice's time includes one load for each arc state (about 0.3 s of CPU), which weighs on the one-sample rows, so those carry no target.
 
-With ngspice in that form, the DC target of ten times ngspice is met for inv_2 alone (15.4) and missed for the other cells (6.3 to 9.9), and the transient target of three times ngspice at 128 samples is met for inv_2 (3.2) and missed for the others (1.4 to 2.8). The misses stand in signoff/pending. At 96f41a2, with ngspice under its HSPICE compatibility, the DC ratios were 31.6 to 82 and the transient ratios 1.2 to 3.4. The solver's transient steps are shared by the whole batch, and each step looks up eight charge planes and two current planes for each transistor at every Newton iteration, where ngspice evaluates each model once. a2bb2oi_1 carries ten transistors and five unknown nodes, and buf_8 twenty-two transistors, so their steps cost the solver most. Runs of the stage with other work on the machine's other cores have moved a single figure by up to a third.
+With ngspice in that form, the DC target of ten times ngspice is met for inv_2 alone (10.3) and missed for the other cells (5.0 to 7.2), and the transient target of three times ngspice at 128 samples is missed for every cell (0.71 to 2.1). The misses stand in signoff/pending. At f396d94 the DC ratios were 15.4 for inv_2 and 6.3 to 9.9 for the others, and the transient ratios 3.2 for inv_2 and 1.4 to 2.8 for the others. The solver's transient now takes up to a half more CPU a sample (buf_8 56 against 36 ms, a2bb2oi_1 38 against 28 ms), a fifth of it from the charges' cubic in V_BS (xnor2_1 in a side-by-side probe of this work), while ngspice's CPU a sample fell by about a quarter on the quieter machine. At 96f41a2, with ngspice under its HSPICE compatibility, the DC ratios were 31.6 to 82 and the transient ratios 1.2 to 3.4. The solver's transient steps are shared by the whole batch, and each step looks up twelve charge planes (three charges on four V_BS planes) and two current planes for each transistor at every Newton iteration, where ngspice evaluates each model once. a2bb2oi_1 carries ten transistors and five unknown nodes, and buf_8 twenty-two transistors, so their steps cost the solver most. Runs of the stage with other work on the machine's other cores have moved a single figure by up to a third.
 
 Projected cost of the study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -583,38 +583,38 @@ The same stage projects the CPU time of the study from evaluation costs measured
    * - inv_2
      - 4
      - 1
-     - 1.6
-     - 19.2
+     - 1.3
+     - 14.8
      - measured
    * - nor3_1
      - 6
      - 3
-     - 8.52
-     - 81.3
+     - 5.57
+     - 58.3
      - measured
    * - a2bb2oi_1
      - 10
      - 12
-     - 56.1
-     - 470
+     - 41.8
+     - 353
      - measured
    * - mux2i_1
      - 10
      - 6
-     - 31
-     - 226
+     - 20.6
+     - 206
      - measured
    * - xnor2_1
      - 10
      - 4
-     - 16.2
-     - 147
+     - 14.5
+     - 133
      - measured
    * - buf_8
      - 22
      - 1
-     - 7.35
-     - 53.2
+     - 9.38
+     - 54
      - measured
 
 The study runs each cell at twelve settings (15, 25, 50 and 100 °C at 3σ, 4σ and 5σ) with N = 4096 Sobol pairs. A set bisection evaluates every sample at the top of the range and at each passing halving, and one chunk of 16 at each failing one. With 7.5 of its 11 halvings passing on average it costs about 8.5N. The searches of ``make vmin`` at 25 °C and 3σ passed 6 (inv_2) and 8 (nor3_1) of their halvings, so this count is on the high side. One sample's own bisection costs 12 evaluations, the top and 11 halvings.
@@ -651,29 +651,29 @@ The table builds at the other temperatures and the deck of the kit's draws are n
    * - Item
      - CPU hours
    * - unscreened set bisection
-     - 14
+     - 10.8
    * - screened set bisection (upper bound)
-     - 14
+     - 10.8
    * - screen training
-     - 0.00859
+     - 0.00663
    * - per-sample prefix
-     - 4.95
+     - 3.82
    * - final lo and hi
-     - 3.3
+     - 2.54
    * - worst sample bisection
-     - 0.00483
+     - 0.00373
    * - ngspice reference
-     - 2.37
+     - 1.95
    * - ngspice reference guide
-     - 0.619
+     - 0.477
    * - sampling schemes
-     - 0.206
+     - 0.159
    * - total
-     - 39.5
+     - 30.6
    * - on 8 cores
-     - 4.9 hours against the limit of 4 hours, missed
+     - 3.83 hours against the limit of 4 hours, met
 
-The figures are from the same run as the speed table above, with every cell measured. The two set bisections are the largest items, 71 % of the total, and a2bb2oi_1 alone takes 46 % of it (18.4 CPU hours), by its twelve arc states, and mux2i_1 25 % (10.1). The ngspice reference fell from 6.8 to 2.4 CPU hours against the run at 96f41a2, as ngspice runs without its HSPICE compatibility, while the solver's measured costs rose by up to a third with the load of the machine. Without the screened bisections, which are counted at their upper bound, the total is 25.5 CPU hours, 3.2 hours on 8 cores, inside the limit, so the limit turns on how many samples the screen sends to the solver. The miss stands in signoff/pending until the screen is built and the study is timed. doc/results/study_projection.csv gives each item for each cell.
+The figures are from the same run as the speed table above, with every cell measured. The two set bisections are the largest items, 71 % of the total, and a2bb2oi_1 alone takes 45 % of it (13.7 CPU hours), by its twelve arc states, and mux2i_1 22 % (6.8). The projection meets the limit in this run, at 3.83 hours on 8 cores (30.6 CPU hours), where the run of f396d94 missed it at 4.9 hours (39.5 CPU hours), because every cost measured lower on the quieter machine. A margin of 4 % lies well inside the spread between such runs, so the figure stays in signoff/pending until the study itself is timed. Without the screened bisections, which are counted at their upper bound, the total is 19.8 CPU hours, 2.5 hours on 8 cores. doc/results/study_projection.csv gives each item for each cell.
 
 Two assumptions of the projection can move it. The bracketed ngspice search needs a solver per-sample Vmin for every reference sample, which the study has for its 1024-sample prefix alone, so the reference samples outside the prefix need a solver search of their own (12 evaluations each, a small item). A set bisection takes one chunk at each failing step only if every sample is ranked worst first, which the study must do by the margins at the last passing supply.
 
