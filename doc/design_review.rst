@@ -636,7 +636,7 @@ Bringing mux2i_1 and xnor2_1 onto the solver changed the margin code, which now 
    * - 9.8
      - The transient of xnor2_1 at 1.80 V leaves the device tables. The record first named the output nfet X9, a +2σ sample and a node above VDD, and all three were wrong. The transistor that leaves is X5 (gate B, between a_47_47# and a_129_47#), as the solver's own error (member 2 of the nfet group) said. The nominal cell leaves too, and the drain-side excess comes from a_129_47# pulled below ground (−0.146 V with nominal devices at 1.80 V). On the wider tables the transient comparison at 1.80 V finds X5 at V_GS = −0.903 V with nominal devices when B falls with A = 0 (−0.915 V over the fixed samples), and at V_DS = 1.946 V (1.961 V) when A falls with B = 0, on both engines. At 0.85 V it passes −0.40 V already (−0.429 V), and at 0.70 V no transistor of the cell goes below −0.389 V. The lookup reached −0.4004 V on the plan's axis from −0.40 V, and tables with the gate axis from −1.90 V missed their check in deep accumulation (charges up to 10.2 times the 1 % bound where all four lie below 10 aC, dI/dV_DS down to −9e-32 S below −0.7 V).
      - high
-     - Fixed by rows 10.1 to 10.4: the gate axis from −1.00 V, the drain axis to 2.00 V and the reverse body axis to −1.90 V, with the table check holding its bounds over them. xnor2_1 at 1.80 V is back in the comparison and plan:transient:xnor2_1:1.8 has left signoff/pending. A supply whose batch leaves the tables is still left out, listed with the solver's error, and fails the stage unless pending names it.
+     - Fixed by rows 10.1 to 10.4 and 10.7: the gate axis from −1.00 V, the drain axis to 2.20 V and the reverse body axis to −1.90 V, with the table check holding its bounds over them. xnor2_1 at 1.80 V is back in the comparison and plan:transient:xnor2_1:1.8 has left signoff/pending. A supply whose batch leaves the tables is still left out, listed with the solver's error, and fails the stage unless pending names it.
      - the transient comparison of xnor2_1 at 1.10 and 1.80 V in ``make all``; tests/test_transient_check.py (supplies left out, with and without their row, a row of a supply that passed, garbled rows)
    * - 9.9
      - The Vmin search's 40-point ngspice sweeps undersampled a curve with a bump of a few mV: mux2i_1's S state (A0 = 0, A1 = 1) with pair 168 of the 3σ set of 256 at 0.20 V read 10.67 mV against 6.75 mV from a dense sweep, and xnor2_1's B state (A = 0) with pair 95 at 0.15 V read −2.05 against −14.42 mV. The highest failing supply of xnor2_1's pair 211 moved from 0.180 to 0.178 V.

@@ -105,7 +105,7 @@ Interpolation
 
 The channel current near V_DS = 0 rises like 1 − exp(−V_DS/U_T), which a cubic cannot follow. The table therefore holds G = I_D/(1 − exp(−V_DS/U_T)), which is finite at V_DS = 0, as asinh(G/1 fA). The V_DS = 0 line takes G from the sweep at 10 µV. BSIM4's own gds at V_DS = 0 lies 22 % above I/V_DS in strong inversion (0.869 mS against 0.714 mS for the nfet_01v8 at V_GS = 1.8 V), and a line filled from it put the current 17 % high below 2 mV. Each V_BS plane is interpolated by the bicubic spline through its grid, evaluated as exact bicubic patches from the spline's values and slopes at the grid points, and the planes are blended linearly in V_BS. The current and its three derivatives follow from G by the chain rule. Charges use the same splines without the transform, and the junction current a cubic spline of asinh(J/1 fA).
 
-The charges are cubic in V_BS as well, through the four planes nearest the bias (Lagrange weights, the end intervals taking the four end planes). Qb is taken as −(Qg + Qd + Qs), because the swept channel charges sum to zero within 2.2e-16 of the largest at every grid point, and a table whose charges miss a sum of zero by more than 1e-9 of its largest charge is refused. In accumulation the gate and body charges pass through zero together where the gate reaches the flat band (the nfet_01v8 near V_GS = −0.96 V with V_DS = 1.53 V), and the other two charges are several hundred times smaller there. The 1 % bound on the largest charge then holds the table to a few hundredths of an attoCoulomb. Linear blending put Qg 0.14 aC off at −2.4 aC (the nfet_01v8 at 100 °C, V_GS = −0.937 V, V_BS = −0.018 V), 6.0 times the bound, while the V_GS direction was exact at those biases, as the charge there is linear in V_GS. The cubic brings the worst charge over all eight tables from 5.96 to 0.036 of the bound, and off accumulation from 0.086 to below 0.001 (the table check's 240 points, recomputed on the same tables). It costs the transient solver about a fifth more CPU time a sample (xnor2_1 at 0.70 V over 128 instances, 0.0327 s against 0.0263 s with linear blending of all four charges).
+The charges are cubic in V_BS as well, through the four planes nearest the bias (Lagrange weights, the end intervals taking the four end planes). Qb is taken as −(Qg + Qd + Qs), because the swept channel charges sum to zero within 2.2e-16 of the largest at every grid point, and a table whose charges miss a sum of zero by more than 1e-9 of its largest charge is refused. In accumulation the gate and body charges pass through zero together where the gate reaches the flat band (the nfet_01v8 near V_GS = −0.96 V with V_DS = 1.53 V), and the other two charges are several hundred times smaller there. The 1 % bound on the largest charge then holds the table to a few hundredths of an attoCoulomb. Linear blending put Qg 0.14 aC off at −2.4 aC (the nfet_01v8 at 100 °C, V_GS = −0.937 V, V_BS = −0.018 V), 6.0 times the bound, while the V_GS direction was exact at those biases, as the charge there is linear in V_GS. The cubic brings the worst charge over all eight tables from 5.96 to 0.036 of the bound, and off accumulation from 0.086 to below 0.001 (the table check's 240 points on the first tables with the gate axis from −1.00 V, recomputed with each form). It costs the transient solver about a fifth more CPU time a sample (xnor2_1 at 0.70 V over 128 instances, 0.0327 s against 0.0263 s with linear blending of all four charges).
 
 Along V_DS the transformed current must not fall where the data rise, or the output conductance turns negative. In the deep off state the kit's own currents step unevenly: the pfet_01v8_hvt at V_GS = −0.8 V and V_BS = −1.8 V carries about 1e-30 A near V_DS = 2 V, and its 10 mV steps alternate between 0.7 % and 1.4 % of the current with and without the HSPICE compatibility and at reltol 1e-6 with abstol 1e-24 A (probe runs of this work). The spline through such steps falls between grid points, by as much as −6.6e-31 S. The V_DS slopes of an interval whose values rise and whose cubic falls somewhere are therefore taken to zero where negative and scaled into a circle of radius 2.97 in units of the interval's rise, inside the radius of 3 within which a cubic Hermite segment is monotone (Fritsch and Carlson's condition). A knot shared by two such intervals takes the smaller slope. This changes 0 to 1 interval of each nfet_01v8 table and 1765 to 3857 intervals of each pfet_01v8_hvt table, most of them below 1 fA, and it moves no current of 1 fA or more by more than 4.6e-5 of itself and none below by more than 2e-20 A (evaluated at three points of every changed interval). It moves dI/dV_DS by up to 1.2 % where the current is 1 fA or more (row 10.9 of the design review). The limit holds the conductance on the V_GS grid lines, where the table check looks. Between them the cross slopes, which it leaves alone, still give the deep off pfet_01v8_hvt a conductance down to −1.7e-31 S, which tests/test_tables.py keeps as a listed miss (row 10.8).
 
