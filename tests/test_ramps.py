@@ -183,3 +183,26 @@ def test_ramps_run_without_compatibility_and_keep_its_waveforms(tmp_path):
     compatible = ramps.read(tmp_path / "compatible" / "case0.txt", GOOD)
     for mine, theirs in zip(plain, compatible):
         np.testing.assert_allclose(mine, theirs, rtol=1e-6, atol=1e-12)
+
+
+def test_a_file_with_cell_nets_reads_them_in_order(tmp_path):
+    time = np.linspace(0, GOOD.stop, 11)
+    volts_in = np.clip(time / GOOD.end, 0, 1) * VDD
+    nets = np.stack([VDD - volts_in, 0.5 * volts_in + 0.01])
+    path = tmp_path / "case0.txt"
+    path.write_text("".join(f" {t:.8e} {a:.8e} {y:.8e} {b:.8e} {c:.8e} \n" for t, a, y, b, c in zip(time, volts_in, nets[0], *nets)))
+    read_time, read_in, read_out, others = ramps.read(path, GOOD, 2)
+    assert others.shape == (2, len(time))
+    np.testing.assert_allclose(others, nets, rtol=1e-8, atol=1e-12)
+    np.testing.assert_allclose(read_out, nets[0], rtol=1e-8, atol=1e-12)
+    with pytest.raises(CavminError, match="expected 6 columns"):
+        ramps.read(path, GOOD, 3)
+    with pytest.raises(CavminError, match="expected 3 columns"):
+        ramps.read(path, GOOD)
+
+
+def test_deck_writes_the_cell_nets_after_the_output():
+    subcircuit = kit.read_cell("nor3_1")
+    ramp = ramps.Ramp(VDD, (0.0,) * len(subcircuit.devices), LOAD, "rise", 1e-9, 3e-9, 40e-9, 2e-11)
+    deck = ramps.deck(subcircuit, state_of("nor3_1"), [ramp], "tt.spice", nets=["Y", "a_109_297#", "a_193_297#"])
+    assert "wrdata case0.txt v(n_A) v(n_Y) v(n_Y) v(n_a_109_297#) v(n_a_193_297#)" in deck.splitlines()
