@@ -546,3 +546,26 @@ def test_output_conductance_between_gate_grid_lines_of_the_real_pfet_table(real_
     drain = np.linspace(0.0, table.vds[-1], 4001)
     by_drain = table.current(np.full(drain.shape, -0.995), drain, np.full(drain.shape, -0.80))[2]
     assert by_drain.min() >= 0
+
+
+# biases in the end intervals of the wider axes: the first gate interval with the last drain and reverse body intervals,
+# and the last gate interval with the last drain and forward body intervals
+ENDS = [("sky130_fd_pr__nfet_01v8", (-0.9953, 2.1947, -1.8731)), ("sky130_fd_pr__pfet_01v8_hvt", (-0.9953, 2.1947, -1.8731)),
+        ("sky130_fd_pr__nfet_01v8", (2.0953, 2.1947, 0.3873)), ("sky130_fd_pr__pfet_01v8_hvt", (2.0953, 2.1947, 0.3873))]
+
+
+@pytest.mark.parametrize("device, bias", ENDS, ids=["nfet off", "pfet off", "nfet on", "pfet on"])
+def test_real_table_in_the_end_intervals_agrees_with_an_operating_point(real_tables, tmp_path, device, bias):
+    table = real_tables[device]
+    assert table.vgs[0] < bias[0] < table.vgs[1] or table.vgs[-2] < bias[0] < table.vgs[-1]
+    assert table.vds[-2] < bias[1] < table.vds[-1]
+    assert table.vbs[0] < bias[2] < table.vbs[1] or table.vbs[-2] < bias[2] < table.vbs[-1]
+    biases = tuple(np.array([value]) for value in bias)
+    models, _ = kit.model_deck("tt", tmp_path / "models")
+    log = runner.run_one(runner.Run(tmp_path / "op", table_check.deck(device, "tt", 25.0, models.resolve(), biases)))
+    name = tables.instance(device)
+    direct = {quantity: runner.printed(log, f"{name}[{quantity}]") for quantity in ("id", "ibd") + tables.CHARGES}
+    assert all(len(values) == 1 for values in direct.values())
+    assert table_check.current_error(table.current(*biases, derivatives=False), direct["id"]) <= 1
+    shares = table_check.charge_error(table.charges(*biases), np.array([direct[quantity] for quantity in tables.CHARGES]))
+    assert np.all(shares <= 1)
