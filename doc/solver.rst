@@ -208,7 +208,7 @@ Accuracy
      - 0.008
      - 1.3e-27
 
-tests/test_tables.py checks the interpolation of the current and of charges cubic in every bias off the grid in each axis and in the last interval on a table whose corner values all differ, a lookup just past each end of each axis, the slope limit on a line rising in uneven steps and on smooth and falling lines, the axes of the module, a table loaded for another temperature than its own in both orders, and one operating point of each device against the real tables. tests/test_solver.py and tests/test_transient.py check a solution just inside and just past the gate edges, the drain edge and the forward body edge of the real tables, and the error that names the transistor. tests/test_table_check.py checks the bounds just inside and just past each limit.
+tests/test_tables.py checks the interpolation of the current and of charges cubic in every bias off the grid in each axis and in the last interval on a table whose corner values all differ, a lookup just past each end of each axis, the slope limit on a line rising in uneven steps and on smooth and falling lines, the axes of the module, a table loaded for another temperature than its own in both orders, and operating points of each device against the real tables, one inside and two in the end intervals of the gate, drain and body axes. tests/test_solver.py and tests/test_transient.py check a solution just inside and just past the gate edges, the drain edge and the forward body edge of the real tables, and the error that names the transistor. tests/test_table_check.py checks the bounds just inside and just past each limit.
 
 Solver
 ------
