@@ -82,7 +82,7 @@ CI must end within 60 minutes on a machine of 2 cores. The budget below adds up 
      - 20
      - 50
 
-The column of d607474 is one run of ``.ci/run`` in a clean clone of that commit, on cores 0 and 1 (``taskset -c 0,1``, so two workers) with an empty HOME, which ended in SIGNOFF PASS with every planted fault caught. The machine's other six cores ran the full-sample transient comparison from the second to the thirteenth minute of the run, through the NLDM, device table and DC agreement steps, and were idle after it. The parts of the tables row come from the times at which its files were written. The wider device tables hold 1.43 times the points of those of f396d94, and the tables part still fell from 5.0 to 3.9 minutes, because their sweeps now run without ngspice's HSPICE compatibility (row 10.4 of the design review). The table checks grew from 1.2 to 1.65 minutes, as the conductance lines run over the larger grid. No step passed its line. An earlier run at d60d604, with every other core of the machine busy, took 56 minutes and passed, which shows how far a loaded machine stretches these figures.
+The column of d607474 is one run of ``.ci/run`` in a clean clone of that commit, on cores 0 and 1 (``taskset -c 0,1``, so two workers) with an empty HOME, which ended in SIGNOFF PASS with every planted fault caught. The machine's other six cores ran the full-sample transient comparison from the second to the thirteenth minute of the run, through the NLDM, device table and DC agreement steps, and were idle after it. The parts of the tables row come from the times at which its files were written. The wider device tables hold 1.43 times the points of those of f396d94, and the tables part still fell from 5.0 to 3.9 minutes, because their sweeps now run without ngspice's HSPICE compatibility (row 10.4 of the design review). The table checks grew from 1.2 to 1.65 minutes, as the conductance lines run over the larger grid. No step passed its line. The tests added after d607474 (the end intervals of the real tables, the listed miss of inv_2 at 1.80 V) took pytest past its line of 3 minutes, at 248 s on 8 cores with nothing else running, because the benchmark's own test and the tests of the real tables each built the tables' lookups again. The solver now loads the tables once a process for each folder of tables, whichever build folder links to it, and packs them once for its kernel, and the same pytest run took 170 s. An earlier run at d60d604, with every other core of the machine busy, took 56 minutes and passed, which shows how far a loaded machine stretches these figures.
 
 The column of f396d94 is one run of ``.ci/run`` in a clean clone of that commit, on cores 0 and 1 (``taskset -c 0,1``, so two workers) with an empty HOME, while the benchmark ran on two of the machine's other cores. It ended in SIGNOFF PASS with every planted fault caught. It is the first run that holds all six study cells, so the budget lines were set from it as the plan's CI section asks, with the total of 50 minutes and the reserve of 10 kept. The rows of the device tables and of the DC agreement split ``make dc`` at the time its Pelgrom fit was written, and the parts of the table row come from the times at which its files were written. A clean clone compiles the solver's kernels once, about 20 s in the DC agreement and 30 s in the transient agreement, and ``signoff`` compiles them again in the copies in which it runs the faults of the solver.
 

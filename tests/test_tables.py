@@ -7,6 +7,7 @@ from scipy.interpolate import RectBivariateSpline
 
 from cavmin import CavminError, kit, tables
 from cavmin.checks import tables as table_check
+from cavmin.solver import dc
 from cavmin.spice import runner
 
 CASES = Path(__file__).parent / "cases"
@@ -497,15 +498,13 @@ def test_raw_of_a_damaged_file_raises(tmp_path, damage, message):
 # real tables
 
 @pytest.fixture(scope="module")
-def real_tables(tmp_path_factory):
-    build = tmp_path_factory.mktemp("hash")
-    found = {}
+def real_tables():
     for device in kit.DEVICES:
         npz, side = tables.paths(device, "tt", 25.0, BUILD)
         if not npz.is_file() or not side.is_file():
             pytest.fail(f"no {npz.name} with its side file under build/tables/tt; run .venv/bin/python -m cavmin tables")
-        found[device] = tables.DeviceTable(npz, "tt", build)
-    return found
+    # the solver's own load, refused where a table is stale, so that its lookups are built once for every test
+    return dc.load_tables("tt", 25.0, BUILD)
 
 
 def test_real_tables_hold_the_module_grids(real_tables):

@@ -66,7 +66,7 @@ class Cell:
             self.groups.append(Group(device_tables[model], kit.polarity(model), np.array([at for at, _ in members]),
                                      *(np.array([index[getattr(device, terminal)] for _, device in members])
                                        for terminal in ("drain", "gate", "source", "body"))))
-        self.packed = kernel.pack([device_tables[model] for model in models], self.with_charges)
+        self.packed = packed(tuple(device_tables[model] for model in models), self.with_charges)
         devices = self.subcircuit.devices
         unknown = np.full(self.nodes, -1)
         unknown[self.known:] = np.arange(len(self.unknown))
@@ -247,9 +247,17 @@ class Cell:
         return fraction[None, :] * vdd[:, None], outputs
 
 
+@functools.lru_cache(maxsize=4)
+def packed(device_tables, with_charges):
+    """The kernel's arrays of these tables, packed once a process, because every cell takes the same two kinds and the
+    charges alone stack to hundreds of MB."""
+    return kernel.pack(list(device_tables), with_charges)
+
+
 def load_tables(process, temp, build):
-    """Both devices' tables; a process loads them once, so that the lookups' patches are built once a worker."""
-    return dict(loaded(process, float(temp), str(Path(build).resolve())))
+    """Both devices' tables; a process loads them once for each folder of tables, whichever build folder links to it, so
+    that the lookups' patches are built once a worker."""
+    return dict(loaded(process, float(temp), str((Path(build) / "tables").resolve().parent)))
 
 
 @functools.lru_cache(maxsize=4)
