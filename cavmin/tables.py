@@ -341,8 +341,9 @@ def limit_slopes(corners, height, passes=50):
     rises along the x grid lines, as Fritsch and Carlson's monotone cubic does; returns the intervals changed.
 
     In the deep off state the kit's currents of about 1e-30 A step unevenly along V_DS, by about 0.7 % and 1.4 % of
-    themselves in turn, and the spline through them falls between points. The slopes of such an interval are taken to zero where negative and into a circle a hundredth
-    inside the radius of 3 within which a cubic is monotone, so that rounding cannot leave it falling."""
+    themselves in turn, and the spline through them falls between points. The slopes of such an interval are taken to
+    zero where negative and into a circle a hundredth inside the radius of 3 within which a cubic is monotone, so that
+    rounding cannot leave it falling."""
     values, slopes = corners[..., 0], corners[..., 2]
     rise = np.diff(values, axis=-1)
     changed = np.zeros(rise.shape, bool)
