@@ -32,7 +32,7 @@ Decks and measurement
 
 A characterisation run is one ngspice deck (cavmin/spice/transient.sp) for one arc state of a cell, holding up to 24 grid points. An arc state is an input pin that switches while the other inputs are held at levels under which the output follows it, taken from the Liberty function of the cell (cavmin/arcs.py). The supplies VPWR and VPB are at VDD, VGND and VNB at 0 V, the side inputs are DC sources and the load is an ideal capacitor. Between points only ``alter`` changes the input source and the load.
 
-Each point runs two transients, one for the rising and one for the falling input, each from its own DC operating point. The DC start is the steady state that a cell reaches after any history, and it is the slowest start where a stack keeps charge on its inner nodes: nor3_1 at ss_n40C_1v28 with 0.5 fF and 10 ps rises in 655 ps from its operating point, but in 557 ps when A has been high for only 1 ns, 586 ps after 5 ns and 618 ps after 100 ns (the decks of tests/test_start_state.py, run at commit 22e9604, with a 100 ns pulse added; the test pins the order). The library therefore holds the slow, history-free figure. A fresh simulation that reaches the same state through a short history can find such a delay up to 15 % faster. The input is a straight ramp from rail to rail whose 20 % to 80 % time equals the index slew times slew_derate_from_library. The ramp is written as 20 equal steps of a piecewise-linear source, so that each corner forces a time point and the input charge is integrated finely over the ramp however long the time step is elsewhere. Without them a fast ramp into a heavy load was sampled at its two ends only, and the falling-input charge of inv_2 at ss_n40C_1v28 with 0.145 pF came out 5.1 % below the same charge at the lightest load. The waveform of each transient is written with ``wrdata``, and cavmin/measure.py takes from it the delay (50 % of the input to 50 % of the output) and the output slew (20 % to 80 %, divided by the derate). The same code measures every waveform of the project. tests/test_second_simulation.py compares it at one point of inv_2 at ntv (2 ns, 10 fF) with ngspice's own ``.meas`` on a hand-written deck, both edges, within 1 %.
+Each point runs two transients, one for the rising and one for the falling input, each from its own DC operating point. The DC start is the steady state that a cell reaches after any history, and it is the slowest start where a stack keeps charge on its inner nodes: nor3_1 at ss_n40C_1v28 with 0.5 fF and 10 ps rises in 655 ps from its operating point, but in 557 ps when A has been high for only 1 ns, 586 ps after 5 ns and 618 ps after 100 ns (the decks of tests/test_start_state.py, run at commit 22e9604, with a 100 ns pulse added; the test pins the order). The library therefore holds the slow, history-free figure. A fresh simulation that reaches the same state through a short history can find such a delay faster, by 15 % in this case, and by more at ntv, where the stack's inner nodes take far longer to reach their DC state. The input is a straight ramp from rail to rail whose 20 % to 80 % time equals the index slew times slew_derate_from_library. The ramp is written as 20 equal steps of a piecewise-linear source, so that each corner forces a time point and the input charge is integrated finely over the ramp however long the time step is elsewhere. Without them a fast ramp into a heavy load was sampled at its two ends only, and the falling-input charge of inv_2 at ss_n40C_1v28 with 0.145 pF came out 5.1 % below the same charge at the lightest load. The waveform of each transient is written with ``wrdata``, and cavmin/measure.py takes from it the delay (50 % of the input to 50 % of the output) and the output slew (20 % to 80 %, divided by the derate). The same code measures every waveform of the project. tests/test_second_simulation.py compares it at one point of inv_2 at ntv (2 ns, 10 fF) with ngspice's own ``.meas`` on a hand-written deck, both edges, within 1 %.
 
 A run fails when ngspice exits non-zero, prints an error line, reaches an operating point only through its transient fallback, or leaves a waveform unwritten, and the failure names the run folder. No value is ever put in place of a failed run, and a stage writes its output only after all its runs have succeeded. The limits are counts. A transient whose stop time over its step would pass half the time-point limit is refused before it runs, and the written waveform is counted again afterwards.
 
@@ -131,4 +131,4 @@ The figures below come from ``make test`` and ``make report`` at commit af8b17a,
      - none
      - none
 
-The sign-off run compares the ss_n40C_1v28 tables with the kit's at the kit's own index points. On the build of commit af8b17a it found a median error of 18.4 % over 1672 entries against the bound of 25 %, with nor3_1 furthest at 19.4 %. Taken table by table, the falling tables lie further from the kit's than the rising ones (inv_2 cell_fall about 26 %, in a one-off comparison during the design review), which matters for cells added later. The kit ships no tables at ntv, so that corner is judged by the off-grid check and by sign-off's own simulations alone.
+The sign-off run compares the ss_n40C_1v28 tables with the kit's at the kit's own index points. On the build of commit af8b17a it found a median error of 18.4 % over 1672 entries against the bound of 25 %, with nor3_1 furthest at 19.4 %. Taken table by table, the falling tables lie further from the kit's than the rising ones (inv_2 cell_fall about 26 %, in a one-off comparison during the design review), which matters for cells added later. The kit ships no tables at ntv, so that corner is judged by the off-grid check and by sign-off's own simulations alone. Over whole paths the ntv tables miss the bound of 10 %: a chain of inv_2 and nor3_1 with a falling input is timed faster than ngspice finds it, because a real driver's output is not the linear ramp of the tables.

@@ -132,7 +132,7 @@ Second reading
 Review of the built characterisation
 ------------------------------------
 
-Building the characterisation changed the plan in five places: two transients a point, one per input edge, each from its DC operating point; a time step tied to a first-pass delay and slew; midpoint refinement to a tighter target for two rounds; a cell left out whole when any table misses; and pin capacitance from a whole transient's input charge. A reviewer given only the requirements, the plan and doc/characterisation.rst worked cases through these with short ngspice runs and reported the following.
+Building the characterisation changed the plan in five places: two transients a point, one per input edge, each from its DC operating point; a time step tied to a first-pass delay and slew; midpoint refinement to a tighter target for two rounds; a cell left out whole when any table misses; and pin capacitance from a whole transient's input charge. A reviewer given only the requirements, the plan and doc/characterisation.rst worked cases through these with short ngspice runs and reported rows 3.1 to 3.7. Row 3.8 came from a path timed on the built ntv library.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ Building the characterisation changed the plan in five places: two transients a 
      - None. The bound is on the median over all of a corner's entries, which sign-off takes at 18.5 % over 1672 entries. The distance of the falling tables is a risk for cells added later and is stated in doc/characterisation.rst.
      - signoff reference
    * - 3.2
-     - A transient that starts from the DC operating point gives nor3_1 a slower output rise than one that follows an earlier edge, because the pfet stack's inner nodes keep charge: 655 ps against 557 ps after a 1 ns pulse at ss_n40C_1v28 with 0.5 fF and 10 ps, and 51.6 ns against 41.1 ns after a 20 ns pulse at ntv. A fresh simulation that reaches the state through a short history can find the delay up to 20 % faster than the table.
+     - A transient that starts from the DC operating point gives nor3_1 a slower output rise than one that follows an earlier edge, because the pfet stack's inner nodes keep charge: 655 ps against 557 ps after a 1 ns pulse at ss_n40C_1v28 with 0.5 fF and 10 ps, and 51.6 ns against 41.1 ns after a 20 ns pulse at ntv. A fresh simulation that reaches the state through a short history can find the delay faster than the table, by 20 % after the 20 ns pulse at ntv and by more after a shorter one.
      - medium
      - None. The DC start is the steady state after any history and the slowest start, so the library holds the slow, history-free figure, as the slowest side state rule asks. Sign-off passed every sampled nor3_1 point; the case is named here and in the reference manual.
      - tests/test_start_state.py
@@ -178,6 +178,11 @@ Building the characterisation changed the plan in five places: two transients a 
      - low
      - Fixed: a transient whose stop time over its step would pass half the limit is refused before it runs.
      - tests/test_characterise.py
+   * - 3.8
+     - A chain of inv_2 and nor3_1 timed on the ntv library with a falling input misses the path bound of 10 %, because a real driver's output is not the tables' linear ramp.
+     - high
+     - None yet.
+     - plan:timed_path
 
 Review of the device tables and the DC solver
 ---------------------------------------------
