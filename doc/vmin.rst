@@ -31,7 +31,7 @@ Sobol scheme
 
 A set of N pairs is drawn from scipy.stats.qmc.Sobol, scrambled with seed 1, with one dimension for each transistor of each instance of the loop pair (8 for inv_2, 12 for nor3_1, 20 for a2bb2oi_1, mux2i_1 and xnor2_1, and 44 for buf_8). Each coordinate u becomes z = Φ⁻¹(u), and the shift of a transistor is σ·(k/q_N)·z with q_N = Φ⁻¹(1 − 1/(2N)). The worst of N Gaussian draws lies about q_N out along any direction, so the scale takes the set out to about kσ at a level of k sigma (2.886 for N = 256, 3.67 for N = 4096). A positive shift makes either device weaker: the solver takes V_GS − ΔV_T for the NMOS and V_SG − ΔV_T for the PMOS, and the ngspice netlist places a source of ΔV_T in series with each gate, pointing so that it subtracts from the gate drive of either kind. Parallel fingers (inv_2 has two of each kind, buf_8 three in its first stage and eight in its second) are separate transistors with their own draws. tests/test_two_stage_cells.py shifts single fingers of buf_8 by 150 mV on both engines, and they move VM by +7.1 mV (one of the three first-stage nfets), +72.9 mV (all three), −7.0 mV (one first-stage pfet) and −0.25 mV (one output nfet), with the engines within 0.1 µV of each other. Without a level the shifts are plain Gaussian draws, which the per-sample distributions and the comparison of schemes use.
 
-The reach of a set is reported along the direction in which Vmin grows fastest, the gradient of a least-squares plane of per-sample Vmin over z. A loop's Vmin does not change when its two instances are exchanged, and it grows with their difference in either direction, so a plane over the raw coordinates follows only the part where both instances lean the same way. Each pair is therefore folded first: where the right lobe of the limiting arc state is the smaller at the sample's own Vmin, the coordinates of the two instances are exchanged, so that the same lobe limits every sample whose limiting state inverts. The lobes of a non-inverting loop stay where they are under the exchange, so the fold does not hold where such a state limits, as in a2bb2oi_1, mux2i_1 and xnor2_1, and the study's reach needs a fit for each limiting state and lobe. The reach of the sample of highest Vmin and that of the farthest sample are given in σ along the gradient of the plane over the folded pairs, together with the share of the variance of Vmin that it explains.
+The reach of a set is reported along the direction in which Vmin grows fastest, the gradient of a least-squares plane of per-sample Vmin over z. A loop's Vmin does not change when its two instances are exchanged, and it grows with their difference in either direction, so a plane over the raw coordinates follows only the part where both instances lean the same way. Each pair is therefore folded first: where the right lobe of the limiting arc state is the smaller at the sample's own Vmin, the coordinates of the two instances are exchanged, so that the same lobe limits every sample whose limiting state inverts. The lobes of a non-inverting loop stay where they are under the exchange, so the fold does not hold where such a state limits, as in a2bb2oi_1, mux2i_1 and xnor2_1. The reach of the sample of highest Vmin and that of the farthest sample are given in σ along the gradient of the plane over the folded pairs, together with the share of the variance of Vmin that it explains.
 
 Kit scheme
 ----------
@@ -228,7 +228,7 @@ The reference set holds 8 samples for the four cells at 25 °C and all 64 for in
      - 3.45
      - 0.78
 
-In inv_2 and nor3_1 the sample of highest Vmin is also the farthest along the gradient, about 3σ out or a little beyond, as the level scale intends. Before the pairs were folded, the plane over the raw coordinates explained a third of the variance and put inv_2's sample of highest Vmin 0.90σ out (``make test`` at ce09b26). The plane fails a2bb2oi_1, whose samples are limited by different arc states. At each sample's own Vmin the inverting B1 and B2 arcs limit 148 and 62 of the 256, and the non-inverting A1_N and A2_N arcs 27 and 19 (a probe of this work on the same run). The transistors that decide Vmin differ between these, and so does the meaning of the lobe that folds a pair, so one plane explains less than half of the variance and puts the sample of highest Vmin at the centre. Its reach needs the pairs folded and fitted for each limiting arc state, which signoff/pending carries with the study. buf_8's 44 coordinates leave a plane over 256 samples little to fit with, and it explains 0.45 of the variance. mux2i_1 and xnor2_1 are limited by arc states of both senses too, and the exchange of a pair's instances does not move the lobes of a non-inverting loop, so their planes leave a third to a half of the variance unexplained.
+In inv_2 and nor3_1 the sample of highest Vmin is also the farthest along the gradient, about 3σ out or a little beyond, as the level scale intends. Before the pairs were folded, the plane over the raw coordinates explained a third of the variance and put inv_2's sample of highest Vmin 0.90σ out (``make test`` at ce09b26). The plane fails a2bb2oi_1, whose samples are limited by different arc states. At each sample's own Vmin the inverting B1 and B2 arcs limit 148 and 62 of the 256, and the non-inverting A1_N and A2_N arcs 27 and 19 (a probe of this work on the same run). The transistors that decide Vmin differ between these, and so does the meaning of the lobe that folds a pair, so one plane explains less than half of the variance and puts the sample of highest Vmin at the centre. The study takes its reach along the local gradient of the limiting arc state's lobe margin at the worst sample instead, which is not built and stands with the study in signoff/pending. buf_8's 44 coordinates leave a plane over 256 samples little to fit with, and it explains 0.45 of the variance. mux2i_1 and xnor2_1 are limited by arc states of both senses too, and the exchange of a pair's instances does not move the lobes of a non-inverting loop, so their planes leave a third to a half of the variance unexplained.
 
 The stage was timed in this work's runs with ``CAVMIN_JOBS=2 taskset -c 2,3 python -m cavmin --build BUILD vmin inv_2 nor3_1``, on the same device tables, with the compiled solver's cache already built where there is one. Every Vmin, worst sample, per-sample Vmin and reach came out the same in all three runs.
 
